@@ -1,0 +1,25 @@
+* CML LO buffer with a constant-swing tail
+.subckt lobuf INP INN OUTP OUTN IBIAS EN ENB VDDA VSS
+
+* loads
+XRLP VDDA OUTP VSS rppd w=4u l=2.3u b=0   $ 160 ohm, the bias reference is 35 of these in series, mirrored 1:38
+XRLN VDDA OUTN VSS rppd w=4u l=2.3u b=0
+
+* input pair, INP high pulls OUTN low
+XM1 OUTN INP tail VSS sg13_lv_nmos w=48u l=0.13u ng=16   $ wide, the LO reaches it at only 0.25 V a side
+XM2 OUTP INN tail VSS sg13_lv_nmos w=48u l=0.13u ng=16
+
+* tail mirror 1:38
+XMD IBIAS IBIAS dfoot VSS sg13_lv_nmos w=8u l=0.3u ng=2
+XMT tail gate tfoot VSS sg13_lv_nmos w=304u l=0.3u ng=76   $ same finger as the diode, 3.5 mA at tt, Vdsat near 0.1 V
+
+* tail footer, with a scaled copy under the diode so that the mirror still matches
+* The 304 um tail alone leaks about 10 uA at ff_hot with its gate grounded, so it is stacked on a switch.
+XMFT tfoot EN VSS VSS sg13_lv_nmos w=152u l=0.13u ng=38   $ about 10 mV at 3.5 mA
+XMFD dfoot EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* power-down, the mirror gate is opened from the diode and grounded
+XMPN IBIAS EN gate VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMPP IBIAS ENB gate VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+XMOFF gate ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends lobuf

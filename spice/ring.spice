@@ -1,0 +1,36 @@
+* double-balanced commutating ring, four switches of four units
+.subckt ring RFP RFN IFP IFN LOP LON VSS
+
+* switch A: RFP to IFP on LO+
+XMA1 RFP LOP IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12   $ 120 um a switch, 16 ohm at Vgs = 0.8 V with the source at Vocm (tt)
+XMA2 RFP LOP IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMA3 RFP LOP IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMA4 RFP LOP IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
+
+* switch B: RFN to IFN on LO+
+XMB1 RFN LOP IFN VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMB2 RFN LOP IFN VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMB3 RFN LOP IFN VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMB4 RFN LOP IFN VSS sg13_lv_nmos w=30u l=0.13u ng=12
+
+* switch C: RFP to IFN on LO-
+XMC1 RFP LON IFN VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMC2 RFP LON IFN VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMC3 RFP LON IFN VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMC4 RFP LON IFN VSS sg13_lv_nmos w=30u l=0.13u ng=12
+
+* switch D: RFN to IFP on LO-
+XMD1 RFN LON IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMD2 RFN LON IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMD3 RFN LON IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XMD4 RFN LON IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
+
+* wire loads, 4x4 array with mirrored LO runs
+* Wider switches gained little, because the CML output pole then eats the gate swing.
+XCW1 LOP VSS cparasitic c=8f
+XCW2 LON VSS cparasitic c=8f
+XCW3 RFP VSS cparasitic c=6f
+XCW4 RFN VSS cparasitic c=6f
+XCW5 IFP VSS cparasitic c=6f
+XCW6 IFN VSS cparasitic c=6f
+.ends ring

@@ -1,0 +1,43 @@
+* drawn core, CML LO buffer driving the switching ring through AC-coupled gates
+.include lobuf.spice
+.include ring.spice
+
+.subckt rx_core RFP RFN IFP IFN LOIP LOIN IBLO EN ENB VDDA VSS
+Xbuf LOIP LOIN cmlp cmln IBLO EN ENB VDDA VSS lobuf
+Xring RFP RFN IFP IFN lop lon VSS ring
+
+* gate coupling, bottom plate on the CML side
+XCCP lop cmlp cap_cmim w=36u l=36u   $ 1.9 pF against 0.2 to 0.4 pF of eight switch units
+XCCN lon cmln cap_cmim w=36u l=36u
+XRBP lop gbias VSS rppd w=0.5u l=7.5u b=0   $ 4 kohm, 9 ns with the coupling cap, so the gate mean settles well inside 50 ns
+XRBN lon gbias VSS rppd w=0.5u l=7.5u b=0
+
+* replica current, a third of IBLO
+XMRN pmir IBLO VSS VSS sg13_lv_nmos w=2.2u l=0.3u ng=1   $ IBLO sits one footer drop above the diode, so this is narrower than a third
+XMRP1 pmir pmir VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=8   $ weak inversion, because gbias comes within 70 mV of VDDA at ss_cold
+XMRP2 gbias pmir VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=8
+
+* threshold replica, one finger of a switch unit with its source at VDDA/3
+* Its 30 uA puts gbias about 0.1 V above Vocm + Vt, where the gain peaks. The divider
+* top is shortened to absorb that current, which scales with VDDA over rppd like the divider.
+XMREP gbias gbias vrs VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+XRS1 VDDA vrs VSS rppd w=0.5u l=15.8u b=0
+XRS2 vrs rsw VSS rppd w=0.5u l=18u b=0
+XRS3 vrs rsw VSS rppd w=0.5u l=18u b=0
+XRS4 vrs rsw VSS rppd w=0.5u l=18u b=0
+XMRS rsw EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ wide, it carries the 130 uA divider and replica current
+XCGB gbias VSS cap_cmim w=18u l=18u   $ 0.5 pF, holds gbias against the 2fLO common mode from the gate lines
+
+* power-down, gate bias to VSS and mirror cut
+XMRO gbias ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMRU pmir EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMIO IBLO ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ IBLO floats to 0.5 V on PMOS leakage at ff_hot and opens the mirror against XMRU
+
+* wire loads
+XCLP lop VSS cparasitic c=12f
+XCLN lon VSS cparasitic c=12f
+XCBP cmlp VSS cparasitic c=15f
+XCBN cmln VSS cparasitic c=15f
+XCIP LOIP VSS cparasitic c=5f
+XCIN LOIN VSS cparasitic c=5f
+.ends rx_core

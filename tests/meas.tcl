@@ -1,0 +1,258 @@
+#!/usr/bin/env tclsh
+# Known-answer tests of the measurement procedures in meas/
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas signal.tcl]
+source [file join $root meas common.tcl]
+
+set passed 0
+set failed 0
+set pi [expr {acos(-1)}]
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAILED $name"
+    }
+}
+
+proc must_fail {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAILED $name: no error"
+    }
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# uneven steps alternate between two sizes, like a simulator's
+proc sampled {expression stop shortStep longStep} {
+    set times {}
+    set values {}
+    set t 0.0
+    set i 0
+    while {$t <= $stop} {
+        lappend times $t
+        lappend values [expr [string map [list @t $t] $expression]]
+        set t [expr {$t + ($i % 2 ? $longStep : $shortStep)}]
+        incr i
+    }
+    if {[lindex $times end] < $stop} {
+        lappend times $stop
+        lappend values [expr [string map [list @t $stop] $expression]]
+    }
+    return [list $times $values]
+}
+
+# tone amplitude and phase
+lassign [sampled {0.3 * cos(2 * acos(-1) * 40e6 * @t + 30.0 * acos(-1) / 180)} 100e-9 0.1e-9 0.23e-9] t v
+lassign [signal::tone $t $v 40e6 25e-9 75e-9] amplitude phase
+check "tone amplitude 0.3" {[near $amplitude 0.3 3e-4]}
+check "tone phase 30" {[near $phase 30.0 0.2]}
+
+set negative {}
+foreach x $v { lappend negative [expr {-$x}] }
+lassign [signal::tone $t $negative 40e6 25e-9 75e-9] amplitude phase
+check "inverted tone reads -150" {[near [signal::wrap180 $phase] -150.0 0.2]}
+
+set doubled {}
+foreach x $v { lappend doubled [expr {2.0 * $x}] }
+check "doubled tone reads 0.6" {[near [lindex [signal::tone $t $doubled 40e6 25e-9 75e-9] 0] 0.6 6e-4]}
+
+# a 5.8 GHz carrier with coarse uneven steps
+lassign [sampled {0.5 * sin(2 * acos(-1) * 5.8e9 * @t)} 10e-9 2e-12 3e-12] t v
+lassign [signal::tone $t $v 5.8e9 2e-9 [expr {2e-9 + 29 / 5.8e9}]] amplitude phase
+check "carrier amplitude 0.5" {[near $amplitude 0.5 5e-4]}
+check "carrier sine reads -90" {[near $phase -90.0 0.5]}
+check "no tone at the second harmonic" {[lindex [signal::tone $t $v 11.6e9 2e-9 7e-9] 0] < 5e-3}
+
+# refusals
+must_fail "step too long for the tone" { signal::tone $t $v 58e9 2e-9 7e-9 }
+must_fail "window outside the record" { signal::tone $t $v 5.8e9 2e-9 20e-9 }
+must_fail "empty window" { signal::mean $t $v 5e-9 5e-9 }
+must_fail "unequal lists" { signal::tone [lrange $t 1 end] $v 5.8e9 2e-9 7e-9 }
+
+# mean and value at an instant
+lassign [sampled {0.2 + 0.1 * sin(2 * acos(-1) * 40e6 * @t)} 60e-9 0.1e-9 0.3e-9] t v
+check "mean 0.2 over whole periods" {[near [signal::mean $t $v 10e-9 60e-9] 0.2 1e-4]}
+check "value at 12.5 ns" {[near [signal::at $t $v 12.5e-9] 0.2 2e-3]}
+
+# ring phase: IF lags the RF-LO beat by 25 degrees
+set rfPhase 70.0
+set loPhase -40.0
+set ifPhase [expr {$rfPhase - $loPhase - 25.0}]
+check "ring lag of 25 reads 25" {[near [signal::wrap180 [expr {$rfPhase - $loPhase - $ifPhase}]] 25.0 1e-9]}
+check "swapped IF reads near 180" {abs([signal::wrap180 [expr {$rfPhase - $loPhase - ($ifPhase + 180.0)}]]) > 150.0}
+check "wrap 190 to -170" {[near [signal::wrap180 190.0] -170.0 1e-9]}
+check "wrap -190 to 170" {[near [signal::wrap180 -190.0] 170.0 1e-9]}
+
+# beat frequency with carrier ripple on top
+lassign [sampled {0.2 * cos(2 * acos(-1) * 40e6 * @t + 1.0) + 0.02 * cos(2 * acos(-1) * 5.8e9 * @t)} 160e-9 10e-12 17e-12] t v
+check "peak at 40 MHz" {[near [signal::peak_frequency $t $v 10e6 100e6 10e-9 160e-9] 40e6 40e3]}
+lassign [sampled {0.2 * cos(2 * acos(-1) * 20e6 * @t)} 160e-9 10e-12 17e-12] t v
+check "peak at 20 MHz" {[near [signal::peak_frequency $t $v 10e6 100e6 10e-9 160e-9] 20e6 20e3]}
+
+# worst of two peaks, both orders
+check "lower peak second" {[signal::lower_peak lop {0.1 1.0 0.3} lon {0.2 0.8 0.1}] eq {0.8 lon}}
+check "lower peak first" {[signal::lower_peak lop {0.2 0.8 0.1} lon {0.1 1.0 0.3}] eq {0.8 lop}}
+
+# all-off fraction of two antiphase waves, each below 0.3 for a quarter of its cycle
+lassign [sampled {0.5 + 0.5 * sin(2 * acos(-1) * 1e9 * @t)} 3e-9 1e-12 1e-12] t first
+lassign [sampled {0.5 - 0.5 * sin(2 * acos(-1) * 1e9 * @t)} 3e-9 1e-12 1e-12] t second
+set level [expr {0.5 + 0.5 * sin(acos(-1) / 4.0)}]
+check "both below 0.85 for half the cycle" {[near [signal::fraction_below $t [list $first $second] $level 1e-9 3e-9] 0.5 0.01]}
+check "both below 0.4 never" {[near [signal::fraction_below $t [list $first $second] 0.4 1e-9 3e-9] 0.0 1e-9]}
+
+# edges: rises through 0.6 at 3 ns, falls through it at 13 ns
+set t {0 1e-9 2e-9 4e-9 10e-9 12e-9 14e-9 20e-9}
+set v {0 0 0 1.2 1.2 1.2 0 0}
+check "rising crossing at 3 ns" {[near [crossing $t $v 0.6 rise] 3e-9 1e-15]}
+check "falling crossing at 13 ns" {[near [crossing $t $v 0.6 fall] 13e-9 1e-15]}
+must_fail "no crossing above the swing" { crossing $t $v 1.5 rise }
+must_fail "figure of nan" { figure broken nan }
+must_fail "figure of text" { figure broken abc }
+
+# tables
+set directory [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] meas-test-[pid]]
+file mkdir $directory
+set path [file join $directory tone.dat]
+set channel [open $path w]
+puts $channel " time v(ifp) v(ifn)"
+lassign [sampled {0.2 * cos(2 * acos(-1) * 40e6 * @t - acos(-1) / 3)} 100e-9 0.1e-9 0.17e-9] t v
+foreach ti $t vi $v {
+    puts $channel [format " %.15e %.15e %.15e" $ti [expr {0.4 + $vi / 2}] [expr {0.4 - $vi / 2}]]
+}
+close $channel
+set table [signal::read_table $path]
+set difference [signal::difference [signal::column $table v(ifp)] [signal::column $table v(ifn)]]
+lassign [signal::tone [signal::column $table time] $difference 40e6 25e-9 75e-9] amplitude phase
+check "table tone 0.2 at -60" {[near $amplitude 0.2 2e-4] && [near $phase -60.0 0.2]}
+must_fail "missing vector" { signal::column $table v(lop) }
+file delete -force $directory
+
+foreach case {garbled.dat nan.dat noheader.dat absent.dat} {
+    must_fail "table $case" { signal::read_table [file join $root tests cases $case] }
+}
+
+# bench scripts on synthetic records with known answers
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel " [join $names { }]"
+    foreach row $rows {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+}
+
+proc run_script {script directory} {
+    global root env
+    set env(SIGNOFF_DIR) $directory
+    set env(SIGNOFF_VDD) 1.2
+    set env(SIGNOFF_VDDD) 1.2
+    set status [catch {exec tclsh [file join $root meas $script]} output]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures]
+}
+
+set directory [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] meas-scripts-[pid]]
+file mkdir $directory
+
+# isolation: 0.5 V LO fundamental from 50 ohm is 0.625 mW; 1 mV and 2 mV on the two
+# 50 ohm halves carry 50 nW, so 40.97 dB
+set rows {}
+for {set i 0} {$i <= 20000} {incr i} {
+    set t [expr {$i * 1e-12}]
+    set w [expr {2 * $pi * 5.8e9 * $t}]
+    lappend rows [list $t [expr {0.5 * cos($w)}] [expr {1e-3 * cos($w + 0.3)}] [expr {-2e-3 * cos($w + 0.3)}] [expr {0.004 + 1e-4 * sin($w)}]]
+}
+write_table [file join $directory iso.dat] {time loemf rfp1 rfp2 ifd} $rows
+lassign [run_script iso.tcl $directory] status figures
+check "iso runs" {$status == 0}
+check "iso 40.97 dB" {[dict exists $figures lo_rf_db] && [near [dict get $figures lo_rf_db] 40.969 0.02]}
+check "iso offset 4 mV" {[dict exists $figures if_offset_mv] && [near [dict get $figures if_offset_mv] 4.0 0.01]}
+check "iso available -2.04 dBm" {[dict exists $figures lo_available_dbm] && [near [dict get $figures lo_available_dbm] -2.041 0.01]}
+
+# conversion: 10 mV at the primary, 30 mV EMF, 60 mV IF lagging the ring beat by 30 degrees
+set rows {}
+set release 20e-9
+for {set i 0} {$i <= 40000} {incr i} {
+    set t [expr {$i * 2e-12}]
+    set wl [expr {2 * $pi * 5.8e9 * $t}]
+    set wr [expr {2 * $pi * 5.84e9 * $t}]
+    set wi [expr {2 * $pi * 40e6 * $t}]
+    set rf [expr {8e-3 * cos($wr + 0.7)}]
+    set lop [expr {0.95 + 0.3 * cos($wl - 0.2)}]
+    set lon [expr {0.95 - 0.3 * cos($wl - 0.2)}]
+    set if [expr {60e-3 * cos($wi + 0.7 + 0.2 - 30.0 * $pi / 180) - 1e-3}]
+    set clamp [expr {$t < $release ? 1.2 : 0.0}]
+    set idd [expr {$t < $release - 5e-9 ? 9e-3 : 8e-3}]
+    set cm [expr {$t < $release + 1e-9 ? 0.41 : 0.4}]
+    lappend rows [list $t $if $cm $rf $lop $lon [expr {$lop - $lon}] 0.4 [expr {10e-3 * cos($wr)}] [expr {30e-3 * cos($wr)}] $idd $clamp 0.45]
+}
+set names {time ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt}
+write_table [file join $directory conv.dat] $names $rows
+lassign [run_script conv.tcl $directory] status figures
+check "conv runs" {$status == 0}
+foreach {name expected tolerance} {
+    gain_db 15.563 0.01 gain_emf_db 6.021 0.01 if_phase_deg 30.0 0.3 if_offset_mv -1.0 0.01
+    gate_peak_vgs 0.85 0.002 gate_overdrive 0.4 0.002 all_off_fraction 0.0 1e-9
+    release_bias_error_pct 0.0 0.01 release_cm_error_mv 10.0 0.05 release_ns 20.0 0.01
+} {
+    check "conv $name $expected" {[dict exists $figures $name] && [near [dict get $figures $name] $expected $tolerance]}
+}
+
+# the same record with the IF pins swapped reads near 180
+set swapped {}
+foreach row $rows {
+    lset row 1 [expr {-[lindex $row 1]}]
+    lappend swapped $row
+}
+write_table [file join $directory conv.dat] $names $swapped
+lassign [run_script conv.tcl $directory] status figures
+check "swapped IF reads -150" {[dict exists $figures if_phase_deg] && [near [dict get $figures if_phase_deg] -150.0 0.3]}
+
+# a record that ends before its window must fail
+write_table [file join $directory conv.dat] $names [lrange $rows 0 20000]
+lassign [run_script conv.tcl $directory] status figures
+check "short conversion record fails" {$status != 0 && ![dict exists $figures gain_db]}
+file delete [file join $directory conv.dat]
+lassign [run_script conv.tcl $directory] status figures
+check "missing conversion record fails" {$status != 0}
+# chirp: a 40 MHz beat lagging the ring product by 30 degrees, RF 40 MHz above the LO,
+# then the same with RF 40 MHz below
+foreach {case rfFrequency expectedSide} {above 5.84e9 40.0 below 5.76e9 -40.0} {
+    set rows {}
+    for {set i 0} {$i <= 100000} {incr i} {
+        set t [expr {$i * 3e-12}]
+        set rfArgument [expr {2 * $pi * $rfFrequency * $t + 0.4}]
+        set loArgument [expr {2 * $pi * 5.8e9 * $t - 0.1}]
+        set beatArgument [expr {abs($rfArgument - $loArgument)}]
+        lappend rows [list $t [expr {0.05 * cos($beatArgument - 30.0 * $pi / 180)}] [expr {0.01 * cos($rfArgument)}] [expr {0.6 * cos($loArgument)}]]
+    }
+    write_table [file join $directory chirp.dat] {time ifd rfd lod} $rows
+    lassign [run_script chirp.tcl $directory] status figures
+    check "chirp $case runs" {$status == 0}
+    check "chirp $case beat 40 MHz" {[dict exists $figures beat_error_pct] && [dict get $figures beat_error_pct] < 0.1}
+    check "chirp $case lag 30" {[dict exists $figures if_phase_deg] && [near [dict get $figures if_phase_deg] 30.0 1.0]}
+    check "chirp $case sideband" {[dict exists $figures rf_minus_lo_mhz] && [near [dict get $figures rf_minus_lo_mhz] $expectedSide 2.0]}
+}
+file delete [file join $directory chirp.dat]
+lassign [run_script chirp.tcl $directory] status figures
+check "missing chirp record fails" {$status != 0}
+file delete -force $directory
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
