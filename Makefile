@@ -28,7 +28,8 @@ signoff: all
 		start=$$(date +%s); \
 		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
 		cat build/$$(basename $$config .toml).signoff.log; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s, exit $$code"; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s, exit $$code; wall time of each bench run:"; \
+		tclsh bench/runtimes.tcl build/signoff/$$(basename $$config .toml) || status=1; \
 		last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
 		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 		[ $$code -eq 0 ] || status=1; \

@@ -31,7 +31,7 @@ RLO loemf lo_p1 50
 Xlobalun lo_p1 0 lo_s1 vlocm loin balun lp=0.5n ls=2n cp=0.1p cs=0.34p
 
 * DC step into the CML input before the LO starts, for the LO-path sign at the CML outputs
-VSTEP lo_s1 loip PULSE(0 50m 400n 1n 1n 100n 1)
+VSTEP loip lo_s1 PULSE(0 50m 400n 1n 1n 100n 1)
 
 * RF at LO + 40 MHz, -30 dBm available from 100 ohm differential
 VRFP rfemfp 0 SIN(0 14.14m 5.84g {tlo})

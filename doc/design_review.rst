@@ -18,4 +18,68 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - Failing case
      - Fix
      - Test or run
-STATUS_ROWS
+   * - 1
+     - A
+     - ss_hot with the LO running: a constant-gm CML tail makes the swing move 2.2× between ss_cold and ss_hot, and the rounded gate waveform leaves every switch off for about a third of the cycle, so the gain falls to about 11 dB.
+     - The CML tail follows 0.45·VDDA over an rppd string matched to its loads (constant swing). Simulation then showed that DC-coupled gates cannot reach Vt + 0.25 V at the slow corners at all, so the gates are now AC-coupled and biased from a switch replica (case 14).
+     - conv prints gate_peak_vgs, gate_overdrive (stretch row, at least 0.25 V) and all_off_fraction at every corner. The crossings run is not done yet and is listed as open.
+   * - 2
+     - A
+     - ss_hot, two tones at −30 dBm: with RF = 800 Ω and 0.7 GHz GBW the loop gain at 40 MHz is about 1.5 and the input pair alone leaves about +2 dBm IIP3.
+     - RF = 470 Ω, CF = 1.5 pF, OTA unity-gain frequency 1.4 to 1.9 GHz over the corners (OTA alone).
+     - model.iip3_dbm and the transistor two-tone are not built yet and are listed as open.
+   * - 3
+     - A
+     - The model reads 6 to 10 dB above the transistors if it has a DC Ron and an ideal virtual ground.
+     - The model's TIA is to be the OTA's A0, GBW and second pole closed around RF, CF and Cin, with the switch conductance from a ring transient driven by the CML.
+     - The model is not built yet and is listed as open.
+   * - 4
+     - A
+     - Gain divided by the source EMF and gain divided by the primary voltage differ by 3.5 to 10 dB, so the budget could not be checked.
+     - conv refers gain_db to the RF balun primary and prints gain_emf_db beside it.
+     - conv at every corner; the measurement test feeds 10 mV at the primary and 30 mV of EMF and expects 15.56 dB and 6.02 dB.
+   * - 5
+     - A
+     - ss_cold wake: an adc_bridge with separate thresholds hands x to Icarus, a 0→x→1 clock edge counts twice, and the clamp opens near 350 ns while wake_clamp still passes.
+     - Every adc_bridge has in_low = in_high = vddd/2, and every dac_bridge has 100 ps edges and out_undef at a rail.
+     - conv (every corner) and wake print release_clocks, held to 34 ± 1 by the project rows release_clocks_conv and release_clocks_wake. The logic bench is not built yet.
+   * - 6
+     - A
+     - ff_hot power-down: the start-up injector conducts from the power-down switch, about 50 µA against the 10 µA limit, and a partly-on injector after start-up shifts the current unseen.
+     - The injector and its pull-up are gated by EN, and every divider opens in power-down.
+     - idd_pd at ff_hot (4.2 µA); start prints injector_ua, held below 0.2 µA by the project row injector_off. The planted fault that removes the gating is not written yet.
+   * - 7
+     - A
+     - A polarity figure referred to the balun inputs carries the carrier phase of both paths and can read 88° on a correct macro.
+     - θ is referred to the ring; the LO path and balun signs are printed apart.
+     - function_polarity at every corner (30° to 40°); project rows lo_path_sign, rf_balun_sign and lo_balun_sign; the measurement test with the IF swapped reads −150°. Planted swaps are not written yet.
+   * - 8
+     - B
+     - beat_error_pct and gain_error_db are blind to sign: a reversed chirp or swapped IF reads 0% error.
+     - chirp prints θ and the sign of fRF − fLO; the model bench is to print its own θ.
+     - chirp at typical with the project row chirp_sideband; the measurement test with RF below the LO reads −40 MHz. The model part is not built yet.
+   * - 9
+     - A
+     - With every switch off the TIA crossover moves to 150 to 250 MHz and the margin falls to about 42°.
+     - loop reports the worst of three source states (one phase on, all off, commutated-equivalent resistor).
+     - loop at every corner; the worst is 59.8° DM and 80.0° CM, both at ss_cold, in the all-off state.
+   * - 10
+     - B
+     - Held-phase noise and bandwidth benches with the balun in place see the source 48 dB down at 40 MHz.
+     - Held-phase benches replace the balun and source by an rppd equal to the commutated source.
+     - noise and ifbw at every corner (89 MHz at ss_cold). The held gain times 2/π reads 19.7 dB against 15.7 dB from conv at typical, 4 dB apart against the 1 dB the plan asks, and the IF sweep at 20, 40 and 60 MHz is not run yet. Both are listed as open.
+   * - 11
+     - C
+     - conv with the LO running from enable resolves 0.8 µs at 5.8 GHz, and CI would not fit in 30 minutes.
+     - Only conv and wake carry the sequencer, and conv holds the LO and RF idle until 100 ns before the clamp opens.
+     - conv and chirp print timepoints (about 147,000 for conv); CI prints the wall time of every bench run. conv takes about 7 minutes a corner, above the 5 minute budget.
+   * - 12
+     - A
+     - The sequencer opens the clamp at a fixed count (680 ns). A bias that reaches 2% only at 900 ns passes bias_startup, wake_clamp, wake_bias and wake_cm, which are sampled at 1 µs, while the IF is released early.
+     - conv (every corner) and wake also measure the supply current and the IF common mode at the instant the clamp opens.
+     - Project rows release_bias_conv, release_cm_conv, release_bias_wake and release_cm_wake (2%, 10 mV). Worst so far 1.4% at ss_cold and 6.1 mV at tt, in conv.
+   * - 13
+     - A
+     - IIP3 judged on a model with linear switches misses the switches' own distortion; a TIA at +2 dBm and a ring at +3 dBm give about −0.5 dBm together while the row prints +2 dBm.
+     - The model's third-order term is to come from a two-tone conversion through the transistor ring and TIA together, driven by the CML at the same corner.
+     - The model is not built yet; the rule stands in its open item.

@@ -23,3 +23,64 @@ With a 24 µm input pair the CML tail node fell to 0.07 V at ss_cold, against 0.
 A sweep then looked better at ss_cold (8.8 dB) only because the starved tail shrank the swing and
 raised the gate mean. Widening the pair to 48 µm and the tail to 280 µm raised the tail node to
 0.11 V. With the gates AC-coupled, the CML levels were rebalanced for headroom.
+
+Power-down current through the replica mirror
+---------------------------------------------
+
+The first power-down run of the whole macro read 93 µA at ff_hot against the 10 µA limit. In
+power-down the LO buffer's bias input IBLO has no path to either rail, so PMOS leakage floated it to
+0.52 V. That turned on the NMOS that mirrors IBLO into the gate-bias replica, while the power-down
+PMOS held the top of that mirror at VDDA. An NMOS on ENB now holds IBLO at VSS in power-down, and the
+macro draws 4.2 µA at ff_hot.
+
+The 304 µm CML tail leaked about 10 µA at ff_hot with its gate grounded. It now sits on a footer
+switch on EN, with a scaled copy under the mirror diode so that the 1:38 ratio still holds.
+
+TIA output common mode latched at VDDA
+--------------------------------------
+
+The TIA's operating point settled with both outputs at VDDA. A high output common mode reaches the
+OTA inputs through the feedback resistors and cuts off the PMOS input pair, and then nothing pulls
+the first-stage outputs up. A fixed 20 µA PMOS current into each first-stage output keeps the second
+stage on. The same hazard exists at enable, which the wake bench covers.
+
+TIA phase margin with every switch off
+--------------------------------------
+
+With all switches off (LO idle, and part of each cycle at ss_hot) the differential margin was 40.9°
+at ff_hot. The feedback network (RF with CF, and the 4 pF across the inputs) has a pole near 35 MHz
+and a zero near 226 MHz, which cost about 37° at crossover. The nulling resistor was raised from 100
+to 500 Ω, which places a left-half-plane zero near 0.5 GHz, and the worst margin is now 59.8° (ss_cold).
+
+Beta multiplier and CML reference
+---------------------------------
+
+The first beta-multiplier PMOS (8 µm by 2 µm) needed 0.6 to 0.9 V of source-gate voltage and left
+the mirror close to triode at ss_cold. It was widened to 16 µm at 1 µm.
+
+The loop that forces 0.45·VDDA across the CML reference had about 1% systematic error from a
+drain-voltage mismatch between a 1 µm load and a 0.5 µm reference PMOS. Both are now 1 µm long.
+With a 10 µA tail into its 2 pF compensation the loop then took 365 ns to settle at ss_cold. A larger
+tail brought that to 166 ns with at least 58° of margin.
+
+Sequencer outputs unknown during reset
+--------------------------------------
+
+With rst_n low from time zero the asynchronous-reset flops saw no edge in Icarus, so en_bias read x
+during reset. The outputs are now gated by rst_n as well.
+
+Testbench slips
+---------------
+
+The start-up bench first read a core stuck at zero current as settled, because its last
+out-of-band time was the start of the run. It now reports such a core as never settled (2e6 ns),
+which a run without the injector shows at ss_cold.
+
+The conversion bench first ran its transient with a 1 ps print step, which ngspice also takes as the
+largest time step, so the run took more than 10 minutes at typical. The print step is now 1 ns, and
+the time step during the LO is set by the truncation error (at most 3.2 ps was seen).
+
+The LO-path sign first read −1 at every corner. The step source in the bench was connected with its
+positive node toward the balun, so it stepped the CML input down. The source now steps the input up.
+The same sign check first looked at the switch gates 90 ns after the step, by which time the gate
+coupling network (9 ns) has let the step decay, so it now reads the CML outputs.
