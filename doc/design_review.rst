@@ -7,6 +7,10 @@ worst corner, the sequencer's edges, the CPU time of the longest run) and report
 they could show. A second reading of the plan against the specification added two more cases
 (12 and 13). The plan was fixed for every case, and no limit of the specification was eased.
 
+The first cut's simulation then showed that the switch gates cannot be driven DC-coupled (case 14).
+The gate coupling that replaced it was reviewed in the same way by a reviewer who had no part in it,
+with simulations of the changed core at ss_cold, ss_hot and ff_hot, which gave cases 15 to 17.
+
 Severity A breaks a binding row, B breaks a stretch row or hides a fault, C costs time.
 
 .. list-table::
@@ -83,3 +87,23 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - IIP3 judged on a model with linear switches misses the switches' own distortion; a TIA at +2 dBm and a ring at +3 dBm give about −0.5 dBm together while the row prints +2 dBm.
      - The model's third-order term is to come from a two-tone conversion through the transistor ring and TIA together, driven by the CML at the same corner.
      - The model is not built yet; the rule stands in its open item.
+   * - 14
+     - A
+     - ss_cold and ss_hot with the LO running: switch gates driven DC-coupled from the CML can never rise above VDDA while the switch sources sit at VDDA/3, so Vgs stops at 0.72 V against a 0.55 V threshold at ss_cold. The first cut read an all-off fraction of 48% and about 3.4 dB of gain at ss_cold. This was found in the first cut's simulation, not in the review of the plan.
+     - The gates are AC-coupled through 1.9 pF cmim and biased through 4 kΩ from a diode-connected switch replica whose source sits at VDDA/3, so the gate mean follows Vocm + Vt. VLOCM moved to 0.85·VDDA for CML tail headroom. The changed part was reviewed again, which gave cases 15 to 17.
+     - conv at every corner: gain 13.1 dB at ss_hot and 14.3 dB at ss_cold, gate_overdrive 0.26 V at ss_cold, all_off_fraction 0. idd_pd at ff_hot covers the new power-down paths.
+   * - 15
+     - B
+     - The replica's source comes from its own divider, not from the ring's real DC level, and the TIA holds the ring 26 mV below its Vocm divider at ff_hot. The gate overlap then spreads from 0.10 V (ss_cold) to 0.25 V (ff_hot), and a replica error of −7 mV at ss_cold fails the gate_overdrive stretch row. The replica is one 2.5 µm finger, whose mismatch alone can reach that.
+     - None yet. The replica is to return its current into a copy of the ring's common mode and to use several fingers inside the switch array.
+     - gate_overdrive (stretch) at every corner. A mismatch run of the overlap is not built yet and is listed as open.
+   * - 16
+     - C
+     - When the LO starts, the 2fLO ripple on the CML tail kicks the tail-mirror gate by 20 mV, the supply current steps by 19% and the gate lines and gbias follow, so recovery takes 70 to 90 ns instead of the 9 ns RC of the gate network. That leaves little of the 100 ns LO lead at ss_cold (release_bias_conv read 1.36%).
+     - A 2 pF cmim now holds the tail-mirror gate. A larger gbias capacitor was not added, because it would slow the wake-up of case 17.
+     - release_bias_conv and release_cm_conv at every corner.
+   * - 17
+     - C
+     - gbias is held at VSS in power-down and charges at about 4 mV/ns at ss_cold, so it settles about 560 ns after enable, 50 ns before conv starts the LO. It is the slowest node of the wake-up.
+     - None yet. A stronger replica current during the sequencer count is the intended fix.
+     - release_bias_conv and release_cm_conv at every corner, and wake at ss_cold, would see a late gbias.

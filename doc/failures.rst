@@ -36,6 +36,16 @@ macro draws 4.2 µA at ff_hot.
 The 304 µm CML tail leaked about 10 µA at ff_hot with its gate grounded. It now sits on a footer
 switch on EN, with a scaled copy under the mirror diode so that the 1:38 ratio still holds.
 
+LO start kicks the CML tail mirror
+----------------------------------
+
+When the LO starts, the 2fLO ripple on the CML tail couples through the 304 µm tail's gate-drain
+capacitance into the mirror gate, which sits behind a 2 µm pass gate. The gate rose by 20 mV at
+ss_cold, the supply current stepped by 19%, and the gate lines and their bias followed, so the
+macro needed 70 to 90 ns to recover from the LO start. conv at ss_cold read 1.36% of supply current
+error at the instant the clamp opens. A 2 pF cmim on the mirror gate brought that to 0.31% (and the
+common-mode error from 6.1 to 3.3 mV) at a cost of 0.13 dB of gain.
+
 TIA output common mode latched at VDDA
 --------------------------------------
 

@@ -22,4 +22,5 @@ XMFD dfoot EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMPN IBIAS EN gate VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMPP IBIAS ENB gate VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XMOFF gate ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCG gate VSS cap_cmim w=36u l=36u   $ 2 pF, holds the mirror gate against the 2fLO kick through the tail's Cgd when the LO starts
 .ends lobuf
