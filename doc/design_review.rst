@@ -100,8 +100,8 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 16
      - C
      - When the LO starts, the 2fLO ripple on the CML tail kicks the tail-mirror gate by 20 mV, the supply current steps by 19% and the gate lines and gbias follow, so recovery takes 70 to 90 ns instead of the 9 ns RC of the gate network. That leaves little of the 100 ns LO lead at ss_cold (release_bias_conv read 1.36%).
-     - A 2 pF cmim now holds the tail-mirror gate. A larger gbias capacitor was not added, because it would slow the wake-up of case 17.
-     - release_bias_conv and release_cm_conv at every corner.
+     - A 2 pF cmim now holds the tail-mirror gate, behind a pass gate widened so that it charges quickly at wake-up. A larger gbias capacitor was not added, because it would slow the wake-up of case 17.
+     - release_bias_conv and release_cm_conv at every corner (0.31% and 3.3 mV at ss_cold after the fix).
    * - 17
      - C
      - gbias is held at VSS in power-down and charges at about 4 mV/ns at ss_cold, so it settles about 560 ns after enable, 50 ns before conv starts the LO. It is the slowest node of the wake-up.

@@ -46,6 +46,12 @@ macro needed 70 to 90 ns to recover from the LO start. conv at ss_cold read 1.36
 error at the instant the clamp opens. A 2 pF cmim on the mirror gate brought that to 0.31% (and the
 common-mode error from 6.1 to 3.3 mV) at a cost of 0.13 dB of gain.
 
+The same capacitor then slowed the wake-up with the LO idle: the supply current at the instant the
+clamp opens was 1.09% from its settled value at ss_cold, against 0.005% before. Both halves of the
+2 µm pass gate in front of the mirror gate sit near mid-supply at 1.08 V, so the gate charged
+through a large resistance. The pass gate is now 8 µm (NMOS) and 16 µm (PMOS), and the error is back
+to 0.005%.
+
 TIA output common mode latched at VDDA
 --------------------------------------
 

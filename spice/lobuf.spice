@@ -19,8 +19,8 @@ XMFT tfoot EN VSS VSS sg13_lv_nmos w=152u l=0.13u ng=38   $ about 10 mV at 3.5 m
 XMFD dfoot EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * power-down, the mirror gate is opened from the diode and grounded
-XMPN IBIAS EN gate VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMPP IBIAS ENB gate VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+XMPN IBIAS EN gate VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ wide, both halves sit near mid-supply and would otherwise be a slow resistor into the gate cap
+XMPP IBIAS ENB gate VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XMOFF gate ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCG gate VSS cap_cmim w=36u l=36u   $ 2 pF, holds the mirror gate against the 2fLO kick through the tail's Cgd when the LO starts
 .ends lobuf
