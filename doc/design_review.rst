@@ -76,12 +76,12 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - C
      - conv with the LO running from enable resolves 0.8 µs at 5.8 GHz, and CI would not fit in 30 minutes.
      - Only conv and wake carry the sequencer, and conv holds the LO and RF idle until 100 ns before the clamp opens.
-     - conv and chirp print timepoints (about 147,000 for conv); CI prints the wall time of every bench run. conv takes about 7 minutes a corner, above the 5 minute budget.
+     - conv and chirp print timepoints (143,000 to 152,000 for conv); CI prints the wall time of every bench run. conv took 317 to 334 s a corner in the CI run of 2026-12-24, above the 5 minute budget.
    * - 12
      - A
      - The sequencer opens the clamp at a fixed count (680 ns). A bias that reaches 2% only at 900 ns passes bias_startup, wake_clamp, wake_bias and wake_cm, which are sampled at 1 µs, while the IF is released early.
      - conv (every corner) and wake also measure the supply current and the IF common mode at the instant the clamp opens.
-     - Project rows release_bias_conv, release_cm_conv, release_bias_wake and release_cm_wake (2%, 10 mV). Worst so far 1.4% at ss_cold and 6.1 mV at tt, in conv.
+     - Project rows release_bias_conv, release_cm_conv, release_bias_wake and release_cm_wake (2%, 10 mV). Worst in the CI run of 2026-12-24: 0.14% at ss_cold and 7.3 mV at tt, in conv; 0.005% and 0.007 mV in wake.
    * - 13
      - A
      - IIP3 judged on a model with linear switches misses the switches' own distortion; a TIA at +2 dBm and a ring at +3 dBm give about −0.5 dBm together while the row prints +2 dBm.
@@ -91,7 +91,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ss_cold and ss_hot with the LO running: switch gates driven DC-coupled from the CML can never rise above VDDA while the switch sources sit at VDDA/3, so Vgs stops at 0.72 V against a 0.55 V threshold at ss_cold. The first cut read an all-off fraction of 48% and about 3.4 dB of gain at ss_cold. This was found in the first cut's simulation, not in the review of the plan.
      - The gates are AC-coupled through 1.9 pF cmim and biased through 4 kΩ from a diode-connected switch replica whose source sits at VDDA/3, so the gate mean follows Vocm + Vt. VLOCM moved to 0.85·VDDA for CML tail headroom. The changed part was reviewed again, which gave cases 15 to 17.
-     - conv at every corner: gain 13.1 dB at ss_hot and 14.3 dB at ss_cold, gate_overdrive 0.26 V at ss_cold, all_off_fraction 0. idd_pd at ff_hot covers the new power-down paths.
+     - conv at every corner: gain 13.1 dB at ss_hot and 14.1 dB at ss_cold, gate_overdrive 0.25 V at ss_cold (CI run of 2026-12-24), all_off_fraction 0. idd_pd at ff_hot covers the new power-down paths.
    * - 15
      - B
      - The replica's source comes from its own divider, not from the ring's real DC level, and the TIA holds the ring 26 mV below its Vocm divider at ff_hot. The gate overlap then spreads from 0.10 V (ss_cold) to 0.25 V (ff_hot), and a replica error of −7 mV at ss_cold fails the gate_overdrive stretch row. The replica is one 2.5 µm finger, whose mismatch alone can reach that.
@@ -101,7 +101,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - C
      - When the LO starts, the 2fLO ripple on the CML tail kicks the tail-mirror gate by 20 mV, the supply current steps by 19% and the gate lines and gbias follow, so recovery takes 70 to 90 ns instead of the 9 ns RC of the gate network. That leaves little of the 100 ns LO lead at ss_cold (release_bias_conv read 1.36%).
      - A 2 pF cmim now holds the tail-mirror gate, behind a pass gate widened so that it charges quickly at wake-up. A larger gbias capacitor was not added, because it would slow the wake-up of case 17.
-     - release_bias_conv and release_cm_conv at every corner (0.31% and 3.3 mV at ss_cold after the fix).
+     - release_bias_conv and release_cm_conv at every corner (0.14% and 3.0 mV at ss_cold in the CI run of 2026-12-24).
    * - 17
      - C
      - gbias is held at VSS in power-down and charges at about 4 mV/ns at ss_cold, so it settles about 560 ns after enable, 50 ns before conv starts the LO. It is the slowest node of the wake-up.

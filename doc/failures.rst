@@ -50,7 +50,8 @@ The same capacitor then slowed the wake-up with the LO idle: the supply current 
 clamp opens was 1.09% from its settled value at ss_cold, against 0.005% before. Both halves of the
 2 µm pass gate in front of the mirror gate sit near mid-supply at 1.08 V, so the gate charged
 through a large resistance. The pass gate is now 8 µm (NMOS) and 16 µm (PMOS), and the error is back
-to 0.005%.
+to 0.005%. With the LO running, conv at ss_cold then read 0.14% and 3.0 mV at the release (CI
+run of 2026-12-24).
 
 TIA output common mode latched at VDDA
 --------------------------------------

@@ -22,11 +22,51 @@ settled.
 ## Results
 
 All figures are from transistor-level schematics (no block is drawn yet), with the kit's rppd and cmim
-and estimated wire loads, in the sign-off run `signoff run signoff/downconv.toml` of RESULTS_RUN. The
-corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 125 °C) and ff_hot (1.32 V,
-125 °C).
+and estimated wire loads, in the sign-off run `signoff run signoff/downconv.toml` of 2026-12-24 on the
+circuits of commit b78ce2e, started by `.ci/run` on a clean clone with an empty HOME (signoff 376 s, CI
+402 s on 8 cores). The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V,
+125 °C) and ff_hot (1.32 V, 125 °C).
 
-RESULTS_TABLE
+The figures were copied (not generated) from `build/signoff/downconv/spec/values.csv` of that run and rounded;
+the three rows in brackets come from the benches' own logs of the same run (`conv/*/post.log`,
+`iso/tt_sample_*/post.log`, `noise/*/run.log`). The run ended SIGNOFF OPEN: every failed row is a part
+not built yet, and each is on the list in `signoff/pending`, which also holds the measured figures that
+are still open. A dash is a corner that the row does not ask for.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| conv_gain | conversion gain at the RF balun primary, dB | ≥ 12 | 15.68 | 14.10 | 13.14 | 15.12 | schematic |
+| (conv) | gain from the source EMF, dB (beside it, not a row) | – | 7.33 | 6.70 | 5.07 | 5.53 | schematic |
+| function_polarity | IF phase against the ring's RF and LO phases, ° | −90 to 90 | 35.2 | 38.8 | 38.3 | 29.7 | schematic |
+| function_chirp | chirp beat frequency error, % | ≤ 2 | 0.127 | – | – | – | schematic |
+| chirp_sideband | fRF − fLO at the ring in the chirp, MHz | ≥ 0 | +39.9 | – | – | – | schematic |
+| lo_rf_isolation | LO to RF isolation, dB | ≥ 35 | 122.8 | 125.1 | 126.6 | 124.6 | schematic |
+| lo_rf_isolation_mismatch | worst of 30 fixed-seed mismatch samples, dB | ≥ 35 | 48.8 | – | – | – | schematic |
+| (iso) | untrimmed IF offset over the same 30 samples, mean and sigma, mV | – | −3.8, 13.3 | – | – | – | schematic |
+| idd_on | enabled supply current, LO running, mA | ≤ 14 | 8.42 | – | – | – | schematic |
+| idd_pd | power-down supply current, µA | ≤ 10 | – | – | – | 4.24 | schematic |
+| wake_clamp | clamp release after enable, ns | ≤ 1000 | – | 675 | – | – | schematic |
+| wake_cm | IF common-mode error at 1 µs, mV | ≤ 10 | – | 0.000 | – | – | schematic |
+| wake_bias | supply current error at 1 µs, % | ≤ 2 | – | 0.000 | – | – | schematic |
+| release_clocks_conv | clamp release in clocks of 20 ns, LO running | 33 to 35 | 33.75 | 33.75 | 33.75 | 33.75 | schematic |
+| release_clocks_wake | clamp release in clocks of 20 ns, LO idle | 33 to 35 | – | 33.75 | – | – | schematic |
+| release_bias_conv | supply current error when the clamp opens, LO running, % | ≤ 2 | 0.007 | 0.143 | 0.002 | 0.001 | schematic |
+| release_cm_conv | IF common-mode error when the clamp opens, LO running, mV | ≤ 10 | 7.29 | 2.99 | 3.84 | 3.46 | schematic |
+| release_bias_wake | supply current error when the clamp opens, LO idle, % | ≤ 2 | – | 0.005 | – | – | schematic |
+| release_cm_wake | IF common-mode error when the clamp opens, LO idle, mV | ≤ 10 | – | 0.007 | – | – | schematic |
+| tia_dm_stability | TIA differential phase margin, worst of three source states, ° | ≥ 45 | 65.6 | 59.8 | 67.8 | 71.6 | schematic |
+| tia_cm_stability | TIA common-mode phase margin, ° | ≥ 45 | 82.8 | 80.0 | 82.9 | 81.1 | schematic |
+| bias_startup | bias start-up to 2%, ns | ≤ 1000 | 33.2 | 44.8 | 54.5 | 39.2 | schematic |
+| injector_off | start-up injector current after settling, µA | ≤ 0.2 | 0.0004 | 0.000001 | 0.0035 | 0.050 | schematic |
+| lo_path_sign, rf_balun_sign, lo_balun_sign | signs of the CML and both balun models | 1 | 1 | 1 | 1 | 1 | schematic |
+| (noise) | held-phase AC gain × 2/π, dB; the plan asks it within 1 dB of conv_gain at tt (4.0 dB apart, open) | – | 19.70 | 15.26 | 16.83 | 21.38 | schematic |
+| nf_dsb (stretch) | DSB noise figure, an estimate from held-phase .noise, dB | ≤ 12 | 10.45 | 11.48 | 10.87 | 9.81 | schematic, estimate |
+| if_bandwidth (stretch) | IF −3 dB bandwidth, MHz | ≥ 60 | – | 89.0 | – | – | schematic |
+| gate_overdrive (stretch) | peak switch gate overdrive, V | ≥ 0.25 | 0.343 | 0.251 | 0.325 | 0.445 | schematic |
+| iip3 | in-band IIP3, dBm | ≥ 0 | not measured: the model is not built yet | | | | – |
+| model_agreement | model against transistors, dB | ≤ 1 | not measured: the model is not built yet | | | | – |
+| logic_bench, logic_reset | sequencer logic bench and reset test | 0 | not measured: not built yet | | | | – |
+| flow_routed, flow_setup, flow_hold | sequencer flow | 0, ≥ 0 | not measured: not built yet | | | | – |
 
 ## Blocks
 
