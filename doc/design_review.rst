@@ -76,7 +76,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - C
      - conv with the LO running from enable resolves 0.8 µs at 5.8 GHz, and CI would not fit in 30 minutes.
      - Only conv and wake carry the sequencer, and conv holds the LO and RF idle until 100 ns before the clamp opens.
-     - conv and chirp print timepoints (143,000 to 152,000 for conv); CI prints the wall time of every bench run. conv took 317 to 334 s a corner in the CI run of 2026-12-24, above the 5 minute budget.
+     - conv and chirp print timepoints (143,000 to 152,000 for conv); CI prints the wall time of every bench run. conv took 256 to 334 s a corner in three CI runs of 2026-12-24, above the 5 minute budget in one of them; the run time is an open item.
    * - 12
      - A
      - The sequencer opens the clamp at a fixed count (680 ns). A bias that reaches 2% only at 900 ns passes bias_startup, wake_clamp, wake_bias and wake_cm, which are sampled at 1 µs, while the IF is released early.
