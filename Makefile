@@ -15,13 +15,14 @@ $(RTL_IMAGE): rtl/wake_seq.sv
 
 # main job: one conversion at typical
 conv: all
-	$(SIGNOFF) sim signoff/downconv.toml conv --corner tt | tee build/conv.log
-	@grep -E '^(gain_db|gain_emf_db|if_phase_deg) ' build/conv.log
+	$(SIGNOFF) sim signoff/downconv.toml conv --corner tt > build/conv.log 2>&1; status=$$?; \
+	cat build/conv.log; exit $$status
 
 meas-test:
 	tclsh tests/meas.tcl
 
 signoff: all
+	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -8,6 +8,10 @@ Conversion of a 5.8 GHz tone by the whole downconverter, woken by its sequencer
 
 .param ten=30n tlo=610n
 
+* The LO window is resolved to reltol = 1e-3. Against 1e-4 the gain moved by 0.05 dB at ss_hot,
+* and the run takes half the time.
+.options reltol=1e-3
+
 * supplies
 VDD vdda 0 {vdd}
 VDDD vddd 0 {vddd}

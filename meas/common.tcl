@@ -25,7 +25,7 @@ proc supply {name} {
 }
 
 proc figure {name value} {
-    if {![string is double -strict $value] || $value != $value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
         error "figure $name is not a number: $value"
     }
     puts [format "%s = %.6g" $name $value]

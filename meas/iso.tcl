@@ -22,6 +22,9 @@ set positive [lindex [signal::tone $time [signal::column $table rfp1] $lo $start
 set negative [lindex [signal::tone $time [signal::column $table rfp2] $lo $start $stop] 0]
 set available [expr {$emf * $emf / (8.0 * $loSource)}]
 set leaked [expr {($positive * $positive + $negative * $negative) / (2.0 * $rfHalf)}]
+if {$available <= 0} {
+    error "no LO power available from the source"
+}
 if {$leaked <= 0} {
     error "no LO power at the RF source"
 }

@@ -259,26 +259,30 @@ proc signal::lower_peak {firstName firstValues secondName secondValues} {
     return [list $first $firstName]
 }
 
-# Fraction of the samples' time during which every listed waveform is below a level
-proc signal::fraction_below {times waveforms level start stop} {
+# Fraction of the window during which every listed waveform lies on one side of a level
+# (side "below" or "above"), judged at the middle of each step
+proc signal::fraction_all {times waveforms side level start stop} {
+    if {$side ni {below above}} {
+        error "side must be below or above, not $side"
+    }
     set clipped {}
     foreach values $waveforms {
         lappend clipped [lindex [window $times $values $start $stop] 1]
     }
     set ts [lindex [window $times [lindex $waveforms 0] $start $stop] 0]
-    set below 0.0
+    set inside 0.0
     for {set i 1} {$i < [llength $ts]} {incr i} {
         set all 1
         foreach values $clipped {
             set mid [expr {0.5 * ([lindex $values $i] + [lindex $values [expr {$i - 1}]])}]
-            if {$mid >= $level} {
+            if {($side eq "below" && $mid >= $level) || ($side eq "above" && $mid <= $level)} {
                 set all 0
                 break
             }
         }
         if {$all} {
-            set below [expr {$below + [lindex $ts $i] - [lindex $ts [expr {$i - 1}]]}]
+            set inside [expr {$inside + [lindex $ts $i] - [lindex $ts [expr {$i - 1}]]}]
         }
     }
-    return [expr {$below / ($stop - $start)}]
+    return [expr {$inside / ($stop - $start)}]
 }

@@ -1,8 +1,8 @@
-// Wake-up sequencer of the downconverter. The enable is synchronised in two flops, and
-// en_bias follows the synchronised enable at once, so the bias starts two clocks after
-// enable. After 32 more clocks the IF clamp opens and ready rises, 34 clocks after enable.
-// The clamp closes as soon as the raw enable falls, and en_bias drops one clock after the
-// synchronised enable has fallen, so the outputs are held before the bias goes away.
+// Wake-up sequencer of the downconverter. The enable is synchronised in two flops and
+// en_bias is registered from the synchronised enable and a third flop that delays it, so the
+// bias starts three clocks after enable. The IF clamp opens and ready rises 34 clocks after
+// enable. The clamp closes as soon as the raw enable falls, and en_bias drops two clocks after
+// the synchronised enable has fallen, so the outputs are held before the bias goes away.
 
 `timescale 1ns / 1ps
 
@@ -16,26 +16,29 @@ module wake_seq (
   logic rst_n, en, clk;
   assign {rst_n, en, clk} = pins_in;
 
-  logic en_meta, en_sync;
+  logic en_meta, en_sync, en_hold;
   logic en_bias_q;
   logic done_q;
   logic [4:0] count_q;
 
-  // enable synchroniser
+  // enable synchroniser and its delayed copy
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
+      en_hold <= 1'b0;
     end else begin
       en_meta <= en;
       en_sync <= en_meta;
+      en_hold <= en_sync;
     end
   end
 
-  // bias enable, one clock of hold after the synchronised enable falls
+  // Bias enable with one clock of hold. Only synchronised enables feed it, because
+  // en_meta may still be metastable.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) en_bias_q <= 1'b0;
-    else        en_bias_q <= en_meta | en_sync;
+    else        en_bias_q <= en_sync | en_hold;
   end
 
   // settling count, restarted by any drop of the synchronised enable

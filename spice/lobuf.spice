@@ -1,21 +1,25 @@
 * CML LO buffer with a constant-swing tail
 .subckt lobuf INP INN OUTP OUTN IBIAS EN ENB VDDA VSS
 
-* loads
-XRLP VDDA OUTP VSS rppd w=4u l=2.3u b=0   $ 160 ohm, the bias reference is 35 of these in series, mirrored 1:38
-XRLN VDDA OUTN VSS rppd w=4u l=2.3u b=0
+* loads, two 160 ohm units a side
+* The output pole sets the gate swing at 5.8 GHz, so the loads are halved and the tail doubled
+* at the same I*R. The bias reference is 35 of these units in series, mirrored 1:76.
+XRLP1 VDDA OUTP VSS rppd w=4u l=2.3u b=0
+XRLP2 VDDA OUTP VSS rppd w=4u l=2.3u b=0
+XRLN1 VDDA OUTN VSS rppd w=4u l=2.3u b=0
+XRLN2 VDDA OUTN VSS rppd w=4u l=2.3u b=0
 
 * input pair, INP high pulls OUTN low
-XM1 OUTN INP tail VSS sg13_lv_nmos w=48u l=0.13u ng=16   $ wide, the LO reaches it at only 0.25 V a side
-XM2 OUTP INN tail VSS sg13_lv_nmos w=48u l=0.13u ng=16
+XM1 OUTN INP tail VSS sg13_lv_nmos w=72u l=0.13u ng=24   $ wide, the LO reaches it at only 0.25 V a side
+XM2 OUTP INN tail VSS sg13_lv_nmos w=72u l=0.13u ng=24
 
-* tail mirror 1:38
+* tail mirror 1:76
 XMD IBIAS IBIAS dfoot VSS sg13_lv_nmos w=8u l=0.3u ng=2
-XMT tail gate tfoot VSS sg13_lv_nmos w=304u l=0.3u ng=76   $ same finger as the diode, 3.5 mA at tt, Vdsat near 0.1 V
+XMT tail gate tfoot VSS sg13_lv_nmos w=608u l=0.3u ng=152   $ same finger as the diode, 6.5 mA at tt, Vds 0.17 V against Vdsat 0.14 V at ss_cold
 
 * tail footer, with a scaled copy under the diode so that the mirror still matches
-* The 304 um tail alone leaks about 10 uA at ff_hot with its gate grounded, so it is stacked on a switch.
-XMFT tfoot EN VSS VSS sg13_lv_nmos w=152u l=0.13u ng=38   $ about 10 mV at 3.5 mA
+* The tail alone leaks tens of uA at ff_hot with its gate grounded, so it is stacked on a switch.
+XMFT tfoot EN VSS VSS sg13_lv_nmos w=304u l=0.13u ng=76   $ about 14 mV at 6.5 mA
 XMFD dfoot EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * power-down, the mirror gate is opened from the diode and grounded

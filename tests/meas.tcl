@@ -108,8 +108,12 @@ check "lower peak first" {[signal::lower_peak lop {0.2 0.8 0.1} lon {0.1 1.0 0.3
 lassign [sampled {0.5 + 0.5 * sin(2 * acos(-1) * 1e9 * @t)} 3e-9 1e-12 1e-12] t first
 lassign [sampled {0.5 - 0.5 * sin(2 * acos(-1) * 1e9 * @t)} 3e-9 1e-12 1e-12] t second
 set level [expr {0.5 + 0.5 * sin(acos(-1) / 4.0)}]
-check "both below 0.85 for half the cycle" {[near [signal::fraction_below $t [list $first $second] $level 1e-9 3e-9] 0.5 0.01]}
-check "both below 0.4 never" {[near [signal::fraction_below $t [list $first $second] 0.4 1e-9 3e-9] 0.0 1e-9]}
+check "both below 0.85 for half the cycle" {[near [signal::fraction_all $t [list $first $second] below $level 1e-9 3e-9] 0.5 0.01]}
+check "both below 0.4 never" {[near [signal::fraction_all $t [list $first $second] below 0.4 1e-9 3e-9] 0.0 1e-9]}
+check "both above 0.15 for half the cycle" {[near [signal::fraction_all $t [list $first $second] above [expr {1.0 - $level}] 1e-9 3e-9] 0.5 0.01]}
+check "both above 0.4 for 12.8%" {[near [signal::fraction_all $t [list $first $second] above 0.4 1e-9 3e-9] [expr {2.0 * asin(0.2) / acos(-1)}] 0.005]}
+check "both above 0.6 never" {[near [signal::fraction_all $t [list $first $second] above 0.6 1e-9 3e-9] 0.0 1e-9]}
+must_fail "fraction on no side" { signal::fraction_all $t [list $first $second] beside 0.4 1e-9 3e-9 }
 
 # edges: rises through 0.6 at 3 ns, falls through it at 13 ns
 set t {0 1e-9 2e-9 4e-9 10e-9 12e-9 14e-9 20e-9}
@@ -119,6 +123,7 @@ check "falling crossing at 13 ns" {[near [crossing $t $v 0.6 fall] 13e-9 1e-15]}
 must_fail "no crossing above the swing" { crossing $t $v 1.5 rise }
 must_fail "figure of nan" { figure broken nan }
 must_fail "figure of text" { figure broken abc }
+must_fail "figure of infinity" { figure broken -Inf }
 
 # tables
 set directory [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] meas-test-[pid]]
@@ -185,34 +190,74 @@ check "iso 40.97 dB" {[dict exists $figures lo_rf_db] && [near [dict get $figure
 check "iso offset 4 mV" {[dict exists $figures if_offset_mv] && [near [dict get $figures if_offset_mv] 4.0 0.01]}
 check "iso available -2.04 dBm" {[dict exists $figures lo_available_dbm] && [near [dict get $figures lo_available_dbm] -2.041 0.01]}
 
-# conversion: 10 mV at the primary, 30 mV EMF, 60 mV IF lagging the ring beat by 30 degrees
-set rows {}
-set release 20e-9
-for {set i 0} {$i <= 40000} {incr i} {
-    set t [expr {$i * 2e-12}]
-    set wl [expr {2 * $pi * 5.8e9 * $t}]
-    set wr [expr {2 * $pi * 5.84e9 * $t}]
-    set wi [expr {2 * $pi * 40e6 * $t}]
-    set rf [expr {8e-3 * cos($wr + 0.7)}]
-    set lop [expr {0.95 + 0.3 * cos($wl - 0.2)}]
-    set lon [expr {0.95 - 0.3 * cos($wl - 0.2)}]
-    set if [expr {60e-3 * cos($wi + 0.7 + 0.2 - 30.0 * $pi / 180) - 1e-3}]
-    set clamp [expr {$t < $release ? 1.2 : 0.0}]
-    set idd [expr {$t < $release - 5e-9 ? 9e-3 : 8e-3}]
-    set cm [expr {$t < $release + 1e-9 ? 0.41 : 0.4}]
-    lappend rows [list $t $if $cm $rf $lop $lon [expr {$lop - $lon}] 0.4 [expr {10e-3 * cos($wr)}] [expr {30e-3 * cos($wr)}] $idd $clamp 0.45]
+# an idle LO and a missing record must fail
+set idle {}
+foreach row $rows {
+    lset row 1 0.0
+    lappend idle $row
 }
+write_table [file join $directory iso.dat] {time loemf rfp1 rfp2 ifd} $idle
+lassign [run_script iso.tcl $directory] status figures
+check "iso with no LO power fails" {$status != 0 && ![dict exists $figures lo_rf_db]}
+file delete [file join $directory iso.dat]
+lassign [run_script iso.tcl $directory] status figures
+check "missing iso record fails" {$status != 0}
+
+# conversion: 10 mV at the primary, 30 mV EMF, 8 mV at the ring, 60 mV IF lagging the ring beat
+# by 30 degrees. The gate peaks differ (1.25 V and 1.23 V), and the supply current steps from
+# 8.2 mA in the last 5 ns before release to 8 mA settled.
+proc conversion_rows {lopAmplitude lonAmplitude} {
+    global pi
+    set rows {}
+    set release 20e-9
+    for {set i 0} {$i <= 40000} {incr i} {
+        set t [expr {$i * 2e-12}]
+        set wl [expr {2 * $pi * 5.8e9 * $t}]
+        set wr [expr {2 * $pi * 5.84e9 * $t}]
+        set wi [expr {2 * $pi * 40e6 * $t}]
+        set rf [expr {8e-3 * cos($wr + 0.7)}]
+        set lop [expr {0.95 + $lopAmplitude * cos($wl - 0.2)}]
+        set lon [expr {0.95 - $lonAmplitude * cos($wl - 0.2)}]
+        set if [expr {60e-3 * cos($wi + 0.7 + 0.2 - 30.0 * $pi / 180) - 1e-3}]
+        set clamp [expr {$t < $release ? 1.2 : 0.0}]
+        set idd [expr {$t < $release - 5e-9 ? 9e-3 : ($t < $release ? 8.2e-3 : 8e-3)}]
+        set cm [expr {$t < $release + 1e-9 ? 0.41 : 0.4}]
+        lappend rows [list $t $if $cm $rf $lop $lon [expr {$lop - $lon}] 0.4 [expr {10e-3 * cos($wr)}] [expr {30e-3 * cos($wr)}] $idd $clamp 0.45]
+    }
+    return $rows
+}
+
+# Both gates sit above 0.85 V while cos lies between -1/3 and 0.1/0.28 (or the mirror of that).
+set overlap [expr {(acos(-1.0 / 3) - acos(0.1 / 0.28)) / $pi}]
 set names {time ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt}
-write_table [file join $directory conv.dat] $names $rows
-lassign [run_script conv.tcl $directory] status figures
-check "conv runs" {$status == 0}
-foreach {name expected tolerance} {
-    gain_db 15.563 0.01 gain_emf_db 6.021 0.01 if_phase_deg 30.0 0.3 if_offset_mv -1.0 0.01
-    gate_peak_vgs 0.85 0.002 gate_overdrive 0.4 0.002 all_off_fraction 0.0 1e-9
-    release_bias_error_pct 0.0 0.01 release_cm_error_mv 10.0 0.05 release_ns 20.0 0.01
-} {
-    check "conv $name $expected" {[dict exists $figures $name] && [near [dict get $figures $name] $expected $tolerance]}
+foreach {order lopAmplitude lonAmplitude} {"lon lower" 0.3 0.28 "lop lower" 0.28 0.3} {
+    set rows [conversion_rows $lopAmplitude $lonAmplitude]
+    write_table [file join $directory conv.dat] $names $rows
+    lassign [run_script conv.tcl $directory] status figures
+    check "conv runs, $order" {$status == 0}
+    foreach {name expected tolerance} [list \
+        gain_db 15.563 0.01 gain_emf_db 6.021 0.01 gain_ring_db 17.501 0.01 if_phase_deg 30.0 0.3 \
+        if_offset_mv -1.0 0.01 gate_peak_vgs 0.83 0.002 gate_overdrive 0.38 0.002 \
+        all_off_fraction 0.0 1e-9 overlap_fraction $overlap 0.003 \
+        release_bias_error_pct 2.5 0.01 release_cm_error_mv 10.0 0.05 release_ns 20.0 0.01] {
+        check "conv $name $expected, $order" {[dict exists $figures $name] && [near [dict get $figures $name] $expected $tolerance]}
+    }
 }
+
+# the core bench's record: the same waves without the clamp and common mode, window 50 to 75 ns
+set coreRows {}
+foreach row [conversion_rows 0.28 0.3] {
+    lappend coreRows [concat [lrange $row 0 1] [lrange $row 3 10] [lindex $row 12]]
+}
+write_table [file join $directory core.dat] {time ifd rfd lop lon lod ringcm prim emf idd vt} $coreRows
+lassign [run_script core.tcl $directory] status figures
+check "core runs" {$status == 0}
+foreach {name expected tolerance} {gain_db 15.563 0.01 gain_ring_db 17.501 0.01 if_phase_deg 30.0 0.3 gate_overdrive 0.38 0.002 idd_ma 8.0 0.001} {
+    check "core $name $expected" {[dict exists $figures $name] && [near [dict get $figures $name] $expected $tolerance]}
+}
+file delete [file join $directory core.dat]
+lassign [run_script core.tcl $directory] status figures
+check "missing core record fails" {$status != 0}
 
 # the same record with the IF pins swapped reads near 180
 set swapped {}

@@ -1,0 +1,51 @@
+Conversion of a 5.8 GHz tone by the core, with the rest of the macro around it
+* Sign: LO, RF and IF are positive when the P net is above the N net. The macro starts
+* enabled with its clamp open, and the LO and RF start at zero time.
+.include ../spice/downconv.spice
+.include ports.inc
+
+VDD vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+REN vddd en_in 1k
+RCLAMP clamp_in 0 1k
+
+* LO, 0 dBm trapezoid from 50 ohm
+VLO loemf 0 PULSE(-0.5 0.5 0 25p 25p 61.2p 172.41p)
+Xlo loemf lo_p1 loip loin vlocm lo_port
+
+* RF at LO + 40 MHz, -30 dBm available from 100 ohm differential
+VRFP rfemfp 0 SIN(0 14.14m 5.84g)
+VRFN rfemfn 0 SIN(0 -14.14m 5.84g)
+Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
+
+Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
+Xload ifp ifn 0 if_load
+
+* threshold replica of one switch unit at the ring's DC level (0.1 uA per square)
+VVTS vts 0 {vdd/3}
+IVT 0 vtg {0.1u*10/0.13}
+XMVT vtg vtg vts 0 sg13_lv_nmos w=10u l=0.13u ng=4
+
+* Resolved to reltol = 1e-3, as in the conversion bench.
+.options reltol=1e-3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
++ v(xdut.tip) v(xdut.tin) i(vdd) v(vtg) v(vts)
+tran 1n 76n
+let ifd = v(ifp) - v(ifn)
+let rfd = v(rfp) - v(rfn)
+let lop = v(xdut.xcore.lop)
+let lon = v(xdut.xcore.lon)
+let lod = lop - lon
+let ringcm = (v(xdut.tip) + v(xdut.tin)) / 2
+let prim = v(rfp1) - v(rfp2)
+let emf = v(rfemfp) - v(rfemfn)
+let idd = -i(vdd)
+let vt = v(vtg) - v(vts)
+wrdata core.dat ifd rfd lop lon lod ringcm prim emf idd vt
+.endc
+.end
