@@ -1,11 +1,13 @@
 # 5.8 GHz receive downconverter: build, conversion run and the whole check
 
 SIGNOFF ?= signoff
+PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_IMAGE := build/rtl/wake_seq.vvp
+CORE_GDS := build/layout/rx_core.gds
 
-.PHONY: all conv test meas-test signoff clean
+.PHONY: all conv test meas-test rules-test rules signoff clean
 
 all: $(RTL_IMAGE)
 
@@ -20,6 +22,13 @@ conv: all
 
 meas-test:
 	tclsh tests/meas.tcl
+
+rules-test:
+	$(PYTHON) tests/rule_margins_test.py
+
+# LU.b and wide-line spaces of the drawn core
+rules:
+	$(PYTHON) layout/rule_margins.py --check $(CORE_GDS)
 
 signoff: all
 	@status=0; \
@@ -37,7 +46,7 @@ signoff: all
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-test: all meas-test signoff
+test: all meas-test rules-test signoff
 
 clean:
 	rm -rf build

@@ -114,11 +114,41 @@ prints that list.
 | command | what it does |
 | --- | --- |
 | `make conv` | builds the sequencer and converts a 5.8 GHz tone at typical, printing the conversion gain |
-| `make test` | the whole check: build, measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
+| `make rules` | measures the layout rule margins of the drawn core, `build/layout/rx_core.gds`, and fails on a negative one |
+| `make rules-test` | the known-answer tests of the rule measurement |
+| `make test` | the whole check: build, measurement tests, rule measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
 
 CI runs `.ci/run`, which installs Tcl and make from Debian and calls `make test`. It needs ngspice 45
-with d_cosim and its Icarus shim `ivlng.vpi`, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
-`signoff`, which come with the machine.
+with d_cosim and its Icarus shim `ivlng.vpi`, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`,
+`signoff` and the klayout module in the machine's Python (`$PYTHON_EXE`), which come with the machine.
+
+## Layout rule margins
+
+Besides the kit's DRC, we measure two groups of the kit's layout rules with our own script,
+`layout/rule_margins.py`. LU.b (section 7.2) asks that every part of an N+ Activ area in PWell lies
+within 20 µm of a pSD substrate tie in PWell. M1.e, M1.f, M2.e to M5.e, M2.f to M5.f (sections 5.16
+and 5.17) and TM2.bR (section 5.25) set the space beside a wide line over a long parallel run. The
+script takes the layer numbers from the kit's KLayout layer properties and the rule values from the
+kit's DRC rule table, derives the wells, ties and wide lines as the kit's deck does, and flattens the
+layout. For example, `$PYTHON_EXE layout/rule_margins.py build/layout/rx_core.gds` prints:
+
+| figure | meaning |
+| --- | --- |
+| `lub_distance_um` | largest distance from any point of an N+ area to the nearest tie |
+| `lub_margin_um` | the LU.b limit less that distance |
+| `lub_nearest_distance_um` | the same, from the nearest point of the worst N+ area, which is all the kit's deck checks |
+| `m1_e_space_um`, `m1_e_limit_um`, `m1_e_margin_um` | smallest space beside a wide Metal1 line over a run above 1 µm, the limit and the margin (likewise for each rule) |
+| `wide_space_margin_um` | smallest margin of all wide-line rules |
+| `worst_margin_um` | smallest margin of all |
+
+Each worst place is printed in µm on its own line. A rule that finds no wide line, or no neighbour
+within twice its limit, prints a plain line instead of figures. The script exits with 2 when it cannot
+measure (a missing or unreadable file, no single top cell, N+ areas without any tie, a layer missing
+from the layer map), and `--check` makes it exit with 1 when a margin is negative.
+
+The LU.b distance is found by growing the ties by a polygon inscribed in a disc, so it reads at most
+0.002 µm above the true distance. The wide-line check runs unshielded, because the kit's deck, shielded
+as written, finds no fault at all in KLayout 0.30 (the wide part shares its edges with the metal).
 
 ## Layout of the project
 
@@ -128,6 +158,7 @@ with d_cosim and its Icarus shim `ivlng.vpi`, Icarus Verilog, the IHP SG13G2 kit
 | `bench/` | ngspice testbenches, the port models and the sequencer's d_cosim wrapper |
 | `rtl/` | the wake-up sequencer |
 | `meas/` | Tcl measurements (tone amplitude and phase by DFT, beat frequency, isolation), run after the conv, chirp and iso benches |
-| `tests/` | the measurement tests (`tests/meas.tcl`) and their hand-written input cases |
+| `layout/` | the layout rule measurement |
+| `tests/` | the measurement tests (`tests/meas.tcl`) and their hand-written input cases, and the rule measurement tests, which draw their layouts when they run |
 | `signoff/` | the configuration, the copy of the locked limits and the open items |
 | `doc/` | design review table and design failures |
