@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_IMAGE := build/rtl/wake_seq.vvp
+LAYOUT_GDS := build/layout/rx_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all conv test meas-test signoff clean
+.PHONY: all conv test meas-test signoff clean layout layout-png
 
 all: $(RTL_IMAGE)
 
@@ -18,18 +20,35 @@ conv: all
 	$(SIGNOFF) sim signoff/downconv.toml conv --corner tt | tee build/conv.log
 	@grep -E '^(gain_db|gain_emf_db|if_phase_deg) ' build/conv.log
 
+# drawn core: Magic writes the GDS, KLayout adds the rppd implant block that Magic leaves out
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/rx_core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rx_core.tcl < /dev/null > magic.log 2>&1
+	@grep -q '^wrote rx_core.gds' build/layout/magic.log || { tail -n 20 build/layout/magic.log; rm -f $@; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+layout-png: $(LAYOUT_GDS)
+	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/rx_core_layout.png
+
 meas-test:
 	tclsh tests/meas.tcl
 
-signoff: all
+signoff: all layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		start=$$(date +%s); \
 		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
 		cat build/$$(basename $$config .toml).signoff.log; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s, exit $$code; wall time of each bench run:"; \
-		tclsh bench/runtimes.tcl build/signoff/$$(basename $$config .toml) || status=1; \
+		if grep -q '^\[\[bench\]\]' $$config; then \
+			echo "== $$config took $$(( $$(date +%s) - start )) s, exit $$code; wall time of each bench run:"; \
+			tclsh bench/runtimes.tcl build/signoff/$$(basename $$config .toml) || status=1; \
+		else \
+			echo "== $$config took $$(( $$(date +%s) - start )) s, exit $$code; it has no benches"; \
+		fi; \
 		last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
 		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 		[ $$code -eq 0 ] || status=1; \

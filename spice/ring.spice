@@ -25,12 +25,5 @@ XMD2 RFN LON IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
 XMD3 RFN LON IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
 XMD4 RFN LON IFP VSS sg13_lv_nmos w=30u l=0.13u ng=12
 
-* wire loads, 4x4 array with mirrored LO runs
 * Wider switches gained little, because the CML output pole then eats the gate swing.
-XCW1 LOP VSS cparasitic c=8f
-XCW2 LON VSS cparasitic c=8f
-XCW3 RFP VSS cparasitic c=6f
-XCW4 RFN VSS cparasitic c=6f
-XCW5 IFP VSS cparasitic c=6f
-XCW6 IFN VSS cparasitic c=6f
 .ends ring

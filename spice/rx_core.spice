@@ -33,11 +33,4 @@ XMRO gbias ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMRU pmir EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XMIO IBLO ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ IBLO floats to 0.5 V on PMOS leakage at ff_hot and opens the mirror against XMRU
 
-* wire loads
-XCLP lop VSS cparasitic c=12f
-XCLN lon VSS cparasitic c=12f
-XCBP cmlp VSS cparasitic c=15f
-XCBN cmln VSS cparasitic c=15f
-XCIP LOIP VSS cparasitic c=5f
-XCIN LOIN VSS cparasitic c=5f
 .ends rx_core

@@ -1,0 +1,991 @@
+# rx_core layout: switching ring, CML LO buffer, gate coupling and gate bias
+
+# ring: four switches of four units, in a 4 x 4 common-centroid array with a ring of dummies
+set ring(unit_w)  30
+set ring(unit_l)  0.13
+set ring(unit_nf) 12
+set ring(pattern) {{A B C D} {C D A B} {B A D C} {D C B A}}
+array set ring_switch {A {RFP IFP lop} B {RFN IFN lop} C {RFP IFN lon} D {RFN IFP lon}}
+
+# CML LO buffer
+set cml(load_w)     4
+set cml(load_l)     2.3
+set cml(load_split) 2
+set cml(pair_w)     48
+set cml(pair_l)     0.13
+set cml(pair_nf)    16
+set cml(tail_w)     304
+set cml(tail_l)     0.3
+set cml(tail_nf)    76
+set cml(tail_split) 2
+set cml(diode_w)    8
+set cml(diode_nf)   2
+set cml(foot_w)     152
+set cml(foot_l)     0.13
+set cml(foot_nf)    38
+set cml(dfoot_w)    4
+set cml(dfoot_nf)   1
+set cml(passn_w)    8
+set cml(passn_nf)   2
+set cml(passp_w)    16
+set cml(passp_nf)   4
+set cml(off_w)      1
+set cml(gate_cap)   36
+
+# gate coupling
+set couple(cap_w) 36
+set couple(cap_l) 36
+set couple(res_w) 0.5
+set couple(res_l) 7.5
+
+# gate bias replica
+set bias(mirn_w)    2.2
+set bias(mirn_l)    0.3
+set bias(mirp_w)    40
+set bias(mirp_l)    0.5
+set bias(mirp_nf)   8
+set bias(rep_w)     2.5
+set bias(rs1_l)     15.8
+set bias(rs2_l)     18
+set bias(rs2_count) 3
+set bias(res_w)     0.5
+set bias(sw_w)      8
+set bias(sw_nf)     2
+set bias(off_w)     1
+set bias(cap)       18
+
+# routing
+set wire(lo)      0.4
+set wire(lo_gap)  0.8
+set wire(bus)     0.98
+set wire(coll)    1.0
+set wire(gap)     0.3
+set wire(track)   0.6
+set wire(power)   1.2
+set wire(stub)    0.4
+
+# ---------------------------------------------------------------------------
+
+set rule_p2d   [dict get $sg13g2::ruleset gate_to_diffcont]
+set rule_p2p   [dict get $sg13g2::ruleset gate_to_polycont]
+set rule_pext  [dict get $sg13g2::ruleset gate_extension]
+set rule_cont  [dict get $sg13g2::ruleset contact_size]
+set rule_psur  [dict get $sg13g2::ruleset poly_surround]
+set rule_dsur  [dict get $sg13g2::ruleset diff_surround]
+
+proc snap {v} {
+    expr {round($v * 200.0) / 200.0}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# A via box is drawn inset by 0.05 um from the overlap of the two wires, so both keep their
+# end enclosure of the cut on every side.
+proc via {layer x1 y1 x2 y2} {
+    rect $layer [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+set metals {m1 m2 m3 m4 m5 m6}
+set vias   {via1 via2 via3 via4 via5}
+
+# stacked vias centred on (x, y), from metal index lo to metal index hi (1 = Metal1, 6 = TopMetal1)
+proc stack {x y lo hi {size 0.9}} {
+    global metals vias
+    set h [expr {$size / 2.0}]
+    for {set m $lo} {$m <= $hi} {incr m} {
+        if {$m == 6} {
+            rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        } else {
+            rect [lindex $metals [expr {$m - 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        set v [lindex $vias [expr {$m - 1}]]
+        if {$v eq "via5"} {
+            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        } else {
+            via $v [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+    }
+}
+
+proc tag {name layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $name c $layer
+    port make
+}
+
+# one kit device, placed so that its diffusion (or body) centre lands on (x, y); each distinct
+# device is generated once and then instanced
+proc place {device x y params} {
+    global rule_p2p rule_cont rule_psur rule_pext top_cell made
+    set key [list $device $params]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sg13g2::$device {*}$params]
+        load $top_cell
+    }
+    box values 0 0 0 0
+    set yoff 0
+    if {[string match "sg13_*" $device]} {
+        set par [dict merge [sg13g2::${device}_defaults] $params]
+        set topc [dict get $par topc]
+        set botc [dict get $par botc]
+        set above [expr {$rule_p2p + $rule_cont / 2.0 + $rule_psur}]
+        if {$topc && !$botc} {
+            set yoff [expr {-($above - $rule_pext) / 2.0}]
+        } elseif {$botc && !$topc} {
+            set yoff [expr {($above - $rule_pext) / 2.0}]
+        }
+    }
+    getcell $made($key) child 0 [snap $yoff] parent [snap $x] [snap $y]
+}
+
+# substrate tie strip on a box
+proc tie {x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    sg13g2::subconn_draw
+}
+
+# ---------------------------------------------------------------------------
+# switching ring
+#
+# Each unit has its RF stripes strapped on Metal3 above its centre line and its IF stripes
+# below. Four Metal4 buses run over every column and carry RFP, RFN and the two IF nets to
+# Metal5 collectors above the array. The order of the IF buses flips between the left and
+# the right half, so the array is a mirror image of itself with LOP, LON and RFP, RFN
+# exchanged. The gate rails reach the LO tracks in the channel above each row.
+
+proc draw_ring {x0 y0} {
+    global ring ring_switch wire rule_p2d rule_p2p geo
+    set nf $ring(unit_nf)
+    set fw [expr {double($ring(unit_w)) / $nf}]
+    set p [expr {$ring(unit_l) + 2 * $rule_p2d}]
+    set half [expr {$nf * $p / 2.0}]
+    set dhalf [expr {$half + 0.15}]
+    set hs [expr {$fw / 2.0 - 0.135}]
+    set rail [expr {$fw / 2.0 + $rule_p2p}]
+    set railtop [expr {$rail + 0.145}]
+    set strap_lo 0.15
+    set strap_hi [expr {$hs - 0.06}]
+    set gap $wire(gap)
+    set tw $wire(lo)
+
+    set cp [snap [expr {2 * $dhalf + 0.7}]]
+    set bp [expr {$cp / 4.0}]
+    set near_lo [expr {$railtop + $gap}]
+    set near_hi [expr {$near_lo + $tw}]
+    set far_lo [expr {$near_hi + $wire(lo_gap)}]
+    set far_hi [expr {$far_lo + $tw}]
+    set rp [snap [expr {$far_hi + $gap + $strap_hi}]]
+
+    set params [list w [snap $fw] l $ring(unit_l) nf $nf guard 0 conn_gates 1 botc 0 doports 0]
+
+    # units and dummies
+    for {set r -1} {$r <= 4} {incr r} {
+        for {set c -1} {$c <= 4} {incr c} {
+            set xc [expr {$x0 + $c * $cp}]
+            set yc [expr {$y0 + $r * $rp}]
+            place sg13_lv_nmos $xc $yc $params
+        }
+    }
+
+    # substrate ring
+    set rw 0.5
+    set xl [expr {$x0 - $cp - $dhalf - 0.8}]
+    set xr [expr {$x0 + 4 * $cp + $dhalf + 0.8}]
+    set yb [expr {$y0 - $rp - $fw / 2.0 - 0.18 - 0.8}]
+    set yt [expr {$y0 + 4 * $rp + $railtop + 0.8}]
+    tie [expr {$xl - $rw}] [expr {$yb - $rw}] $xl [expr {$yt + $rw}]
+    tie $xr [expr {$yb - $rw}] [expr {$xr + $rw}] [expr {$yt + $rw}]
+    tie $xl [expr {$yb - $rw}] $xr $yb
+    tie $xl $yt $xr [expr {$yt + $rw}]
+
+    # dummies: gate, source and drain tied to the substrate ring on Metal1
+    for {set r -1} {$r <= 4} {incr r} {
+        for {set c -1} {$c <= 4} {incr c} {
+            if {$r >= 0 && $r <= 3 && $c >= 0 && $c <= 3} continue
+            set xc [expr {$x0 + $c * $cp}]
+            set yc [expr {$y0 + $r * $rp}]
+            set px1 [expr {$xc - $half - 0.13}]
+            set px2 [expr {$xc + $half + 0.13}]
+            set py1 [expr {$yc - $fw / 2.0 + 0.07}]
+            set py2 [expr {$yc + $rail + 0.105}]
+            if {$c == -1} {set px1 $xl}
+            if {$c == 4} {set px2 $xr}
+            if {$r == -1} {set py1 $yb}
+            if {$r == 4} {set py2 $yt}
+            rect m1 $px1 $py1 $px2 $py2
+        }
+    }
+
+    # straps over the active units
+    for {set r 0} {$r <= 3} {incr r} {
+        for {set c 0} {$c <= 3} {incr c} {
+            set xc [expr {$x0 + $c * $cp}]
+            set yc [expr {$y0 + $r * $rp}]
+            rect m3 [expr {$xc - $half - 0.1}] [expr {$yc + $strap_lo}] [expr {$xc + $half + 0.1}] [expr {$yc + $strap_hi}]
+            rect m3 [expr {$xc - $half - 0.1}] [expr {$yc - $strap_hi}] [expr {$xc + $half + 0.1}] [expr {$yc - $strap_lo}]
+            for {set j 0} {$j <= $nf} {incr j} {
+                set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
+                if {$j % 2 == 0} {
+                    rect via2 [expr {$xs - 0.1}] [expr {$yc + $strap_lo + 0.05}] [expr {$xs + 0.1}] [expr {$yc + $strap_hi - 0.05}]
+                } else {
+                    rect via2 [expr {$xs - 0.1}] [expr {$yc - $strap_hi + 0.05}] [expr {$xs + 0.1}] [expr {$yc - $strap_lo - 0.05}]
+                }
+            }
+        }
+    }
+
+    # collectors above the array, then the buses down to the units
+    set order {IFP IFN RFP RFN}
+    set cy0 [expr {$yt + $rw + 1.2}]
+    set cpitch [expr {$wire(coll) + 0.6}]
+    foreach net $order k {0 1 2 3} {
+        set coll($net) [expr {$cy0 + $k * $cpitch}]
+    }
+    set bus_lo [expr {$y0 - $strap_hi}]
+    set top_edge [expr {$cy0 + 4 * $cpitch + 0.6}]
+    set exits {RFP {1 0} RFN {2 3} IFP {1 1} IFN {2 1}}
+    set cxl [expr {$x0 - 1.5 * $bp}]
+    set cxr [expr {$x0 + 3 * $cp + 1.5 * $bp}]
+    foreach net $order {
+        rect m5 [expr {$cxl - $wire(bus) / 2}] $coll($net) [expr {$cxr + $wire(bus) / 2}] [expr {$coll($net) + $wire(coll)}]
+    }
+    for {set c 0} {$c <= 3} {incr c} {
+        if {$c < 2} {set buses {RFP IFP IFN RFN}} else {set buses {RFP IFN IFP RFN}}
+        foreach net $buses k {0 1 2 3} {
+            set xb [expr {$x0 + $c * $cp + ($k - 1.5) * $bp}]
+            set bx1 [expr {$xb - $wire(bus) / 2}]
+            set bx2 [expr {$xb + $wire(bus) / 2}]
+            set bus_hi [expr {$coll($net) + $wire(coll)}]
+            if {[dict get $exits $net] eq [list $c $k]} {
+                set bus_hi $top_edge
+                pin $net m4 $bx1 [expr {$top_edge - 1}] $bx2 $top_edge
+            }
+            rect m4 $bx1 $bus_lo $bx2 $bus_hi
+            via via4 $bx1 $coll($net) $bx2 [expr {$coll($net) + $wire(coll)}]
+            set bus($c,$net) [list $bx1 $bx2]
+        }
+    }
+    for {set r 0} {$r <= 3} {incr r} {
+        for {set c 0} {$c <= 3} {incr c} {
+            set yc [expr {$y0 + $r * $rp}]
+            lassign $ring_switch([lindex $ring(pattern) $r $c]) rf if lo
+            set sx1 [expr {$x0 + $c * $cp - $half - 0.1}]
+            set sx2 [expr {$x0 + $c * $cp + $half + 0.1}]
+            lassign $bus($c,$rf) bx1 bx2
+            via via3 [expr {max($bx1, $sx1)}] [expr {$yc + $strap_lo}] [expr {min($bx2, $sx2)}] [expr {$yc + $strap_hi}]
+            lassign $bus($c,$if) bx1 bx2
+            via via3 [expr {max($bx1, $sx1)}] [expr {$yc - $strap_hi}] [expr {min($bx2, $sx2)}] [expr {$yc - $strap_lo}]
+        }
+    }
+
+    # LO trunks, one each side, on TopMetal1
+    set xtl [expr {$xl - $rw - 1.5 - 0.82}]
+    set xtr [expr {$xr + $rw + 1.5 + 0.82}]
+    set crossing 0
+    for {set r 0} {$r <= 3} {incr r} {
+        set yc [expr {$y0 + $r * $rp}]
+        set row [lindex $ring(pattern) $r]
+        set lop_cols {}
+        set lon_cols {}
+        foreach name $row c {0 1 2 3} {
+            if {[lindex $ring_switch($name) 2] eq "lop"} {lappend lop_cols $c} else {lappend lon_cols $c}
+        }
+        set layer(lop) near
+        set layer(lon) near
+        if {[lindex [lsort -integer $lop_cols] 0] > [lindex [lsort -integer $lon_cols] end]} {
+            if {$crossing % 2 == 0} {set layer(lon) far} else {set layer(lop) far}
+            incr crossing
+        }
+        foreach lo {lop lon} {
+            if {$layer($lo) eq "near"} {
+                set ty1 [expr {$yc + $near_lo}]
+                set ty2 [expr {$yc + $near_hi}]
+                set metal m2
+                set mi 2
+            } else {
+                set ty1 [expr {$yc + $far_lo}]
+                set ty2 [expr {$yc + $far_hi}]
+                set metal m3
+                set mi 3
+            }
+            if {$lo eq "lop"} {set cols $lop_cols} else {set cols $lon_cols}
+            set xs {}
+            foreach c $cols {
+                set xc [expr {$x0 + $c * $cp}]
+                lappend xs $xc
+                if {$metal eq "m2"} {
+                    rect m2 [expr {$xc - 0.3}] [expr {$yc + $rail - 0.1}] [expr {$xc + 0.3}] $ty2
+                } else {
+                    rect via2 [expr {$xc - 0.15}] [expr {$yc + $rail - 0.1}] [expr {$xc + 0.15}] [expr {$yc + $rail + 0.1}]
+                    rect m3 [expr {$xc - 0.2}] [expr {$yc + $rail - 0.15}] [expr {$xc + 0.2}] $ty2
+                }
+            }
+            set ym [expr {($ty1 + $ty2) / 2.0}]
+            if {$lo eq "lop"} {
+                rect $metal $xtl $ty1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty2
+                stack $xtl $ym $mi 6
+            } else {
+                rect $metal [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $ty1 $xtr $ty2
+                stack $xtr $ym $mi 6
+            }
+            lappend trunk_y $ym
+        }
+    }
+    set ty1 [expr {[tcl::mathfunc::min {*}$trunk_y] - 0.82}]
+    set ty2 [expr {[tcl::mathfunc::max {*}$trunk_y] + 0.82}]
+    rect m6 [expr {$xtl - 0.82}] $ty1 [expr {$xtl + 0.82}] $ty2
+    rect m6 [expr {$xtr - 0.82}] $ty1 [expr {$xtr + 0.82}] $ty2
+
+    set geo(ring_xl) [expr {$xl - $rw}]
+    set geo(ring_xr) [expr {$xr + $rw}]
+    set geo(ring_yb) [expr {$yb - $rw}]
+    set geo(ring_yt) [expr {$yt + $rw}]
+    set geo(top_edge) $top_edge
+    set geo(trunk_l) $xtl
+    set geo(trunk_r) $xtr
+    set geo(trunk_y1) $ty1
+    set geo(trunk_y2) $ty2
+}
+
+
+# ---------------------------------------------------------------------------
+# device rows
+#
+# The other devices stand in rows, each row inside its own tie ring. Every terminal is
+# strapped on Metal3 and reaches the routing channel above or below its row through a Metal4
+# stub. A channel holds one Metal5 track per net, and a net that appears in more than one
+# channel, or leaves the core, runs on a Metal4 spine left of the rows.
+
+# rectangle of half width hw around x, between two heights in either order
+proc pad {layer x hw ya yb} {
+    return [list $layer [expr {$x - $hw}] [expr {min($ya, $yb)}] [expr {$x + $hw}] [expr {max($ya, $yb)}]]
+}
+
+# MOS devices: outline, Metal3 straps and stub landings around the diffusion centre
+proc mos_shape {device w l nf terms} {
+    global rule_p2d rule_p2p wire
+    set fw [expr {double($w) / $nf}]
+    set p [expr {$l + 2 * $rule_p2d}]
+    set half [expr {$nf * $p / 2.0}]
+    set dhalf [expr {$half + 0.15}]
+    set params [list w [snap $fw] l $l nf $nf guard 0 doports 0]
+
+    # The generator draws the source and drain vias of a long gate too close to the gate
+    # rail, so they are shortened here.
+    if {$l >= 0.42} {
+        set pct [expr {int(100 * ($fw - 0.69) / ($fw - 0.15))}]
+        lappend params viasrc $pct viadrn $pct
+        set hs [expr {($fw - 0.15) * $pct / 200.0 + 0.045}]
+    } else {
+        set hs [expr {$fw / 2.0 - 0.135}]
+    }
+    if {$nf > 1} {lappend params conn_gates 1}
+    set rail [expr {$fw / 2.0 + $rule_p2p}]
+    lassign [dict get $terms g] gnet gdir
+    lassign [dict get $terms d] dnet ddir
+    lassign [dict get $terms s] snet sdir
+    if {$gdir eq "up"} {set gy $rail} else {set gy [expr {-$rail}]}
+    set shapes {}
+    set lands {}
+
+    if {$nf == 1} {
+        set xd0 [expr {-$p / 2.0}]
+        set xs0 [expr {$p / 2.0}]
+        set xd [expr {$xd0 - 0.3}]
+        set xs [expr {$xs0 + 0.3}]
+        set xg [expr {$xd - 0.8}]
+        set py1 [expr {-$hs + 0.05}]
+        set py2 [expr {$hs - 0.05}]
+        lappend shapes [list m3 [expr {$xd - 0.2}] $py1 [expr {$xd0 + 0.1}] $py2]
+        lappend shapes [list via2 [expr {$xd0 - 0.1}] [expr {$py1 + 0.05}] [expr {$xd0 + 0.1}] [expr {$py2 - 0.05}]]
+        lappend shapes [list m3 [expr {$xs0 - 0.1}] $py1 [expr {$xs + 0.2}] $py2]
+        lappend shapes [list via2 [expr {$xs0 - 0.1}] [expr {$py1 + 0.05}] [expr {$xs0 + 0.1}] [expr {$py2 - 0.05}]]
+        lappend shapes [list via2 -0.1 [expr {$gy - 0.1}] 0.1 [expr {$gy + 0.1}]]
+        lappend shapes [list m3 [expr {$xg - 0.2}] [expr {$gy - 0.15}] 0.15 [expr {$gy + 0.15}]]
+
+        # the lone gate pads are below the Metal2 minimum area
+        foreach sign {1 -1} {
+            lappend shapes [pad m2 0 0.1 [expr {$sign * ($rail - 0.145)}] [expr {$sign * ($rail + 0.6)}]]
+        }
+        lappend lands [list $gnet $gdir $xg $wire(stub) [expr {$gy - 0.15}] [expr {$gy + 0.15}]]
+        lappend lands [list $dnet $ddir $xd $wire(stub) $py1 $py2]
+        lappend lands [list $snet $sdir $xs $wire(stub) $py1 $py2]
+        set xl [expr {$xg - 0.2}]
+        set xr [expr {$xs + 0.2}]
+    } else {
+        set slo 0.15
+        set shi [expr {$hs - 0.06}]
+        set periods [expr {max(1, int(2 * $dhalf / 2.4))}]
+        set nslot [expr {3 * $periods}]
+        set pitch [expr {max(0.8, (2 * $dhalf - 0.4) / ($nslot - 1))}]
+        foreach t {g d s} {set slots($t) {}}
+        for {set k 0} {$k < $nslot} {incr k} {
+            lappend slots([lindex {g d s} [expr {$k % 3}]]) [snap [expr {-$dhalf + 0.2 + $k * $pitch}]]
+        }
+        set xmax [expr {-$dhalf + 0.2 + ($nslot - 1) * $pitch}]
+        set gx1 [expr {min(-$half + $p / 2.0 - 0.15, [lindex $slots(g) 0] - 0.2)}]
+        set gx2 [expr {max($half - $p / 2.0 + 0.15, [lindex $slots(g) end] + 0.2)}]
+        lappend shapes [list m3 $gx1 [expr {$gy - 0.15}] $gx2 [expr {$gy + 0.15}]]
+        for {set j 0} {$j < $nf} {incr j} {
+            set x [expr {($j + 0.5 - $nf / 2.0) * $p}]
+            lappend shapes [list via2 [expr {$x - 0.1}] [expr {$gy - 0.1}] [expr {$x + 0.1}] [expr {$gy + 0.1}]]
+        }
+        set dx1 [expr {min(-$half - 0.1, [lindex $slots(d) 0] - 0.2)}]
+        set dx2 [expr {max($half + 0.1, [lindex $slots(d) end] + 0.2)}]
+        set sx1 [expr {min(-$half - 0.1, [lindex $slots(s) 0] - 0.2)}]
+        set sx2 [expr {max($half + 0.1, [lindex $slots(s) end] + 0.2)}]
+        lappend shapes [list m3 $dx1 $slo $dx2 $shi]
+        lappend shapes [list m3 $sx1 [expr {-$shi}] $sx2 [expr {-$slo}]]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set x [expr {($j - $nf / 2.0) * $p}]
+            if {$j % 2 == 0} {
+                lappend shapes [list via2 [expr {$x - 0.1}] [expr {$slo + 0.05}] [expr {$x + 0.1}] [expr {$shi - 0.05}]]
+            } else {
+                lappend shapes [list via2 [expr {$x - 0.1}] [expr {-$shi + 0.05}] [expr {$x + 0.1}] [expr {-$slo - 0.05}]]
+            }
+        }
+        foreach x $slots(g) {lappend lands [list $gnet $gdir $x $wire(stub) [expr {$gy - 0.15}] [expr {$gy + 0.15}]]}
+        foreach x $slots(d) {lappend lands [list $dnet $ddir $x $wire(stub) $slo $shi]}
+        foreach x $slots(s) {lappend lands [list $snet $sdir $x $wire(stub) [expr {-$shi}] [expr {-$slo}]]}
+        set xl [expr {-$dhalf}]
+        set xr [expr {max($dhalf, $xmax + 0.2)}]
+    }
+    if {$nf == 1} {set h [expr {$rail + 0.6}]} else {set h [expr {$fw / 2.0 + 0.37}]}
+    return [dict create device $device params $params shapes $shapes lands $lands \
+        xl $xl xr $xr yb [expr {-$h}] yt $h]
+}
+
+# rppd resistor standing upright, top terminal routed up and bottom terminal down
+proc res_shape {w l top bot} {
+    set c [expr {$l / 2.0 + 0.28}]
+    set pw [expr {max(0.1, ($w - 0.14) / 2.0)}]
+    set mw [expr {max($pw, 0.2)}]
+    set shapes {}
+    set lands {}
+    foreach net [list $top $bot] dir {up down} y1 [list [expr {$c - 0.225}] [expr {-$c - 0.145}]] {
+        set y2 [expr {$y1 + 0.37}]
+        lappend shapes [list m2 [expr {-$pw}] [expr {$y1 - 0.1}] $pw [expr {$y2 + 0.1}]]
+        lappend shapes [list m3 [expr {-$mw}] $y1 $mw $y2]
+        lappend shapes [list via2 [expr {-$pw + 0.05}] [expr {$y1 + 0.05}] [expr {$pw - 0.05}] [expr {$y2 - 0.05}]]
+        lappend lands [list $net $dir 0 [expr {2 * $mw}] $y1 $y2]
+    }
+    set params [list w $w l $l bar 0 guard 0 doports 0]
+    set h [expr {$c + 0.35}]
+    return [dict create device rppd params $params shapes $shapes lands $lands \
+        xl [expr {-$w / 2.0 - 0.2}] xr [expr {$w / 2.0 + 0.2}] yb [expr {-$h}] yt $h]
+}
+
+# CML input pair as one interdigitated finger row: each pair of fingers shares a drain and
+# belongs to one side in the order ABBA, and every even stripe is the common source. The
+# generator's own gate vias break the Metal1 spacing at this finger pitch, so the gate
+# contacts are drawn without them and picked up here.
+proc pair_shape {w l nf} {
+    global rule_p2d rule_p2p wire
+    set total [expr {2 * $nf}]
+    set fw [expr {double($w) / $nf}]
+    set p [expr {$l + 2 * $rule_p2d}]
+    set half [expr {$total * $p / 2.0}]
+    set dhalf [expr {$half + 0.15}]
+    set hs [expr {$fw / 2.0 - 0.03}]
+    set rail [expr {$fw / 2.0 + $rule_p2p}]
+    set shi [expr {$hs - 0.06}]
+    set h3 [expr {(2 * $shi - 0.6) / 3.0}]
+    set band(cmln) [list [expr {$shi - $h3}] $shi]
+    set band(tail) [list [expr {-$h3 / 2.0}] [expr {$h3 / 2.0}]]
+    set band(cmlp) [list [expr {-$shi}] [expr {-$shi + $h3}]]
+    set line(LOIP) [list [expr {$rail + 0.35}] [expr {$rail + 0.65}]]
+    set line(LOIN) [list [expr {-$rail - 0.65}] [expr {-$rail - 0.35}]]
+    set shapes {}
+    set lands {}
+    foreach b {cmln tail cmlp} {
+        lassign $band($b) y1 y2
+        lappend shapes [list m3 [expr {-$half - 0.1}] $y1 [expr {$half + 0.1}] $y2]
+    }
+    foreach g {LOIP LOIN} {
+        lassign $line($g) y1 y2
+        lappend shapes [list m3 [expr {-$half + $p / 2.0 - 0.15}] $y1 [expr {$half - $p / 2.0 + 0.15}] $y2]
+    }
+    for {set j 0} {$j <= $total} {incr j} {
+        set x [expr {($j - $total / 2.0) * $p}]
+        if {$j % 2 == 0} {
+            set b tail
+        } elseif {[string index ABBA [expr {(($j - 1) / 2) % 4}]] eq "A"} {
+            set b cmln
+        } else {
+            set b cmlp
+        }
+        lassign $band($b) y1 y2
+        lappend shapes [list via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]]
+    }
+    for {set j 0} {$j < $total} {incr j} {
+        set x [expr {($j + 0.5 - $total / 2.0) * $p}]
+        if {[string index ABBA [expr {($j / 2) % 4}]] eq "A"} {set side 1} else {set side -1}
+        foreach sign {1 -1} {
+            set y [expr {$sign * $rail}]
+            lappend shapes [pad m1 $x 0.13 [expr {$y - $sign * 0.08}] [expr {$y + $sign * 0.31}]]
+            if {$sign != $side} continue
+            lappend shapes [pad via1 $x 0.1 [expr {$y + $sign * 0.06}] [expr {$y + $sign * 0.26}]]
+            lappend shapes [pad m2 $x 0.1 $y [expr {$y + $sign * 0.75}]]
+            lappend shapes [pad via2 $x 0.1 [expr {$y + $sign * 0.4}] [expr {$y + $sign * 0.6}]]
+        }
+    }
+    set order {cmln cmlp tail LOIP LOIN}
+    set periods [expr {max(1, int(2 * $dhalf / 4.0))}]
+    set nslot [expr {5 * $periods}]
+    set pitch [expr {max(0.8, (2 * $dhalf - 0.4) / ($nslot - 1))}]
+    for {set k 0} {$k < $nslot} {incr k} {
+        set x [snap [expr {-$dhalf + 0.2 + $k * $pitch}]]
+        switch [lindex $order [expr {$k % 5}]] {
+            cmln {lappend lands [list cmln up $x $wire(stub) {*}$band(cmln)]}
+            cmlp {lappend lands [list cmlp up $x $wire(stub) {*}$band(cmlp)]}
+            tail {lappend lands [list tail down $x $wire(stub) {*}$band(tail)]}
+            LOIP {lappend lands [list LOIP down $x $wire(stub) {*}$line(LOIP)]}
+            LOIN {lappend lands [list LOIN down $x $wire(stub) {*}$line(LOIN)]}
+        }
+    }
+    set params [list w [snap $fw] l $l nf $total guard 0 doports 0 conn_gates 0 viagate 0]
+    set h [expr {$rail + 0.75}]
+    return [dict create device sg13_lv_nmos params $params shapes $shapes lands $lands \
+        xl [expr {-$dhalf}] xr [expr {$dhalf}] yb [expr {-$h}] yt $h]
+}
+
+# end dummy of the pair, every terminal on the tie ring
+proc dummy_shape {w l nf} {
+    global rule_p2d rule_p2p
+    set fw [expr {double($w) / $nf}]
+    set p [expr {$l + 2 * $rule_p2d}]
+    set half [expr {$nf * $p / 2.0}]
+    set rail [expr {$fw / 2.0 + $rule_p2p}]
+    set params [list w [snap $fw] l $l nf $nf guard 0 doports 0 conn_gates 1]
+    set shapes [list [list m1 [expr {-$half - 0.13}] [expr {-$rail - 0.105}] [expr {$half + 0.13}] [expr {$rail + 0.105}]]]
+    set h [expr {$fw / 2.0 + 0.37}]
+    return [dict create device sg13_lv_nmos params $params shapes $shapes lands {} dummy 1 \
+        xl [expr {-$half - 0.15}] xr [expr {$half + 0.15}] yb [expr {-$h}] yt $h]
+}
+
+# tie ring of a row: p taps for NMOS and resistors, n taps in an n-well for PMOS
+proc tie_ring {x1 y1 x2 y2 well} {
+    set rw 0.5
+    set sides [list \
+        [list [expr {$x1 - $rw}] [expr {$y1 - $rw}] $x1 [expr {$y2 + $rw}]] \
+        [list $x2 [expr {$y1 - $rw}] [expr {$x2 + $rw}] [expr {$y2 + $rw}]] \
+        [list $x1 [expr {$y1 - $rw}] $x2 $y1] \
+        [list $x1 $y2 $x2 [expr {$y2 + $rw}]]]
+    foreach side $sides {
+        if {$well eq "n"} {
+            lassign $side a b c d
+            rect nsc $a $b $c $d
+            rect nsd [expr {$a - 0.07}] [expr {$b - 0.07}] [expr {$c + 0.07}] [expr {$d + 0.07}]
+            rect m1 $a $b $c $d
+        } else {
+            tie {*}$side
+        }
+    }
+    if {$well eq "n"} {
+        rect nwell [expr {$x1 - $rw - 0.4}] [expr {$y1 - $rw - 0.4}] [expr {$x2 + $rw + 0.4}] [expr {$y2 + $rw + 0.4}]
+    }
+}
+
+# Metal1 to Metal3 landing on a tie ring strip, centred on (x, y)
+proc ring_landing {x y} {
+    rect m1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# outline of a row of shapes placed left to right with a gap
+proc row_layout {shapes gap} {
+    set x 0
+    set xs {}
+    set yb 0
+    set yt 0
+    foreach sh $shapes {
+        set xc [expr {$x - [dict get $sh xl]}]
+        lappend xs $xc
+        set x [expr {$xc + [dict get $sh xr] + $gap}]
+        set yb [expr {min($yb, [dict get $sh yb])}]
+        set yt [expr {max($yt, [dict get $sh yt])}]
+    }
+    return [list $xs [expr {$x - $gap}] $yb $yt]
+}
+
+# draw one row centred on xmid, or with the given centres; returns its stubs as
+# {net channel direction x width ylo yhi} and the outline of its tie ring
+proc draw_row {shapes xmid yc well ring_dir index {centres {}}} {
+    set margin 0.8
+    lassign [row_layout $shapes 1.0] xs width yb yt
+    if {$centres eq ""} {
+        set x0 [expr {$xmid - $width / 2.0}]
+        foreach x $xs {lappend centres [expr {$x0 + $x}]}
+    }
+    set first [lindex $shapes 0]
+    set last [lindex $shapes end]
+    set rx1 [expr {[lindex $centres 0] + [dict get $first xl] - $margin}]
+    set rx2 [expr {[lindex $centres end] + [dict get $last xr] + $margin}]
+    set ry1 [expr {$yc + $yb - $margin}]
+    set ry2 [expr {$yc + $yt + $margin}]
+    set stubs {}
+    foreach sh $shapes xc $centres {
+        place [dict get $sh device] $xc $yc [dict get $sh params]
+        foreach item [dict get $sh shapes] {
+            lassign $item layer a b c d
+            rect $layer [expr {$xc + $a}] [expr {$yc + $b}] [expr {$xc + $c}] [expr {$yc + $d}]
+        }
+        if {[dict exists $sh dummy]} {
+            set a [expr {$xc + [dict get $sh xl]}]
+            set c [expr {$xc + [dict get $sh xr]}]
+            if {$xc == [lindex $centres 0]} {set a $rx1}
+            if {$xc == [lindex $centres end]} {set c $rx2}
+            rect m1 $a [expr {$yc - 0.5}] $c [expr {$yc + 0.5}]
+        }
+        foreach land [dict get $sh lands] {
+            lassign $land net dir x w y1 y2
+            if {$dir eq "up"} {set ch $index} else {set ch [expr {$index + 1}]}
+            lappend stubs [list $net $ch $dir [expr {$xc + $x}] $w [expr {$yc + $y1}] [expr {$yc + $y2}]]
+        }
+    }
+    tie_ring $rx1 $ry1 $rx2 $ry2 $well
+    if {$well eq "n"} {set bulk VDDA} else {set bulk VSS}
+    if {$ring_dir eq "up"} {
+        set y [expr {$ry2 + 0.25}]
+        set ch $index
+    } else {
+        set y [expr {$ry1 - 0.25}]
+        set ch [expr {$index + 1}]
+    }
+    foreach x [list [expr {$rx1 - 0.25}] [expr {$rx2 + 0.25}]] {
+        ring_landing $x $y
+        lappend stubs [list $bulk $ch $ring_dir $x $::wire(stub) [expr {$y - 0.25}] [expr {$y + 0.25}]]
+    }
+    return [list $stubs $rx1 $rx2 $ry1 $ry2]
+}
+
+# nets that a row brings into each channel
+proc row_nets {shapes well ring_dir index} {
+    set nets {}
+    foreach sh $shapes {
+        foreach land [dict get $sh lands] {
+            lassign $land net dir
+            if {$dir eq "up"} {set ch $index} else {set ch [expr {$index + 1}]}
+            lappend nets [list $ch $dir $net]
+        }
+    }
+    if {$well eq "n"} {set bulk VDDA} else {set bulk VSS}
+    if {$ring_dir eq "up"} {set ch $index} else {set ch [expr {$index + 1}]}
+    lappend nets [list $ch $ring_dir $bulk]
+    return $nets
+}
+
+# top cell
+
+set top_cell rx_core
+load $top_cell
+draw_ring 0 0
+set xmid [expr {($geo(ring_xl) + $geo(ring_xr)) / 2.0}]
+
+# coupling caps beside the array, their top plates joined to the LO trunks on TopMetal1
+set cap_hw [expr {$couple(cap_w) / 2.0 + 0.6}]
+set cap_hl [expr {$couple(cap_l) / 2.0 + 0.6}]
+set cap_y [expr {($geo(trunk_y1) + $geo(trunk_y2)) / 2.0}]
+set ccp_x [expr {$geo(trunk_l) - 0.45 - 1.0 - $cap_hw}]
+set ccn_x [expr {$geo(trunk_r) + 0.45 + 1.0 + $cap_hw}]
+foreach x [list $ccp_x $ccn_x] {
+    place cap_cmim $x $cap_y [list w $couple(cap_w) l $couple(cap_l) doports 0]
+}
+set strap_y1 [expr {min($geo(trunk_y1), $cap_y - $cap_hl + 0.8)}]
+rect m6 [expr {$ccp_x + $cap_hw - 2.0}] $strap_y1 [expr {$geo(trunk_l) + 0.82}] $geo(trunk_y2)
+rect m6 [expr {$geo(trunk_r) - 0.82}] $strap_y1 [expr {$ccn_x - $cap_hw + 2.0}] $geo(trunk_y2)
+
+# rows, top to bottom: {shapes well ring_dir centres}
+set loads {}
+for {set k 0} {$k < 2 * $cml(load_split)} {incr k} {
+    if {[string index ABBA [expr {$k % 4}]] eq "A"} {set out cmlp} else {set out cmln}
+    lappend loads [res_shape [expr {double($cml(load_w)) / $cml(load_split)}] $cml(load_l) VDDA $out]
+}
+lassign [row_layout $loads 1.0] xs width
+set centres [list $geo(trunk_l)]
+foreach x $xs {lappend centres [expr {$xmid - $width / 2.0 + $x}]}
+lappend centres $geo(trunk_r)
+set row0 [concat [list [res_shape $couple(res_w) $couple(res_l) lop gbias]] $loads \
+    [list [res_shape $couple(res_w) $couple(res_l) lon gbias]]]
+set rows [list [list $row0 p up $centres]]
+
+set pair_fw [expr {double($cml(pair_w)) / $cml(pair_nf)}]
+set row1 [list [dummy_shape [expr {2 * $pair_fw}] $cml(pair_l) 2] \
+    [pair_shape $cml(pair_w) $cml(pair_l) $cml(pair_nf)] \
+    [dummy_shape [expr {2 * $pair_fw}] $cml(pair_l) 2]]
+lappend rows [list $row1 p down {}]
+
+set tail [mos_shape sg13_lv_nmos [expr {double($cml(tail_w)) / $cml(tail_split)}] $cml(tail_l) \
+    [expr {$cml(tail_nf) / $cml(tail_split)}] {g {gate down} d {tail up} s {tfoot down}}]
+set row2 {}
+for {set k 0} {$k < $cml(tail_split)} {incr k} {
+    if {$k == $cml(tail_split) / 2} {
+        lappend row2 [mos_shape sg13_lv_nmos $cml(diode_w) $cml(tail_l) $cml(diode_nf) \
+            {g {IBLO down} d {IBLO down} s {dfoot down}}]
+    }
+    lappend row2 $tail
+}
+lappend rows [list $row2 p down {}]
+
+set row3 [list \
+    [mos_shape sg13_lv_nmos $cml(foot_w) $cml(foot_l) $cml(foot_nf) {g {EN down} d {tfoot up} s {VSS down}}] \
+    [mos_shape sg13_lv_nmos $cml(dfoot_w) $cml(foot_l) $cml(dfoot_nf) {g {EN down} d {dfoot up} s {VSS down}}] \
+    [mos_shape sg13_lv_nmos $cml(passn_w) 0.13 $cml(passn_nf) {g {EN down} d {IBLO up} s {gate up}}] \
+    [mos_shape sg13_lv_nmos $cml(off_w) 0.13 1 {g {ENB down} d {gate up} s {VSS down}}]]
+lappend rows [list $row3 p down {}]
+
+set row4 [list \
+    [mos_shape sg13_lv_nmos $bias(mirn_w) $bias(mirn_l) 1 {g {IBLO up} d {pmir down} s {VSS up}}] \
+    [mos_shape sg13_lv_nmos $bias(rep_w) 0.13 1 {g {gbias up} d {gbias up} s {vrs down}}] \
+    [mos_shape sg13_lv_nmos $bias(sw_w) 0.13 $bias(sw_nf) {g {EN up} d {rsw down} s {VSS up}}] \
+    [mos_shape sg13_lv_nmos $bias(off_w) 0.13 1 {g {ENB up} d {gbias up} s {VSS up}}] \
+    [mos_shape sg13_lv_nmos $bias(off_w) 0.13 1 {g {ENB up} d {IBLO up} s {VSS up}}]]
+lappend rows [list $row4 p up {}]
+
+set row5 [list \
+    [mos_shape sg13_lv_pmos $cml(passp_w) 0.13 $cml(passp_nf) {g {ENB up} d {IBLO up} s {gate up}}] \
+    [mos_shape sg13_lv_pmos $bias(mirp_w) $bias(mirp_l) $bias(mirp_nf) {g {pmir up} d {pmir up} s {VDDA up}}] \
+    [mos_shape sg13_lv_pmos $bias(mirp_w) $bias(mirp_l) $bias(mirp_nf) {g {pmir up} d {gbias up} s {VDDA up}}] \
+    [mos_shape sg13_lv_pmos $bias(off_w) 0.13 1 {g {EN up} d {pmir up} s {VDDA up}}]]
+lappend rows [list $row5 n up {}]
+
+set row6 [list [res_shape $bias(res_w) $bias(rs1_l) VDDA vrs]]
+for {set k 0} {$k < $bias(rs2_count)} {incr k} {
+    lappend row6 [res_shape $bias(res_w) $bias(rs2_l) rsw vrs]
+}
+lappend rows [list $row6 p up {}]
+
+# channels: the stubs coming down from the row above end on the upper tracks and the stubs
+# coming up from the row below on the lower ones, so they never meet. One net may use a single
+# track between the two halves; any other net found in both halves gets a track in each.
+set nrows [llength $rows]
+for {set k 0} {$k <= $nrows} {incr k} {
+    set from_above($k) {}
+    set from_below($k) {}
+}
+lappend from_above(0) VSS
+foreach row $rows index [lsearch -all $rows *] {
+    lassign $row shapes well ring_dir
+    foreach item [row_nets $shapes $well $ring_dir $index] {
+        lassign $item ch dir net
+        if {$dir eq "down"} {set list from_above($ch)} else {set list from_below($ch)}
+        if {[lsearch -exact [set $list] $net] < 0} {lappend $list $net}
+    }
+}
+proc track_width {net} {
+    if {$net in {VDDA VSS}} {return $::wire(power)}
+    return $::wire(track)
+}
+for {set k 0} {$k <= $nrows} {incr k} {
+    set shared($k) ""
+    foreach net [concat {tail tfoot VSS pmir} $from_above($k)] {
+        if {$net in $from_above($k) && $net in $from_below($k) && $net ni {cmlp cmln}} {
+            set shared($k) $net
+            break
+        }
+    }
+    set order($k) {}
+    foreach net $from_above($k) {
+        if {$net ne $shared($k)} {lappend order($k) [list down $net]}
+    }
+    if {$shared($k) ne ""} {lappend order($k) [list both $shared($k)]}
+    foreach net $from_below($k) {
+        if {$net ne $shared($k)} {lappend order($k) [list up $net]}
+    }
+}
+proc track_key {ch dir net} {
+    if {$net eq $::shared($ch)} {return "$ch,both,$net"}
+    return "$ch,$dir,$net"
+}
+
+# vertical placement: channel, row, channel, ... downwards from below the array and caps
+set cursor [expr {min($geo(ring_yb), $cap_y - $cap_hl) - 1.0}]
+for {set k 0} {$k <= $nrows} {incr k} {
+    set y [expr {$cursor - 0.8}]
+    foreach item $order($k) {
+        lassign $item dir net
+        set w [track_width $net]
+        set track($k,$dir,$net) [expr {$y - $w / 2.0}]
+        set y [expr {$y - $w - 0.8}]
+    }
+    set cursor $y
+    if {$k == $nrows} break
+    lassign [lindex $rows $k] shapes
+    lassign [row_layout $shapes 1.0] xs width yb yt
+    set row_y($k) [expr {$cursor - 0.5 - 0.8 - $yt}]
+    set cursor [expr {$row_y($k) + $yb - 0.8 - 0.5 - 0.4}]
+}
+set channel_bottom $cursor
+
+# rows and their stubs
+set stubs {}
+set rows_x1 $geo(ring_xl)
+set rows_x2 $geo(ring_xr)
+foreach row $rows index [lsearch -all $rows *] {
+    lassign $row shapes well ring_dir centres
+    lassign [draw_row $shapes $xmid $row_y($index) $well $ring_dir $index $centres] row_stubs rx1 rx2 ry1 ry2
+    set stubs [concat $stubs $row_stubs]
+    set rows_x1 [expr {min($rows_x1, $rx1 - 0.5)}]
+    set rows_x2 [expr {max($rows_x2, $rx2 + 0.5)}]
+    set row_band($index) [list [expr {$ry1 - 0.5}] [expr {$ry2 + 0.5}]]
+}
+
+# the array's tie ring joins VSS in the first channel
+ring_landing $xmid [expr {$geo(ring_yb) + 0.25}]
+lappend stubs [list VSS 0 down $xmid $wire(stub) [expr {$geo(ring_yb)}] [expr {$geo(ring_yb) + 0.5}]]
+
+foreach stub $stubs {
+    lassign $stub net ch dir x w y1 y2
+    set key [track_key $ch $dir $net]
+    set ty $track($key)
+    set tw [track_width $net]
+    set x1 [expr {$x - $w / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    via via3 $x1 $y1 $x2 $y2
+    rect m4 $x1 [expr {min($y1, $ty - $tw / 2.0)}] $x2 [expr {max($y2, $ty + $tw / 2.0)}]
+    via via4 $x1 [expr {$ty - $tw / 2.0}] $x2 [expr {$ty + $tw / 2.0}]
+    lappend span($key) $x1 $x2
+}
+
+# spines for nets with more than one track, for the ports and for the cap plates
+set ports {LOIP LOIN IBLO EN ENB VDDA VSS}
+set spine_nets {}
+foreach key [lsort [array names span]] {
+    lassign [split $key ,] ch dir net
+    lappend seen($net) $key
+}
+foreach net [concat $ports gate gbias [lsort [array names seen]]] {
+    if {$net in $spine_nets || $net in {cmlp cmln lop lon}} continue
+    if {$net in $ports || $net in {gate gbias} || [llength $seen($net)] > 1} {
+        lappend spine_nets $net
+    }
+}
+set x [expr {$rows_x1 - 1.0}]
+foreach net $spine_nets {
+    set w [track_width $net]
+    set spine_x($net) [expr {$x - $w / 2.0}]
+    set x [expr {$x - $w - 0.8}]
+}
+set spines_left [expr {$x + 0.8}]
+
+# caps below the left coupling cap: gate hold cap, then gate bias hold cap
+set riser_l [expr {$spines_left - 1.5 - 0.5}]
+set riser_r [expr {2 * $xmid - $riser_l}]
+set cg_hw [expr {$cml(gate_cap) / 2.0 + 0.6}]
+set cb_hw [expr {$bias(cap) / 2.0 + 0.6}]
+set cg_x [expr {$spines_left - 1.5 - $cg_hw}]
+set cg_y [expr {[tcl::mathfunc::min {*}[lmap key [array names track "1,*"] {set track($key)}]] - 1.0 - 1.5 - $cg_hw}]
+set cb_x [expr {$spines_left - 1.5 - $cb_hw}]
+set cb_y [expr {$cg_y - $cg_hw - 1.5 - $cb_hw}]
+place cap_cmim $cg_x $cg_y [list w $cml(gate_cap) l $cml(gate_cap) doports 0]
+place cap_cmim $cb_x $cb_y [list w $bias(cap) l $bias(cap) doports 0]
+rect m5 [expr {$cb_x - 2.0}] [expr {$cb_y + $cb_hw - 0.5}] [expr {$cb_x + 2.0}] [expr {$cg_y - $cg_hw + 0.5}]
+
+# cap plate straps run across a row band, where no track lies
+proc free_y {y1 y2 count} {
+    global row_band
+    set found {}
+    foreach index [lsort -integer [array names row_band]] {
+        lassign $row_band($index) b1 b2
+        set lo [expr {max($b1, $y1) + 1.0}]
+        set hi [expr {min($b2, $y2) - 1.0}]
+        for {set y $hi} {$y >= $lo && [llength $found] < $count} {set y [expr {$y - 2.5}]} {
+            lappend found $y
+        }
+    }
+    if {[llength $found] < $count} {error "no room for $count plate straps between $y1 and $y2"}
+    return $found
+}
+lassign [free_y [expr {$cg_y - $cg_hw + 1}] [expr {$cg_y + $cg_hw - 1}] 2] yg yv
+lassign [free_y [expr {$cb_y - $cb_hw + 1}] [expr {$cb_y + $cb_hw - 1}] 1] yb
+foreach {net y cx chw} [list gate $yg $cg_x $cg_hw gbias $yb $cb_x $cb_hw] {
+    rect m6 [expr {$cx + $chw - 2.0}] [expr {$y - 0.82}] $spine_x($net) [expr {$y + 0.82}]
+    stack $spine_x($net) $y 4 6
+    lappend spine_y($net) $y
+}
+rect m5 [expr {$cg_x + $cg_hw - 1.0}] [expr {$yv - 0.5}] [expr {$spine_x(VSS) + 0.6}] [expr {$yv + 0.5}]
+via via4 [expr {$spine_x(VSS) - 0.6}] [expr {$yv - 0.5}] [expr {$spine_x(VSS) + 0.6}] [expr {$yv + 0.5}]
+lappend spine_y(VSS) $yv
+
+# CML outputs rise to the coupling caps' bottom plates on Metal4, picking up both of their
+# tracks in the second channel
+set plate_y [expr {$cap_y - $cap_hl}]
+foreach net {cmlp cmln} x [list $riser_l $riser_r] {
+    set tys {}
+    foreach key [array names track "1,*,$net"] {
+        set ty $track($key)
+        lappend tys $ty
+        via via4 [expr {$x - 0.5}] [expr {$ty - $wire(track) / 2.0}] [expr {$x + 0.5}] [expr {$ty + $wire(track) / 2.0}]
+        lappend span($key) [expr {$x - 0.5}] [expr {$x + 0.5}]
+    }
+    rect m4 [expr {$x - 0.5}] [expr {[tcl::mathfunc::min {*}$tys] - $wire(track) / 2.0}] [expr {$x + 0.5}] [expr {$plate_y + 0.6}]
+    via via4 [expr {$x - 0.5}] $plate_y [expr {$x + 0.5}] [expr {$plate_y + 0.6}]
+    tag $net m4 $x [expr {$plate_y - 1.0}]
+}
+
+# gate bias resistors meet the LO trunks in the first channel
+foreach net {lop lon} x [list $geo(trunk_l) $geo(trunk_r)] {
+    set ty $track([track_key 0 up $net])
+    stack $x $ty 5 6
+    rect m6 [expr {$x - 0.82}] [expr {$ty - 0.82}] [expr {$x + 0.82}] $geo(trunk_y1)
+    tag $net m6 $x $ty
+}
+
+# tracks, extended to their spines
+set block_y1 [expr {min($channel_bottom, $cb_y - $cb_hw) - 1.0}]
+foreach key [array names span] {
+    lassign [split $key ,] ch dir net
+    set xs $span($key)
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    set w [track_width $net]
+    set ty $track($key)
+    if {[info exists spine_x($net)]} {
+        set x1 [expr {min($x1, $spine_x($net) - $w / 2.0)}]
+        lappend spine_y($net) $ty
+        via via4 [expr {$spine_x($net) - $w / 2.0}] [expr {$ty - $w / 2.0}] [expr {$spine_x($net) + $w / 2.0}] [expr {$ty + $w / 2.0}]
+    }
+    rect m5 $x1 [expr {$ty - $w / 2.0}] $x2 [expr {$ty + $w / 2.0}]
+}
+foreach net $spine_nets {
+    set w [track_width $net]
+    set x $spine_x($net)
+    set ys $spine_y($net)
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    if {$net in $ports} {set y1 $block_y1}
+    rect m4 [expr {$x - $w / 2.0}] [expr {$y1 - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {$y2 + $w / 2.0}]
+    if {$net in $ports} {
+        pin $net m4 [expr {$x - $w / 2.0}] $block_y1 [expr {$x + $w / 2.0}] [expr {$block_y1 + 1.0}]
+    } else {
+        tag $net m4 $x $y2
+    }
+}
+foreach net {pmir vrs rsw} {
+    if {[info exists spine_x($net)]} continue
+    foreach key [array names track "*,$net"] {
+        if {[info exists span($key)]} {
+            tag $net m5 [tcl::mathfunc::min {*}$span($key)] $track($key)
+        }
+    }
+}
+
+# GDS
+select top cell
+gds write rx_core.gds
+puts "wrote rx_core.gds, bounding box [box values] um"
+quit -noprompt
