@@ -55,7 +55,8 @@ set bias(off_w)     1
 set bias(cap)       18
 
 # routing
-set wire(lo)      0.4
+set wire(lo)      1.0
+set wire(trunk)   2.2
 set wire(lo_gap)  0.8
 set wire(bus)     0.98
 set wire(coll)    1.0
@@ -95,20 +96,16 @@ set vias   {via1 via2 via3 via4 via5}
 proc stack {x y lo hi {size 0.9}} {
     global metals vias
     set h [expr {$size / 2.0}]
+    set ht [expr {max(0.82, $h + 0.3)}]
     for {set m $lo} {$m <= $hi} {incr m} {
         if {$m == 6} {
-            rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+            rect m6 [expr {$x - $ht}] [expr {$y - $ht}] [expr {$x + $ht}] [expr {$y + $ht}]
         } else {
             rect [lindex $metals [expr {$m - 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
         }
     }
     for {set m $lo} {$m < $hi} {incr m} {
-        set v [lindex $vias [expr {$m - 1}]]
-        if {$v eq "via5"} {
-            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-        } else {
-            via $v [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        }
+        via [lindex $vias [expr {$m - 1}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
 }
 
@@ -149,6 +146,15 @@ proc place {device x y params} {
     getcell $made($key) child 0 [snap $yoff] parent [snap $x] [snap $y]
 }
 
+# Metal1 stripe of a source or drain up to a Metal3 strap, with Metal2 only under the strap so
+# that neighbouring stripes of other nets see no Metal2 beside them
+proc stripe_tap {x y1 y2} {
+    set hw [expr {max(0.1, 0.075 / ($y2 - $y1))}]
+    rect m2 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2
+    rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+    rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+}
+
 # substrate tie strip on a box
 proc tie {x1 y1 x2 y2} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
@@ -187,7 +193,7 @@ proc draw_ring {x0 y0} {
     set far_hi [expr {$far_lo + $tw}]
     set rp [snap [expr {$far_hi + $gap + $strap_hi}]]
 
-    set params [list w [snap $fw] l $ring(unit_l) nf $nf guard 0 conn_gates 1 botc 0 doports 0]
+    set params [list w [snap $fw] l $ring(unit_l) nf $nf guard 0 conn_gates 1 botc 0 doports 0 viasrc 0 viadrn 0]
 
     # units and dummies
     for {set r -1} {$r <= 4} {incr r} {
@@ -237,9 +243,9 @@ proc draw_ring {x0 y0} {
             for {set j 0} {$j <= $nf} {incr j} {
                 set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
                 if {$j % 2 == 0} {
-                    rect via2 [expr {$xs - 0.1}] [expr {$yc + $strap_lo + 0.05}] [expr {$xs + 0.1}] [expr {$yc + $strap_hi - 0.05}]
+                    stripe_tap $xs [expr {$yc + $strap_lo}] [expr {$yc + $strap_hi}]
                 } else {
-                    rect via2 [expr {$xs - 0.1}] [expr {$yc - $strap_hi + 0.05}] [expr {$xs + 0.1}] [expr {$yc - $strap_lo - 0.05}]
+                    stripe_tap $xs [expr {$yc - $strap_hi}] [expr {$yc - $strap_lo}]
                 }
             }
         }
@@ -290,8 +296,9 @@ proc draw_ring {x0 y0} {
     }
 
     # LO trunks, one each side, on TopMetal1
-    set xtl [expr {$xl - $rw - 1.5 - 0.82}]
-    set xtr [expr {$xr + $rw + 1.5 + 0.82}]
+    set ht [expr {$wire(trunk) / 2.0}]
+    set xtl [expr {$xl - $rw - 1.5 - $ht}]
+    set xtr [expr {$xr + $rw + 1.5 + $ht}]
     set crossing 0
     for {set r 0} {$r <= 3} {incr r} {
         set yc [expr {$y0 + $r * $rp}]
@@ -327,25 +334,25 @@ proc draw_ring {x0 y0} {
                 if {$metal eq "m2"} {
                     rect m2 [expr {$xc - 0.3}] [expr {$yc + $rail - 0.1}] [expr {$xc + 0.3}] $ty2
                 } else {
-                    rect via2 [expr {$xc - 0.15}] [expr {$yc + $rail - 0.1}] [expr {$xc + 0.15}] [expr {$yc + $rail + 0.1}]
-                    rect m3 [expr {$xc - 0.2}] [expr {$yc + $rail - 0.15}] [expr {$xc + 0.2}] $ty2
+                    rect via2 [expr {$xc - 0.25}] [expr {$yc + $rail - 0.1}] [expr {$xc + 0.25}] [expr {$yc + $rail + 0.1}]
+                    rect m3 [expr {$xc - 0.3}] [expr {$yc + $rail - 0.15}] [expr {$xc + 0.3}] $ty2
                 }
             }
             set ym [expr {($ty1 + $ty2) / 2.0}]
             if {$lo eq "lop"} {
                 rect $metal $xtl $ty1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty2
-                stack $xtl $ym $mi 6
+                stack $xtl $ym $mi 6 [expr {$wire(trunk) - 0.6}]
             } else {
                 rect $metal [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $ty1 $xtr $ty2
-                stack $xtr $ym $mi 6
+                stack $xtr $ym $mi 6 [expr {$wire(trunk) - 0.6}]
             }
             lappend trunk_y $ym
         }
     }
-    set ty1 [expr {[tcl::mathfunc::min {*}$trunk_y] - 0.82}]
-    set ty2 [expr {[tcl::mathfunc::max {*}$trunk_y] + 0.82}]
-    rect m6 [expr {$xtl - 0.82}] $ty1 [expr {$xtl + 0.82}] $ty2
-    rect m6 [expr {$xtr - 0.82}] $ty1 [expr {$xtr + 0.82}] $ty2
+    set ty1 [expr {[tcl::mathfunc::min {*}$trunk_y] - $ht}]
+    set ty2 [expr {[tcl::mathfunc::max {*}$trunk_y] + $ht}]
+    rect m6 [expr {$xtl - $ht}] $ty1 [expr {$xtl + $ht}] $ty2
+    rect m6 [expr {$xtr - $ht}] $ty1 [expr {$xtr + $ht}] $ty2
 
     set geo(ring_xl) [expr {$xl - $rw}]
     set geo(ring_xr) [expr {$xr + $rw}]
@@ -486,6 +493,31 @@ proc res_shape {w l top bot} {
         xl [expr {-$w / 2.0 - 0.2}] xr [expr {$w / 2.0 + 0.2}] yb [expr {-$h}] yt $h]
 }
 
+# long rppd folded into two upright halves in series, joined at the bottom on Metal2, with
+# both ends routed up
+proc res_folded_shape {w l a b} {
+    set half [res_shape $w [expr {$l / 2.0}] $a {}]
+    set c [expr {$l / 4.0 + 0.28}]
+    set pw [expr {max(0.1, ($w - 0.14) / 2.0)}]
+    set dx [expr {$w / 2.0 + 0.6}]
+    set shapes {}
+    set lands {}
+    foreach sign {-1 1} net [list $a $b] {
+        set x [expr {$sign * $dx}]
+        foreach item [dict get $half shapes] {
+            lassign $item layer x1 y1 x2 y2
+            if {$y1 < 0 && $layer ne "m2"} continue
+            lappend shapes [list $layer [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2]
+        }
+        lassign [lindex [dict get $half lands] 0] n dir lx lw y1 y2
+        lappend lands [list $net up $x $lw $y1 $y2]
+    }
+    lappend shapes [list m2 [expr {-$dx - $pw}] [expr {-$c - 0.245}] [expr {$dx + $pw}] [expr {-$c + 0.225}]]
+    return [dict create device rppd params [dict get $half params] shapes $shapes lands $lands \
+        xl [expr {-$dx - $w / 2.0 - 0.2}] xr [expr {$dx + $w / 2.0 + 0.2}] \
+        yb [dict get $half yb] yt [dict get $half yt] pair [list [expr {-$dx}] $dx]]
+}
+
 # CML input pair as one interdigitated finger row: each pair of fingers shares a drain and
 # belongs to one side in the order ABBA, and every even stripe is the common source. The
 # generator's own gate vias break the Metal1 spacing at this finger pitch, so the gate
@@ -497,13 +529,11 @@ proc pair_shape {w l nf} {
     set p [expr {$l + 2 * $rule_p2d}]
     set half [expr {$total * $p / 2.0}]
     set dhalf [expr {$half + 0.15}]
-    set hs [expr {$fw / 2.0 - 0.03}]
+    set top [expr {$fw / 2.0 - 0.12}]
     set rail [expr {$fw / 2.0 + $rule_p2p}]
-    set shi [expr {$hs - 0.06}]
-    set h3 [expr {(2 * $shi - 0.6) / 3.0}]
-    set band(cmln) [list [expr {$shi - $h3}] $shi]
-    set band(tail) [list [expr {-$h3 / 2.0}] [expr {$h3 / 2.0}]]
-    set band(cmlp) [list [expr {-$shi}] [expr {-$shi + $h3}]]
+    set band(cmln) [list [expr {$top - 0.5}] $top]
+    set band(tail) [list -0.25 0.25]
+    set band(cmlp) [list [expr {-$top}] [expr {-$top + 0.5}]]
     set line(LOIP) [list [expr {$rail + 0.35}] [expr {$rail + 0.65}]]
     set line(LOIN) [list [expr {-$rail - 0.65}] [expr {-$rail - 0.35}]]
     set shapes {}
@@ -526,6 +556,9 @@ proc pair_shape {w l nf} {
             set b cmlp
         }
         lassign $band($b) y1 y2
+        set hw [expr {max(0.1, 0.075 / ($y2 - $y1))}]
+        lappend shapes [list m2 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2]
+        lappend shapes [list via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]]
         lappend shapes [list via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]]
     }
     for {set j 0} {$j < $total} {incr j} {
@@ -554,7 +587,7 @@ proc pair_shape {w l nf} {
             LOIN {lappend lands [list LOIN down $x $wire(stub) {*}$line(LOIN)]}
         }
     }
-    set params [list w [snap $fw] l $l nf $total guard 0 doports 0 conn_gates 0 viagate 0]
+    set params [list w [snap $fw] l $l nf $total guard 0 doports 0 conn_gates 0 viagate 0 viasrc 0 viadrn 0]
     set h [expr {$rail + 0.75}]
     return [dict create device sg13_lv_nmos params $params shapes $shapes lands $lands \
         xl [expr {-$dhalf}] xr [expr {$dhalf}] yb [expr {-$h}] yt $h]
@@ -639,17 +672,19 @@ proc draw_row {shapes xmid yc well ring_dir index {centres {}}} {
     set ry2 [expr {$yc + $yt + $margin}]
     set stubs {}
     foreach sh $shapes xc $centres {
-        place [dict get $sh device] $xc $yc [dict get $sh params]
+        if {[dict exists $sh pair]} {
+            foreach dx [dict get $sh pair] {
+                place [dict get $sh device] [expr {$xc + $dx}] $yc [dict get $sh params]
+            }
+        } else {
+            place [dict get $sh device] $xc $yc [dict get $sh params]
+        }
         foreach item [dict get $sh shapes] {
             lassign $item layer a b c d
             rect $layer [expr {$xc + $a}] [expr {$yc + $b}] [expr {$xc + $c}] [expr {$yc + $d}]
         }
         if {[dict exists $sh dummy]} {
-            set a [expr {$xc + [dict get $sh xl]}]
-            set c [expr {$xc + [dict get $sh xr]}]
-            if {$xc == [lindex $centres 0]} {set a $rx1}
-            if {$xc == [lindex $centres end]} {set c $rx2}
-            rect m1 $a [expr {$yc - 0.5}] $c [expr {$yc + 0.5}]
+            rect m1 [expr {$xc - 0.3}] $ry1 [expr {$xc + 0.3}] $ry2
         }
         foreach land [dict get $sh lands] {
             lassign $land net dir x w y1 y2
@@ -700,34 +735,37 @@ set xmid [expr {($geo(ring_xl) + $geo(ring_xr)) / 2.0}]
 set cap_hw [expr {$couple(cap_w) / 2.0 + 0.6}]
 set cap_hl [expr {$couple(cap_l) / 2.0 + 0.6}]
 set cap_y [expr {($geo(trunk_y1) + $geo(trunk_y2)) / 2.0}]
-set ccp_x [expr {$geo(trunk_l) - 0.45 - 1.0 - $cap_hw}]
-set ccn_x [expr {$geo(trunk_r) + 0.45 + 1.0 + $cap_hw}]
+set ht [expr {$wire(trunk) / 2.0}]
+set ccp_x [expr {$geo(trunk_l) - $ht - 1.0 - $cap_hw}]
+set ccn_x [expr {$geo(trunk_r) + $ht + 1.0 + $cap_hw}]
 foreach x [list $ccp_x $ccn_x] {
     place cap_cmim $x $cap_y [list w $couple(cap_w) l $couple(cap_l) doports 0]
 }
 set strap_y1 [expr {min($geo(trunk_y1), $cap_y - $cap_hl + 0.8)}]
-rect m6 [expr {$ccp_x + $cap_hw - 2.0}] $strap_y1 [expr {$geo(trunk_l) + 0.82}] $geo(trunk_y2)
-rect m6 [expr {$geo(trunk_r) - 0.82}] $strap_y1 [expr {$ccn_x - $cap_hw + 2.0}] $geo(trunk_y2)
+rect m6 [expr {$ccp_x + $cap_hw - 2.0}] $strap_y1 [expr {$geo(trunk_l) + $ht}] $geo(trunk_y2)
+rect m6 [expr {$geo(trunk_r) - $ht}] $strap_y1 [expr {$ccn_x - $cap_hw + 2.0}] $geo(trunk_y2)
 
-# rows, top to bottom: {shapes well ring_dir centres}
-set loads {}
-for {set k 0} {$k < 2 * $cml(load_split)} {incr k} {
-    if {[string index ABBA [expr {$k % 4}]] eq "A"} {set out cmlp} else {set out cmln}
-    lappend loads [res_shape [expr {double($cml(load_w)) / $cml(load_split)}] $cml(load_l) VDDA $out]
+# rows, top to bottom, each of one or more rows side by side: {shapes well ring_dir centres}
+# The loads flank the pair in the order ABBA. The gate bias resistors stand under the LO
+# trunks at the two ends of the same row.
+set half_load [expr {double($cml(load_w)) / $cml(load_split)}]
+set left {}
+for {set k 0} {$k < $cml(load_split)} {incr k} {
+    lappend left [expr {$k % 2 ? "cmln" : "cmlp"}]
 }
-lassign [row_layout $loads 1.0] xs width
+set pair_fw [expr {double($cml(pair_w)) / $cml(pair_nf)}]
+set dummy [dummy_shape [expr {2 * $pair_fw}] $cml(pair_l) 2]
+set core {}
+foreach out $left {lappend core [res_shape $half_load $cml(load_l) $out VDDA]}
+lappend core $dummy [pair_shape $cml(pair_w) $cml(pair_l) $cml(pair_nf)] $dummy
+foreach out [lreverse $left] {lappend core [res_shape $half_load $cml(load_l) $out VDDA]}
+lassign [row_layout $core 1.0] xs width
 set centres [list $geo(trunk_l)]
 foreach x $xs {lappend centres [expr {$xmid - $width / 2.0 + $x}]}
 lappend centres $geo(trunk_r)
-set row0 [concat [list [res_shape $couple(res_w) $couple(res_l) lop gbias]] $loads \
+set row0 [concat [list [res_shape $couple(res_w) $couple(res_l) lop gbias]] $core \
     [list [res_shape $couple(res_w) $couple(res_l) lon gbias]]]
-set rows [list [list $row0 p up $centres]]
-
-set pair_fw [expr {double($cml(pair_w)) / $cml(pair_nf)}]
-set row1 [list [dummy_shape [expr {2 * $pair_fw}] $cml(pair_l) 2] \
-    [pair_shape $cml(pair_w) $cml(pair_l) $cml(pair_nf)] \
-    [dummy_shape [expr {2 * $pair_fw}] $cml(pair_l) 2]]
-lappend rows [list $row1 p down {}]
+set rows [list [list [list $row0 p up $centres]]]
 
 set tail [mos_shape sg13_lv_nmos [expr {double($cml(tail_w)) / $cml(tail_split)}] $cml(tail_l) \
     [expr {$cml(tail_nf) / $cml(tail_split)}] {g {gate down} d {tail up} s {tfoot down}}]
@@ -739,14 +777,14 @@ for {set k 0} {$k < $cml(tail_split)} {incr k} {
     }
     lappend row2 $tail
 }
-lappend rows [list $row2 p down {}]
+lappend rows [list [list $row2 p down {}]]
 
 set row3 [list \
     [mos_shape sg13_lv_nmos $cml(foot_w) $cml(foot_l) $cml(foot_nf) {g {EN down} d {tfoot up} s {VSS down}}] \
     [mos_shape sg13_lv_nmos $cml(dfoot_w) $cml(foot_l) $cml(dfoot_nf) {g {EN down} d {dfoot up} s {VSS down}}] \
     [mos_shape sg13_lv_nmos $cml(passn_w) 0.13 $cml(passn_nf) {g {EN down} d {IBLO up} s {gate up}}] \
     [mos_shape sg13_lv_nmos $cml(off_w) 0.13 1 {g {ENB down} d {gate up} s {VSS down}}]]
-lappend rows [list $row3 p down {}]
+lappend rows [list [list $row3 p down {}]]
 
 set row4 [list \
     [mos_shape sg13_lv_nmos $bias(mirn_w) $bias(mirn_l) 1 {g {IBLO up} d {pmir down} s {VSS up}}] \
@@ -754,20 +792,16 @@ set row4 [list \
     [mos_shape sg13_lv_nmos $bias(sw_w) 0.13 $bias(sw_nf) {g {EN up} d {rsw down} s {VSS up}}] \
     [mos_shape sg13_lv_nmos $bias(off_w) 0.13 1 {g {ENB up} d {gbias up} s {VSS up}}] \
     [mos_shape sg13_lv_nmos $bias(off_w) 0.13 1 {g {ENB up} d {IBLO up} s {VSS up}}]]
-lappend rows [list $row4 p up {}]
-
 set row5 [list \
     [mos_shape sg13_lv_pmos $cml(passp_w) 0.13 $cml(passp_nf) {g {ENB up} d {IBLO up} s {gate up}}] \
     [mos_shape sg13_lv_pmos $bias(mirp_w) $bias(mirp_l) $bias(mirp_nf) {g {pmir up} d {pmir up} s {VDDA up}}] \
     [mos_shape sg13_lv_pmos $bias(mirp_w) $bias(mirp_l) $bias(mirp_nf) {g {pmir up} d {gbias up} s {VDDA up}}] \
     [mos_shape sg13_lv_pmos $bias(off_w) 0.13 1 {g {EN up} d {pmir up} s {VDDA up}}]]
-lappend rows [list $row5 n up {}]
-
-set row6 [list [res_shape $bias(res_w) $bias(rs1_l) VDDA vrs]]
+set row6 [list [res_folded_shape $bias(res_w) $bias(rs1_l) VDDA vrs]]
 for {set k 0} {$k < $bias(rs2_count)} {incr k} {
-    lappend row6 [res_shape $bias(res_w) $bias(rs2_l) rsw vrs]
+    lappend row6 [res_folded_shape $bias(res_w) $bias(rs2_l) vrs rsw]
 }
-lappend rows [list $row6 p up {}]
+lappend rows [list [list $row4 p up {}] [list $row5 n up {}] [list $row6 p up {}]]
 
 # channels: the stubs coming down from the row above end on the upper tracks and the stubs
 # coming up from the row below on the lower ones, so they never meet. One net may use a single
@@ -777,17 +811,32 @@ for {set k 0} {$k <= $nrows} {incr k} {
     set from_above($k) {}
     set from_below($k) {}
 }
-lappend from_above(0) VSS
-foreach row $rows index [lsearch -all $rows *] {
-    lassign $row shapes well ring_dir
-    foreach item [row_nets $shapes $well $ring_dir $index] {
-        lassign $item ch dir net
-        if {$dir eq "down"} {set list from_above($ch)} else {set list from_below($ch)}
-        if {[lsearch -exact [set $list] $net] < 0} {lappend $list $net}
+foreach slot $rows index [lsearch -all $rows *] {
+    foreach row $slot {
+        lassign $row shapes well ring_dir
+        foreach item [row_nets $shapes $well $ring_dir $index] {
+            lassign $item ch dir net
+            if {$dir eq "down"} {set list from_above($ch)} else {set list from_below($ch)}
+            if {[lsearch -exact [set $list] $net] < 0} {lappend $list $net}
+        }
     }
+}
+# the CML outputs take their tracks with a VSS track between them
+proc prefer {nets} {
+    set first {}
+    foreach net {lop cmlp VSS cmln lon} {
+        if {$net in $nets} {lappend first $net}
+    }
+    if {"cmlp" ni $nets} {set first [lsearch -all -inline -not -exact $first VSS]}
+    set rest {}
+    foreach net $nets {
+        if {$net ni $first} {lappend rest $net}
+    }
+    return [concat $first $rest]
 }
 proc track_width {net} {
     if {$net in {VDDA VSS}} {return $::wire(power)}
+    if {$net in {lop lon}} {return $::wire(lo)}
     return $::wire(track)
 }
 for {set k 0} {$k <= $nrows} {incr k} {
@@ -799,11 +848,11 @@ for {set k 0} {$k <= $nrows} {incr k} {
         }
     }
     set order($k) {}
-    foreach net $from_above($k) {
+    foreach net [prefer $from_above($k)] {
         if {$net ne $shared($k)} {lappend order($k) [list down $net]}
     }
     if {$shared($k) ne ""} {lappend order($k) [list both $shared($k)]}
-    foreach net $from_below($k) {
+    foreach net [prefer $from_below($k)] {
         if {$net ne $shared($k)} {lappend order($k) [list up $net]}
     }
 }
@@ -819,34 +868,61 @@ for {set k 0} {$k <= $nrows} {incr k} {
     foreach item $order($k) {
         lassign $item dir net
         set w [track_width $net]
+
+        # lop and lon only reach the two ends of the channel, so they share one level
+        if {$net eq "lon" && [info exists track($k,$dir,lop)]} {
+            set track($k,$dir,lon) $track($k,$dir,lop)
+            continue
+        }
         set track($k,$dir,$net) [expr {$y - $w / 2.0}]
         set y [expr {$y - $w - 0.8}]
     }
     set cursor $y
     if {$k == $nrows} break
-    lassign [lindex $rows $k] shapes
-    lassign [row_layout $shapes 1.0] xs width yb yt
+    set yb 0
+    set yt 0
+    foreach row [lindex $rows $k] {
+        lassign [row_layout [lindex $row 0] 1.0] xs width b t
+        set yb [expr {min($yb, $b)}]
+        set yt [expr {max($yt, $t)}]
+    }
     set row_y($k) [expr {$cursor - 0.5 - 0.8 - $yt}]
     set cursor [expr {$row_y($k) + $yb - 0.8 - 0.5 - 0.4}]
 }
 set channel_bottom $cursor
 
-# rows and their stubs
+# rows and their stubs; rows that share a height are centred together, 2 um apart
 set stubs {}
 set rows_x1 $geo(ring_xl)
 set rows_x2 $geo(ring_xr)
-foreach row $rows index [lsearch -all $rows *] {
-    lassign $row shapes well ring_dir centres
-    lassign [draw_row $shapes $xmid $row_y($index) $well $ring_dir $index $centres] row_stubs rx1 rx2 ry1 ry2
-    set stubs [concat $stubs $row_stubs]
-    set rows_x1 [expr {min($rows_x1, $rx1 - 0.5)}]
-    set rows_x2 [expr {max($rows_x2, $rx2 + 0.5)}]
-    set row_band($index) [list [expr {$ry1 - 0.5}] [expr {$ry2 + 0.5}]]
+foreach slot $rows index [lsearch -all $rows *] {
+    set widths {}
+    foreach row $slot {
+        lassign [row_layout [lindex $row 0] 1.0] xs width
+        lappend widths [expr {$width + 2 * (0.8 + 0.5)}]
+    }
+    set x [expr {$xmid - ([tcl::mathop::+ {*}$widths] + 2.0 * ([llength $slot] - 1)) / 2.0}]
+    set band {}
+    foreach row $slot w $widths {
+        lassign $row shapes well ring_dir centres
+        lassign [draw_row $shapes [expr {$x + $w / 2.0}] $row_y($index) $well $ring_dir $index $centres] \
+            row_stubs rx1 rx2 ry1 ry2
+        set x [expr {$x + $w + 2.0}]
+        set stubs [concat $stubs $row_stubs]
+        set rows_x1 [expr {min($rows_x1, $rx1 - 0.5)}]
+        set rows_x2 [expr {max($rows_x2, $rx2 + 0.5)}]
+        lappend band [list [expr {$ry1 - 0.5}] [expr {$ry2 + 0.5}] [expr {$rx1 - 0.5}] [expr {$rx2 + 0.5}]]
+    }
+    set row_band($index) [list [tcl::mathfunc::min {*}[lmap b $band {lindex $b 0}]] \
+        [tcl::mathfunc::max {*}[lmap b $band {lindex $b 1}]]]
+    set row_box($index) $band
 }
 
-# the array's tie ring joins VSS in the first channel
-ring_landing $xmid [expr {$geo(ring_yb) + 0.25}]
-lappend stubs [list VSS 0 down $xmid $wire(stub) [expr {$geo(ring_yb)}] [expr {$geo(ring_yb) + 0.5}]]
+# the array's tie ring joins the first row's tie ring on Metal1 across the channel
+lassign $row_band(0) b1 b2
+foreach x [list [expr {$geo(ring_xl) + 0.25}] [expr {$geo(ring_xr) - 0.25}]] {
+    rect m1 [expr {$x - 0.25}] [expr {$b2 - 0.6}] [expr {$x + 0.25}] [expr {$geo(ring_yb) + 0.5}]
+}
 
 foreach stub $stubs {
     lassign $stub net ch dir x w y1 y2
@@ -874,7 +950,10 @@ foreach net [concat $ports gate gbias [lsort [array names seen]]] {
         lappend spine_nets $net
     }
 }
-set x [expr {$rows_x1 - 1.0}]
+# the CML output risers stand between the rows and the spines, so their tracks cross none
+set riser_l [expr {$rows_x1 - 1.0 - 0.5}]
+set riser_r [expr {2 * $xmid - $riser_l}]
+set x [expr {$riser_l - 0.5 - 1.5}]
 foreach net $spine_nets {
     set w [track_width $net]
     set spine_x($net) [expr {$x - $w / 2.0}]
@@ -882,24 +961,31 @@ foreach net $spine_nets {
 }
 set spines_left [expr {$x + 0.8}]
 
-# caps below the left coupling cap: gate hold cap, then gate bias hold cap
-set riser_l [expr {$spines_left - 1.5 - 0.5}]
-set riser_r [expr {2 * $xmid - $riser_l}]
+# hold caps below the right coupling cap: the tail mirror's gate cap, then the gate bias cap
 set cg_hw [expr {$cml(gate_cap) / 2.0 + 0.6}]
 set cb_hw [expr {$bias(cap) / 2.0 + 0.6}]
-set cg_x [expr {$spines_left - 1.5 - $cg_hw}]
-set cg_y [expr {[tcl::mathfunc::min {*}[lmap key [array names track "1,*"] {set track($key)}]] - 1.0 - 1.5 - $cg_hw}]
-set cb_x [expr {$spines_left - 1.5 - $cb_hw}]
+set cg_y [expr {[tcl::mathfunc::min {*}[lmap key [array names track "0,*"] {set track($key)}]] - 1.0 - 1.5 - $cg_hw}]
+set caps_y1 [expr {$cg_y - $cg_hw - 1.5 - 2 * $cb_hw}]
+set right $geo(ring_xr)
+foreach index [array names row_box] {
+    foreach b $row_box($index) {
+        lassign $b y1 y2 x1 x2
+        if {$y2 > $caps_y1} {set right [expr {max($right, $x2)}]}
+    }
+}
+set cg_x [expr {max($ccn_x, $right + 1.5 + $cg_hw)}]
+set cb_x [expr {$cg_x + $cg_hw - $cb_hw}]
 set cb_y [expr {$cg_y - $cg_hw - 1.5 - $cb_hw}]
 place cap_cmim $cg_x $cg_y [list w $cml(gate_cap) l $cml(gate_cap) doports 0]
 place cap_cmim $cb_x $cb_y [list w $bias(cap) l $bias(cap) doports 0]
 rect m5 [expr {$cb_x - 2.0}] [expr {$cb_y + $cb_hw - 0.5}] [expr {$cb_x + 2.0}] [expr {$cg_y - $cg_hw + 0.5}]
 
-# cap plate straps run across a row band, where no track lies
+# Cap plate straps cross the rows to the spines inside a row band, where no track lies, and
+# the lowest rows are taken first to keep them away from the CML outputs.
 proc free_y {y1 y2 count} {
     global row_band
     set found {}
-    foreach index [lsort -integer [array names row_band]] {
+    foreach index [lsort -integer -decreasing [array names row_band]] {
         lassign $row_band($index) b1 b2
         set lo [expr {max($b1, $y1) + 1.0}]
         set hi [expr {min($b2, $y2) - 1.0}]
@@ -913,20 +999,19 @@ proc free_y {y1 y2 count} {
 lassign [free_y [expr {$cg_y - $cg_hw + 1}] [expr {$cg_y + $cg_hw - 1}] 2] yg yv
 lassign [free_y [expr {$cb_y - $cb_hw + 1}] [expr {$cb_y + $cb_hw - 1}] 1] yb
 foreach {net y cx chw} [list gate $yg $cg_x $cg_hw gbias $yb $cb_x $cb_hw] {
-    rect m6 [expr {$cx + $chw - 2.0}] [expr {$y - 0.82}] $spine_x($net) [expr {$y + 0.82}]
+    rect m6 [expr {$spine_x($net) - 0.82}] [expr {$y - 0.82}] [expr {$cx - $chw + 2.0}] [expr {$y + 0.82}]
     stack $spine_x($net) $y 4 6
     lappend spine_y($net) $y
 }
-rect m5 [expr {$cg_x + $cg_hw - 1.0}] [expr {$yv - 0.5}] [expr {$spine_x(VSS) + 0.6}] [expr {$yv + 0.5}]
+rect m5 [expr {$spine_x(VSS) - 0.6}] [expr {$yv - 0.5}] [expr {$cg_x - $cg_hw + 1.0}] [expr {$yv + 0.5}]
 via via4 [expr {$spine_x(VSS) - 0.6}] [expr {$yv - 0.5}] [expr {$spine_x(VSS) + 0.6}] [expr {$yv + 0.5}]
 lappend spine_y(VSS) $yv
 
-# CML outputs rise to the coupling caps' bottom plates on Metal4, picking up both of their
-# tracks in the second channel
+# CML outputs rise from the first channel to the coupling caps' bottom plates on Metal4
 set plate_y [expr {$cap_y - $cap_hl}]
 foreach net {cmlp cmln} x [list $riser_l $riser_r] {
     set tys {}
-    foreach key [array names track "1,*,$net"] {
+    foreach key [array names track "0,*,$net"] {
         set ty $track($key)
         lappend tys $ty
         via via4 [expr {$x - 0.5}] [expr {$ty - $wire(track) / 2.0}] [expr {$x + 0.5}] [expr {$ty + $wire(track) / 2.0}]
@@ -940,8 +1025,8 @@ foreach net {cmlp cmln} x [list $riser_l $riser_r] {
 # gate bias resistors meet the LO trunks in the first channel
 foreach net {lop lon} x [list $geo(trunk_l) $geo(trunk_r)] {
     set ty $track([track_key 0 up $net])
-    stack $x $ty 5 6
-    rect m6 [expr {$x - 0.82}] [expr {$ty - 0.82}] [expr {$x + 0.82}] $geo(trunk_y1)
+    stack $x $ty 5 6 [expr {$wire(trunk) - 0.6}]
+    rect m6 [expr {$x - $ht}] [expr {$ty - $ht}] [expr {$x + $ht}] $geo(trunk_y1)
     tag $net m6 $x $ty
 }
 
@@ -954,6 +1039,11 @@ foreach key [array names span] {
     set x2 [tcl::mathfunc::max {*}$xs]
     set w [track_width $net]
     set ty $track($key)
+    # No other stub reaches the level of a shared track, so its stubs from both sides can
+    # merge on Metal4 along it.
+    if {$dir eq "both"} {
+        rect m4 $x1 [expr {$ty - $w / 2.0}] $x2 [expr {$ty + $w / 2.0}]
+    }
     if {[info exists spine_x($net)]} {
         set x1 [expr {min($x1, $spine_x($net) - $w / 2.0)}]
         lappend spine_y($net) $ty
