@@ -62,8 +62,10 @@ set wire(bus)     0.98
 set wire(coll)    1.0
 set wire(gap)     0.3
 set wire(track)   0.6
-set wire(power)   1.2
+set wire(high)    1.2
+set wire(power)   2.0
 set wire(stub)    0.4
+set wire(stub_high) 0.6
 
 # ---------------------------------------------------------------------------
 
@@ -538,13 +540,18 @@ proc pair_shape {w l nf} {
     set line(LOIN) [list [expr {-$rail - 0.65}] [expr {-$rail - 0.35}]]
     set shapes {}
     set lands {}
+    set periods [expr {max(1, int(2 * $dhalf / 4.0))}]
+    set nslot [expr {5 * $periods}]
+    set pitch [expr {max(1.0, (2 * $dhalf - 0.6) / ($nslot - 1))}]
+    set x1 [expr {min(-$half - 0.1, -$dhalf)}]
+    set x2 [expr {max($half + 0.1, -$dhalf + 0.6 + ($nslot - 1) * $pitch)}]
     foreach b {cmln tail cmlp} {
         lassign $band($b) y1 y2
-        lappend shapes [list m3 [expr {-$half - 0.1}] $y1 [expr {$half + 0.1}] $y2]
+        lappend shapes [list m3 $x1 $y1 $x2 $y2]
     }
     foreach g {LOIP LOIN} {
         lassign $line($g) y1 y2
-        lappend shapes [list m3 [expr {-$half + $p / 2.0 - 0.15}] $y1 [expr {$half - $p / 2.0 + 0.15}] $y2]
+        lappend shapes [list m3 $x1 $y1 $x2 $y2]
     }
     for {set j 0} {$j <= $total} {incr j} {
         set x [expr {($j - $total / 2.0) * $p}]
@@ -574,15 +581,12 @@ proc pair_shape {w l nf} {
         }
     }
     set order {cmln cmlp tail LOIP LOIN}
-    set periods [expr {max(1, int(2 * $dhalf / 4.0))}]
-    set nslot [expr {5 * $periods}]
-    set pitch [expr {max(0.8, (2 * $dhalf - 0.4) / ($nslot - 1))}]
     for {set k 0} {$k < $nslot} {incr k} {
-        set x [snap [expr {-$dhalf + 0.2 + $k * $pitch}]]
+        set x [snap [expr {-$dhalf + 0.3 + $k * $pitch}]]
         switch [lindex $order [expr {$k % 5}]] {
-            cmln {lappend lands [list cmln up $x $wire(stub) {*}$band(cmln)]}
-            cmlp {lappend lands [list cmlp up $x $wire(stub) {*}$band(cmlp)]}
-            tail {lappend lands [list tail down $x $wire(stub) {*}$band(tail)]}
+            cmln {lappend lands [list cmln up $x $wire(stub_high) {*}$band(cmln)]}
+            cmlp {lappend lands [list cmlp up $x $wire(stub_high) {*}$band(cmlp)]}
+            tail {lappend lands [list tail down $x $wire(stub_high) {*}$band(tail)]}
             LOIP {lappend lands [list LOIP down $x $wire(stub) {*}$line(LOIP)]}
             LOIN {lappend lands [list LOIN down $x $wire(stub) {*}$line(LOIN)]}
         }
@@ -590,7 +594,7 @@ proc pair_shape {w l nf} {
     set params [list w [snap $fw] l $l nf $total guard 0 doports 0 conn_gates 0 viagate 0 viasrc 0 viadrn 0]
     set h [expr {$rail + 0.75}]
     return [dict create device sg13_lv_nmos params $params shapes $shapes lands $lands \
-        xl [expr {-$dhalf}] xr [expr {$dhalf}] yb [expr {-$h}] yt $h]
+        xl $x1 xr $x2 yb [expr {-$h}] yt $h]
 }
 
 # end dummy of the pair, every terminal on the tie ring
@@ -837,6 +841,7 @@ proc prefer {nets} {
 proc track_width {net} {
     if {$net in {VDDA VSS}} {return $::wire(power)}
     if {$net in {lop lon}} {return $::wire(lo)}
+    if {$net in {tail tfoot cmlp cmln}} {return $::wire(high)}
     return $::wire(track)
 }
 for {set k 0} {$k <= $nrows} {incr k} {
@@ -1014,10 +1019,11 @@ foreach net {cmlp cmln} x [list $riser_l $riser_r] {
     foreach key [array names track "0,*,$net"] {
         set ty $track($key)
         lappend tys $ty
-        via via4 [expr {$x - 0.5}] [expr {$ty - $wire(track) / 2.0}] [expr {$x + 0.5}] [expr {$ty + $wire(track) / 2.0}]
+        set w [track_width $net]
+        via via4 [expr {$x - 0.5}] [expr {$ty - $w / 2.0}] [expr {$x + 0.5}] [expr {$ty + $w / 2.0}]
         lappend span($key) [expr {$x - 0.5}] [expr {$x + 0.5}]
     }
-    rect m4 [expr {$x - 0.5}] [expr {[tcl::mathfunc::min {*}$tys] - $wire(track) / 2.0}] [expr {$x + 0.5}] [expr {$plate_y + 0.6}]
+    rect m4 [expr {$x - 0.5}] [expr {[tcl::mathfunc::min {*}$tys] - [track_width $net] / 2.0}] [expr {$x + 0.5}] [expr {$plate_y + 0.6}]
     via via4 [expr {$x - 0.5}] $plate_y [expr {$x + 0.5}] [expr {$plate_y + 0.6}]
     tag $net m4 $x [expr {$plate_y - 1.0}]
 }
