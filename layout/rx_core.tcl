@@ -8,29 +8,33 @@ set ring(pattern) {{A B C D} {C D A B} {B A D C} {D C B A}}
 array set ring_switch {A {RFP IFP lop} B {RFN IFN lop} C {RFP IFN lon} D {RFN IFP lon}}
 
 # CML LO buffer
-set cml(load_w)     4
-set cml(load_l)     2.3
-set cml(load_split) 2
-set cml(pair_w)     48
-set cml(pair_l)     0.13
-set cml(pair_nf)    16
-set cml(tail_w)     304
-set cml(tail_l)     0.3
-set cml(tail_nf)    76
-set cml(tail_split) 2
-set cml(diode_w)    8
-set cml(diode_nf)   2
-set cml(foot_w)     152
-set cml(foot_l)     0.13
-set cml(foot_nf)    38
-set cml(dfoot_w)    4
-set cml(dfoot_nf)   1
-set cml(passn_w)    8
-set cml(passn_nf)   2
-set cml(passp_w)    16
-set cml(passp_nf)   4
-set cml(off_w)      1
-set cml(gate_cap)   36
+set cml(load_w)          4
+set cml(load_l)          2.3
+set cml(load_split)      2
+set cml(pair_w)          48
+set cml(pair_l)          0.13
+set cml(pair_nf)         16
+set cml(tail_w)          304
+set cml(tail_l)          0.3
+set cml(tail_nf)         76
+set cml(tail_split)      2
+set cml(diode_w)         8
+set cml(diode_l)         0.3
+set cml(diode_nf)        2
+set cml(footer_w)        152
+set cml(footer_l)        0.13
+set cml(footer_nf)       38
+set cml(diode_footer_w)  4
+set cml(diode_footer_nf) 1
+set cml(pass_n_w)        8
+set cml(pass_n_nf)       2
+set cml(pass_p_w)        16
+set cml(pass_p_nf)       4
+set cml(pass_l)          0.13
+set cml(off_w)           1
+set cml(off_l)           0.13
+set cml(off_nf)          1
+set cml(gate_cap)        36
 
 # gate coupling
 set couple(cap_w) 36
@@ -39,20 +43,26 @@ set couple(res_w) 0.5
 set couple(res_l) 7.5
 
 # gate bias replica
-set bias(mirn_w)    2.2
-set bias(mirn_l)    0.3
-set bias(mirp_w)    40
-set bias(mirp_l)    0.5
-set bias(mirp_nf)   8
-set bias(rep_w)     2.5
-set bias(rs1_l)     15.8
-set bias(rs2_l)     18
-set bias(rs2_count) 3
-set bias(res_w)     0.5
-set bias(sw_w)      8
-set bias(sw_nf)     2
-set bias(off_w)     1
-set bias(cap)       18
+set bias(mirror_n_w)      2.2
+set bias(mirror_n_l)      0.3
+set bias(mirror_n_nf)     1
+set bias(mirror_p_w)      40
+set bias(mirror_p_l)      0.5
+set bias(mirror_p_nf)     8
+set bias(replica_w)       2.5
+set bias(replica_l)       0.13
+set bias(replica_nf)      1
+set bias(divider_w)       0.5
+set bias(divider_top_l)   15.8
+set bias(divider_low_l)   18
+set bias(divider_low_count) 3
+set bias(switch_w)        8
+set bias(switch_l)        0.13
+set bias(switch_nf)       2
+set bias(off_w)           1
+set bias(off_l)           0.13
+set bias(off_nf)          1
+set bias(hold_cap)        18
 
 # routing
 set wire(lo)      1.0
@@ -580,7 +590,7 @@ proc pair_shape {w l nf} {
             lappend shapes [pad via2 $x 0.1 [expr {$y + $sign * 0.4}] [expr {$y + $sign * 0.6}]]
         }
     }
-    set order {cmln cmlp tail LOIP LOIN}
+    set order {LOIN cmln tail cmlp LOIP}
     for {set k 0} {$k < $nslot} {incr k} {
         set x [snap [expr {-$dhalf + 0.3 + $k * $pitch}]]
         switch [lindex $order [expr {$k % 5}]] {
@@ -773,39 +783,39 @@ set rows [list [list [list $row0 p up $centres]]]
 
 set tail [mos_shape sg13_lv_nmos [expr {double($cml(tail_w)) / $cml(tail_split)}] $cml(tail_l) \
     [expr {$cml(tail_nf) / $cml(tail_split)}] {g {gate down} d {tail up} s {tfoot down}}]
-set row2 {}
+set row1 {}
 for {set k 0} {$k < $cml(tail_split)} {incr k} {
     if {$k == $cml(tail_split) / 2} {
-        lappend row2 [mos_shape sg13_lv_nmos $cml(diode_w) $cml(tail_l) $cml(diode_nf) \
+        lappend row1 [mos_shape sg13_lv_nmos $cml(diode_w) $cml(diode_l) $cml(diode_nf) \
             {g {IBLO down} d {IBLO down} s {dfoot down}}]
     }
-    lappend row2 $tail
+    lappend row1 $tail
 }
+lappend rows [list [list $row1 p down {}]]
+
+set row2 [list \
+    [mos_shape sg13_lv_nmos $cml(footer_w) $cml(footer_l) $cml(footer_nf) {g {EN down} d {tfoot up} s {VSS down}}] \
+    [mos_shape sg13_lv_nmos $cml(diode_footer_w) $cml(footer_l) $cml(diode_footer_nf) {g {EN down} d {dfoot up} s {VSS down}}] \
+    [mos_shape sg13_lv_nmos $cml(pass_n_w) $cml(pass_l) $cml(pass_n_nf) {g {EN down} d {IBLO up} s {gate up}}] \
+    [mos_shape sg13_lv_nmos $cml(off_w) $cml(off_l) $cml(off_nf) {g {ENB down} d {gate up} s {VSS down}}]]
 lappend rows [list [list $row2 p down {}]]
 
-set row3 [list \
-    [mos_shape sg13_lv_nmos $cml(foot_w) $cml(foot_l) $cml(foot_nf) {g {EN down} d {tfoot up} s {VSS down}}] \
-    [mos_shape sg13_lv_nmos $cml(dfoot_w) $cml(foot_l) $cml(dfoot_nf) {g {EN down} d {dfoot up} s {VSS down}}] \
-    [mos_shape sg13_lv_nmos $cml(passn_w) 0.13 $cml(passn_nf) {g {EN down} d {IBLO up} s {gate up}}] \
-    [mos_shape sg13_lv_nmos $cml(off_w) 0.13 1 {g {ENB down} d {gate up} s {VSS down}}]]
-lappend rows [list [list $row3 p down {}]]
-
-set row4 [list \
-    [mos_shape sg13_lv_nmos $bias(mirn_w) $bias(mirn_l) 1 {g {IBLO up} d {pmir down} s {VSS up}}] \
-    [mos_shape sg13_lv_nmos $bias(rep_w) 0.13 1 {g {gbias up} d {gbias up} s {vrs down}}] \
-    [mos_shape sg13_lv_nmos $bias(sw_w) 0.13 $bias(sw_nf) {g {EN up} d {rsw down} s {VSS up}}] \
-    [mos_shape sg13_lv_nmos $bias(off_w) 0.13 1 {g {ENB up} d {gbias up} s {VSS up}}] \
-    [mos_shape sg13_lv_nmos $bias(off_w) 0.13 1 {g {ENB up} d {IBLO up} s {VSS up}}]]
-set row5 [list \
-    [mos_shape sg13_lv_pmos $cml(passp_w) 0.13 $cml(passp_nf) {g {ENB up} d {IBLO up} s {gate up}}] \
-    [mos_shape sg13_lv_pmos $bias(mirp_w) $bias(mirp_l) $bias(mirp_nf) {g {pmir up} d {pmir up} s {VDDA up}}] \
-    [mos_shape sg13_lv_pmos $bias(mirp_w) $bias(mirp_l) $bias(mirp_nf) {g {pmir up} d {gbias up} s {VDDA up}}] \
-    [mos_shape sg13_lv_pmos $bias(off_w) 0.13 1 {g {EN up} d {pmir up} s {VDDA up}}]]
-set row6 [list [res_folded_shape $bias(res_w) $bias(rs1_l) VDDA vrs]]
-for {set k 0} {$k < $bias(rs2_count)} {incr k} {
-    lappend row6 [res_folded_shape $bias(res_w) $bias(rs2_l) vrs rsw]
+set nmos [list \
+    [mos_shape sg13_lv_nmos $bias(mirror_n_w) $bias(mirror_n_l) $bias(mirror_n_nf) {g {IBLO up} d {pmir down} s {VSS up}}] \
+    [mos_shape sg13_lv_nmos $bias(replica_w) $bias(replica_l) $bias(replica_nf) {g {gbias up} d {gbias up} s {vrs down}}] \
+    [mos_shape sg13_lv_nmos $bias(switch_w) $bias(switch_l) $bias(switch_nf) {g {EN up} d {rsw down} s {VSS up}}] \
+    [mos_shape sg13_lv_nmos $bias(off_w) $bias(off_l) $bias(off_nf) {g {ENB up} d {gbias up} s {VSS up}}] \
+    [mos_shape sg13_lv_nmos $bias(off_w) $bias(off_l) $bias(off_nf) {g {ENB up} d {IBLO up} s {VSS up}}]]
+set pmos [list \
+    [mos_shape sg13_lv_pmos $cml(pass_p_w) $cml(pass_l) $cml(pass_p_nf) {g {ENB up} d {IBLO up} s {gate up}}] \
+    [mos_shape sg13_lv_pmos $bias(mirror_p_w) $bias(mirror_p_l) $bias(mirror_p_nf) {g {pmir up} d {pmir up} s {VDDA up}}] \
+    [mos_shape sg13_lv_pmos $bias(mirror_p_w) $bias(mirror_p_l) $bias(mirror_p_nf) {g {pmir up} d {gbias up} s {VDDA up}}] \
+    [mos_shape sg13_lv_pmos $bias(off_w) $bias(off_l) $bias(off_nf) {g {EN up} d {pmir up} s {VDDA up}}]]
+set divider [list [res_folded_shape $bias(divider_w) $bias(divider_top_l) VDDA vrs]]
+for {set k 0} {$k < $bias(divider_low_count)} {incr k} {
+    lappend divider [res_folded_shape $bias(divider_w) $bias(divider_low_l) vrs rsw]
 }
-lappend rows [list [list $row4 p up {}] [list $row5 n up {}] [list $row6 p up {}]]
+lappend rows [list [list $nmos p up {}] [list $pmos n up {}] [list $divider p up {}]]
 
 # channels: the stubs coming down from the row above end on the upper tracks and the stubs
 # coming up from the row below on the lower ones, so they never meet. One net may use a single
@@ -838,7 +848,10 @@ proc prefer {nets} {
     }
     return [concat $first $rest]
 }
-proc track_width {net} {
+# The VSS track of the first channel only shields the CML outputs from each other, so it is
+# kept narrow there.
+proc track_width {net {ch -1}} {
+    if {$net eq "VSS" && $ch == 0} {return $::wire(track)}
     if {$net in {VDDA VSS}} {return $::wire(power)}
     if {$net in {lop lon}} {return $::wire(lo)}
     if {$net in {tail tfoot cmlp cmln}} {return $::wire(high)}
@@ -872,7 +885,7 @@ for {set k 0} {$k <= $nrows} {incr k} {
     set y [expr {$cursor - 0.8}]
     foreach item $order($k) {
         lassign $item dir net
-        set w [track_width $net]
+        set w [track_width $net $k]
 
         # lop and lon only reach the two ends of the channel, so they share one level
         if {$net eq "lon" && [info exists track($k,$dir,lop)]} {
@@ -933,7 +946,7 @@ foreach stub $stubs {
     lassign $stub net ch dir x w y1 y2
     set key [track_key $ch $dir $net]
     set ty $track($key)
-    set tw [track_width $net]
+    set tw [track_width $net $ch]
     set x1 [expr {$x - $w / 2.0}]
     set x2 [expr {$x + $w / 2.0}]
     via via3 $x1 $y1 $x2 $y2
@@ -968,7 +981,7 @@ set spines_left [expr {$x + 0.8}]
 
 # hold caps below the right coupling cap: the tail mirror's gate cap, then the gate bias cap
 set cg_hw [expr {$cml(gate_cap) / 2.0 + 0.6}]
-set cb_hw [expr {$bias(cap) / 2.0 + 0.6}]
+set cb_hw [expr {$bias(hold_cap) / 2.0 + 0.6}]
 set cg_y [expr {[tcl::mathfunc::min {*}[lmap key [array names track "0,*"] {set track($key)}]] - 1.0 - 1.5 - $cg_hw}]
 set caps_y1 [expr {$cg_y - $cg_hw - 1.5 - 2 * $cb_hw}]
 set right $geo(ring_xr)
@@ -982,7 +995,7 @@ set cg_x [expr {max($ccn_x, $right + 1.5 + $cg_hw)}]
 set cb_x [expr {$cg_x + $cg_hw - $cb_hw}]
 set cb_y [expr {$cg_y - $cg_hw - 1.5 - $cb_hw}]
 place cap_cmim $cg_x $cg_y [list w $cml(gate_cap) l $cml(gate_cap) doports 0]
-place cap_cmim $cb_x $cb_y [list w $bias(cap) l $bias(cap) doports 0]
+place cap_cmim $cb_x $cb_y [list w $bias(hold_cap) l $bias(hold_cap) doports 0]
 rect m5 [expr {$cb_x - 2.0}] [expr {$cb_y + $cb_hw - 0.5}] [expr {$cb_x + 2.0}] [expr {$cg_y - $cg_hw + 0.5}]
 
 # Cap plate straps cross the rows to the spines inside a row band, where no track lies, and
@@ -1043,7 +1056,7 @@ foreach key [array names span] {
     set xs $span($key)
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
-    set w [track_width $net]
+    set w [track_width $net $ch]
     set ty $track($key)
     # No other stub reaches the level of a shared track, so its stubs from both sides can
     # merge on Metal4 along it.
@@ -1067,16 +1080,18 @@ foreach net $spine_nets {
     rect m4 [expr {$x - $w / 2.0}] [expr {$y1 - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {$y2 + $w / 2.0}]
     if {$net in $ports} {
         pin $net m4 [expr {$x - $w / 2.0}] $block_y1 [expr {$x + $w / 2.0}] [expr {$block_y1 + 1.0}]
-    } else {
-        tag $net m4 $x $y2
     }
 }
-foreach net {pmir vrs rsw} {
-    if {[info exists spine_x($net)]} continue
-    foreach key [array names track "*,$net"] {
-        if {[info exists span($key)]} {
-            tag $net m5 [tcl::mathfunc::min {*}$span($key)] $track($key)
-        }
+
+# names of the core's inner nets, for probes
+foreach net {gbias pmir vrs rsw} {
+    if {[info exists spine_x($net)]} {
+        tag $net m4 $spine_x($net) [tcl::mathfunc::max {*}$spine_y($net)]
+        continue
+    }
+    foreach key [array names span "*,$net"] {
+        tag $net m5 [tcl::mathfunc::min {*}$span($key)] $track($key)
+        break
     }
 }
 
