@@ -78,13 +78,13 @@ set wire(stub)    0.4
 set wire(stub_high) 0.6
 
 # ---------------------------------------------------------------------------
+# kit rules and drawing helpers
 
 set rule_p2d   [dict get $sg13g2::ruleset gate_to_diffcont]
 set rule_p2p   [dict get $sg13g2::ruleset gate_to_polycont]
 set rule_pext  [dict get $sg13g2::ruleset gate_extension]
 set rule_cont  [dict get $sg13g2::ruleset contact_size]
 set rule_psur  [dict get $sg13g2::ruleset poly_surround]
-set rule_dsur  [dict get $sg13g2::ruleset diff_surround]
 
 proc snap {v} {
     expr {round($v * 200.0) / 200.0}
@@ -189,11 +189,10 @@ proc draw_ring {x0 y0} {
     set p [expr {$ring(unit_l) + 2 * $rule_p2d}]
     set half [expr {$nf * $p / 2.0}]
     set dhalf [expr {$half + 0.15}]
-    set hs [expr {$fw / 2.0 - 0.135}]
     set rail [expr {$fw / 2.0 + $rule_p2p}]
     set railtop [expr {$rail + 0.145}]
     set strap_lo 0.15
-    set strap_hi [expr {$hs - 0.06}]
+    set strap_hi [expr {$fw / 2.0 - 0.195}]
     set gap $wire(gap)
     set tw $wire(lo)
 
@@ -738,6 +737,7 @@ proc row_nets {shapes well ring_dir index} {
     return $nets
 }
 
+# ---------------------------------------------------------------------------
 # top cell
 
 set top_cell rx_core
@@ -835,17 +835,19 @@ foreach slot $rows index [lsearch -all $rows *] {
         }
     }
 }
-# the CML outputs take their tracks with a VSS track between them
+# the CML outputs take their tracks with a VSS track between them, the LO inputs at the
+# two ends of their half
 proc prefer {nets} {
     set first {}
-    foreach net {lop cmlp VSS cmln lon} {
+    foreach net {lop cmlp VSS cmln lon LOIP} {
         if {$net in $nets} {lappend first $net}
     }
     if {"cmlp" ni $nets} {set first [lsearch -all -inline -not -exact $first VSS]}
     set rest {}
     foreach net $nets {
-        if {$net ni $first} {lappend rest $net}
+        if {$net ni $first && $net ne "LOIN"} {lappend rest $net}
     }
+    if {"LOIN" in $nets} {lappend rest LOIN}
     return [concat $first $rest]
 }
 # The VSS track of the first channel only shields the CML outputs from each other, so it is
@@ -956,7 +958,7 @@ foreach stub $stubs {
 }
 
 # spines for nets with more than one track, for the ports and for the cap plates
-set ports {LOIP LOIN IBLO EN ENB VDDA VSS}
+set ports {LOIP VSS LOIN IBLO EN ENB VDDA}
 set spine_nets {}
 foreach key [lsort [array names span]] {
     lassign [split $key ,] ch dir net
