@@ -21,9 +21,9 @@ while not it.at_end():
     view.set_layer_properties(it, props)
     it.next()
 
-view.zoom_fit()
-box = view.box()
+box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
 width = 900
 height = int(width * box.height() / box.width())
+view.zoom_box(box)
 view.save_image(png, width, height)
 print("wrote %s, %d x %d pixels" % (png, width, height))

@@ -104,6 +104,44 @@ periods, and prints θ = φRF − φLO − φIF as `if_phase_deg`. It holds only
 DC step through the CML, and each balun model's polarity from a step at its primary (P1 and S1 dotted).
 The chirp bench prints θ against the product of RF and LO at the ring, and the sign of fRF − fLO.
 
+## Drawn core
+
+The core `rx_core` (ring, CML LO buffer, gate coupling and gate bias) is drawn by
+`layout/rx_core.tcl`, which places the kit's Magic device generators and wires them. Every device
+size is a variable at the top of the script and the placement follows from the sizes. Magic
+leaves the rppd implant block (EXTBlock) out of its GDS, so `layout/extblock.py` adds it. The
+core is signed off on its own by `signoff/rx_core.toml` (DRC, LVS, the extracted netlist and a
+planted fault). Its one row is the area, a placeholder until a conversion bench of the extracted
+core exists.
+
+![rx_core layout, drawn by make layout-png](doc/rx_core_layout.png)
+
+The sixteen switch units stand in a 4 × 4 common-centroid array inside a ring of dummy units,
+whose gates, sources and drains are tied to the substrate ring. The array is its own mirror
+image with LO+ and LO−, and RFP and RFN, exchanged. Each row's gates reach a TopMetal1 LO trunk
+on their side through a track in the channel above the row, and the trunks join the coupling
+caps beside the array. RF and IF leave at the top on Metal4.
+
+Below the array, one row holds the CML input pair (a single finger row in the order ABBA, with
+end dummies) between its loads, which are split in halves and interleaved in the same order.
+The gate bias resistors stand at the two ends of that row, under the LO trunks. The tail mirror,
+the footers and the gate bias replica follow in rows of their own, wired through Metal5 channels
+between the rows and Metal4 spines on the left, where LOIP, LOIN, IBLO, EN, ENB, VDDA and VSS
+leave at the bottom. The hold caps of the tail mirror gate and of gbias sit below the right
+coupling cap.
+
+The extracted wiring capacitance (`signoff extract signoff/rx_core.toml rx_core`, summed over
+every capacitor on the net) of the nets that cost conversion gain:
+
+| net | wiring capacitance, fF | largest parts |
+| --- | --- | --- |
+| lop | 61.4 | 29.6 to VSS, 6.3 to lon, 11.6 to RF, 9.3 to IF |
+| lon | 63.4 | 29.1 to VSS, 6.3 to lop, 11.3 to RF, 12.2 to IF |
+| cmlp | 46.5 | 24.0 to VSS (about 14 of them from the coupling cap's own bottom plate), 9.8 to the CML tail |
+| cmln | 41.3 | 21.8 to VSS, 8.5 to the CML tail |
+
+The core measures 132.35 × 145.80 µm (19296 µm²).
+
 ## Using it
 
 `signoff` is the sign-off command that this project needs and does not contain; it is installed on the
@@ -114,7 +152,9 @@ prints that list.
 | command | what it does |
 | --- | --- |
 | `make conv` | builds the sequencer and converts a 5.8 GHz tone at typical, printing the conversion gain |
-| `make test` | the whole check: build, measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
+| `make layout` | draws the core with Magic into `build/layout/rx_core.gds` |
+| `make layout-png` | redraws `doc/rx_core_layout.png` from that GDS |
+| `make test` | the whole check: build, layout, measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
 
 CI runs `.ci/run`, which installs Tcl and make from Debian and calls `make test`. It needs ngspice 45
 with d_cosim and its Icarus shim `ivlng.vpi`, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and
@@ -127,7 +167,8 @@ with d_cosim and its Icarus shim `ivlng.vpi`, Icarus Verilog, the IHP SG13G2 kit
 | `spice/` | one block a file |
 | `bench/` | ngspice testbenches, the port models and the sequencer's d_cosim wrapper |
 | `rtl/` | the wake-up sequencer |
+| `layout/` | the Magic script of the core, and the KLayout scripts that finish its GDS and draw its picture |
 | `meas/` | Tcl measurements (tone amplitude and phase by DFT, beat frequency, isolation), run after the conv, chirp and iso benches |
-| `tests/` | the measurement tests (`tests/meas.tcl`) and their hand-written input cases |
+| `tests/` | the measurement tests (`tests/meas.tcl`), their hand-written input cases and the planted faults |
 | `signoff/` | the configuration, the copy of the locked limits and the open items |
 | `doc/` | design review table and design failures |
