@@ -104,7 +104,7 @@ proc via {layer x1 y1 x2 y2} {
 set metals {m1 m2 m3 m4 m5 m6}
 set vias   {via1 via2 via3 via4 via5}
 
-# stacked vias centred on (x, y), from metal index lo to metal index hi (1 = Metal1, 6 = TopMetal1)
+# via stack, Metal1 = 1 to TopMetal1 = 6
 proc stack {x y lo hi {size 0.9}} {
     global metals vias
     set h [expr {$size / 2.0}]
@@ -133,8 +133,8 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# one kit device, placed so that its diffusion (or body) centre lands on (x, y); each distinct
-# device is generated once and then instanced
+# One kit device, with its diffusion or body centred on (x, y). The generator draws a MOS with
+# its gate contact on one side only off centre, so that offset is taken back here.
 proc place {device x y params} {
     global rule_p2p rule_cont rule_psur rule_pext top_cell made
     set key [list $device $params]
@@ -158,8 +158,8 @@ proc place {device x y params} {
     getcell $made($key) child 0 [snap $yoff] parent [snap $x] [snap $y]
 }
 
-# Metal1 stripe of a source or drain up to a Metal3 strap, with Metal2 only under the strap so
-# that neighbouring stripes of other nets see no Metal2 beside them
+# Source and drain stripes reach their Metal3 strap with Metal2 only under the strap, so that
+# neighbouring stripes of other nets see no Metal2 beside them.
 proc stripe_tap {x y1 y2} {
     set hw [expr {max(0.1, 0.075 / ($y2 - $y1))}]
     rect m2 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2
@@ -167,7 +167,7 @@ proc stripe_tap {x y1 y2} {
     rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
 }
 
-# substrate tie strip on a box
+# substrate tie strip
 proc tie {x1 y1 x2 y2} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     sg13g2::subconn_draw
@@ -380,10 +380,10 @@ proc draw_ring {x0 y0} {
 # ---------------------------------------------------------------------------
 # device rows
 #
-# The other devices stand in rows, each row inside its own tie ring. Every terminal is
-# strapped on Metal3 and reaches the routing channel above or below its row through a Metal4
-# stub. A channel holds one Metal5 track per net, and a net that appears in more than one
-# channel, or leaves the core, runs on a Metal4 spine left of the rows.
+# The other devices stand in rows, each inside its own tie ring. Every terminal is strapped on
+# Metal3 and reaches the routing channel above or below its row through a Metal4 stub, which
+# ends on a Metal5 track of its net. Nets found on more than one track, and the ports, run on
+# Metal4 spines left of the rows.
 
 # rectangle of half width hw around x, between two heights in either order
 proc pad {layer x hw ya yb} {
