@@ -25,12 +25,5 @@ XMD2 RFN LON IFP VSS sg13_lv_nmos w=40u l=0.13u ng=16
 XMD3 RFN LON IFP VSS sg13_lv_nmos w=40u l=0.13u ng=16
 XMD4 RFN LON IFP VSS sg13_lv_nmos w=40u l=0.13u ng=16
 
-* wire loads, 4x4 array with mirrored LO runs
 * Wider switches gain little, because the gate capacitance lowers the CML output pole.
-XCW1 LOP VSS cparasitic c=8f
-XCW2 LON VSS cparasitic c=8f
-XCW3 RFP VSS cparasitic c=6f
-XCW4 RFN VSS cparasitic c=6f
-XCW5 IFP VSS cparasitic c=6f
-XCW6 IFN VSS cparasitic c=6f
 .ends ring
