@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_IMAGE := build/rtl/wake_seq.vvp
 LAYOUT_GDS := build/layout/rx_core.gds
+CORE_NETLIST := build/layout/rx_core.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all conv test meas-test rules-test rules signoff clean layout layout-png
@@ -22,7 +23,7 @@ conv: all
 	cat build/conv.log; exit $$status
 
 # drawn core: Magic writes the GDS, KLayout adds the rppd implant block that Magic leaves out
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(CORE_NETLIST)
 
 $(LAYOUT_GDS): layout/rx_core.tcl layout/extblock.py
 	rm -rf build/layout
@@ -30,6 +31,11 @@ $(LAYOUT_GDS): layout/rx_core.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rx_core.tcl < /dev/null > magic.log 2>&1
 	@grep -q '^wrote rx_core.gds' build/layout/magic.log || { tail -n 20 build/layout/magic.log; rm -f $@; exit 1; }
 	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# Magic's extraction with the fingers of each device merged, which the sign-off simulates
+$(CORE_NETLIST): $(LAYOUT_GDS) layout/merge_fingers.tcl spice/rx_core.spice spice/ring.spice spice/lobuf.spice
+	$(SIGNOFF) extract -D netlist= signoff/rx_core.toml rx_core
+	tclsh layout/merge_fingers.tcl build/extracted/rx_core.spice $@
 
 layout-png: $(LAYOUT_GDS)
 	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/rx_core_layout.png
@@ -65,7 +71,7 @@ signoff: all layout
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-test: all meas-test rules-test signoff
+test: all meas-test rules-test rules signoff
 
 clean:
 	rm -rf build

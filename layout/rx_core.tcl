@@ -1,29 +1,29 @@
 # rx_core layout: switching ring, CML LO buffer, gate coupling and gate bias
 
 # ring: four switches of four units, in a 4 x 4 common-centroid array with a ring of dummies
-set ring(unit_w)  30
+set ring(unit_w)  40
 set ring(unit_l)  0.13
-set ring(unit_nf) 12
+set ring(unit_nf) 16
 set ring(pattern) {{A B C D} {C D A B} {B A D C} {D C B A}}
 array set ring_switch {A {RFP IFP lop} B {RFN IFN lop} C {RFP IFN lon} D {RFN IFP lon}}
 
 # CML LO buffer
-set cml(load_w)          4
+set cml(load_w)          8
 set cml(load_l)          2.3
 set cml(load_split)      2
-set cml(pair_w)          48
+set cml(pair_w)          72
 set cml(pair_l)          0.13
-set cml(pair_nf)         16
-set cml(tail_w)          304
+set cml(pair_nf)         24
+set cml(tail_w)          608
 set cml(tail_l)          0.3
-set cml(tail_nf)         76
+set cml(tail_nf)         152
 set cml(tail_split)      2
 set cml(diode_w)         8
 set cml(diode_l)         0.3
 set cml(diode_nf)        2
-set cml(footer_w)        152
+set cml(footer_w)        304
 set cml(footer_l)        0.13
-set cml(footer_nf)       38
+set cml(footer_nf)       76
 set cml(diode_footer_w)  4
 set cml(diode_footer_nf) 1
 set cml(pass_n_w)        8
