@@ -9,7 +9,7 @@ LAYOUT_GDS := build/layout/rx_core.gds
 CORE_NETLIST := build/layout/rx_core.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all conv test meas-test rules-test rules signoff clean layout layout-png
+.PHONY: all conv test meas-test rules-test rules signoff clean layout layout-png mismatch crossings
 
 all: $(RTL_IMAGE)
 
@@ -39,6 +39,19 @@ $(CORE_NETLIST): $(LAYOUT_GDS) layout/merge_fingers.tcl spice/rx_core.spice spic
 
 layout-png: $(LAYOUT_GDS)
 	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/rx_core_layout.png
+
+# conversion at ss_cold over ten mismatch samples, outside CI
+mismatch: all layout
+	$(SIGNOFF) run bench/mismatch.toml -j 4 > build/mismatch.log 2>&1; status=$$?; \
+	cat build/mismatch.log; \
+	tclsh meas/spread.tcl build/signoff/mismatch/spec/conv gain_db gain_ring_db overlap_fraction \
+		gate_bias_above_threshold gate_overdrive if_offset_mv if_phase_deg || status=1; \
+	exit $$status
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all layout
+	$(SIGNOFF) run bench/crossings.toml -j 4 > build/crossings.log 2>&1; status=$$?; \
+	cat build/crossings.log; cat build/signoff/crossings/spec/table.md; exit $$status
 
 meas-test:
 	tclsh tests/meas.tcl

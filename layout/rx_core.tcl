@@ -804,13 +804,13 @@ set nmos [list \
     [mos_shape sg13_lv_nmos $bias(mirror_n_w) $bias(mirror_n_l) $bias(mirror_n_nf) {g {IBLO up} d {pmir down} s {VSS up}}] \
     [mos_shape sg13_lv_nmos $bias(replica_w) $bias(replica_l) $bias(replica_nf) {g {gbias up} d {gbias up} s {vrs down}}] \
     [mos_shape sg13_lv_nmos $bias(switch_w) $bias(switch_l) $bias(switch_nf) {g {EN up} d {rsw down} s {VSS up}}] \
-    [mos_shape sg13_lv_nmos $bias(off_w) $bias(off_l) $bias(off_nf) {g {ENB up} d {gbias up} s {VSS up}}] \
     [mos_shape sg13_lv_nmos $bias(off_w) $bias(off_l) $bias(off_nf) {g {ENB up} d {IBLO up} s {VSS up}}]]
 set pmos [list \
     [mos_shape sg13_lv_pmos $cml(pass_p_w) $cml(pass_l) $cml(pass_p_nf) {g {ENB up} d {IBLO up} s {gate up}}] \
     [mos_shape sg13_lv_pmos $bias(mirror_p_w) $bias(mirror_p_l) $bias(mirror_p_nf) {g {pmir up} d {pmir up} s {VDDA up}}] \
     [mos_shape sg13_lv_pmos $bias(mirror_p_w) $bias(mirror_p_l) $bias(mirror_p_nf) {g {pmir up} d {gbias up} s {VDDA up}}] \
-    [mos_shape sg13_lv_pmos $bias(off_w) $bias(off_l) $bias(off_nf) {g {EN up} d {pmir up} s {VDDA up}}]]
+    [mos_shape sg13_lv_pmos $bias(off_w) $bias(off_l) $bias(off_nf) {g {EN up} d {pmir up} s {VDDA up}}] \
+    [mos_shape sg13_lv_pmos $bias(off_w) $bias(off_l) $bias(off_nf) {g {EN up} d {gbias up} s {VDDA up}}]]
 set divider [list [res_folded_shape $bias(divider_w) $bias(divider_top_l) VDDA vrs]]
 for {set k 0} {$k < $bias(divider_low_count)} {incr k} {
     lappend divider [res_folded_shape $bias(divider_w) $bias(divider_low_l) vrs rsw]

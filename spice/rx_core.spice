@@ -28,8 +28,10 @@ XRS4 vrs rsw VSS rppd w=0.5u l=18u b=0
 XMRS rsw EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ wide, it carries the 130 uA divider and replica current
 XCGB gbias VSS cap_cmim w=18u l=18u   $ 0.5 pF, holds gbias against the 2fLO common mode from the gate lines
 
-* power-down, gate bias to VSS and mirror cut
-XMRO gbias ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* power-down, mirror cut and gate bias to VDDA
+* gbias waits at VDDA rather than VSS, so at enable it has only 0.1 V to fall through the
+* replica instead of 1 V to rise on the 30 uA mirror, which arrives 250 ns late at ss_cold.
+XMRO gbias EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XMRU pmir EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XMIO IBLO ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ IBLO floats to 0.5 V on PMOS leakage at ff_hot and opens the mirror against XMRU
 

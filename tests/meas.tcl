@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas signal.tcl]
 source [file join $root meas common.tcl]
+source [file join $root meas spread.tcl]
 
 set passed 0
 set failed 0
@@ -146,6 +147,15 @@ file delete -force $directory
 foreach case {garbled.dat nan.dat noheader.dat absent.dat} {
     must_fail "table $case" { signal::read_table [file join $root tests cases $case] }
 }
+
+# spread over samples: extremes named in both orders
+lassign [spread {s1 s2 s3 s4} {15.0 16.0 14.0 17.0}] mean sigma low least high greatest
+check "spread mean 15.5" {[near $mean 15.5 1e-12]}
+check "spread sigma 1.291" {[near $sigma [expr {sqrt(5.0 / 3.0)}] 1e-12]}
+check "spread least s3, greatest s4" {$low == 14.0 && $least eq "s3" && $high == 17.0 && $greatest eq "s4"}
+lassign [spread {s1 s2 s3 s4} {17.0 14.0 16.0 15.0}] mean sigma low least high greatest
+check "spread least s2, greatest s1" {$low == 14.0 && $least eq "s2" && $high == 17.0 && $greatest eq "s1"}
+must_fail "spread of one sample" { spread {s1} {15.0} }
 
 # bench scripts on synthetic records with known answers
 proc write_table {path names rows} {
@@ -297,6 +307,29 @@ foreach {case rfFrequency expectedSide} {above 5.84e9 40.0 below 5.76e9 -40.0} {
 file delete [file join $directory chirp.dat]
 lassign [run_script chirp.tcl $directory] status figures
 check "missing chirp record fails" {$status != 0}
+file delete -force $directory
+
+# spread script on sample folders
+set directory [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] meas-spread-[pid]]
+foreach {sample gain} {s1 15.0 s2 16.0 s3 14.0} {
+    file mkdir [file join $directory $sample]
+    set channel [open [file join $directory $sample post.log] w]
+    puts $channel "gain_db = $gain\nif_offset_mv = [expr {$gain - 15.0}]"
+    close $channel
+}
+set status [catch {exec tclsh [file join $root meas spread.tcl] $directory gain_db if_offset_mv} output]
+check "spread script runs" {$status == 0}
+check "spread script gain line" {[regexp {gain_db\s+15\s+1\s+14\s+s3\s+16\s+s2} $output]}
+set channel [open [file join $directory s2 post.log] w]
+puts $channel "gain_db = 16.0"
+close $channel
+check "spread script fails on a missing figure" {[catch {exec tclsh [file join $root meas spread.tcl] $directory if_offset_mv}]}
+set channel [open [file join $directory s2 post.log] w]
+puts $channel "gain_db = 1x6"
+close $channel
+check "spread script fails on a garbled figure" {[catch {exec tclsh [file join $root meas spread.tcl] $directory gain_db}]}
+file delete [file join $directory s2 post.log]
+check "spread script fails on a missing log" {[catch {exec tclsh [file join $root meas spread.tcl] $directory gain_db}]}
 file delete -force $directory
 
 puts "$passed passed, $failed failed"
