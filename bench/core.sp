@@ -13,9 +13,11 @@ RCLAMP clamp_in 0 1k
 VLO loemf 0 PULSE(-0.5 0.5 0 25p 25p 61.2p 172.41p)
 Xlo loemf lo_p1 loip loin vlocm lo_port
 
-* RF at LO + 40 MHz, -30 dBm available from 100 ohm differential
-VRFP rfemfp 0 SIN(0 14.14m 5.84g)
-VRFN rfemfn 0 SIN(0 -14.14m 5.84g)
+* RF at LO + fif, -30 dBm available from 100 ohm differential; the record carries fif
+.param fif=40e6
+VRFP rfemfp 0 SIN(0 14.14m {5.8e9 + fif})
+VRFN rfemfn 0 SIN(0 -14.14m {5.8e9 + fif})
+BIF ifhz 0 V={fif}
 Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 
 Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
@@ -34,8 +36,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(xdut.tip) v(xdut.tin) i(vdd) v(vtg) v(vts)
-tran 1n 76n
++ v(xdut.tip) v(xdut.tin) i(vdd) v(vtg) v(vts) v(ifhz)
+* 50 ns of settling, then whole IF periods of at least 25 ns
+op
+let periods = ceil(25n * v(ifhz) - 1e-6)
+let tstop = 51n + periods / v(ifhz)
+tran 1n $&tstop
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)
 let lop = v(xdut.xcore.lop)
@@ -46,6 +52,7 @@ let prim = v(rfp1) - v(rfp2)
 let emf = v(rfemfp) - v(rfemfn)
 let idd = -i(vdd)
 let vt = v(vtg) - v(vts)
-wrdata core.dat ifd rfd lop lon lod ringcm prim emf idd vt
+let ifhz = v(ifhz)
+wrdata core.dat ifd rfd lop lon lod ringcm prim emf idd vt ifhz
 .endc
 .end

@@ -1,9 +1,8 @@
 # Conversion figures over one window of a transient record, shared by the conv and core benches
 
-proc conversion_figures {table start stop} {
+proc conversion_figures {table start stop {if 40e6}} {
     set time [signal::column $table time]
     set lo 5.8e9
-    set if 40e6
     set rf [expr {$lo + $if}]
 
     lassign [signal::tone $time [signal::column $table ifd] $if $start $stop] ifAmplitude ifPhase

@@ -257,14 +257,23 @@ foreach {order lopAmplitude lonAmplitude} {"lon lower" 0.3 0.28 "lop lower" 0.28
 # the core bench's record: the same waves without the clamp and common mode, window 50 to 75 ns
 set coreRows {}
 foreach row [conversion_rows 0.28 0.3] {
-    lappend coreRows [concat [lrange $row 0 1] [lrange $row 3 10] [lindex $row 12]]
+    lappend coreRows [concat [lrange $row 0 1] [lrange $row 3 10] [lindex $row 12] 40e6]
 }
-write_table [file join $directory core.dat] {time ifd rfd lop lon lod ringcm prim emf idd vt} $coreRows
+set coreNames {time ifd rfd lop lon lod ringcm prim emf idd vt ifhz}
+write_table [file join $directory core.dat] $coreNames $coreRows
 lassign [run_script core.tcl $directory] status figures
 check "core runs" {$status == 0}
-foreach {name expected tolerance} {gain_db 15.563 0.01 gain_ring_db 17.501 0.01 if_phase_deg 30.0 0.3 gate_overdrive 0.38 0.002 idd_ma 8.0 0.001} {
+foreach {name expected tolerance} {gain_db 15.563 0.01 gain_ring_db 17.501 0.01 if_phase_deg 30.0 0.3 gate_overdrive 0.38 0.002 idd_ma 8.0 0.001 if_mhz 40.0 1e-9} {
     check "core $name $expected" {[dict exists $figures $name] && [near [dict get $figures $name] $expected $tolerance]}
 }
+set idle {}
+foreach row $coreRows {
+    lset row end 0
+    lappend idle $row
+}
+write_table [file join $directory core.dat] $coreNames $idle
+lassign [run_script core.tcl $directory] status figures
+check "core record with no IF frequency fails" {$status != 0 && ![dict exists $figures gain_db]}
 file delete [file join $directory core.dat]
 lassign [run_script core.tcl $directory] status figures
 check "missing core record fails" {$status != 0}
