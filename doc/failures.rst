@@ -36,6 +36,55 @@ macro draws 4.2 µA at ff_hot.
 The 304 µm CML tail leaked about 10 µA at ff_hot with its gate grounded. It now sits on a footer
 switch on EN, with a scaled copy under the mirror diode so that the 1:38 ratio still holds.
 
+Gate swing lost to the CML output pole
+--------------------------------------
+
+The first cut met the 12 dB limit at ss_hot by 1.1 dB on the schematic, and a stand-in for the drawn
+core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets) took
+it to 11.45 dB. A short conversion from the enabled state at ss_hot showed why: the 160 Ω loads and
+about 0.45 pF on each CML output put the output pole near 2.5 GHz, so the CML gave a fundamental of
+only 0.15 V a side and the gates 0.13 V, around a mean 0.17 V above Vocm + Vt. No switch ever turned
+fully off or fully on.
+
+We tried each knob at ss_hot in that short bench. Halving the loads at the same I·R (two 160 Ω
+units a side and a 1:76 tail mirror) raised the gain by 2.2 dB, and a third unit another 0.6 dB at
+13.3 mA, too close to the 14 mA limit. A 72 µm pair added 0.1 dB, 160 µm switches 0.25 dB and
+2.9 pF coupling caps 0.1 dB (not kept, because they slow the gate bias at wake-up). Smaller
+switches (90 µm) lost 0.6 dB to their resistance although the gate swing grew. Moving the gate bias
+85 mV lower lost 1.5 dB and 60 mV higher lost 0.3 dB, so it stays where it was. With two load
+units, the 72 µm pair and 160 µm switches, conv on the schematic read 15.5 dB at ss_hot and 16.4 dB
+at ss_cold, and 14.6 dB at ss_hot with the wiring stand-in (run of the conversion bench on commit
+41d69f1 with the stand-in capacitors typed into a copy). The enabled current rose from 8.4 to
+11.9 mA at typical.
+
+Balun model coupled at 0.843
+----------------------------
+
+The balun model coupled each secondary half to the primary and to the other half at 0.8, which
+couples the primary to the whole secondary at 2k/√(2(1 + k)) = 0.843. Each half now couples to the
+primary at 0.8·√((1 + kab)/2), and the balun bench reads 0.800 for both baluns. The change cost
+0.2 dB of conversion gain at ss_hot.
+
+Extracted core merged into multi-finger devices
+-----------------------------------------------
+
+Magic extracts every finger as a device, 889 of them in the core, and the extracted core made the
+supply-current bench six times slower. Our first merge wrote each group of parallel fingers as one
+device with ng fingers. The core bench at ss_hot then read 16.0 dB against 15.1 dB for Magic's own
+netlist, because with pre_layout=0 the kit's model divides the fringe capacitance by ng, so a
+16-finger switch unit showed 38.6 fF of gate capacitance instead of 53.6 fF. The merge now writes
+only fingers that are equal in every respect as one device with m, which reads 15.114 dB against
+Magic's 15.110 dB and keeps the mismatch of each group.
+
+Gate bias late at wake-up
+-------------------------
+
+gbias was held at VSS in power-down and settled 581 ns after enable at ss_cold, 20 ns before the
+conversion bench starts its LO. The replica's 30 µA mirror current comes from IBLO, which the CML
+swing reference delivers only about 250 ns after enable, and it then charges about 5 pF of gate
+lines and coupling caps. gbias now waits at VDDA in power-down, falls by 0.1 V through the replica
+at enable and settles 402 ns after enable (wake bench at ss_cold with gbias probed, schematic).
+
 LO start kicks the CML tail mirror
 ----------------------------------
 
