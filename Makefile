@@ -20,6 +20,7 @@ conv: all
 
 meas-test:
 	tclsh tests/meas.tcl
+	tclsh tests/operating_point.tcl
 
 signoff: all
 	@status=0; \

@@ -4,6 +4,10 @@ LO-to-RF isolation of the downconverter at the RF source
 .include ../spice/downconv.spice
 .include ports.inc
 
+* Without this 10 Gohm to ground at every node, ngspice reaches the operating point at ss_cold
+* only through its transient fallback. It moves no node by more than 30 uV.
+.option rshunt=1e10
+
 * supplies and static control through real source resistance
 VDD vdda 0 {vdd}
 VDDD vddd 0 {vddd}

@@ -1,112 +1,184 @@
 Phase margin of the TIA differential and common-mode loops in three source states
-* We open the loops by Tian's double injection (a series voltage and a shunt current, one
-* AC run each), which keeps the loading of both sides at the break. The differential loop is
-* opened at the OTA inputs with antisymmetric injection. The common-mode loop is opened at the
-* CMFB sense node, so it holds every path from the output common mode back to the CMFB amplifier.
+* We open the loops by Tian's double injection (a series voltage and a shunt current, one AC run
+* each), which keeps the loading of both sides at the break. The differential loop is opened at
+* the OTA inputs with antisymmetric injection. The common-mode loop is opened at the CMFB sense
+* node, so it holds every path from the output common mode back to the CMFB amplifier.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2) with Tv = -v(network side)/v(amp side) and Ti = I/i(amp side) - 1,
 * and the margin is 180 deg + phase(T) where abs(T) = 1.
+*
+* A short transient of the whole macro with the LO running gives the gate levels, as in the
+* noise bench. One copy of the downconverter, taken apart at the break points, then goes
+* through three source states in turn:
+*   phase   A and B on, C and D off, RF balun in place (a short at IF)
+*   off     all four gates at the trough of the gate waveform, RF balun in place
+*   source  A and B on, C and D off, balun replaced by the 100 ohm commutated source
+* The on and off levels and the resistor across the TIA inputs are those of the noise bench, so
+* that the TIA sees the ring as it does with the LO running.
 .include ../spice/downconv.spice
 .include ports.inc
+.param rf_emf=0
+.include lo_run.inc
+
+* Without this 10 Gohm to ground at every node, ngspice reaches the operating point at ss_cold
+* only through its transient fallback. It moves no node by more than 30 uV.
+.option rshunt=1e10
 
 VDD vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 REN vddd en_in 1k
 RCLAMP clamp_in 0 1k
-VLOP lohi 0 {0.7*vdd+0.3}
-VLON lolo 0 {0.7*vdd-0.3}
-VGON gon 0 {vdd}
-VGOFF goff 0 0
 
-* The downconverter taken apart at the break points, its lines following the top level and
-* the tia and ota subcircuits. The LO buffer reaches the switch gates through coupling caps,
-* so its inputs cannot hold a phase: the ring is placed on its own with its gates driven from
-* the bench, on at VDDA (near the peak of the coupled LO) and off at VSS.
-.subckt opened rfp rfn lohi lolo gp gn en_in clamp_in vdda ap an fp fn ca cs
-RLOP lohi loip 50
-RLON lolo loin 50
-RGP gp lop 50
-RGN gn lon 50
-RFLP rfp 0 1g
-RFLN rfn 0 1g
-Xctrl en_in clamp_in en enb clamp clampb vdda 0 ctrl
-Xbias en enb iblo ib1 ib2 vlocm vdda 0 bias
-Xbuf loip loin cmlp cmln iblo en enb vdda 0 lobuf
-Xring rfp rfn fp fn lop lon 0 ring
-Xnet fp fn ifp ifn vocm en enb clamp vdda 0 tia_network
-Xamp ap an ifp ifn ca vocm ib1 ib2 en enb vdda 0 ota_amp
-Xsense ifp ifn cs 0 ota_sense
-Xload ifp ifn 0 if_load
-.ends opened
+* opened copy, its lines following the top level and the tia and ota subcircuits, with the LO
+* buffer's mirror diode in place of the buffer
+VGON gate_on 0 {vdd}
+VGOFF gate_off 0 0
+RGP gate_on open_lop 50
+RGN gate_off open_lon 50
+Xoctrl en_in clamp_in open_en open_enb open_clamp open_clampb vdda 0 ctrl
+Xobias open_en open_enb open_iblo open_ib1 open_ib2 open_vlocm vdda 0 bias
+XMODIODE open_iblo open_iblo 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
+Xoring open_rfp open_rfn fp fn open_lop open_lon 0 ring
+Xonet fp fn open_ifp open_ifn open_vocm open_en open_enb open_clamp vdda 0 tia_network
+Xoamp ap an open_ifp open_ifn ca open_vocm open_ib1 open_ib2 open_en open_enb vdda 0 ota_amp
+Xosense open_ifp open_ifn cs 0 ota_sense
+Xoload open_ifp open_ifn 0 if_load
+ROVERLAP fp fn 1e12
 
-* one phase on: the RF balun secondary shorts the ring at IF
-X1 rf1p rf1n lohi lolo gon goff en_in clamp_in vdda ap1 an1 fp1 fn1 ca1 cs1 opened
-Xsrc1 0 0 rf1a rf1b rf1p rf1n rf_port
-* all switches off, both gates low
-X2 rf2p rf2n lohi lolo goff goff en_in clamp_in vdda ap2 an2 fp2 fn2 ca2 cs2 opened
-Xsrc2 0 0 rf2a rf2b rf2p rf2n rf_port
-* commutated-equivalent source, 100 ohm (the 1:1 balun's 100 ohm source, which a
-* commutation by +-1 leaves unchanged at IF)
-X3 rf3p rf3n lohi lolo gon goff en_in clamp_in vdda ap3 an3 fp3 fn3 ca3 cs3 opened
-XRS3 rf3p rf3n 0 rppd w=8u l=2.8u b=0
+* RF side: the balun and its idle source, or the commutated source, each through a switch
+Xosrc 0 0 open_rfa open_rfb balun_p balun_n rf_port
+RBALUNP balun_p open_rfp 1m
+RBALUNN balun_n open_rfn 1m
+XRS open_rfp source_n 0 rppd w=8u l=2.8u b=0
+RSOURCE source_n open_rfn 1e12
+RFLP open_rfp 0 1g
+RFLN open_rfn 0 1g
 
 * injection sources
-Vtp1 ap1 fp1 dc 0 ac 0
-Vtn1 an1 fn1 dc 0 ac 0
-Itp1 0 fp1 dc 0 ac 0
-Itn1 0 fn1 dc 0 ac 0
-Vtc1 ca1 cs1 dc 0 ac 0
-Itc1 0 cs1 dc 0 ac 0
-Vtp2 ap2 fp2 dc 0 ac 0
-Vtn2 an2 fn2 dc 0 ac 0
-Itp2 0 fp2 dc 0 ac 0
-Itn2 0 fn2 dc 0 ac 0
-Vtc2 ca2 cs2 dc 0 ac 0
-Itc2 0 cs2 dc 0 ac 0
-Vtp3 ap3 fp3 dc 0 ac 0
-Vtn3 an3 fn3 dc 0 ac 0
-Itp3 0 fp3 dc 0 ac 0
-Itn3 0 fn3 dc 0 ac 0
-Vtc3 ca3 cs3 dc 0 ac 0
-Itc3 0 cs3 dc 0 ac 0
+Vtp ap fp dc 0 ac 0
+Vtn an fn dc 0 ac 0
+Itp 0 fp dc 0 ac 0
+Itn 0 fn dc 0 ac 0
+Vtc ca cs dc 0 ac 0
+Itc 0 cs dc 0 ac 0
 
 .control
 set num_threads=1
-op
+save v(xdut.xcore.lop) v(xdut.xcore.lon) v(ring_level) v(vtg)
++ i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
 
-* differential voltage, differential current, common-mode voltage, common-mode current
-foreach k 1 2 3
-  alter vtp$k acmag = 1
-  alter vtn$k acmag = 1
-  alter vtn$k acphase = 180
+* LO run, 15 ns to settle and 145 LO cycles to measure, with reltol as in the noise bench
+option reltol=3e-4
+tran 1n 40n
+option reltol=1e-4
+
+* gate levels and switch conductance, each probe a quarter of a switch
+let flo = 1/172.41p
+let span = 25n
+let lop = v(xdut.xcore.lop)
+let lon = v(xdut.xcore.lon)
+let gpos = 4*(i(vprobepl) - i(vprobepu))/10m
+let gneg = 4*(i(vprobenl) - i(vprobenu))/10m
+let gsum = gpos + gneg
+let gdiff_cos = (gpos - gneg)*cos(2*pi*flo*time)
+let gdiff_sin = (gpos - gneg)*sin(2*pi*flo*time)
+meas tran trough_p min lop from=15n to=40n
+meas tran trough_n min lon from=15n to=40n
+meas tran g_off_p min gpos from=15n to=40n
+meas tran g_off_n min gneg from=15n to=40n
+meas tran g_mean avg gsum from=15n to=40n
+meas tran g_cos integ gdiff_cos from=15n to=40n
+meas tran g_sin integ gdiff_sin from=15n to=40n
+
+* on level and overlap resistor
+let g_fundamental = 2*sqrt(g_cos^2 + g_sin^2)/span
+let g_off = (g_off_p + g_off_n)/2
+let g_on = pi/4*g_fundamental + g_off
+meas tran on_p find lop when gpos=$&g_on cross=last from=15n to=40n
+meas tran on_n find lon when gneg=$&g_on cross=last from=15n to=40n
+let gate_on = (on_p + on_n)/2
+let gate_trough = (trough_p + trough_n)/2
+let g_overlap = g_mean - g_on - g_off
+let r_overlap = 1e12
+if g_overlap > 0
+  let r_overlap = 2/g_overlap
 end
+print gate_on gate_trough r_overlap
+save v(fp) v(fn) v(ap) v(an) v(cs) v(ca) i(vtp) i(vtn) i(vtc)
+
+* phase state (ac1 to ac4)
+alter vgon dc = $&gate_on
+alter vgoff dc = $&gate_trough
+alter roverlap = $&r_overlap
+alter vtp acmag = 1
+alter vtn acmag = 1
+alter vtn acphase = 180
 ac dec 40 100k 20g
-foreach k 1 2 3
-  alter vtp$k acmag = 0
-  alter vtn$k acmag = 0
-  alter itp$k acmag = 1
-  alter itn$k acmag = 1
-  alter itn$k acphase = 180
-end
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter itp acmag = 1
+alter itn acmag = 1
+alter itn acphase = 180
 ac dec 40 100k 20g
-foreach k 1 2 3
-  alter itp$k acmag = 0
-  alter itn$k acmag = 0
-  alter vtc$k acmag = 1
-end
+alter itp acmag = 0
+alter itn acmag = 0
+alter vtc acmag = 1
 ac dec 40 100k 20g
-foreach k 1 2 3
-  alter vtc$k acmag = 0
-  alter itc$k acmag = 1
-end
+alter vtc acmag = 0
+alter itc acmag = 1
+ac dec 40 100k 20g
+alter itc acmag = 0
+
+* off state (ac5 to ac8)
+setplot tran1
+alter vgon dc = $&gate_trough
+alter roverlap = 1e12
+alter vtp acmag = 1
+alter vtn acmag = 1
+ac dec 40 100k 20g
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter itp acmag = 1
+alter itn acmag = 1
+ac dec 40 100k 20g
+alter itp acmag = 0
+alter itn acmag = 0
+alter vtc acmag = 1
+ac dec 40 100k 20g
+alter vtc acmag = 0
+alter itc acmag = 1
+ac dec 40 100k 20g
+alter itc acmag = 0
+
+* source state (ac9 to ac12)
+setplot tran1
+alter vgon dc = $&gate_on
+alter roverlap = $&r_overlap
+alter rbalunp = 1e12
+alter rbalunn = 1e12
+alter rsource = 1m
+alter vtp acmag = 1
+alter vtn acmag = 1
+ac dec 40 100k 20g
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter itp acmag = 1
+alter itn acmag = 1
+ac dec 40 100k 20g
+alter itp acmag = 0
+alter itn acmag = 0
+alter vtc acmag = 1
+ac dec 40 100k 20g
+alter vtc acmag = 0
+alter itc acmag = 1
 ac dec 40 100k 20g
 
-* one phase on
-let tv = -(ac1.v(fp1)-ac1.v(fn1))/(ac1.v(ap1)-ac1.v(an1))
-let ti = 2/(ac2.i(vtn1)-ac2.i(vtp1)) - 1
-let t1dm = (tv*ti-1)/(tv+ti+2)
-let tv = -ac3.v(cs1)/ac3.v(ca1)
-let ti = -1/ac4.i(vtc1) - 1
-let t1cm = (tv*ti-1)/(tv+ti+2)
+* phase state
+let tv = -(ac1.v(fp) - ac1.v(fn))/(ac1.v(ap) - ac1.v(an))
+let ti = 2/(ac2.i(vtn) - ac2.i(vtp)) - 1
+let t1dm = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac3.v(cs)/ac3.v(ca)
+let ti = -1/ac4.i(vtc) - 1
+let t1cm = (tv*ti - 1)/(tv + ti + 2)
 let mag1dm = mag(t1dm)
 let ph1dm = 180/pi*cph(t1dm)
 let mag1cm = mag(t1cm)
@@ -116,13 +188,13 @@ meas ac phc1dm find ph1dm at=fc1dm
 meas ac fc1cm when mag1cm=1 fall=1
 meas ac phc1cm find ph1cm at=fc1cm
 
-* all switches off
-let tv = -(ac1.v(fp2)-ac1.v(fn2))/(ac1.v(ap2)-ac1.v(an2))
-let ti = 2/(ac2.i(vtn2)-ac2.i(vtp2)) - 1
-let t2dm = (tv*ti-1)/(tv+ti+2)
-let tv = -ac3.v(cs2)/ac3.v(ca2)
-let ti = -1/ac4.i(vtc2) - 1
-let t2cm = (tv*ti-1)/(tv+ti+2)
+* off state
+let tv = -(ac5.v(fp) - ac5.v(fn))/(ac5.v(ap) - ac5.v(an))
+let ti = 2/(ac6.i(vtn) - ac6.i(vtp)) - 1
+let t2dm = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac7.v(cs)/ac7.v(ca)
+let ti = -1/ac8.i(vtc) - 1
+let t2cm = (tv*ti - 1)/(tv + ti + 2)
 let mag2dm = mag(t2dm)
 let ph2dm = 180/pi*cph(t2dm)
 let mag2cm = mag(t2cm)
@@ -132,13 +204,13 @@ meas ac phc2dm find ph2dm at=fc2dm
 meas ac fc2cm when mag2cm=1 fall=1
 meas ac phc2cm find ph2cm at=fc2cm
 
-* commutated-equivalent resistor
-let tv = -(ac1.v(fp3)-ac1.v(fn3))/(ac1.v(ap3)-ac1.v(an3))
-let ti = 2/(ac2.i(vtn3)-ac2.i(vtp3)) - 1
-let t3dm = (tv*ti-1)/(tv+ti+2)
-let tv = -ac3.v(cs3)/ac3.v(ca3)
-let ti = -1/ac4.i(vtc3) - 1
-let t3cm = (tv*ti-1)/(tv+ti+2)
+* source state
+let tv = -(ac9.v(fp) - ac9.v(fn))/(ac9.v(ap) - ac9.v(an))
+let ti = 2/(ac10.i(vtn) - ac10.i(vtp)) - 1
+let t3dm = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac11.v(cs)/ac11.v(ca)
+let ti = -1/ac12.i(vtc) - 1
+let t3cm = (tv*ti - 1)/(tv + ti + 2)
 let mag3dm = mag(t3dm)
 let ph3dm = 180/pi*cph(t3dm)
 let mag3cm = mag(t3cm)

@@ -19,7 +19,7 @@ VCL2 cl2_src 0 {vdd}
 XRCL2 cl2_src cl2_in 0 rppd w=0.5u l=1.9u b=0
 XCTRL2 en2_in cl2_in en2 enb2 cl2 clb2 vdda 0 ctrl
 XB2 en2 enb2 iblo2 ib2a ib2b vlocm2 vdda 0 bias
-.ic v(xb2.vn)=0 v(xb2.vp)={vdd} v(xb2.gref)={vdd} v(xb2.fb)=0
+.ic v(xb2.xcore.vn)=0 v(xb2.vp)={vdd} v(xb2.gref)={vdd} v(xb2.fb)=0
 
 * switch gates of the other blocks on EN and ENB
 XCG1 en1 0 cap_cmim w=18u l=18u
@@ -46,9 +46,9 @@ XCT1 vlocm1 0 cparasitic c=100f
 XCT2 vlocm2 0 cparasitic c=100f
 
 .save vdda en1 vlocm1 vlocm2 i(vm1a) i(vm1l) i(vm2a) i(vm2l) i(vdd)
-.save @n.xb1.xmsi.nsg13_lv_nmos[ids] @n.xb2.xmsi.nsg13_lv_nmos[ids]
-.save @n.xb1.xmn1.nsg13_lv_nmos[ids] @n.xb2.xmn1.nsg13_lv_nmos[ids]
-.save xb1.fb @n.xb1.xmr.nsg13_lv_pmos[ids]
+.save @n.xb1.xcore.xmsi.nsg13_lv_nmos[ids] @n.xb2.xcore.xmsi.nsg13_lv_nmos[ids]
+.save @n.xb1.xcore.xmn1.nsg13_lv_nmos[ids] @n.xb2.xcore.xmn1.nsg13_lv_nmos[ids]
+.save xb1.fb xb1.vset @n.xb1.xcore.xmr.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
@@ -59,13 +59,14 @@ meas tran ib1_end avg i(vm1a) from=1.8u to=2u
 meas tran ib2_end avg i(vm2a) from=1.8u to=2u
 meas tran lo1_end avg i(vm1l) from=1.8u to=2u
 meas tran lo2_end avg i(vm2l) from=1.8u to=2u
-meas tran ref1_end avg @n.xb1.xmn1.nsg13_lv_nmos[ids] from=1.8u to=2u
-meas tran ref2_end avg @n.xb2.xmn1.nsg13_lv_nmos[ids] from=1.8u to=2u
-meas tran inj1_end avg @n.xb1.xmsi.nsg13_lv_nmos[ids] from=1.8u to=2u
-meas tran inj2_end avg @n.xb2.xmsi.nsg13_lv_nmos[ids] from=1.8u to=2u
+meas tran ref1_end avg @n.xb1.xcore.xmn1.nsg13_lv_nmos[ids] from=1.8u to=2u
+meas tran ref2_end avg @n.xb2.xcore.xmn1.nsg13_lv_nmos[ids] from=1.8u to=2u
+meas tran inj1_end avg @n.xb1.xcore.xmsi.nsg13_lv_nmos[ids] from=1.8u to=2u
+meas tran inj2_end avg @n.xb2.xcore.xmsi.nsg13_lv_nmos[ids] from=1.8u to=2u
 meas tran fb_end avg v(xb1.fb) from=1.8u to=2u
-meas tran iref_lo_end avg @n.xb1.xmr.nsg13_lv_pmos[ids] from=1.8u to=2u
+meas tran iref_lo_end avg @n.xb1.xcore.xmr.nsg13_lv_pmos[ids] from=1.8u to=2u
 meas tran vlocm_end avg v(vlocm1) from=1.8u to=2u
+meas tran vset_end avg v(xb1.vset) from=1.8u to=2u
 meas tran vdd_end avg v(vdda) from=1.8u to=2u
 
 * enable edge at the bias pin
@@ -101,11 +102,12 @@ let iblo_ua = lo1_end / 1u
 let injector_ua = (abs(inj1_end) + abs(inj2_end) + abs(abs(inj1_end) - abs(inj2_end))) / 2u
 let injector_pct = 100 * injector_ua * 1u / ref1_end
 let vlocm_ratio = vlocm_end / vdd_end
+let vset_ratio = vset_end / vdd_end
 
 * CML swing per side over VDDA, for the LO buffer's 1:35 tail mirror
 let swing_ratio = abs(lo1_end * fb_end / iref_lo_end) / vdd_end
 
 print settle_ns settle_en_ns settle_zero_ns settle_1pct_ns iblo_settle_ns
-print injector_ua injector_pct iref_ua ib1_ua iblo_ua swing_ratio vlocm_ratio
+print injector_ua injector_pct iref_ua ib1_ua iblo_ua swing_ratio vlocm_ratio vset_ratio
 .endc
 .end

@@ -1,6 +1,7 @@
 Wake-up of the downconverter from power-down with the LO idle
 * Enable rises at 30 ns. Figures are taken 1 us after enable and at the instant
-* the sequencer opens the clamp, each against the value settled at 3 us.
+* the sequencer opens the clamp, each against the value settled at 3 us. Outputs latched at a
+* rail settle too, so the settled IF common mode is also held against VDDA/3.
 .include ../spice/downconv.spice
 .include ports.inc
 .include sequencer.inc
@@ -27,7 +28,7 @@ Xload ifp ifn 0 if_load
 
 .control
 set num_threads=1
-save v(ifp) v(ifn) i(vdd) v(clamp_in) v(en) v(vddd)
+save v(ifp) v(ifn) i(vdd) v(clamp_in) v(en) v(vddd) v(vdda)
 tran 0.2n 3u
 let halfd = mean(v(vddd)) / 2
 let ifcm = (v(ifp) + v(ifn)) / 2
@@ -36,6 +37,9 @@ let idd = -i(vdd)
 * settled values over the last 0.5 us
 meas tran cm_settled AVG ifcm FROM=2.5u TO=3u
 meas tran idd_settled AVG idd FROM=2.5u TO=3u
+meas tran vdda_settled AVG v(vdda) FROM=2.5u TO=3u
+let settled_cm_error_mv = abs(cm_settled - vdda_settled/3) * 1e3
+print settled_cm_error_mv
 
 * clamp release after enable
 meas tran enable WHEN v(en)=$&halfd RISE=1

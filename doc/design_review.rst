@@ -11,6 +11,10 @@ The first cut's simulation then showed that the switch gates cannot be driven DC
 The gate coupling that replaced it was reviewed in the same way by a reviewer who had no part in it,
 with simulations of the changed core at ss_cold, ss_hot and ff_hot, which gave cases 15 to 17.
 
+The first cut as a whole (netlists, benches, measurements and documents) was then read again by a
+reviewer who had no part in it, with its figures measured again in copies of the project. Its ten
+findings are cases 18 to 27, in the reviewer's order.
+
 Severity A breaks a binding row, B breaks a stretch row or hides a fault, C costs time.
 
 .. list-table::
@@ -66,12 +70,12 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - With every switch off the TIA crossover moves to 150 to 250 MHz and the margin falls to about 42°.
      - loop reports the worst of three source states (one phase on, all off, commutated-equivalent resistor).
-     - loop at every corner; the worst is 59.8° DM and 80.0° CM, both at ss_cold, in the all-off state.
+     - loop at every corner, with the gate levels of the running LO (case 20); the worst is 60.6° DM (all-off state) and 79.9° CM, both at ss_cold.
    * - 10
      - B
      - Held-phase noise and bandwidth benches with the balun in place see the source 48 dB down at 40 MHz.
      - Held-phase benches replace the balun and source by an rppd equal to the commutated source.
-     - noise and ifbw at every corner (89 MHz at ss_cold). The held gain times 2/π reads 19.7 dB against 15.7 dB from conv at typical, 4 dB apart against the 1 dB the plan asks, and the IF sweep at 20, 40 and 60 MHz is not run yet. Both are listed as open.
+     - noise and ifbw at every corner (86.9 MHz at ss_cold). The held gain is compared with a conversion in the same deck (case 20). The IF sweep at 20, 40 and 60 MHz is not run yet and is listed as open.
    * - 11
      - C
      - conv with the LO running from enable resolves 0.8 µs at 5.8 GHz, and CI would not fit in 30 minutes.
@@ -107,3 +111,28 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - gbias is held at VSS in power-down and charges at about 4 mV/ns at ss_cold, so it settles about 560 ns after enable, 50 ns before conv starts the LO. It is the slowest node of the wake-up.
      - None yet. A stronger replica current during the sequencer count is the intended fix.
      - release_bias_conv and release_cm_conv at every corner, and wake at ss_cold, would see a late gbias.
+   * - 20
+     - B
+     - The held-phase benches held the on-gates at VDDA and the off-gates at VSS, which the AC-coupled LO never gives, and compared a gain at the ring pins with conv's gain at the balun primary. The held gain times 2/π read 4.0 dB above conv at tt, 1.76 dB of it the balun; the rest followed the gate overlap, in which all four switches conduct near each crossing and short the TIA inputs.
+     - Each held-phase bench first runs the macro with the LO for 40 ns and measures, through replica switches on the real gate lines, the signal conductance (π/4 of the fundamental of gA − gC) and the mean load (gA + gC) that the TIA sees. The off gates are held at the trough, the on gates where a switch carries the signal conductance over the trough's, and the rest of the mean load goes across the TIA inputs as a resistor.
+     - Project row held_gain_agreement: the held gain times 2/π against a conversion at LO + 40 MHz in the same deck, both from the ring pins, 0.11 to 0.32 dB over the corners. nf_dsb (11.6 to 16.7 dB) and if_bandwidth (86.9 MHz at ss_cold) come from the corrected benches, still estimates.
+   * - 22
+     - B
+     - wake compared the IF common mode at 1 µs with its own value at 3 µs, so outputs latched at a rail read 0 mV, while the design-failure notes said the wake bench covered the latch.
+     - wake also prints the settled IF common mode against VDDA/3.
+     - Project row wake_settled_cm, 30 mV at ss_cold: 4.6 mV on the circuit, 241 mV with both outputs tied to VDDA through 20 Ω in a scratch copy of the bench.
+   * - 23
+     - A
+     - The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA).
+     - The tail has its own diode with eight times the W/L, fed by a PMOS copy of Iref, and the pair is twice as wide (0.149 V against a Vdsat of 0.100 V at ss_cold). Footer switches under the tail and its diode keep the power-down current at 4.14 µA (ff_hot). The error amplifier is a subcircuit of its own so that a bench can open the loop at fb.
+     - swing at every corner, double injection at fb with IBLO into the LO buffer's mirror diode: 60.7° (ff_hot) to 68.4° (ss_hot), project row swing_loop_stability at 45°. swing and start print IBLO, which moved by 0.4% at most.
+   * - 25
+     - C
+     - loop and iso reached their operating point at ss_cold only through ngspice's transient fallback; loop's AC runs were linearised around that point.
+     - iso, loop, noise and ifbw set .option rshunt (10 GΩ from every node to ground), which moves no node by more than 30 µV. The cause inside ngspice's Newton iteration was not isolated.
+     - A post script counts the fallbacks in the logs of loop and iso; project rows operating_point_loop and operating_point_iso hold the count to 0 at every corner.
+   * - 26
+     - C
+     - The resistor strings of the bias block were typed out by a script that was not kept.
+     - The long divider legs are single bent rppd with two segment lengths trimmed for the bends; the 35-unit CML reference stays made of the LO buffer's load unit.
+     - start at every corner before and after: vset/VDDA 0.4505 to 0.4506 and VLOCM/VDDA 0.8502 to 0.8503, against 0.4505 to 0.4506 and 0.8501 to 0.8502 before.

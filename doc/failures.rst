@@ -59,7 +59,10 @@ TIA output common mode latched at VDDA
 The TIA's operating point settled with both outputs at VDDA. A high output common mode reaches the
 OTA inputs through the feedback resistors and cuts off the PMOS input pair, and then nothing pulls
 the first-stage outputs up. A fixed 20 µA PMOS current into each first-stage output keeps the second
-stage on. The same hazard exists at enable, which the wake bench covers.
+stage on. The same hazard exists at enable. The wake bench's first figures could not show it, because
+they compared the common mode with its own settled value, so outputs latched at a rail read 0 mV. The
+wake bench now also holds the settled IF common mode against VDDA/3 (project row wake_settled_cm,
+30 mV). It reads 4.6 mV at ss_cold, and 241 mV with both outputs tied to VDDA through 20 Ω.
 
 TIA phase margin with every switch off
 --------------------------------------
@@ -67,7 +70,8 @@ TIA phase margin with every switch off
 With all switches off (LO idle, and part of each cycle at ss_hot) the differential margin was 40.9°
 at ff_hot. The feedback network (RF with CF, and the 4 pF across the inputs) has a pole near 35 MHz
 and a zero near 226 MHz, which cost about 37° at crossover. The nulling resistor was raised from 100
-to 500 Ω, which places a left-half-plane zero near 0.5 GHz, and the worst margin is now 59.8° (ss_cold).
+to 500 Ω, which places a left-half-plane zero near 0.5 GHz. The worst differential margin is now
+60.6° (ss_cold, all four gates held at the trough of the real gate waveform).
 
 Beta multiplier and CML reference
 ---------------------------------
@@ -78,13 +82,69 @@ the mirror close to triode at ss_cold. It was widened to 16 µm at 1 µm.
 The loop that forces 0.45·VDDA across the CML reference had about 1% systematic error from a
 drain-voltage mismatch between a 1 µm load and a 0.5 µm reference PMOS. Both are now 1 µm long.
 With a 10 µA tail into its 2 pF compensation the loop then took 365 ns to settle at ss_cold. A larger
-tail brought that to 166 ns with at least 58° of margin.
+tail brought that to 166 ns.
+
+That tail was a copy of the beta multiplier's mirror on vn, so it had the mirror's Vdsat, and at
+ss_cold it sat in triode (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA). Its margin of 58° was an
+estimate with no run behind it. The tail now has its own diode with eight times the W/L, fed by a
+PMOS copy of Iref, and the input pair is twice as wide for a lower Vgs. The tail then has 0.149 V
+against a Vdsat of 0.100 V at ss_cold and 0.243 V against 0.182 V at ss_hot. At ss_cold it carries
+10.7 µA while its diode carries 12.3 µA, because an L = 2 µm device still loses some current at
+0.15 V. The swing bench opens the loop at fb by double injection, with IBLO into the LO buffer's own
+mirror diode, and reads 60.7° (ff_hot) to 68.4° (ss_hot), against 65.6° to 73.2° for the old tail
+in the same bench. IBLO moved by 0.4% at most (ss_hot).
+
+The wider tail first raised the power-down current at ff_hot from 4.24 to 5.13 µA. In power-down
+vset floats to VDDA and turns the pair on, and the 32 µm tail leaked 0.9 µA with its gate grounded.
+The tail and its diode now sit on footer switches on EN, as in the LO buffer, and the macro draws
+4.14 µA in power-down at ff_hot.
 
 Sequencer outputs unknown during reset
 --------------------------------------
 
 With rst_n low from time zero the asynchronous-reset flops saw no edge in Icarus, so en_bias read x
 during reset. The outputs are now gated by rst_n as well.
+
+Held-phase benches and the real gate waveform
+---------------------------------------------
+
+The held-phase benches (noise, ifbw and loop) first held the on-gates at VDDA and the off-gates at
+VSS. The held gain times 2/π read 19.70 dB at tt against 15.68 dB from conv, and 1.76 dB of that gap
+was only the reference plane (ring pins against balun primary). The rest came from the gate
+waveform. With AC-coupled gates no switch turns fully off: at tt each gate swings from 0.82 to
+1.17 V over a ring level of 0.39 V, so its trough sits at the threshold, both switches of a pair
+conduct for most of the cycle, and a switch has its peak conductance only for a moment.
+
+The TIA cannot follow 2fLO, so it sees two time averages of the ring: the signal conductance, which
+is π/4 times the fundamental of gA − gC, and the load across its inputs, which is the mean of
+gA + gC. Each held-phase bench now runs the whole macro with the LO for 40 ns first and measures both
+through replica switches driven from the real gate lines. The off gates are then held at the trough
+of the gate waveform, and the on gates where a switch carries the trough conductance plus the signal
+conductance (1.108 V at tt against a peak of 1.166 V). The mean conductance left over comes from all
+four switches conducting near the crossings, and a resistor across the TIA inputs carries it
+(5.2 kΩ at tt, 490 Ω at ff_hot, none at ss_cold). The noise bench converts an RF tone at LO + 40 MHz
+in the same transient, and the held gain times 2/π now agrees with it within 0.11 to 0.32 dB over
+the corners (project row held_gain_agreement).
+
+The DSB noise figure estimate rose from 9.8 to 11.5 dB over the corners to 11.6 to 16.7 dB, because
+the held switches are weaker than with their gates at VDDA and the overlap resistor loads the TIA
+inputs. It now misses its 12 dB stretch row at tt, ss_hot and ff_hot. The IF bandwidth at ss_cold
+moved from 89.0 to 86.9 MHz.
+
+Operating point only through the transient fallback
+---------------------------------------------------
+
+iso and loop reached their operating point at ss_cold only through ngspice's transient fallback,
+after gmin and source stepping had failed, and loop's AC runs were linearised around that point. The
+first loop log named a node of the bias strings as singular, but the fallback stayed after the
+strings became single bent resistors. The cause was not isolated. A deck of only the bias, the LO
+buffer, the ring and the TIA fails the same way at ss_cold and at no other corner, and passes with
+the LO buffer replaced by its mirror diode. Partial nodesets of the bias and TIA nodes did not help,
+and a nodeset of every named net did. A 10 GΩ resistor from every node to ground (.option rshunt)
+also does, so iso, loop, noise and ifbw now set it. It moved no node
+of iso by more than 26 µV at ss_cold (VLOCM) and lo_rf_db by 0.002 dB. A post script counts the
+fallbacks in the logs of loop and iso, and the project rows operating_point_loop and
+operating_point_iso hold that count to 0.
 
 Testbench slips
 ---------------

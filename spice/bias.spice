@@ -1,5 +1,11 @@
 * beta-multiplier bias, constant-swing CML reference and LO centre-tap level
 .subckt bias EN ENB IBLO IB1 IB2 VLOCM VDDA VSS
+Xcore EN ENB IBLO IB1 IB2 VLOCM vp fb vset gref VDDA VSS bias_core
+Xamp fb vset gref vp EN ENB VDDA VSS swing_amp
+.ends bias
+
+* The swing-reference amplifier is a subcircuit of its own, so that a bench can open its loop at fb.
+.subckt bias_core EN ENB IBLO IB1 IB2 VLOCM vp fb vset gref VDDA VSS
 
 * beta multiplier, K = 4
 XMN1 vn vn VSS VSS sg13_lv_nmos w=4u l=2u ng=1          $ L = 2 um and W/L = 2, so the OTA mirrors sit in moderate inversion
@@ -27,40 +33,16 @@ XMDN vn ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMDG gref EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * swing reference, 0.45 VDDA
-XRT1 VDDA st1 VSS rppd w=0.5u l=18u b=0
-XRT2 st1 st2 VSS rppd w=0.5u l=18u b=0
-XRT3 st2 st3 VSS rppd w=0.5u l=18u b=0
-XRT4 st3 st4 VSS rppd w=0.5u l=18u b=0
-XRT5 st4 st5 VSS rppd w=0.5u l=18u b=0
-XRT6 st5 st6 VSS rppd w=0.5u l=18u b=0
-XRT7 st6 st7 VSS rppd w=0.5u l=18u b=0
-XRT8 st7 st8 VSS rppd w=0.5u l=18u b=0
-XRT9 st8 st9 VSS rppd w=0.5u l=18u b=0
-XRT10 st9 st10 VSS rppd w=0.5u l=18u b=0
-XRT11 st10 vset VSS rppd w=0.5u l=18u b=0
-XRB1 vset sb1 VSS rppd w=0.5u l=18u b=0
-XRB2 sb1 sb2 VSS rppd w=0.5u l=18u b=0
-XRB3 sb2 sb3 VSS rppd w=0.5u l=18u b=0
-XRB4 sb3 sb4 VSS rppd w=0.5u l=18u b=0
-XRB5 sb4 sb5 VSS rppd w=0.5u l=18u b=0
-XRB6 sb5 sb6 VSS rppd w=0.5u l=18u b=0
-XRB7 sb6 sb7 VSS rppd w=0.5u l=18u b=0
-XRB8 sb7 sb8 VSS rppd w=0.5u l=18u b=0
-XRB9 sb8 setsw VSS rppd w=0.5u l=18u b=0
+XRT VDDA vset VSS rppd w=0.5u l=18u b=10          $ 11 segments over 9, about 190 kohm in all
+XRB vset setsw VSS rppd w=0.5u l=18.01u b=8        $ 18.01 um absorbs the bends, so vset stays at 0.4505 VDDA as with 20 units
 XMSW1 setsw EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1     $ Ron below 0.5% of the 84 kohm leg
-
-* error amplifier, NMOS pair because 0.45 VDDA leaves no room for a PMOS tail at ss_cold
-XMAT atail vn VSS VSS sg13_lv_nmos w=4u l=2u ng=1       $ Iref, sets the slew into CC
-XMA1 adiode fb atail VSS sg13_lv_nmos w=20u l=0.5u ng=4
-XMA2 gref vset atail VSS sg13_lv_nmos w=20u l=0.5u ng=4
-XMA3 adiode adiode VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
-XMA4 gref adiode VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
-XCC gref VDDA cap_cmim w=36u l=36u                     $ 2 pF dominant pole, crossover 40 to 70 MHz, margin 58 deg or more
 
 * reference branch and IBLO source
 XMR fb gref VDDA VDDA sg13_lv_pmos w=40u l=1u ng=8
 XMO IBLO gref VDDA VDDA sg13_lv_pmos w=40u l=1u ng=8
-XRR1 fb rr1 VSS rppd w=4u l=2.3u b=0   $ 35 units of the LO buffer load, so the swing tracks the sheet
+* 35 separate units of the LO buffer load, so that the CML swing tracks both the sheet and
+* the head resistance of its loads
+XRR1 fb rr1 VSS rppd w=4u l=2.3u b=0
 XRR2 rr1 rr2 VSS rppd w=4u l=2.3u b=0
 XRR3 rr2 rr3 VSS rppd w=4u l=2.3u b=0
 XRR4 rr3 rr4 VSS rppd w=4u l=2.3u b=0
@@ -97,26 +79,8 @@ XRR34 rr33 rr34 VSS rppd w=4u l=2.3u b=0
 XRR35 rr34 VSS VSS rppd w=4u l=2.3u b=0
 
 * LO centre tap, 0.85 VDDA for CML tail headroom at ss_cold
-XRLT1 VDDA lt1 VSS rppd w=0.5u l=18u b=0
-XRLT2 lt1 lt2 VSS rppd w=0.5u l=18u b=0
-XRLT3 lt2 VLOCM VSS rppd w=0.5u l=18u b=0
-XRLB1 VLOCM lb1 VSS rppd w=0.5u l=18u b=0
-XRLB2 lb1 lb2 VSS rppd w=0.5u l=18u b=0
-XRLB3 lb2 lb3 VSS rppd w=0.5u l=18u b=0
-XRLB4 lb3 lb4 VSS rppd w=0.5u l=18u b=0
-XRLB5 lb4 lb5 VSS rppd w=0.5u l=18u b=0
-XRLB6 lb5 lb6 VSS rppd w=0.5u l=18u b=0
-XRLB7 lb6 lb7 VSS rppd w=0.5u l=18u b=0
-XRLB8 lb7 lb8 VSS rppd w=0.5u l=18u b=0
-XRLB9 lb8 lb9 VSS rppd w=0.5u l=18u b=0
-XRLB10 lb9 lb10 VSS rppd w=0.5u l=18u b=0
-XRLB11 lb10 lb11 VSS rppd w=0.5u l=18u b=0
-XRLB12 lb11 lb12 VSS rppd w=0.5u l=18u b=0
-XRLB13 lb12 lb13 VSS rppd w=0.5u l=18u b=0
-XRLB14 lb13 lb14 VSS rppd w=0.5u l=18u b=0
-XRLB15 lb14 lb15 VSS rppd w=0.5u l=18u b=0
-XRLB16 lb15 lb16 VSS rppd w=0.5u l=18u b=0
-XRLB17 lb16 lcmsw VSS rppd w=0.5u l=18u b=0
+XRLT VDDA VLOCM VSS rppd w=0.5u l=18u b=2          $ 3 segments over 17
+XRLB VLOCM lcmsw VSS rppd w=0.5u l=17.88u b=16     $ 17.88 um absorbs the bends, so VLOCM stays at 0.850 VDDA
 XMSW2 lcmsw EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XCLCM VLOCM VSS cap_cmim w=36u l=36u                    $ 2 pF against LO leakage through the balun centre tap
 
@@ -125,4 +89,30 @@ XCW1 IBLO VSS cparasitic c=20f
 XCW2 IB1 VSS cparasitic c=20f
 XCW3 IB2 VSS cparasitic c=20f
 XCW4 VLOCM VSS cparasitic c=20f
-.ends bias
+.ends bias_core
+
+* error amplifier that holds fb at vset
+* NMOS pair, because 0.45 VDDA leaves no room for a PMOS tail at ss_cold.
+.subckt swing_amp FB SET OUT VP EN ENB VDDA VSS
+
+* tail, a copy of Iref through its own wide diode
+* A tail on the beta multiplier's gate vn has that mirror's Vdsat (0.16 V at ss_cold), more than
+* the 0.13 V that a narrower pair left under it. Eight times the W/L brings it to 0.10 V.
+XMAP tbias VP VDDA VDDA sg13_lv_pmos w=16u l=1u ng=4
+XMAD tbias tbias dfoot VSS sg13_lv_nmos w=32u l=2u ng=8
+XMAT atail tbias tfoot VSS sg13_lv_nmos w=32u l=2u ng=8
+
+* tail footer, with a copy under the diode so that the mirror still matches
+* In power-down vset floats to VDDA and turns XMA2 on, and the 32 um tail alone leaked 0.9 uA at
+* ff_hot with its gate grounded.
+XMFD dfoot EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMFT tfoot EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1     $ 2 to 3 mV
+XMDT tbias ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* pair and mirror load
+XMA1 adiode FB atail VSS sg13_lv_nmos w=40u l=0.5u ng=8   $ wide for a low Vgs, so that the tail sits 50 mV or more above its Vdsat
+XMA2 OUT SET atail VSS sg13_lv_nmos w=40u l=0.5u ng=8
+XMA3 adiode adiode VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
+XMA4 OUT adiode VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
+XCC OUT VDDA cap_cmim w=36u l=36u                     $ 2 pF dominant pole, crossover 35 to 59 MHz
+.ends swing_amp

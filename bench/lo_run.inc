@@ -1,0 +1,37 @@
+* whole downconverter with its LO running, for the gate levels of the held-phase benches
+* The deck sets rf_emf, the RF EMF per side (0 for an idle RF source).
+
+* LO, 0 dBm from 50 ohm; the second source cancels the first one's low level, so the LO
+* starts from zero on a rising edge and the coupling caps start balanced
+VLOA loa 0 PULSE(-0.5 0.5 0.1n 25p 25p 61.2p 172.41p)
+VLOB loemf loa PULSE(0.5 0 0.1n 25p 25p 1 2)
+Xlo loemf lo_p1 loip loin vlocm lo_port
+
+* RF at LO + 40 MHz from 100 ohm differential
+VRFP rfemfp 0 SIN(0 {rf_emf} 5.84g 0.1n)
+VRFN rfemfn 0 SIN(0 {-rf_emf} 5.84g 0.1n)
+Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
+
+Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
+Xload ifp ifn 0 if_load
+
+* conductance probes, one switch unit (a quarter of a switch) on each gate line, source at the
+* ring's DC level. Each gate line drives two probes at +5 mV and -5 mV through controlled sources,
+* which load nothing. Their gate-drain displacement currents are equal, so the difference of the
+* two drain currents is the channel conductance alone.
+ECMP ring_level ring_half xdut.tip 0 0.5
+ECMN ring_half 0 xdut.tin 0 0.5
+EGP probe_gate_p 0 xdut.xcore.lop 0 1
+EGN probe_gate_n 0 xdut.xcore.lon 0 1
+VPROBEPU probe_pu ring_level 5m
+VPROBEPL probe_pl ring_level -5m
+VPROBENU probe_nu ring_level 5m
+VPROBENL probe_nl ring_level -5m
+XMPROBEPU probe_pu probe_gate_p ring_level 0 sg13_lv_nmos w=30u l=0.13u ng=12
+XMPROBEPL probe_pl probe_gate_p ring_level 0 sg13_lv_nmos w=30u l=0.13u ng=12
+XMPROBENU probe_nu probe_gate_n ring_level 0 sg13_lv_nmos w=30u l=0.13u ng=12
+XMPROBENL probe_nl probe_gate_n ring_level 0 sg13_lv_nmos w=30u l=0.13u ng=12
+
+* threshold replica of one switch unit at the ring's DC level (0.1 uA per square), as in conv
+IVT 0 vtg {0.1u*10/0.13}
+XMVT vtg vtg ring_level 0 sg13_lv_nmos w=10u l=0.13u ng=4

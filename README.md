@@ -31,7 +31,10 @@ The figures were copied (not generated) from `build/signoff/downconv/spec/values
 the three rows in brackets come from the benches' own logs of the same run (`conv/*/post.log`,
 `iso/tt_sample_*/post.log`, `noise/*/run.log`). The run ended SIGNOFF OPEN: every failed row is a part
 not built yet, and each is on the list in `signoff/pending`, which also holds the measured figures that
-are still open. A dash is a corner that the row does not ask for.
+are still open. A dash is a corner that the row does not ask for. The held-phase benches (noise, ifbw,
+loop), the swing-reference amplifier of the bias block and the wake bench have changed since that run,
+so the rows (noise), nf_dsb, if_bandwidth, tia_dm_stability and tia_cm_stability wait for the next run;
+`doc/failures.rst` gives their single-bench figures.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -85,9 +88,9 @@ are still open. A dash is a corner that the row does not ask for.
 
 Every block has an active-high EN and its complement ENB, both made by the control buffers. The ENB
 port is an addition to the first plan, because the power-down switches need both polarities and we
-would rather not build an inverter into every block. The circuits in `spice/` are hand-written,
-except the long resistor strings of `spice/bias.spice`, which a short script typed out before the file
-was edited by hand (the script was not kept).
+would rather not build an inverter into every block. The circuits in `spice/` are hand-written. The
+long divider legs of `spice/bias.spice` are single bent rppd, and only the CML swing reference stays a
+string of 35 separate units of the LO buffer's load.
 
 The switch gates are AC-coupled. The first cut drove them straight from the CML outputs, and then the
 gate can never rise above VDDA while the switch source sits at VDDA/3, which left every switch off for
@@ -127,7 +130,7 @@ with d_cosim and its Icarus shim `ivlng.vpi`, Icarus Verilog, the IHP SG13G2 kit
 | `spice/` | one block a file |
 | `bench/` | ngspice testbenches, the port models and the sequencer's d_cosim wrapper |
 | `rtl/` | the wake-up sequencer |
-| `meas/` | Tcl measurements (tone amplitude and phase by DFT, beat frequency, isolation), run after the conv, chirp and iso benches |
-| `tests/` | the measurement tests (`tests/meas.tcl`) and their hand-written input cases |
+| `meas/` | Tcl measurements (tone amplitude and phase by DFT, beat frequency, isolation, operating-point fallbacks), run after the conv, chirp, iso and loop benches |
+| `tests/` | the measurement tests (`tests/meas.tcl`, `tests/operating_point.tcl`) and their hand-written input cases |
 | `signoff/` | the configuration, the copy of the locked limits and the open items |
 | `doc/` | design review table and design failures |
