@@ -55,6 +55,7 @@ crossings: all layout
 
 meas-test:
 	tclsh tests/meas.tcl
+	tclsh tests/operating_point.tcl
 
 rules-test:
 	$(PYTHON) tests/rule_margins_test.py
