@@ -21,6 +21,10 @@ BRFN rfemfn 0 V = -14.14m * tanh(3 * sin(6.283185307 * (5.875e9 * (time - 80e-9)
 Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 
 Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
+
+* Resolved to reltol = 1e-3, as in the conversion bench. Against 1e-4 the beat error moved from
+* 0.126% to 0.124% and the phase by 0.1 deg at typical, in half the run time.
+.options reltol=1e-3
 Xload ifp ifn 0 if_load
 
 .control

@@ -67,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
 + v(xdut.tip) v(xdut.tin) i(vdd) v(clamp_in) v(en) v(vddd) v(vtg) v(vts) v(rpol_s1) v(rpol_s2) v(lpol_s1) v(lpol_s2) v(xdut.xcore.cmlp) v(xdut.xcore.cmln)
-tran 1n 775n
+tran 1n 755n
 let halfd = mean(v(vddd)) / 2
 let timepoints = length(time)
 print timepoints

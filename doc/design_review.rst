@@ -99,8 +99,8 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 15
      - B
      - The replica's source comes from its own divider, not from the ring's real DC level, and the TIA holds the ring 26 mV below its Vocm divider at ff_hot. The gate overlap then spreads from 0.10 V (ss_cold) to 0.25 V (ff_hot), and a replica error of −7 mV at ss_cold fails the gate_overdrive stretch row. The replica is one 2.5 µm finger, whose mismatch alone can reach that.
-     - None yet. The replica is to return its current into a copy of the ring's common mode and to use several fingers inside the switch array.
-     - gate_overdrive (stretch) at every corner. A mismatch run of the overlap is not built yet and is listed as open.
+     - None. A replica of several fingers at the same gate bias needs about four times the current, and the PMOS mirror above gbias has no headroom for it at ss_cold. The larger gate swing of case 18 gives the stretch row some room, and the conversion gain at ss_hot moved by 0.3 dB for 60 mV more gate bias and by 1.5 dB for 85 mV less.
+     - make mismatch (ten seeds at ss_cold, extracted core): gate bias above Vocm + Vt 0.099 V mean, 10.8 mV sigma; gate_overdrive 0.259 V at the worst seed. Listed as open (replica_reference).
    * - 16
      - C
      - When the LO starts, the 2fLO ripple on the CML tail kicks the tail-mirror gate by 20 mV, the supply current steps by 19% and the gate lines and gbias follow, so recovery takes 70 to 90 ns instead of the 9 ns RC of the gate network. That leaves little of the 100 ns LO lead at ss_cold (release_bias_conv read 1.36%).
@@ -109,13 +109,28 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 17
      - C
      - gbias is held at VSS in power-down and charges at about 4 mV/ns at ss_cold, so it settles about 560 ns after enable, 50 ns before conv starts the LO. It is the slowest node of the wake-up.
-     - None yet. A stronger replica current during the sequencer count is the intended fix.
-     - release_bias_conv and release_cm_conv at every corner, and wake at ss_cold, would see a late gbias.
+     - gbias now waits at VDDA in power-down (a PMOS on EN) and falls by 0.1 V through the replica at enable, because the replica's mirror current only arrives with IBLO about 250 ns after enable.
+     - wake at ss_cold with gbias probed: settled within 5 mV 402 ns after enable, against 581 ns before; release_bias_conv and release_cm_conv at every corner.
+   * - 18
+     - A
+     - Gain margin at ss_hot did not survive wiring: conv read 13.14 dB on the schematic and 11.45 dB with a stand-in for the core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets). The 160 Ω CML loads put the output pole near 2.5 GHz, so the gates saw 0.13 V of LO fundamental.
+     - The CML loads are two 160 Ω units a side with a 1:76 tail mirror (same I·R, twice the current), the pair is 72 µm and the switches 160 µm. The enabled current rose from 8.4 to 11.9 mA at typical. The knobs that were tried and their gains are in the design-failure notes.
+     - conv at every corner on the schematic before drawing (15.5 dB at ss_hot, 16.4 dB at ss_cold) and with the wiring stand-in at ss_hot (14.6 dB), commit 41d69f1; conv at every corner on the extracted core in CI, and the core's own row core_gain in signoff/rx_core.toml.
+   * - 19
+     - A
+     - The balun model coupled each secondary half to the primary and to the other half at 0.8, which is 0.843 between the primary and the whole secondary.
+     - Each half couples to the primary at 0.8·√((1 + kab)/2).
+     - balun bench with project rows rf_balun_coupling and lo_balun_coupling (0.800 ± 0.005) and the Q of both windings of both baluns (10 ± 0.2): 0.800 and 10.0.
    * - 20
      - B
      - The held-phase benches held the on-gates at VDDA and the off-gates at VSS, which the AC-coupled LO never gives, and compared a gain at the ring pins with conv's gain at the balun primary. The held gain times 2/π read 4.0 dB above conv at tt, 1.76 dB of it the balun; the rest followed the gate overlap, in which all four switches conduct near each crossing and short the TIA inputs.
      - Each held-phase bench first runs the macro with the LO for 40 ns and measures, through replica switches on the real gate lines, the signal conductance (π/4 of the fundamental of gA − gC) and the mean load (gA + gC) that the TIA sees. The off gates are held at the trough, the on gates where a switch carries the signal conductance over the trough's, and the rest of the mean load goes across the TIA inputs as a resistor.
      - Project row held_gain_agreement: the held gain times 2/π against a conversion at LO + 40 MHz in the same deck, both from the ring pins, 0.11 to 0.32 dB over the corners. nf_dsb (11.6 to 16.7 dB) and if_bandwidth (86.9 MHz at ss_cold) come from the corrected benches, still estimates.
+   * - 21
+     - B
+     - gate_overdrive at ss_cold was 0.2508 V against its 0.25 V stretch row, partly on the overcoupled LO balun.
+     - Comes with case 18: the larger gate swing.
+     - conv at every corner prints gate_overdrive, overlap_fraction and all_off_fraction; make mismatch prints their spread over ten seeds at ss_cold.
    * - 22
      - B
      - wake compared the IF common mode at 1 µs with its own value at 3 µs, so outputs latched at a rail read 0 mV, while the design-failure notes said the wake bench covered the latch.
@@ -126,6 +141,11 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA).
      - The tail has its own diode with eight times the W/L, fed by a PMOS copy of Iref, and the pair is twice as wide (0.149 V against a Vdsat of 0.100 V at ss_cold). Footer switches under the tail and its diode keep the power-down current at 4.14 µA (ff_hot). The error amplifier is a subcircuit of its own so that a bench can open the loop at fb.
      - swing at every corner, double injection at fb with IBLO into the LO buffer's mirror diode: 60.7° (ff_hot) to 68.4° (ss_hot), project row swing_loop_stability at 45°. swing and start print IBLO, which moved by 0.4% at most.
+   * - 24
+     - B
+     - The sequencer fed the first synchroniser flop into logic (en_bias_q <= en_meta | en_sync), so a metastable en_meta could reach another flop.
+     - A third flop delays the synchronised enable, and en_bias is registered from the synchronised enable and that copy only. The bias now starts three clocks after enable; the clamp still opens after 34.
+     - wake and conv read release_clocks 33.75 at every corner. The logic bench with enable edges at every phase of the clock is not built yet and is listed as open.
    * - 25
      - C
      - loop and iso reached their operating point at ss_cold only through ngspice's transient fallback; loop's AC runs were linearised around that point.
@@ -136,3 +156,8 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - The resistor strings of the bias block were typed out by a script that was not kept.
      - The long divider legs are single bent rppd with two segment lengths trimmed for the bends; the 35-unit CML reference stays made of the LO buffer's load unit.
      - start at every corner before and after: vset/VDDA 0.4505 to 0.4506 and VLOCM/VDDA 0.8502 to 0.8503, against 0.4505 to 0.4506 and 0.8501 to 0.8502 before.
+   * - 27
+     - C
+     - Docs and tests lagged the design: stale figures, a release_bias_error_pct test that expected 0 (so a factor of 2 passed), equal gate peaks in the test record, no test of a missing iso record or an LO with no power, a pipe that lost signoff's exit code in make conv.
+     - The conversion test record now has unequal gate peaks in both orders and a 2.5% supply step at release; iso with no LO power and a missing iso record must fail (the first found that iso.tcl printed −Inf, and a figure of ±Inf now fails); make conv keeps the exit code and make test fails with no configuration. Figures in the README name their run.
+     - tests/meas.tcl in CI.

@@ -13,7 +13,7 @@ set time [signal::column $table time]
 set release [crossing $time [signal::column $table clamp] [expr {[supply vddd] / 2.0}] fall]
 
 # one IF period once the TIA has settled after release
-set start [expr {$release + 30e-9}]
+set start [expr {$release + 20e-9}]
 set stop [expr {$start + 25e-9}]
 conversion_figures $table $start $stop
 
