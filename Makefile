@@ -9,7 +9,7 @@ LAYOUT_GDS := build/layout/rx_core.gds
 CORE_NETLIST := build/layout/rx_core.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all conv test meas-test rules-test rules signoff clean layout layout-png mismatch crossings
+.PHONY: all conv test meas-test rules-test rules signoff clean layout layout-png mismatch crossings if-sweep
 
 all: $(RTL_IMAGE)
 
@@ -52,6 +52,11 @@ mismatch: all layout
 crossings: all layout
 	$(SIGNOFF) run bench/crossings.toml -j 4 > build/crossings.log 2>&1; status=$$?; \
 	cat build/crossings.log; cat build/signoff/crossings/spec/table.md; exit $$status
+
+# the core bench at 20, 40, 60 and 80 MHz IF at ss_cold, outside CI
+if-sweep: all layout
+	$(SIGNOFF) sim bench/crossings.toml core --corner ss_cold --at fif=20e6,40e6,60e6,80e6 -j 4 \
+		--out build/signoff/if_sweep
 
 meas-test:
 	tclsh tests/meas.tcl

@@ -178,7 +178,8 @@ the corners (project row held_gain_agreement).
 The DSB noise figure estimate rose from 9.8 to 11.5 dB over the corners to 11.6 to 16.7 dB, because
 the held switches are weaker than with their gates at VDDA and the overlap resistor loads the TIA
 inputs. It now misses its 12 dB stretch row at tt, ss_hot and ff_hot. The IF bandwidth at ss_cold
-moved from 89.0 to 86.9 MHz.
+moved from 89.0 to 86.9 MHz. These figures were taken with the first cut's LO drive; the
+README's results give them for the redesigned drive and the extracted core.
 
 Operating point only through the transient fallback
 ---------------------------------------------------

@@ -113,9 +113,8 @@ The core `rx_core` (ring, CML LO buffer, gate coupling and gate bias) is drawn b
 `layout/rx_core.tcl`, which places the kit's Magic device generators and wires them. Every device
 size is a variable at the top of the script and the placement follows from the sizes. Magic
 leaves the rppd implant block (EXTBlock) out of its GDS, so `layout/extblock.py` adds it. The
-core is signed off on its own by `signoff/rx_core.toml` (DRC, LVS, the extracted netlist and a
-planted fault). Its one row is the area, a placeholder until a conversion bench of the extracted
-core exists.
+core is signed off on its own by `signoff/rx_core.toml`: DRC, LVS, the extracted netlist, a planted
+layout fault and its conversion gain with the rest of the macro around it (bench `core`).
 
 ![rx_core layout, drawn by make layout-png](doc/rx_core_layout.png)
 
@@ -126,24 +125,26 @@ on their side through a track in the channel above the row, and the trunks join 
 caps beside the array. RF and IF leave at the top on Metal4.
 
 Below the array, one row holds the CML input pair (a single finger row in the order ABBA, with
-end dummies) between its loads, which are split in halves and interleaved in the same order.
-The gate bias resistors stand at the two ends of that row, under the LO trunks. The tail mirror,
-the footers and the gate bias replica follow in rows of their own, wired through Metal5 channels
-between the rows and Metal4 spines on the left, where LOIP, LOIN, IBLO, EN, ENB, VDDA and VSS
-leave at the bottom. The hold caps of the tail mirror gate and of gbias sit below the right
-coupling cap.
+end dummies) between its loads, which are interleaved in the same order. The gate bias resistors
+stand at the two ends of that row, under the LO trunks. The tail mirror, the footers and the gate
+bias replica follow in rows of their own, wired through Metal5 channels between the rows and
+Metal4 spines on the left, where LOIP, LOIN, IBLO, EN, ENB, VDDA and VSS leave at the bottom. The
+hold caps of the tail mirror gate and of gbias sit below the right coupling cap.
 
-The extracted wiring capacitance (`signoff extract signoff/rx_core.toml rx_core`, summed over
-every capacitor on the net) of the nets that cost conversion gain:
+Every simulation of the macro uses the extracted core. Magic extracts each finger as a device (889
+of them), which made the benches six times slower, so `layout/merge_fingers.tcl` writes fingers that
+are equal in every respect as one device with m. On the core bench at ss_hot this reads 15.114 dB
+against 15.110 dB for Magic's own netlist. The wiring capacitance of the nets that cost conversion
+gain, summed over every capacitor on the net in that netlist:
 
-| net | wiring capacitance, fF | largest parts |
-| --- | --- | --- |
-| lop | 61.4 | 29.6 to VSS, 6.3 to lon, 11.6 to RF, 9.3 to IF |
-| lon | 63.4 | 29.1 to VSS, 6.3 to lop, 11.3 to RF, 12.2 to IF |
-| cmlp | 46.5 | 24.0 to VSS (about 14 of them from the coupling cap's own bottom plate), 9.8 to the CML tail |
-| cmln | 41.3 | 21.8 to VSS, 8.5 to the CML tail |
+| net | wiring capacitance, fF |
+| --- | --- |
+| lop | 74.4 |
+| lon | 77.1 |
+| cmlp | 61.1 |
+| cmln | 52.9 |
 
-The core measures 132.35 × 145.80 µm (19296 µm²).
+The core measures 25217 µm² (signoff's rx_core.area_um2).
 
 ## Using it
 
@@ -159,6 +160,9 @@ prints that list.
 | `make layout-png` | redraws `doc/rx_core_layout.png` from that GDS |
 | `make rules` | measures the layout rule margins of the drawn core and fails on a negative one |
 | `make rules-test` | the known-answer tests of the rule measurement |
+| `make mismatch` | conv at ss_cold over ten fixed mismatch seeds, with the spread of its figures (outside CI) |
+| `make if-sweep` | the core bench at 20, 40, 60 and 80 MHz IF at ss_cold (outside CI) |
+| `make crossings` | the core, loop, start and idd_pd benches at the crossings of the ranges (outside CI) |
 | `make test` | the whole check: build, layout, measurement tests, rule measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
 
 CI runs `.ci/run`, which installs Tcl and make from Debian and calls `make test`. It needs ngspice 45
