@@ -55,7 +55,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ff_hot power-down: the start-up injector conducts from the power-down switch, about 50 µA against the 10 µA limit, and a partly-on injector after start-up shifts the current unseen.
      - The injector and its pull-up are gated by EN, and every divider opens in power-down.
-     - idd_pd at ff_hot (4.2 µA); start prints injector_ua, held below 0.2 µA by the project row injector_off. The planted fault that removes the gating is not written yet.
+     - idd_pd at ff_hot (4.74 µA, CI run of 2026-12-25); start prints injector_ua, held below 0.2 µA by the project row injector_off. The planted fault tests/faults/injector_ungated.patch (pull-up tied on, hold left out) fails idd_pd, and the faults check of that run caught it.
    * - 7
      - A
      - A polarity figure referred to the balun inputs carries the carrier phase of both paths and can read 88° on a correct macro.
@@ -70,17 +70,17 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - With every switch off the TIA crossover moves to 150 to 250 MHz and the margin falls to about 42°.
      - loop reports the worst of three source states (one phase on, all off, commutated-equivalent resistor).
-     - loop at every corner, with the gate levels of the running LO (case 20); the worst is 60.6° DM (all-off state) and 79.9° CM, both at ss_cold.
+     - loop at every corner, with the gate levels of the running LO (case 20); the worst is 59.9° DM and 79.8° CM, both at ss_cold (CI run of 2026-12-25).
    * - 10
      - B
      - Held-phase noise and bandwidth benches with the balun in place see the source 48 dB down at 40 MHz.
      - Held-phase benches replace the balun and source by an rppd equal to the commutated source.
-     - noise and ifbw at every corner (86.9 MHz at ss_cold). The held gain is compared with a conversion in the same deck (case 20). The IF sweep at 20, 40 and 60 MHz is not run yet and is listed as open.
+     - noise and ifbw at every corner (79.4 MHz at ss_cold, CI run of 2026-12-25). The held gain is compared with a conversion in the same deck (case 20). The core bench swept over 20, 40, 60 and 80 MHz IF at ss_cold read 18.74, 16.81, 14.95 and 13.33 dB (commit b89a7b5), so the converted IF falls 3 dB near 50 MHz and the held-phase bandwidth is optimistic; listed as open (if_bandwidth_estimate).
    * - 11
      - C
      - conv with the LO running from enable resolves 0.8 µs at 5.8 GHz, and CI would not fit in 30 minutes.
      - Only conv and wake carry the sequencer, and conv holds the LO and RF idle until 100 ns before the clamp opens.
-     - conv and chirp print timepoints (143,000 to 152,000 for conv); CI prints the wall time of every bench run. conv took 256 to 334 s a corner in three CI runs of 2026-12-24, above the 5 minute budget in one of them; the run time is an open item.
+     - conv and chirp print timepoints; CI prints the wall time of every bench run. conv and chirp now run at reltol 1e-3 (0.05 dB of gain and 0.002% of beat error against 1e-4), and conv measures 20 ns after the release instead of 30 ns (within 0.03 dB). conv took 167 to 183 s a corner and chirp 166 s in the CI run of 2026-12-25, and the whole CI 521 s.
    * - 12
      - A
      - The sequencer opens the clamp at a fixed count (680 ns). A bias that reaches 2% only at 900 ns passes bias_startup, wake_clamp, wake_bias and wake_cm, which are sampled at 1 µs, while the IF is released early.
@@ -115,7 +115,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - Gain margin at ss_hot did not survive wiring: conv read 13.14 dB on the schematic and 11.45 dB with a stand-in for the core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets). The 160 Ω CML loads put the output pole near 2.5 GHz, so the gates saw 0.13 V of LO fundamental.
      - The CML loads are two 160 Ω units a side with a 1:76 tail mirror (same I·R, twice the current), the pair is 72 µm and the switches 160 µm. The enabled current rose from 8.4 to 11.9 mA at typical. The knobs that were tried and their gains are in the design-failure notes.
-     - conv at every corner on the schematic before drawing (15.5 dB at ss_hot, 16.4 dB at ss_cold) and with the wiring stand-in at ss_hot (14.6 dB), commit 41d69f1; conv at every corner on the extracted core in CI, and the core's own row core_gain in signoff/rx_core.toml.
+     - conv at every corner on the schematic before drawing (15.5 dB at ss_hot, 16.4 dB at ss_cold) and with the wiring stand-in at ss_hot (14.6 dB), commit 41d69f1; conv on the extracted core in the CI run of 2026-12-25: 17.55, 16.12, 15.04 and 16.87 dB (tt, ss_cold, ss_hot, ff_hot); the core's own row core_gain in signoff/rx_core.toml, 15.13 dB at ss_hot.
    * - 19
      - A
      - The balun model coupled each secondary half to the primary and to the other half at 0.8, which is 0.843 between the primary and the whole secondary.
@@ -125,17 +125,17 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - B
      - The held-phase benches held the on-gates at VDDA and the off-gates at VSS, which the AC-coupled LO never gives, and compared a gain at the ring pins with conv's gain at the balun primary. The held gain times 2/π read 4.0 dB above conv at tt, 1.76 dB of it the balun; the rest followed the gate overlap, in which all four switches conduct near each crossing and short the TIA inputs.
      - Each held-phase bench first runs the macro with the LO for 40 ns and measures, through replica switches on the real gate lines, the signal conductance (π/4 of the fundamental of gA − gC) and the mean load (gA + gC) that the TIA sees. The off gates are held at the trough, the on gates where a switch carries the signal conductance over the trough's, and the rest of the mean load goes across the TIA inputs as a resistor.
-     - Project row held_gain_agreement: the held gain times 2/π against a conversion at LO + 40 MHz in the same deck, both from the ring pins, 0.11 to 0.32 dB over the corners. nf_dsb (11.6 to 16.7 dB) and if_bandwidth (86.9 MHz at ss_cold) come from the corrected benches, still estimates.
+     - Project row held_gain_agreement: the held gain times 2/π against a conversion at LO + 40 MHz in the same deck, both from the ring pins, 0.13 to 0.60 dB over the corners (CI run of 2026-12-25). nf_dsb (11.2 to 15.6 dB) and if_bandwidth (79.4 MHz at ss_cold) come from the corrected benches, still estimates; nf_dsb misses its stretch row at ss_hot and ff_hot (open item nf_dsb_overlap).
    * - 21
      - B
      - gate_overdrive at ss_cold was 0.2508 V against its 0.25 V stretch row, partly on the overcoupled LO balun.
      - Comes with case 18: the larger gate swing.
-     - conv at every corner prints gate_overdrive, overlap_fraction and all_off_fraction; make mismatch prints their spread over ten seeds at ss_cold.
+     - conv at every corner prints gate_overdrive, overlap_fraction and all_off_fraction (gate_overdrive 0.267 V at ss_cold in the CI run of 2026-12-25); make mismatch prints their spread over ten seeds at ss_cold (0.254 V at the worst seed).
    * - 22
      - B
      - wake compared the IF common mode at 1 µs with its own value at 3 µs, so outputs latched at a rail read 0 mV, while the design-failure notes said the wake bench covered the latch.
      - wake also prints the settled IF common mode against VDDA/3.
-     - Project row wake_settled_cm, 30 mV at ss_cold: 4.6 mV on the circuit, 241 mV with both outputs tied to VDDA through 20 Ω in a scratch copy of the bench.
+     - Project row wake_settled_cm, 30 mV at ss_cold: 4.55 mV in the CI run of 2026-12-25, 241 mV with both outputs tied to VDDA through 20 Ω in a scratch copy of the bench.
    * - 23
      - A
      - The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA).

@@ -21,55 +21,97 @@ settled.
 
 ## Results
 
-All figures are from transistor-level schematics (no block is drawn yet), with the kit's rppd and cmim
-and estimated wire loads, in the sign-off run `signoff run signoff/downconv.toml` of 2026-12-24 on the
-circuits of commit b78ce2e, started by `.ci/run` on a clean clone with an empty HOME (signoff 376 s, CI
-402 s on 8 cores). The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V,
-125 °C) and ff_hot (1.32 V, 125 °C).
+The figures below come from the CI run of 2026-12-25 on commit 78e5c66 (`.ci/run` on a clean clone
+with an empty HOME: `signoff run signoff/downconv.toml` 375 s, `signoff run signoff/rx_core.toml`
+59 s, CI 521 s on 8 cores). Every bench of the macro simulates the drawn core from its extracted
+netlist, with its wiring capacitance, and the other blocks (ctrl, bias, OTA and TIA) from their
+schematics with estimated wire loads, so the source column says "extracted core". The corners are tt
+(1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 125 °C) and ff_hot (1.32 V, 125 °C).
 
-The figures were copied (not generated) from `build/signoff/downconv/spec/values.csv` of that run and rounded;
-the three rows in brackets come from the benches' own logs of the same run (`conv/*/post.log`,
-`iso/tt_sample_*/post.log`, `noise/*/run.log`). The run ended SIGNOFF OPEN: every failed row is a part
-not built yet, and each is on the list in `signoff/pending`, which also holds the measured figures that
-are still open. A dash is a corner that the row does not ask for. The held-phase benches (noise, ifbw,
-loop), the swing-reference amplifier of the bias block and the wake bench have changed since that run,
-so the rows (noise), nf_dsb, if_bandwidth, tia_dm_stability and tia_cm_stability wait for the next run;
-`doc/failures.rst` gives their single-bench figures.
+The figures were copied by hand (not generated) from `build/signoff/downconv/spec/values.csv` and
+`build/signoff/rx_core/spec/values.csv` of that run and rounded. The rows in brackets come from the
+benches' own logs of the same run (`conv/*/post.log`, the 30 `iso/tt_sample_*/post.log` through
+`meas/spread.tcl`, `noise/*/run.log`). The downconverter run ended SIGNOFF OPEN, and its only failures
+are the model, logic bench and flow rows, which are not built yet and stand in `signoff/pending`. The
+core's own run ended SIGNOFF PASS. A dash is a corner that the row does not ask for.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| conv_gain | conversion gain at the RF balun primary, dB | ≥ 12 | 15.68 | 14.10 | 13.14 | 15.12 | schematic |
-| (conv) | gain from the source EMF, dB (beside it, not a row) | – | 7.33 | 6.70 | 5.07 | 5.53 | schematic |
-| function_polarity | IF phase against the ring's RF and LO phases, ° | −90 to 90 | 35.2 | 38.8 | 38.3 | 29.7 | schematic |
-| function_chirp | chirp beat frequency error, % | ≤ 2 | 0.127 | – | – | – | schematic |
-| chirp_sideband | fRF − fLO at the ring in the chirp, MHz | ≥ 0 | +39.9 | – | – | – | schematic |
-| lo_rf_isolation | LO to RF isolation, dB | ≥ 35 | 122.8 | 125.1 | 126.6 | 124.6 | schematic |
-| lo_rf_isolation_mismatch | worst of 30 fixed-seed mismatch samples, dB | ≥ 35 | 48.8 | – | – | – | schematic |
-| (iso) | untrimmed IF offset over the same 30 samples, mean and sigma, mV | – | −3.8, 13.3 | – | – | – | schematic |
-| idd_on | enabled supply current, LO running, mA | ≤ 14 | 8.42 | – | – | – | schematic |
-| idd_pd | power-down supply current, µA | ≤ 10 | – | – | – | 4.24 | schematic |
-| wake_clamp | clamp release after enable, ns | ≤ 1000 | – | 675 | – | – | schematic |
-| wake_cm | IF common-mode error at 1 µs, mV | ≤ 10 | – | 0.000 | – | – | schematic |
-| wake_bias | supply current error at 1 µs, % | ≤ 2 | – | 0.000 | – | – | schematic |
-| release_clocks_conv | clamp release in clocks of 20 ns, LO running | 33 to 35 | 33.75 | 33.75 | 33.75 | 33.75 | schematic |
-| release_clocks_wake | clamp release in clocks of 20 ns, LO idle | 33 to 35 | – | 33.75 | – | – | schematic |
-| release_bias_conv | supply current error when the clamp opens, LO running, % | ≤ 2 | 0.007 | 0.143 | 0.002 | 0.001 | schematic |
-| release_cm_conv | IF common-mode error when the clamp opens, LO running, mV | ≤ 10 | 7.29 | 2.99 | 3.84 | 3.46 | schematic |
-| release_bias_wake | supply current error when the clamp opens, LO idle, % | ≤ 2 | – | 0.005 | – | – | schematic |
-| release_cm_wake | IF common-mode error when the clamp opens, LO idle, mV | ≤ 10 | – | 0.007 | – | – | schematic |
-| tia_dm_stability | TIA differential phase margin, worst of three source states, ° | ≥ 45 | 65.6 | 59.8 | 67.8 | 71.6 | schematic |
-| tia_cm_stability | TIA common-mode phase margin, ° | ≥ 45 | 82.8 | 80.0 | 82.9 | 81.1 | schematic |
-| bias_startup | bias start-up to 2%, ns | ≤ 1000 | 33.2 | 44.8 | 54.5 | 39.2 | schematic |
+| conv_gain | conversion gain at the RF balun primary, dB | ≥ 12 | 17.55 | 16.12 | 15.04 | 16.87 | extracted core |
+| (conv) | gain from the source EMF, dB | – | 8.27 | 7.63 | 5.98 | 6.49 | extracted core |
+| (conv) | gain from the ring's RF pins, dB | – | 19.93 | 17.66 | 16.79 | 20.07 | extracted core |
+| core_gain (rx_core) | the core's own conversion from the enabled state, dB | ≥ 12 | 17.56 | – | 15.13 | 16.92 | extracted core |
+| function_polarity | IF phase against the ring's RF and LO phases, ° | −90 to 90 | 38.5 | 43.0 | 41.3 | 32.3 | extracted core |
+| function_chirp | chirp beat frequency error, % | ≤ 2 | 0.124 | – | – | – | extracted core |
+| chirp_sideband | fRF − fLO at the ring in the chirp, MHz | ≥ 0 | +40.0 | – | – | – | extracted core |
+| lo_rf_isolation | LO to RF isolation, dB | ≥ 35 | 76.6 | 75.3 | 77.0 | 77.8 | extracted core |
+| lo_rf_isolation_mismatch | worst of 30 fixed-seed mismatch samples, dB | ≥ 35 | 45.2 | – | – | – | extracted core |
+| (iso) | untrimmed IF offset over the same 30 samples, mean and sigma, mV | – | 3.2, 13.5 | – | – | – | extracted core |
+| idd_on | enabled supply current, LO running, mA | ≤ 14 | 11.92 | – | – | – | extracted core |
+| idd_pd | power-down supply current, µA | ≤ 10 | – | – | – | 4.74 | extracted core |
+| wake_clamp | clamp release after enable, ns | ≤ 1000 | – | 675 | – | – | extracted core |
+| wake_cm | IF common-mode error at 1 µs, mV | ≤ 10 | – | 0.000 | – | – | extracted core |
+| wake_bias | supply current error at 1 µs, % | ≤ 2 | – | 0.000 | – | – | extracted core |
+| wake_settled_cm | settled IF common mode against VDDA/3, mV | ≤ 30 | – | 4.55 | – | – | extracted core |
+| release_clocks_conv | clamp release in clocks of 20 ns, LO running | 33 to 35 | 33.75 | 33.75 | 33.75 | 33.75 | extracted core |
+| release_clocks_wake | clamp release in clocks of 20 ns, LO idle | 33 to 35 | – | 33.75 | – | – | extracted core |
+| release_bias_conv | supply current error when the clamp opens, LO running, % | ≤ 2 | 0.013 | 0.529 | 0.007 | 0.006 | extracted core |
+| release_cm_conv | IF common-mode error when the clamp opens, LO running, mV | ≤ 10 | 9.53 | 2.03 | 0.55 | 8.69 | extracted core |
+| release_bias_wake | supply current error when the clamp opens, LO idle, % | ≤ 2 | – | 0.003 | – | – | extracted core |
+| release_cm_wake | IF common-mode error when the clamp opens, LO idle, mV | ≤ 10 | – | 0.007 | – | – | extracted core |
+| tia_dm_stability | TIA differential phase margin, worst of three source states, ° | ≥ 45 | 69.6 | 59.9 | 77.8 | 95.1 | schematic |
+| tia_cm_stability | TIA common-mode phase margin, ° | ≥ 45 | 82.6 | 79.8 | 82.7 | 81.0 | schematic |
+| swing_loop_stability | phase margin of the CML swing-reference loop, ° | ≥ 45 | 62.2 | 64.6 | 68.4 | 60.6 | schematic |
+| bias_startup | bias start-up to 2%, ns | ≤ 1000 | 39.0 | 47.4 | 49.9 | 34.7 | schematic |
 | injector_off | start-up injector current after settling, µA | ≤ 0.2 | 0.0004 | 0.000001 | 0.0035 | 0.050 | schematic |
-| lo_path_sign, rf_balun_sign, lo_balun_sign | signs of the CML and both balun models | 1 | 1 | 1 | 1 | 1 | schematic |
-| (noise) | held-phase AC gain × 2/π, dB; the plan asks it within 1 dB of conv_gain at tt (4.0 dB apart, open) | – | 19.70 | 15.26 | 16.83 | 21.38 | schematic |
-| nf_dsb (stretch) | DSB noise figure, an estimate from held-phase .noise, dB | ≤ 12 | 10.45 | 11.48 | 10.87 | 9.81 | schematic, estimate |
-| if_bandwidth (stretch) | IF −3 dB bandwidth, MHz | ≥ 60 | – | 89.0 | – | – | schematic |
-| gate_overdrive (stretch) | peak switch gate overdrive, V | ≥ 0.25 | 0.343 | 0.251 | 0.325 | 0.445 | schematic |
+| operating_point_loop, operating_point_iso | transient-op fallbacks in loop and iso | 0 | 0 | 0 | 0 | 0 | – |
+| lo_path_sign, rf_balun_sign, lo_balun_sign | signs of the CML and both balun models | 1 | 1 | 1 | 1 | 1 | extracted core, models |
+| rf_balun_coupling, lo_balun_coupling | primary to whole secondary coupling of the balun models | 0.800 ± 0.005 | 0.800 | – | – | – | models |
+| rf_balun_q, lo_balun_q (and secondaries) | Q of the balun windings at 5.8 GHz | 10 ± 0.2 | 10.0 | – | – | – | models |
+| held_gain_agreement | held-phase gain × 2/π against a conversion in the same deck, both from the ring pins, dB | ≤ 1 | 0.25 | 0.33 | 0.13 | 0.60 | extracted core, estimate |
+| nf_dsb (stretch) | DSB noise figure, an estimate from held-phase .noise, dB | ≤ 12 | 11.33 | 11.21 | 13.69 | 15.65 | extracted core, estimate |
+| if_bandwidth (stretch) | IF −3 dB bandwidth, held phase, MHz | ≥ 60 | – | 79.4 | – | – | extracted core, estimate |
+| gate_overdrive (stretch) | peak switch gate overdrive, V | ≥ 0.25 | 0.362 | 0.267 | 0.337 | 0.469 | extracted core |
 | iip3 | in-band IIP3, dBm | ≥ 0 | not measured: the model is not built yet | | | | – |
 | model_agreement | model against transistors, dB | ≤ 1 | not measured: the model is not built yet | | | | – |
 | logic_bench, logic_reset | sequencer logic bench and reset test | 0 | not measured: not built yet | | | | – |
 | flow_routed, flow_setup, flow_hold | sequencer flow | 0, ≥ 0 | not measured: not built yet | | | | – |
+
+The isolation fell from about 123 dB on the schematic to about 76 dB on the extracted core, because
+the drawn LO lines are not exactly equal (lop 74.4 fF, lon 77.1 fF). The loop, swing and start benches
+hold parts of the macro on their own and use the schematics. The noise figure misses its stretch row
+at ss_hot and ff_hot, where the overlap of the switches loads the TIA inputs (open item
+nf_dsb_overlap).
+
+### Runs outside CI
+
+These were run once with the make targets named, on the extracted core.
+
+`make mismatch` (commit a1e5353, ten fixed seeds at ss_cold, the conversion bench): every seed met
+conv_gain.
+
+| figure | mean | sigma | worst |
+| --- | --- | --- | --- |
+| gain_db, dB | 16.00 | 0.16 | 15.73 |
+| gate bias above Vocm + Vt, V | 0.100 | 0.007 | 0.092 |
+| overlap fraction | 0.485 | 0.025 | 0.528 |
+| gate_overdrive, V | 0.266 | 0.009 | 0.254 |
+| IF offset, mV | 1.8 | 11.8 | 27.0 |
+
+`make crossings` (commit a1e5353) ran the core, loop, start and idd_pd benches at slow and cold
+(1.08 V, −40 °C), fast devices hot at low supply (1.08 V, 125 °C), slow devices with fast passives
+(1.08 V, 125 °C) and fast devices with slow passives (1.32 V, −40 °C). Every block worked and every
+row was met. The worst figures were a conversion gain of 14.6 dB (fast, hot, 1.08 V), a TIA
+differential margin of 59.9° (slow, cold), a common-mode margin of 72.5° (slow with fast passives),
+a start-up of 53.8 ns and 4.29 µA in power-down (fast, hot, 1.08 V).
+
+The core bench at ss_cold swept over the IF (the command of `make if-sweep`, on commit b89a7b5) gave a conversion gain of 18.74, 16.81,
+14.95 and 13.33 dB at 20, 40, 60 and 80 MHz IF, so the converted IF falls 3 dB from its 20 MHz value
+near 50 MHz, below the 79 MHz that the held-phase bandwidth bench estimates.
+
+With the wiring stand-in that the core's first budget used (60 fF on each gate line, 50 fF on each CML
+output, 30 fF on the ring's LO nets), conv at ss_hot read 14.57 dB on the schematic of commit 41d69f1,
+before the core was drawn.
 
 ## Blocks
 
@@ -96,14 +138,16 @@ The switch gates are AC-coupled. The first cut drove them straight from the CML 
 gate can never rise above VDDA while the switch source sits at VDDA/3, which left every switch off for
 half the LO cycle at ss_cold (`doc/failures.rst` has the numbers). The gate lines are now biased through
 4 kΩ from a replica of one switch unit whose source sits at VDDA/3, so the gate mean follows Vocm + Vt
-at every corner. The LO balun's centre tap (VLOCM) moved from 0.7·VDDA to 0.85·VDDA for CML tail headroom.
+at every corner. In power-down the gate bias waits at VDDA, so that it settles quickly at enable. The
+CML loads are two 160 Ω units a side with a 6.5 mA tail at typical, because the output pole of a
+single unit left only 0.13 V of LO fundamental at the gates (`doc/failures.rst`). The LO balun's centre tap (VLOCM) moved from 0.7·VDDA to 0.85·VDDA for CML tail headroom.
 
 ## Sign convention
 
 LO, RF and IF are positive when the P net is above the N net. The conversion bench takes the RF phase at
 RFP − RFN, the LO phase at the switch gates and the IF phase at the outputs, each by a DFT over whole
 periods, and prints θ = φRF − φLO − φIF as `if_phase_deg`. It holds only the lag of the ring and the TIA
-(30° to 40°), and a swapped ring, TIA or IF connection reads near 180°. The LO path's sign comes from a
+(32° to 43° over the corners), and a swapped ring, TIA or IF connection reads near 180°. The LO path's sign comes from a
 DC step through the CML, and each balun model's polarity from a step at its primary (P1 and S1 dotted).
 The chirp bench prints θ against the product of RF and LO at the ring, and the sign of fRF − fLO.
 
