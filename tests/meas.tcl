@@ -5,30 +5,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas signal.tcl]
 source [file join $root meas common.tcl]
 source [file join $root meas spread.tcl]
+source [file join $root tests check.tcl]
 
-set passed 0
-set failed 0
 set pi [expr {acos(-1)}]
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAILED $name"
-    }
-}
-
-proc must_fail {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAILED $name: no error"
-    }
-}
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}

@@ -3,30 +3,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas operating_point.tcl]
+source [file join $root tests check.tcl]
 
-set passed 0
-set failed 0
 set cases [file join $root tests cases]
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAILED $name"
-    }
-}
-
-proc must_fail {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAILED $name: no error"
-    }
-}
 
 check "source stepping is a true operating point" {[operating_point::fallbacks [file join $cases op_clean.log]] == 0}
 check "two fallbacks in three analyses" {[operating_point::fallbacks [file join $cases op_fallback.log]] == 2}

@@ -1,0 +1,24 @@
+# Pass and fail counting shared by the test scripts
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAILED $name"
+    }
+}
+
+proc must_fail {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script}]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAILED $name: no error"
+    }
+}
