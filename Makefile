@@ -9,7 +9,8 @@ LAYOUT_GDS := build/layout/rx_core.gds
 CORE_NETLIST := build/layout/rx_core.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all conv test meas-test rules-test rules signoff clean layout layout-png mismatch crossings if-sweep
+.PHONY: all conv test meas-test doc-test rules-test rules signoff clean layout layout-png mismatch crossings if-sweep \
+	datasheet plots
 
 all: $(RTL_IMAGE)
 
@@ -55,12 +56,30 @@ crossings: all layout
 
 # the core bench at 20, 40, 60 and 80 MHz IF at ss_cold, outside CI
 if-sweep: all layout
-	$(SIGNOFF) sim bench/crossings.toml core --corner ss_cold --at fif=20e6,40e6,60e6,80e6 -j 4 \
+	$(SIGNOFF) sim bench/crossings.toml core --corner ss_cold --at fif=20e6,40e6,60e6,80e6 -j 2 \
 		--out build/signoff/if_sweep
 
 meas-test:
 	tclsh tests/meas.tcl
 	tclsh tests/operating_point.tcl
+
+doc-test:
+	tclsh tests/datasheet.tcl
+
+# figure tables of the datasheet from a whole sign-off run and the core's run beside it
+RUN ?= build/signoff/downconv
+datasheet:
+	@[ -n "$(RUN_NAME)" ] || { echo "RUN_NAME must name the run, e.g. RUN_NAME='CI run of 2026-12-25 on commit 6fe7de9'"; exit 1; }
+	tclsh doc/datasheet.tcl $(RUN) "$(RUN_NAME)"
+
+# plots of the datasheet with gnuplot, outside CI
+IF_SWEEP ?= build/signoff/if_sweep
+plots:
+	@[ -n "$(RUN_NAME)" ] && [ -n "$(IF_SWEEP_NAME)" ] && [ -n "$(SPECTRUM)" ] && [ -n "$(SPECTRUM_NAME)" ] || { \
+		echo "plots needs RUN_NAME, IF_SWEEP_NAME, SPECTRUM and SPECTRUM_NAME (RUN and IF_SWEEP have defaults)"; exit 1; }
+	tclsh doc/plots.tcl gain $(RUN) "$(RUN_NAME)" doc/conv_gain.png
+	tclsh doc/plots.tcl if_sweep $(IF_SWEEP) "$(IF_SWEEP_NAME)" doc/if_response.png
+	tclsh doc/plots.tcl spectrum $(SPECTRUM) "$(SPECTRUM_NAME)" doc/two_tone_spectrum.png
 
 rules-test:
 	$(PYTHON) tests/rule_margins_test.py
@@ -90,7 +109,7 @@ signoff: all layout
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-test: all meas-test rules-test rules signoff
+test: all meas-test doc-test rules-test rules signoff
 
 clean:
 	rm -rf build

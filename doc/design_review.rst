@@ -75,7 +75,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - B
      - Held-phase noise and bandwidth benches with the balun in place see the source 48 dB down at 40 MHz.
      - Held-phase benches replace the balun and source by an rppd equal to the commutated source.
-     - noise and ifbw at every corner (79.4 MHz at ss_cold, CI run of 2026-12-25). The held gain is compared with a conversion in the same deck (case 20). The core bench swept over 20, 40, 60 and 80 MHz IF at ss_cold read 18.74, 16.81, 14.95 and 13.33 dB (commit b89a7b5), so the converted IF falls 3 dB near 50 MHz and the held-phase bandwidth is optimistic; listed as open (if_bandwidth_estimate).
+     - noise and ifbw at every corner (79.4 MHz at ss_cold, CI run of 2026-12-25). The held gain is compared with a conversion in the same deck (case 20). The core bench swept over 20, 40, 60 and 80 MHz IF at ss_cold read 18.04, 16.22, 14.40 and 12.81 dB (make if-sweep, commit 6fe7de9), so the converted IF falls 3 dB near 53 MHz and the held-phase bandwidth is optimistic; listed as open (if_bandwidth_estimate).
    * - 11
      - C
      - conv with the LO running from enable resolves 0.8 µs at 5.8 GHz, and CI would not fit in 30 minutes.
