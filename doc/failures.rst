@@ -154,6 +154,23 @@ Sequencer outputs unknown during reset
 With rst_n low from time zero the asynchronous-reset flops saw no edge in Icarus, so en_bias read x
 during reset. The outputs are now gated by rst_n as well.
 
+Clamp reopened by a short enable drop
+-------------------------------------
+
+The logic bench found that a short drop of the enable could open the clamp before the count had
+restarted. The count was cleared from the synchronised enable, two to three clocks after the raw
+enable fell, while ready was done_q gated by the raw enable. When enable came back within those
+clocks, after ready or across the last two edges of the count, ready rose with the new enable and
+fell again a clock or two later, and only then did the count start over. For example, with enable
+low for 12 ns across the 34th clock edge, done_q was set at that edge and the clamp opened as soon
+as enable returned. A drop between two clock edges was not seen at all, so the count ran on and
+ready came less than 34 clocks after the new enable.
+
+The count now starts from a pair of flops that a low enable clears at once and that release through
+two clocks, as in a reset synchroniser, and ready is gated by the second of them. The logic bench
+read 318 mismatches before the change and reads none after it. The wake bench at ss_cold on the
+schematic still opens the clamp 33.75 clocks after enable.
+
 Held-phase benches and the real gate waveform
 ---------------------------------------------
 
