@@ -61,6 +61,7 @@ if-sweep: all layout
 meas-test:
 	tclsh tests/meas.tcl
 	tclsh tests/operating_point.tcl
+	tclsh tests/logic_output.tcl
 
 rules-test:
 	$(PYTHON) tests/rule_margins_test.py

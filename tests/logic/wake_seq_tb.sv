@@ -113,20 +113,20 @@ module wake_seq_tb;
     #((RELEASE_CLOCKS + 3) * PERIOD) en = 1'b0;
   endtask
 
-  localparam int unsigned PULSES = 12;
-  localparam int unsigned GAPS = 6;
-  localparam int unsigned COUNTS = 5;
-  localparam int unsigned RESETS = 3;
-  localparam int unsigned CYCLES = 7;
-
-  real pulse_ns[PULSES] = '{5.0, 15.0, 20.0, 25.0, 40.0, 60.0, 100.0, 340.0, 640.0, 655.0, 665.0, 675.0};
-  real gap_ns[GAPS] = '{4.0, 12.0, 20.0, 30.0, 50.0, 100.0};
-  int unsigned count_clocks[COUNTS] = '{3, 10, 31, 32, 33};
-  real reset_ns[RESETS] = '{3.0, 25.0, 65.0};
-  real cycle_gap_ns[CYCLES] = '{3.0, 15.0, 20.0, 30.0, 45.0, 65.0, 9.0};
+  real pulse_ns[$];
+  real gap_ns[$];
+  int unsigned count_clocks[$];
+  real reset_ns[$];
+  real cycle_gap_ns[$];
   real phases[$];
 
   initial begin
+    pulse_ns = '{5.0, 15.0, 20.0, 25.0, 40.0, 60.0, 100.0, 340.0, 640.0, 655.0, 665.0, 675.0};
+    gap_ns = '{4.0, 12.0, 20.0, 30.0, 50.0, 100.0};
+    count_clocks = '{3, 10, 31, 32, 33};
+    reset_ns = '{3.0, 25.0, 65.0};
+    cycle_gap_ns = '{3.0, 15.0, 20.0, 30.0, 45.0, 65.0, 9.0};
+
     // reset with the clock running, released between edges
     scenario = "reset";
     repeat (3) @(posedge clk);

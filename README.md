@@ -74,8 +74,12 @@ core's own run ended SIGNOFF PASS. A dash is a corner that the row does not ask 
 | gate_overdrive (stretch) | peak switch gate overdrive, V | ≥ 0.25 | 0.362 | 0.267 | 0.337 | 0.469 | extracted core |
 | iip3 | in-band IIP3, dBm | ≥ 0 | not measured: the model is not built yet | | | | – |
 | model_agreement | model against transistors, dB | ≤ 1 | not measured: the model is not built yet | | | | – |
-| logic_bench, logic_reset | sequencer logic bench and reset test | 0 | not measured: not built yet | | | | – |
+| logic_bench, logic_reset | mismatches against the sequencer's reference model, unknown outputs after reset | 0 | 0, 0 | – | – | – | RTL |
 | flow_routed, flow_setup, flow_hold | sequencer flow | 0, ≥ 0 | not measured: not built yet | | | | – |
+
+The logic rows are not from that CI run. They come from `signoff sim signoff/downconv.toml logic`,
+run outside CI on the sequencer of commit 03fbdfc, which changed the restart of its count
+(`doc/failures.rst`, "Clamp reopened by a short enable drop").
 
 The isolation fell from about 123 dB on the schematic to about 76 dB on the extracted core, because
 the drawn LO lines are not exactly equal (lop 74.4 fF, lon 77.1 fF). The loop, swing and start benches
@@ -241,6 +245,26 @@ The LU.b distance is found by growing the ties by a polygon inscribed in a disc,
 0.002 µm above the true distance. The wide-line check runs unshielded, because the kit's deck, shielded
 as written, finds no fault at all in KLayout 0.30 (the wide part shares its edges with the metal).
 
+## Sequencer logic bench
+
+The command bench `logic` runs `tests/logic/logic.tcl`, which compiles `rtl/wake_seq.sv` with Icarus
+into the run folder together with two testbenches and runs them. `tests/logic/wake_seq_tb.sv` compares
+the outputs with a reference model just after every rising clock edge, just before the next one and
+just after every change of enable or reset, and prints the mismatches as `errors`. The model counts
+the clock edges since enable last rose (or reset was released) and expects ready and an open clamp
+from the 34th edge while enable is high, and it takes en_bias from the enable seen two or three edges
+before. The stimulus covers enable pulses from 5 ns to just past ready, drops of enable during the
+count and after ready, reset during the count and after ready, enable edges swept over the 20 ns
+clock period, and enable cycles in a row. Every input edge is kept at least 100 fs away from a clock
+edge, because an edge exactly on a clock edge is a race in RTL.
+
+`tests/logic/wake_seq_reset_tb.sv` asserts reset with enable and clock unknown, first with no clock
+and then with one, releases it with enable low, and prints every output bit that is x or z as
+`unknown_outputs`. The script fails when a compile or a simulation fails, or when a log does not end
+with its testbench's last line. `tests/logic_output.tcl` (in `make meas-test`) checks that reading on
+the logs in `tests/cases/`. The planted fault `tests/faults/count_one_short.patch` opens the clamp a
+clock early, and logic_bench must fail on it.
+
 ## Layout of the project
 
 | folder | contents |
@@ -250,6 +274,6 @@ as written, finds no fault at all in KLayout 0.30 (the wide part shares its edge
 | `rtl/` | the wake-up sequencer |
 | `layout/` | the Magic script of the core, the KLayout scripts that finish its GDS and draw its picture, the finger merge of its extraction, and the layout rule measurement |
 | `meas/` | Tcl measurements (tone amplitude and phase by DFT, beat frequency, isolation, operating-point fallbacks, spread over mismatch samples), run after the benches |
-| `tests/` | the measurement tests (`tests/meas.tcl`, `tests/operating_point.tcl`) and their hand-written input cases, the rule measurement tests, which draw their layouts when they run, and the planted faults |
+| `tests/` | the measurement tests (`tests/meas.tcl`, `tests/operating_point.tcl`, `tests/logic_output.tcl`) and their hand-written input cases, the sequencer's logic bench and reset test (`tests/logic/`), the rule measurement tests, which draw their layouts when they run, and the planted faults |
 | `signoff/` | the configuration, the copy of the locked limits and the open items |
 | `doc/` | design review table and design failures |
