@@ -62,6 +62,7 @@ if-sweep: all layout
 meas-test:
 	tclsh tests/meas.tcl
 	tclsh tests/operating_point.tcl
+	tclsh tests/logic_output.tcl
 
 doc-test:
 	tclsh tests/datasheet.tcl
