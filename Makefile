@@ -9,7 +9,7 @@ LAYOUT_GDS := build/layout/rx_core.gds
 CORE_NETLIST := build/layout/rx_core.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all conv test meas-test rules-test rules signoff clean layout layout-png mismatch crossings if-sweep
+.PHONY: all conv test meas-test rules-test rules signoff clean layout layout-png mismatch crossings if-sweep flow
 
 all: $(RTL_IMAGE)
 
@@ -61,6 +61,12 @@ if-sweep: all layout
 meas-test:
 	tclsh tests/meas.tcl
 	tclsh tests/operating_point.tcl
+	tclsh tests/flow_figures.tcl
+
+# the sequencer through the stock ORFS flow in build/flow, and its route and slack figures
+flow:
+	tclsh flow/flow.tcl
+	tclsh flow/figures.tcl
 
 rules-test:
 	$(PYTHON) tests/rule_margins_test.py

@@ -196,6 +196,25 @@ of iso by more than 26 µV at ss_cold (VLOCM) and lo_rf_db by 0.002 dB. A post s
 fallbacks in the logs of loop and iso, and the project rows operating_point_loop and
 operating_point_iso hold that count to 0.
 
+Sequencer core too small for the stock power grid
+-------------------------------------------------
+
+The first floorplan of the sequencer took its core from a utilisation of 30%, which gave a core
+49.4 µm wide for the 37 cells (748 µm²). The platform's power grid then stopped with PDN-0185,
+because its TopMetal1 and TopMetal2 straps start 13.6 µm into the core and need 40 µm beyond that.
+The core is now fixed at 60 µm square, which leaves the cells about a fifth of it.
+
+Clock tree missing from the final timing of the sequencer
+---------------------------------------------------------
+
+The clock tree builder names its buffers and nets after the clock net, here pins_in[0], with bare
+brackets (clkbuf_0_pins_in[0]). write_spef escapes the brackets, and read_spef in the final report
+then found none of those pins (36 warnings STA-1648 and STA-1650). All four clock nets were only
+partly annotated, so the final slacks left out part of the clock wiring. A script after the clock
+tree step (`flow/clock_names.tcl`) now renames them without brackets, and the final report reads the
+whole SPEF. The worst clocked setup slack moved from 14.76 to 14.71 ns, and the worst figures of the
+flow (5.08 ns setup on the asynchronous bound, 0.10 ns hold) did not move.
+
 Testbench slips
 ---------------
 

@@ -75,7 +75,7 @@ core's own run ended SIGNOFF PASS. A dash is a corner that the row does not ask 
 | iip3 | in-band IIP3, dBm | ≥ 0 | not measured: the model is not built yet | | | | – |
 | model_agreement | model against transistors, dB | ≤ 1 | not measured: the model is not built yet | | | | – |
 | logic_bench, logic_reset | sequencer logic bench and reset test | 0 | not measured: not built yet | | | | – |
-| flow_routed, flow_setup, flow_hold | sequencer flow | 0, ≥ 0 | not measured: not built yet | | | | – |
+| flow_routed, flow_setup, flow_hold | sequencer flow: route violations, worst setup and hold slack of slow and fast, ns | 0, ≥ 0 | 0, 5.08, 0.10 | – | – | – | flow reports, not in that CI run (section Sequencer flow) |
 
 The isolation fell from about 123 dB on the schematic to about 76 dB on the extracted core, because
 the drawn LO lines are not exactly equal (lop 74.4 fF, lon 77.1 fF). The loop, swing and start benches
@@ -190,6 +190,54 @@ gain, summed over every capacitor on the net in that netlist:
 
 The core measures 25217 µm² (signoff's rx_core.area_um2).
 
+## Sequencer flow
+
+The wake-up sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS at `$FLOW_HOME`,
+platform ihp-sg13g2 with sg13g2_stdcell). `flow/flow.tcl` empties `build/flow`, runs the whole flow
+there from synthesis to the final GDS, and exits with 0 only when the final database, GDS, netlist,
+SDC and report exist. The make output goes to `build/flow/flow.log`, and nothing is written outside
+`build/flow`. `flow/figures.tcl` then reads the figures from the flow's own reports and prints
+them, or exits with 1 and prints none if a report or a section of it is missing or does not parse.
+
+| file | contents |
+| --- | --- |
+| `flow/config.mk` | the design configuration |
+| `flow/wake_seq.sdc` | the constraints |
+| `flow/tracks.tcl`, `flow/fastroute.tcl` | routing tracks on the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5), routing layers and a global routing adjustment of 0.3 |
+| `flow/clock_names.tcl` | renames the clock tree's buffers and nets without brackets once the tree is built (Design failures, section Clock tree missing from the final timing of the sequencer) |
+| `flow/figures.tcl` | reads the figures |
+
+The flow repairs and times two corners, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C), with a
+hold margin of 0.1 ns. The SDC derates cell and net delays by 5% (early 0.95, late 1.05). The clock
+tree has leaf clusters of at most 8 sinks and buffers every 100 µm, because the Liberty fanout limit
+of 8 binds the clock too. Fill cells are sg13g2_fill_1 to _8, without decap cells. The core is
+60 µm square in a 95 µm die, the smallest round size that the stock power grid's TopMetal straps
+fit, so the 37 cells (748 µm²) fill about a fifth of it.
+
+The SDC puts a 20 ns clock on pins_in[0] (the clk bit of {rst_n, en, clk}) with 0.2 ns of setup
+and 0.05 ns of hold uncertainty. The outputs drive the control buffers of the analog blocks, and
+keep 4 ns (a fifth of the period) for that wiring. The raw enable and reset are asynchronous to the
+clock. They carry no hold check and a 10 ns bound without clock latency, which keeps their wiring
+short. Only the first synchroniser stage samples the raw enable (it also gates ready straight to the
+outputs), and at reset release every other register already holds its reset value at D, so a release
+close to a clock edge is harmless.
+
+| figure | read from |
+| --- | --- |
+| `route_violations` | the last violation count of the detailed route in `logs/.../5_2_route.log`, after the router's completion line, checked against the violations listed in `reports/.../5_route_drc.rpt` |
+| `setup_slack_ns` | the worst slack of section "finish report_checks -path_delay max" of `reports/.../6_finish.rpt`, checked against its "report_worst_slack" |
+| `hold_slack_ns` | the worst slack of section "finish report_checks -path_delay min" of the same report |
+
+The final report times the routed block with its extracted parasitics at both corners at once, so
+each figure is the worse of slow and fast. `make flow` runs both scripts, and the sign-off bench
+`flow` runs them with no corners, because the flow times its own. `signoff sim signoff/downconv.toml
+flow` read 0 route violations, 5.08 ns of setup slack and 0.10 ns of hold slack, and the flow took
+62 s (two threads). The worst setup path is the reset's bound to ready (pins_in[2] to pins_out[0],
+slow), and the worst clocked one has 14.71 ns. The worst hold path runs from en_sync to en_hold at
+fast, where the flow's hold repair left its 0.1 ns margin. The stock flow's `make drc` with the
+platform's minimal deck, run once on that result, reported only the global density rules, because
+the block gets no metal fill of its own.
+
 ## Using it
 
 `signoff` is the sign-off command that this project needs and does not contain; it is installed on the
@@ -207,11 +255,13 @@ prints that list.
 | `make mismatch` | conv at ss_cold over ten fixed mismatch seeds, with the spread of its figures (outside CI) |
 | `make if-sweep` | the core bench at 20, 40, 60 and 80 MHz IF at ss_cold (outside CI) |
 | `make crossings` | the core, loop, start and idd_pd benches at the crossings of the ranges (outside CI) |
+| `make flow` | the sequencer through the stock OpenROAD flow in `build/flow`, printing its route violations and worst slacks |
 | `make test` | the whole check: build, layout, measurement tests, rule measurement tests, `signoff run` on every configuration in `signoff/`, and the open items |
 
 CI runs `.ci/run`, which installs Tcl and make from Debian and calls `make test`. It needs ngspice 45
 with d_cosim and its Icarus shim `ivlng.vpi`, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`,
-`signoff` and the klayout module in the machine's Python (`$PYTHON_EXE`), which come with the machine.
+`signoff`, the stock OpenROAD flow at `$FLOW_HOME` with OpenROAD and Yosys (with `read_slang`), and
+the klayout module in the machine's Python (`$PYTHON_EXE`), which come with the machine.
 
 ## Layout rule margins
 
@@ -248,8 +298,9 @@ as written, finds no fault at all in KLayout 0.30 (the wide part shares its edge
 | `spice/` | one block a file |
 | `bench/` | ngspice testbenches, the port models and the sequencer's d_cosim wrapper |
 | `rtl/` | the wake-up sequencer |
+| `flow/` | the sequencer's flow script, design configuration, SDC and hooks, and the reader of its figures |
 | `layout/` | the Magic script of the core, the KLayout scripts that finish its GDS and draw its picture, the finger merge of its extraction, and the layout rule measurement |
 | `meas/` | Tcl measurements (tone amplitude and phase by DFT, beat frequency, isolation, operating-point fallbacks, spread over mismatch samples), run after the benches |
-| `tests/` | the measurement tests (`tests/meas.tcl`, `tests/operating_point.tcl`) and their hand-written input cases, the rule measurement tests, which draw their layouts when they run, and the planted faults |
+| `tests/` | the measurement tests (`tests/meas.tcl`, `tests/operating_point.tcl`), the tests of the flow's figure reader (`tests/flow_figures.tcl`) and their hand-written input cases, the rule measurement tests, which draw their layouts when they run, and the planted faults |
 | `signoff/` | the configuration, the copy of the locked limits and the open items |
 | `doc/` | design review table and design failures |
