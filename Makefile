@@ -10,7 +10,7 @@ CORE_NETLIST := build/layout/rx_core.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all conv test meas-test doc-test rules-test rules signoff clean layout layout-png mismatch crossings if-sweep \
-	datasheet plots
+	datasheet plots flow
 
 all: $(RTL_IMAGE)
 
@@ -81,6 +81,11 @@ plots:
 	tclsh doc/plots.tcl gain $(RUN) "$(RUN_NAME)" doc/conv_gain.png
 	tclsh doc/plots.tcl if_sweep $(IF_SWEEP) "$(IF_SWEEP_NAME)" doc/if_response.png
 	tclsh doc/plots.tcl spectrum $(SPECTRUM) "$(SPECTRUM_NAME)" doc/two_tone_spectrum.png
+
+# the sequencer through the stock ORFS flow in build/flow, and its route and slack figures
+flow:
+	tclsh flow/flow.tcl
+	tclsh flow/figures.tcl
 
 rules-test:
 	$(PYTHON) tests/rule_margins_test.py
