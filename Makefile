@@ -5,18 +5,23 @@ PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_IMAGE := build/rtl/wake_seq.vvp
+MODEL := build/model/ringmix.osdi
 LAYOUT_GDS := build/layout/rx_core.gds
 CORE_NETLIST := build/layout/rx_core.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all conv test meas-test doc-test rules-test rules signoff clean layout layout-png mismatch crossings if-sweep \
+.PHONY: all conv test meas-test doc-test model-test rules-test rules signoff clean layout layout-png mismatch crossings twotone if-sweep \
 	datasheet plots flow
 
-all: $(RTL_IMAGE)
+all: $(RTL_IMAGE) $(MODEL)
 
 $(RTL_IMAGE): rtl/wake_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+$(MODEL): model/ringmix.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # main job: one conversion at typical
 conv: all
@@ -54,6 +59,11 @@ crossings: all layout
 	$(SIGNOFF) run bench/crossings.toml -j 4 > build/crossings.log 2>&1; status=$$?; \
 	cat build/crossings.log; cat build/signoff/crossings/spec/table.md; exit $$status
 
+# the transistors' two-tone at LO + 40 and LO + 41 MHz at ss_cold and ss_hot, outside CI
+twotone: all layout
+	$(SIGNOFF) run bench/twotone.toml -j 2 > build/twotone.log 2>&1; status=$$?; \
+	cat build/twotone.log; cat build/signoff/twotone/spec/table.md; exit $$status
+
 # the core bench at 20, 40, 60 and 80 MHz IF at ss_cold, outside CI
 if-sweep: all layout
 	$(SIGNOFF) sim bench/crossings.toml core --corner ss_cold --at fif=20e6,40e6,60e6,80e6 -j 2 \
@@ -66,6 +76,10 @@ meas-test:
 
 doc-test:
 	tclsh tests/datasheet.tcl
+
+# known answers of the two-tone measurement and the model's fits, and the model against its closed form
+model-test: $(MODEL)
+	tclsh tests/model.tcl
 
 # figure tables of the datasheet from a whole sign-off run and the core's run beside it
 RUN ?= build/signoff/downconv
@@ -115,7 +129,7 @@ signoff: all layout
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-test: all meas-test doc-test rules-test rules signoff
+test: all meas-test doc-test model-test rules-test rules signoff
 
 clean:
 	rm -rf build

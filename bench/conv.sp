@@ -29,7 +29,7 @@ Xseq rst_n en clk ready clamp_in en_in 0 sequencer
 
 * LO, 0 dBm trapezoid from 50 ohm, idle until tlo. The second source cancels
 * the first one's low level before tlo, so the LO starts at zero on a rising edge.
-VLOA loa 0 PULSE(-0.5 0.5 {tlo} 25p 25p 61.2p 172.41p)
+VLOA loa 0 PULSE(-0.5 0.5 {tlo} 25p 25p 61.2069p 172.4138p)
 VLOB loemf loa PULSE(0.5 0 {tlo} 25p 25p 1 2)
 RLO loemf lo_p1 50
 Xlobalun lo_p1 0 lo_s1 vlocm loin balun lp=0.5n ls=2n cp=0.1p cs=0.34p

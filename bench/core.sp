@@ -10,7 +10,7 @@ REN vddd en_in 1k
 RCLAMP clamp_in 0 1k
 
 * LO, 0 dBm trapezoid from 50 ohm
-VLO loemf 0 PULSE(-0.5 0.5 0 25p 25p 61.2p 172.41p)
+VLO loemf 0 PULSE(-0.5 0.5 0 25p 25p 61.2069p 172.4138p)
 Xlo loemf lo_p1 loip loin vlocm lo_port
 
 * RF at LO + fif, -30 dBm available from 100 ohm differential; the record carries fif

@@ -48,7 +48,7 @@ tran 1n 40n
 option reltol=1e-4
 
 * gate levels and switch conductance, each probe a quarter of a switch
-let flo = 1/172.41p
+let flo = 1/172.4138p
 let span = 25n
 let lop = v(xdut.xcore.lop)
 let lon = v(xdut.xcore.lon)

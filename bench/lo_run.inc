@@ -3,7 +3,7 @@
 
 * LO, 0 dBm from 50 ohm; the second source cancels the first one's low level, so the LO
 * starts from zero on a rising edge and the coupling caps start balanced
-VLOA loa 0 PULSE(-0.5 0.5 0.1n 25p 25p 61.2p 172.41p)
+VLOA loa 0 PULSE(-0.5 0.5 0.1n 25p 25p 61.2069p 172.4138p)
 VLOB loemf loa PULSE(0.5 0 0.1n 25p 25p 1 2)
 Xlo loemf lo_p1 loip loin vlocm lo_port
 
@@ -27,10 +27,10 @@ VPROBEPU probe_pu ring_level 5m
 VPROBEPL probe_pl ring_level -5m
 VPROBENU probe_nu ring_level 5m
 VPROBENL probe_nl ring_level -5m
-XMPROBEPU probe_pu probe_gate_p ring_level 0 sg13_lv_nmos w=30u l=0.13u ng=12
-XMPROBEPL probe_pl probe_gate_p ring_level 0 sg13_lv_nmos w=30u l=0.13u ng=12
-XMPROBENU probe_nu probe_gate_n ring_level 0 sg13_lv_nmos w=30u l=0.13u ng=12
-XMPROBENL probe_nl probe_gate_n ring_level 0 sg13_lv_nmos w=30u l=0.13u ng=12
+XMPROBEPU probe_pu probe_gate_p ring_level 0 sg13_lv_nmos w=40u l=0.13u ng=16
+XMPROBEPL probe_pl probe_gate_p ring_level 0 sg13_lv_nmos w=40u l=0.13u ng=16
+XMPROBENU probe_nu probe_gate_n ring_level 0 sg13_lv_nmos w=40u l=0.13u ng=16
+XMPROBENL probe_nl probe_gate_n ring_level 0 sg13_lv_nmos w=40u l=0.13u ng=16
 
 * threshold replica of one switch unit at the ring's DC level (0.1 uA per square), as in conv
 IVT 0 vtg {0.1u*10/0.13}

@@ -247,3 +247,42 @@ The LO-path sign first read −1 at every corner. The step source in the bench w
 positive node toward the balun, so it stepped the CML input down. The source now steps the input up.
 The same sign check first looked at the switch gates 90 ns after the step, by which time the gate
 coupling network (9 ns) has let the step decay, so it now reads the CML outputs.
+
+LO a little off 5.8 GHz
+-----------------------
+
+Every bench drove the LO as a trapezoid of 172.41 ps period, which is 5.80013 GHz. The IF of a tone
+at 5.84 GHz then sat at 39.87 MHz, and its phase slid by 1.2° every 25 ns against a 40 MHz
+reference. Over the 25 ns windows of the conversion benches this costs nothing measurable, but over
+the 200 ns window of the first two-tone run the slide spread each tone into the bins beside it, where
+the products sit, and read the transistors' IIP3 at −10 dBm at typical. The period is now
+172.4138 ps and the pulse width 61.2069 ps, so the LO is 5.8 GHz to better than 1 kHz.
+
+Two-tone products buried in the settling of the gate bias
+---------------------------------------------------------
+
+With the LO exact, tones at LO + 40 and LO + 45 MHz still read products only 46 dB below the tones at
+ss_cold, through the whole macro and through the ring alone between ideal sources. Halving both tones
+moved them by 0.9 dB instead of 6 dB, so they were not intermodulation. The gate bias is still
+settling from the LO start 50 ns into the run, the conversion drifts by a few percent over the
+200 ns window, and a rectangular window spreads that drift into the bins next to each tone, which is
+where 2f1 − f2 and 2f2 − f1 fall with a 5 MHz spacing. The second tone is now at LO + 55 MHz, so the
+products at 25 and 70 MHz sit three bins from the tones, the record is read through a Hann window,
+and the window starts 100 ns into the run. A 3% drift then leaks about 74 dB below the tone.
+
+Held-phase probes left at the old switch unit
+---------------------------------------------
+
+The conductance probes of the held-phase benches (noise, loop and ifbw) are copies of one switch
+unit. They stayed at 30 µm when the switch units were widened to 40 µm, so the overlap conductance
+that those benches put across the TIA inputs was three quarters of the real one. The probes now
+match the ring's unit.
+
+OTA gain of the model taken with the TIA inputs open
+----------------------------------------------------
+
+The first model took the OTA's gain with its loop opened and nothing but the TIA's own network at
+its inputs. In the macro the ring sits across those inputs, and through the feedback resistors it
+loads the OTA outputs, so the gain at 40 MHz was 18.0 in the AC run and 16.8 in the two-tone run at
+ss_cold. The model read the conversion gain 0.8 to 1.8 dB above the transistors. The AC run now has
+the ring's mean conductance, from the ring run at the same corner, across the TIA inputs.

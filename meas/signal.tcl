@@ -3,17 +3,18 @@
 namespace eval signal {}
 
 # Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-# Returns a dict from vector name to list of values; the first column is "time".
-proc signal::read_table {path} {
+# Returns a dict from vector name to list of values; the first column is "time", or
+# "frequency" for an AC record.
+proc signal::read_table {path {first time}} {
     if {![file readable $path]} {
         error "missing table $path"
     }
     set channel [open $path r]
     set header [gets $channel]
     set names [regexp -all -inline {\S+} $header]
-    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+    if {[llength $names] < 2 || [lindex $names 0] ne $first} {
         close $channel
-        error "$path: header does not start with time: $header"
+        error "$path: header does not start with $first: $header"
     }
     set columns [llength $names]
     foreach name $names {
@@ -39,7 +40,7 @@ proc signal::read_table {path} {
         }
     }
     close $channel
-    if {[llength [dict get $table time]] < 3} {
+    if {[llength [dict get $table $first]] < 3} {
         error "$path: fewer than three samples"
     }
     return $table
@@ -126,6 +127,27 @@ proc signal::tone {times values frequency start stop} {
     set amplitude [expr {hypot($real, $imaginary)}]
     set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
     return [list $amplitude $phase]
+}
+
+# The same through a Hann window, for a tone whose neighbours sit three or more bins of 1/(stop -
+# start) away. A slow drift of the record over the window then leaks far less into them. The window
+# is three rectangular-window tones, at the frequency and one bin either side.
+proc signal::tone_hann {times values frequency start stop} {
+    set bin [expr {1.0 / ($stop - $start)}]
+    if {$frequency <= $bin} {
+        error "tone at $frequency Hz is within one bin of zero"
+    }
+    set pi [expr {acos(-1)}]
+    set shift [expr {2.0 * $pi * $bin * $start}]
+    set re 0.0
+    set im 0.0
+    foreach offset [list 0 -1 1] weight [list 1.0 -0.5 -0.5] {
+        lassign [tone $times $values [expr {$frequency + $offset * $bin}] $start $stop] amplitude phase
+        set angle [expr {$phase * $pi / 180.0 + $offset * $shift}]
+        set re [expr {$re + $weight * $amplitude * cos($angle)}]
+        set im [expr {$im + $weight * $amplitude * sin($angle)}]
+    }
+    return [list [expr {hypot($re, $im)}] [expr {atan2($im, $re) * 180.0 / $pi}]]
 }
 
 # Time average over a window (trapezoid)

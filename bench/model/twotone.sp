@@ -1,0 +1,56 @@
+Two tones converted by the whole downconverter, for the model's third-order term and gain
+* Sign: LO, RF and IF are positive when the P net is above the N net. The model bench puts the
+* corner's header and netlist in front of this deck. The macro starts enabled with its clamp
+* open, and the LO and RF start at zero time. The record carries the tone frequencies.
+.include ../../spice/downconv.spice
+.include ../ports.inc
+
+* Tones at LO + 40 and LO + 55 MHz, -25 dBm available each (emf per side). The window is the last
+* 200 ns, a period of the 5 MHz grid, and the products at 25 and 70 MHz sit three bins from the
+* tones, where a Hann window keeps the last of the gate bias settling out of them.
+.param f_lo=5.8e9 f_low=5.84e9 f_high=5.855e9 tone_emf=25.15m
+
+VDD vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+REN vddd en_in 1k
+RCLAMP clamp_in 0 1k
+
+* LO, 0 dBm trapezoid from 50 ohm
+VLO loemf 0 PULSE(-0.5 0.5 0 25p 25p 61.2069p 172.4138p)
+Xlo loemf lo_p1 loip loin vlocm lo_port
+
+* two RF tones from 100 ohm differential
+VRFP1 rfemfp rfmidp SIN(0 {tone_emf} {f_low})
+VRFP2 rfmidp 0 SIN(0 {tone_emf} {f_high})
+VRFN1 rfemfn rfmidn SIN(0 {-tone_emf} {f_low})
+VRFN2 rfmidn 0 SIN(0 {-tone_emf} {f_high})
+BFL flow 0 V={f_low}
+BFH fhigh 0 V={f_high}
+BFLO flo 0 V={f_lo}
+Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
+
+Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
+Xload ifp ifn 0 if_load
+
+* Resolved to reltol = 1e-3, as in the conversion bench.
+.options reltol=1e-3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
++ v(flow) v(fhigh) v(flo)
+op
+tran 1n 300n
+let ifd = v(ifp) - v(ifn)
+let rfd = v(rfp) - v(rfn)
+let lod = v(xdut.xcore.lop) - v(xdut.xcore.lon)
+let prim = v(rfp1) - v(rfp2)
+let emf = v(rfemfp) - v(rfemfn)
+let f_low = v(flow)
+let f_high = v(fhigh)
+let f_lo = v(flo)
+wrdata twotone.dat ifd rfd lod prim emf f_low f_high f_lo
+.endc
+.end

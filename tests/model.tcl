@@ -1,0 +1,221 @@
+#!/usr/bin/env tclsh
+# Known-answer tests of the two-tone measurement, the model's fits and the Verilog-A model itself
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas signal.tcl]
+source [file join $root meas common.tcl]
+source [file join $root meas twotone.tcl]
+source [file join $root meas model_fit.tcl]
+source [file join $root tests check.tcl]
+
+set pi [expr {acos(-1)}]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# uneven steps, like a simulator's, over 1.1 us
+proc record {expression} {
+    set times {}
+    set values {}
+    set t 0.0
+    set i 0
+    while {$t < 1.101e-6} {
+        lappend times $t
+        lappend values [expr [string map [list @t $t] $expression]]
+        set t [expr {$t + ($i % 2 ? 0.23e-9 : 0.17e-9)}]
+        incr i
+    }
+    return [list $times $values]
+}
+
+proc tones {low high lowProduct highProduct} {
+    return "$low * cos(2 * acos(-1) * 40e6 * @t + 0.3) + $high * cos(2 * acos(-1) * 41e6 * @t - 1.1)\
+        + $lowProduct * cos(2 * acos(-1) * 39e6 * @t + 2.0) + $highProduct * cos(2 * acos(-1) * 42e6 * @t - 0.4)"
+}
+
+# available power of the specification's tone, 14.14 mV a side
+check "28.28 mV differential EMF is -30 dBm" {[near [twotone::available_dbm 28.284e-3] -30.0 0.01]}
+check "twice the EMF is 6 dB more" {[near [twotone::available_dbm 56.568e-3] -23.98 0.01]}
+
+# Intercepts: the lower product 60 dB below its tone, the upper one 52 dB below its own, so the
+# worst is the upper at Pin + 26 dB. Swapped, the worst is the lower one.
+lassign [record [tones 0.1 0.08 1e-4 2e-4]] t v
+set figures [twotone::figures $t $v 40e6 41e6 -30.0 100e-9 1.1e-6]
+check "lower intercept at Pin + 30 dB" {[near [dict get $figures iip3_low_dbm] 0.0 0.05]}
+check "upper intercept at Pin + 26 dB" {[near [dict get $figures iip3_high_dbm] -3.979 0.05]}
+check "worst is the upper intercept" {[near [dict get $figures iip3_dbm] -3.979 0.05]}
+check "tone amplitudes read back" {[near [dict get $figures tone_low] 0.1 1e-4] && [near [dict get $figures tone_high] 0.08 1e-4]}
+
+lassign [record [tones 0.08 0.1 2e-4 1e-4]] t v
+set figures [twotone::figures $t $v 40e6 41e6 -30.0 100e-9 1.1e-6]
+check "swapped, worst is the lower intercept" {[near [dict get $figures iip3_dbm] -3.979 0.05]}
+check "swapped, upper intercept at Pin + 30 dB" {[near [dict get $figures iip3_high_dbm] 0.0 0.05]}
+
+# products 6 dB higher lower the intercept by 3 dB, and the input power moves it dB for dB
+lassign [record [tones 0.1 0.1 2e-4 2e-4]] t v
+check "doubled products cost 3 dB" {[near [dict get [twotone::figures $t $v 40e6 41e6 -30.0 100e-9 1.1e-6] iip3_dbm] -3.01 0.05]}
+check "input 10 dB up moves the intercept 10 dB" {[near [dict get [twotone::figures $t $v 40e6 41e6 -20.0 100e-9 1.1e-6] iip3_dbm] 6.99 0.05]}
+
+must_fail "no product without tones" { twotone::intercept_dbm -30 0.1 0 }
+must_fail "garbled amplitude" { twotone::intercept_dbm -30 0.1 abc }
+must_fail "tones in the wrong order" { twotone::figures $t $v 41e6 40e6 -30.0 100e-9 1.1e-6 }
+must_fail "zero EMF" { twotone::available_dbm 0 }
+must_fail "window outside the record" { twotone::figures $t $v 40e6 41e6 -30.0 100e-9 2e-6 }
+
+# Hann window: a tone that drifts by 3% over a 200 ns window and a product 50 dB below it, three
+# bins away. The Hann window reads the product within 1 dB, and closer than the rectangular one.
+proc drifting {} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 50e-12}]
+        lappend times $t
+        lappend values [expr {(1 + 0.03 * ($t - 50e-9) / 200e-9) * 0.1 * cos(2 * acos(-1) * 40e6 * $t + 0.3)\
+            + 3e-4 * cos(2 * acos(-1) * 25e6 * $t - 0.7)}]
+    }
+    return [list $times $values]
+}
+lassign [drifting] t v
+lassign [signal::tone_hann $t $v 40e6 50e-9 250e-9] amplitude phase
+check "Hann tone amplitude 0.1015" {[near $amplitude 0.1015 2e-4]}
+check "Hann tone phase 17.2 degrees" {[near $phase 17.19 0.2]}
+set hann [lindex [signal::tone_hann $t $v 25e6 50e-9 250e-9] 0]
+set rectangular [lindex [signal::tone $t $v 25e6 50e-9 250e-9] 0]
+check "Hann product within 1 dB of 3e-4" {abs([signal::db20 [expr {$hann / 3e-4}]]) < 1.0}
+check "Hann product closer than the rectangular" {abs([signal::db20 [expr {$hann / 3e-4}]]) < abs([signal::db20 [expr {$rectangular / 3e-4}]])}
+must_fail "Hann tone within a bin of zero" { signal::tone_hann $t $v 4e6 50e-9 250e-9 }
+
+# the same intercepts through the Hann window, tones three bins apart
+proc spaced {low high lowProduct highProduct} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 50e-12}]
+        lappend times $t
+        lappend values [expr {$low * cos(2 * acos(-1) * 40e6 * $t + 0.3) + $high * cos(2 * acos(-1) * 55e6 * $t - 1.1)\
+            + $lowProduct * cos(2 * acos(-1) * 25e6 * $t + 2.0) + $highProduct * cos(2 * acos(-1) * 70e6 * $t - 0.4)}]
+    }
+    return [list $times $values]
+}
+lassign [spaced 0.1 0.08 1e-4 2e-4] t v
+set figures [twotone::figures $t $v 40e6 55e6 -30.0 50e-9 250e-9 hann]
+check "Hann, worst is the upper intercept at Pin + 26 dB" {[near [dict get $figures iip3_dbm] -3.979 0.05]}
+lassign [spaced 0.08 0.1 2e-4 1e-4] t v
+set figures [twotone::figures $t $v 40e6 55e6 -30.0 50e-9 250e-9 hann]
+check "Hann, swapped, worst is the lower intercept" {[near [dict get $figures iip3_dbm] -3.979 0.05]}
+check "Hann, swapped, upper intercept at Pin + 30 dB" {[near [dict get $figures iip3_high_dbm] 0.0 0.05]}
+must_fail "unknown window" { twotone::figures $t $v 40e6 55e6 -30.0 50e-9 250e-9 blackman }
+
+# switch fit: forward and back
+lassign [fit::tanh_switch 1.0 0.1 0.2] mean fundamental
+check "square-ish switch, mean below one half" {$mean > 0.4 && $mean < 0.5}
+lassign [fit::switch [expr {0.05 * $mean}] [expr {0.05 * $fundamental}] 1.0 0.2] gMax halfOn
+check "switch fit finds g_max 0.05" {[near $gMax 0.05 1e-6]}
+check "switch fit finds half-on 0.1 V" {[near $halfOn 0.1 1e-6]}
+lassign [fit::tanh_switch 1.0 -0.3 0.2] mean fundamental
+lassign [fit::switch [expr {0.02 * $mean}] [expr {0.02 * $fundamental}] 1.0 0.2] gMax halfOn
+check "overlapping switch, half-on -0.3 V" {[near $halfOn -0.3 1e-6] && [near $gMax 0.02 1e-8]}
+must_fail "fundamental beyond a tanh switch" { fit::switch 0.01 0.025 1.0 0.2 }
+
+# shape fit: a switch with g_max 50 mS, half-on 0.1 V and width 0.45 V, forward and back
+lassign [fit::tanh_switch 1.0 0.1 0.45] mean fundamental third
+lassign [fit::switch_shape [expr {0.05 * $mean}] [expr {0.05 * $fundamental}] [expr {0.05 * abs($third)}] 1.0] gMax halfOn soft
+check "shape fit finds the width 0.45 V" {[near $soft 0.45 1e-3]}
+check "shape fit finds half-on 0.1 V and g_max 50 mS" {[near $halfOn 0.1 1e-3] && [near $gMax 0.05 1e-4]}
+lassign [fit::tanh_switch 1.0 -0.2 0.15] mean fundamental third
+lassign [fit::switch_shape [expr {0.03 * $mean}] [expr {0.03 * $fundamental}] [expr {0.03 * abs($third)}] 1.0] gMax halfOn soft
+check "shape fit, overlapping and sharp: width 0.15 V, half-on -0.2 V" {[near $soft 0.15 1e-3] && [near $halfOn -0.2 1e-3]}
+must_fail "third harmonic beyond a square wave" { fit::switch_shape 0.03 0.038 0.02 1.0 }
+must_fail "negative mean" { fit::switch -0.01 0.01 1.0 0.2 }
+
+# Ring conductance: mean 30 mS, fundamental 40 mS and 0.4 pF on each RF pin, from a 10 mV tone at
+# 5.84 GHz; the IF current carries displacement at the LO, which the IF tone does not see.
+set omega [expr {2 * $pi * 5.84e9}]
+set ring [dict create time {} rfd {} rf_current {} if_current {} f_rf {} f_lo {}]
+for {set k 0} {$k <= 60000} {incr k} {
+    set t [expr {$k * 0.5e-12}]
+    dict lappend ring time $t
+    dict lappend ring rfd [expr {0.01 * cos($omega * $t + 0.3)}]
+    dict lappend ring rf_current [expr {0.01 * (0.03 * cos($omega * $t + 0.3) - 0.2e-12 * $omega * sin($omega * $t + 0.3))}]
+    dict lappend ring if_current [expr {0.01 * 0.04 * cos(2 * $pi * 40e6 * $t - 1.0) + 0.01 * 0.006 * cos(2 * $pi * 11.56e9 * $t + 0.5)\
+        + 1e-3 * sin(2 * $pi * 5.8e9 * $t)}]
+    dict lappend ring f_rf 5.84e9
+    dict lappend ring f_lo 5.8e9
+}
+lassign [fit::ring_conductance $ring 5e-9 30e-9] gMean gFundamental cRf gThird
+check "ring third harmonic 6 mS" {[near $gThird 0.006 1e-5]}
+check "ring mean conductance 30 mS" {[near $gMean 0.03 3e-5]}
+check "ring fundamental 40 mS" {[near $gFundamental 0.04 4e-5]}
+check "RF pin capacitance 0.4 pF" {[near $cRf 0.4e-12 0.004e-12]}
+dict set ring f_rf [lrepeat 60001 5.7e9]
+must_fail "RF tone below the LO" { fit::ring_conductance $ring 5e-9 30e-9 }
+
+# OTA poles: a0 150, first pole 7 MHz, second 1.8 GHz
+proc two_pole {f} {
+    set re1 1.0
+    set im1 [expr {$f / 7e6}]
+    set re2 1.0
+    set im2 [expr {$f / 1.8e9}]
+    set re [expr {$re1 * $re2 - $im1 * $im2}]
+    set im [expr {$re1 * $im2 + $im1 * $re2}]
+    set scale [expr {150.0 / ($re * $re + $im * $im)}]
+    return [list [expr {$scale * $re}] [expr {-$scale * $im}]]
+}
+set ac [dict create frequency {} re {} im {}]
+for {set k 0} {$k <= 480} {incr k} {
+    set f [expr {1e3 * pow(10, $k / 40.0)}]
+    lassign [two_pole $f] re im
+    dict lappend ac frequency $f
+    dict lappend ac re $re
+    dict lappend ac im $im
+}
+lassign [fit::ac_at $ac re im 40e6] re im
+lassign [fit::unity $ac re im] unityHz unityPhase
+lassign [fit::ota_poles 150.0 40e6 [expr {hypot($re, $im)}] $unityHz $unityPhase] fUnity fSecond
+check "OTA gain-bandwidth 1.05 GHz" {[near $fUnity 1.05e9 0.01e9]}
+check "OTA second pole 1.8 GHz" {[near $fSecond 1.8e9 0.04e9]}
+check "unity phase lags past -90" {$unityPhase < -90 && $unityPhase > -180}
+must_fail "OTA points out of order" { fit::ota_poles 150.0 40e6 200.0 $unityHz $unityPhase }
+must_fail "frequency outside the AC record" { fit::ac_at $ac re im 1e16 }
+
+# The model with an ideal virtual ground against the closed form, and with its LO pins swapped.
+# ngspice and OpenVAF run in a scratch folder.
+proc run_model {source folder} {
+    global root
+    file mkdir $folder
+    exec openvaf $source -o [file join $folder ringmix.osdi] 2>@1
+    file copy -force [file join $root tests cases model_ideal.sp] [file join $folder model_ideal.sp]
+    exec sh -c "cd '$folder' && ngspice -b model_ideal.sp > model_ideal.log 2>&1"
+    set log [read [set channel [open [file join $folder model_ideal.log]]]]
+    close $channel
+    if {[regexp {(?m)^\s*(Error|Timestep too small)} $log]} {
+        error "ngspice failed in $folder"
+    }
+    set table [signal::read_table [file join $folder model_ideal.dat]]
+    set times [signal::column $table time]
+    lassign [signal::tone $times [signal::column $table ifd] 40e6 50e-9 150e-9] amplitude ifPhase
+    set rfPhase [lindex [signal::tone $times [signal::column $table rfd] 5.84e9 50e-9 150e-9] 1]
+    set loPhase [lindex [signal::tone $times [signal::column $table lod] 5.8e9 50e-9 150e-9] 1]
+    return [list $amplitude [signal::wrap180 [expr {$rfPhase - $loPhase - $ifPhase}]]]
+}
+
+set scratch [file join $root build model_test]
+file delete -force $scratch
+lassign [run_model [file join $root model ringmix.va] [file join $scratch right]] amplitude phase
+lassign [fit::tanh_switch 1.0 0.1 0.2] mean fundamental
+set omega [expr {2.0 * $pi * 40e6}]
+set closed [expr {470.0 / hypot(1.0, $omega * 470.0 * 1.5e-12) * 0.05 * $fundamental * 0.01}]
+check "infinite GBW gives the closed-form gain within 0.1 dB" {abs([signal::db20 [expr {$amplitude / $closed}]]) <= 0.1}
+check "model's IF lags by the feedback pole only" {[near $phase [expr {atan($omega * 470.0 * 1.5e-12) * 180.0 / $pi}] 5.0]}
+
+set copy [file join $scratch swapped]
+file mkdir [file join $copy model]
+file copy [file join $root model ringmix.va] [file join $copy model ringmix.va]
+exec sh -c "cd '$copy' && patch -s -p1 < '[file join $root tests faults model_lo_sign.patch]'"
+lassign [run_model [file join $copy model ringmix.va] $copy] swappedAmplitude swappedPhase
+check "swapped LO keeps the gain" {abs([signal::db20 [expr {$swappedAmplitude / $amplitude}]]) <= 0.1}
+check "swapped LO reads 180 degrees away" {abs(abs([signal::wrap180 [expr {$swappedPhase - $phase}]]) - 180.0) <= 30.0}
+
+puts "model tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

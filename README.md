@@ -198,6 +198,41 @@ gain, summed over every capacitor on the net in that netlist:
 
 The core measures 25217 µm² (signoff's rx_core.area_um2).
 
+## Verilog-A model
+
+`model/ringmix.va` (compiled by make with OpenVAF) is the ring and the TIA as equations. Each switch
+conductance is g_max/2 (1 + tanh((±V(LO) − V_half)/V_soft)) of the LO voltage at its pins, so the
+model has no events. The TIA is the OTA's DC gain, gain-bandwidth product and second pole closed
+around the feedback resistor and capacitor and the capacitance across its inputs, and its third-order
+term sits on the OTA's input stage (a0 (vd − c3 vd³)). A capacitance on each RF pin stands for the
+ring's own.
+
+Nothing in the model is typed in. The bench `model` (`bench/model.tcl`, a command bench of
+`signoff/downconv.toml`) simulates the blocks at each corner through the corner's header and netlist,
+with the extracted core, and fits the model to them:
+
+| run | deck | gives |
+| --- | --- | --- |
+| ring with the CML, a small RF tone on ideal sources, IF pins held | `bench/model/ring.sp` | mean, fundamental and third harmonic of a switch's conductance, RF pin capacitance |
+| OTA with its loop opened, the ring's mean conductance across its inputs; the feedback network alone | `bench/model/tia.sp` | DC gain, gain-bandwidth product and second pole, RF, CF and the input capacitance |
+| whole macro, tones at LO + 40 and LO + 55 MHz, −25 dBm each | `bench/model/twotone.sp` | the transistors' conversion gain, IF phase and third-order products |
+| the model in the same balun and two-tone | `bench/model/mixer.sp` | c3, adjusted until the products agree within 0.2 dB |
+| the model, tones at LO + 40 and LO + 41 MHz, −20 and −25 dBm each | `bench/model/mixer.sp` | iip3_dbm, and the slope of the products (3 dB/dB) |
+
+The mean and fundamental of the conductance set g_max and V_half, and the third harmonic sets the
+width V_soft, which holds the overlap of the switches at the LO crossings. The bench prints
+`iip3_dbm` (model), `gain_error_db` (the model against the transistors in the same two-tone,
+both at the RF balun primary) and `phase_error_deg` (the model's IF phase against the transistors',
+both referred to the ring). The tones of the transistor run are 15 MHz apart rather than 1 MHz, so
+that its window is 200 ns and the products sit three bins from the tones, where a Hann window keeps
+the last of the gate bias settling out of them. The model's tests (`tests/model.tcl`, in `make test`)
+hold the fits and the two-tone measurement to known answers, check that the model with an unlimited
+OTA gives the closed-form gain |Zf| g1 V within 0.1 dB, and check that a copy with its LO pins
+swapped (`tests/faults/model_lo_sign.patch`) keeps its gain and reads its IF phase 180° away.
+
+`make twotone` runs the transistors' own two-tone at LO + 40 and LO + 41 MHz at ss_cold and ss_hot
+(`bench/twotone.toml`, outside CI).
+
 ## Sequencer flow
 
 The wake-up sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS at `$FLOW_HOME`,
