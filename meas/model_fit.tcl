@@ -5,7 +5,7 @@ namespace eval fit {}
 # Mean, fundamental and third harmonic (signed, in phase with sin 3x), per unit g_max, of
 # g = g_max/2 (1 + tanh((a sin - halfOn) / soft)) over one cycle of an LO of amplitude a
 proc fit::tanh_switch {amplitude halfOn soft} {
-    set points 4000
+    set points 1000
     set pi [expr {acos(-1)}]
     set mean 0.0
     set fundamental 0.0
@@ -33,7 +33,7 @@ proc fit::switch {mean fundamental amplitude soft} {
     if {$ratio >= $f / $m} {
         error "fundamental over mean of [format %.3f $ratio] is out of the tanh switch's reach"
     }
-    for {set step 0} {$step < 60} {incr step} {
+    for {set step 0} {$step < 40} {incr step} {
         set middle [expr {0.5 * ($low + $high)}]
         lassign [tanh_switch $amplitude $middle $soft] m f
         if {$f / $m < $ratio} {
@@ -65,7 +65,7 @@ proc fit::switch_shape {mean fundamental third amplitude} {
     if {!($target <= [lindex $ratios 0] && $target >= [lindex $ratios 1])} {
         error "third over fundamental of [format %.3f $target] is out of the tanh switch's reach"
     }
-    for {set step 0} {$step < 40} {incr step} {
+    for {set step 0} {$step < 30} {incr step} {
         set soft [expr {0.5 * ($narrow + $wide)}]
         lassign [switch $mean $fundamental $amplitude $soft] gMax halfOn
         lassign [tanh_switch $amplitude $halfOn $soft] m f t
