@@ -214,6 +214,26 @@ fixed mismatch seeds at tt. The ring commutates the offset into a square wave at
 so the isolation falls as the offset grows. The seed with the largest offset (41 mV) gives the worst
 isolation of the mismatch row.
 
+Model and intercept
+~~~~~~~~~~~~~~~~~~~
+
+The in-band IIP3 comes from the Verilog-A model (``model/ringmix.va``), as the specification asks.
+At each corner the model bench simulates the ring with the CML, the OTA with its loop opened and a
+two-tone of the whole macro on transistors, fits the model to them, and converts with the model.
+Its switches follow a tanh of the LO voltage, with their mean, fundamental and third harmonic from
+the ring run, its TIA is the OTA's DC gain, gain-bandwidth product and second pole around the
+feedback and input networks, and its third-order term is set so that its products match the
+transistors' at LO + 40 and LO + 55 MHz within 0.2 dB. The intercept is then read at LO + 40 and
+LO + 41 MHz with −20 dBm available per tone, where the products grow 3 dB per dB of input.
+
+The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone``, −25 dBm per tone,
+commit a1038b3) read an intercept of 1.68 dBm at ss_cold and 0.66 dBm at ss_hot, against
+@MODELIIP3@ from the model. At its own fitting tones the model agrees with the transistors within
+0.1 dB, so the 1 to 3 dB by which it is more optimistic at 1 MHz spacing comes from how the products
+move with their frequency. The model's third-order term sits on the OTA and follows the OTA's
+response, and the transistors' products were not traced to their source, so this gap is not
+explained yet.
+
 Estimates and stretch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -234,8 +254,8 @@ Plots
 
 .. figure:: conv_gain.png
 
-   Conversion gain at the RF balun primary at the four corners, CI run of 2026-12-25 on commit
-   6fe7de9, against the 12 dB limit (extracted core).
+   Conversion gain at the RF balun primary at the four corners, @RUN@, against the 12 dB limit
+   (extracted core).
 
 .. figure:: if_response.png
 
@@ -245,10 +265,9 @@ Plots
 
 .. figure:: two_tone_spectrum.png
 
-   Two-tone spectrum at the IF, drawn from the hand-written case file
-   ``tests/cases/two_tone_spectrum.txt`` (tones at 40 and 41 MHz, IM3 at 39 and 42 MHz). It shows
-   the form of the plot only. No simulation made it, because the Verilog-A model and its bench do
-   not exist yet.
+   Two-tone spectrum of the Verilog-A model at the IF at @SPECCORNER@, tones at LO + 40 and
+   LO + 41 MHz at −20 dBm available each, with the model fitted to the transistors at that corner
+   (@RUN@).
 
 .. figure:: rx_core_layout.png
 
@@ -259,16 +278,6 @@ The plots are drawn by ``make plots`` with gnuplot, outside CI, from a run (``RU
 
 Open items
 ----------
-
-These are not done yet, and the tables show their rows as not run:
-
-- The Verilog-A model and its bench. They will give the in-band IIP3 at every corner and the model's
-  agreement with the transistors on conversion gain, and the two-tone spectrum above. The model's
-  third-order term must come from a two-tone conversion through the transistor ring and TIA together.
-- A transistor two-tone of the ring and TIA at ss_hot and ss_cold, run outside CI.
-- The sequencer's self-checking logic bench, its reset test in Icarus, and its run through the
-  standard-cell flow (route violations, setup and hold slack).
-- The planted faults that go with the model and with the logic.
 
 These are known weaknesses of the present design and its checks:
 

@@ -35,12 +35,12 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ss_hot, two tones at −30 dBm: with RF = 800 Ω and 0.7 GHz GBW the loop gain at 40 MHz is about 1.5 and the input pair alone leaves about +2 dBm IIP3.
      - RF = 470 Ω, CF = 1.5 pF, OTA unity-gain frequency 1.4 to 1.9 GHz over the corners (OTA alone).
-     - model.iip3_dbm and the transistor two-tone are not built yet and are listed as open.
+     - model.iip3_dbm at every corner (@IIP3@); `make twotone`, the transistors at LO + 40 and LO + 41 MHz, read 1.68 dBm at ss_cold and 0.66 dBm at ss_hot (commit a1038b3).
    * - 3
      - A
      - The model reads 6 to 10 dB above the transistors if it has a DC Ron and an ideal virtual ground.
-     - The model's TIA is to be the OTA's A0, GBW and second pole closed around RF, CF and Cin, with the switch conductance from a ring transient driven by the CML.
-     - The model is not built yet and is listed as open.
+     - The model's TIA is the OTA's A0, GBW and second pole closed around RF, CF and Cin, with the OTA's gain taken with the ring's mean conductance across its inputs. The switch conductance (mean, fundamental and third harmonic) and the RF pins' capacitance come from a ring transient driven by the CML.
+     - model.gain_error_db at every corner (@GAINERR@); the model test with an unlimited OTA gives the closed-form gain within 0.1 dB.
    * - 4
      - A
      - Gain divided by the source EMF and gain divided by the primary voltage differ by 3.5 to 10 dB, so the budget could not be checked.
@@ -60,12 +60,12 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - A polarity figure referred to the balun inputs carries the carrier phase of both paths and can read 88° on a correct macro.
      - θ is referred to the ring; the LO path and balun signs are printed apart.
-     - function_polarity at every corner (30° to 40°); project rows lo_path_sign, rf_balun_sign and lo_balun_sign; the measurement test with the IF swapped reads −150°. Planted swaps are not written yet.
+     - function_polarity at every corner (30° to 40°); project rows lo_path_sign, rf_balun_sign and lo_balun_sign; the measurement test with the IF swapped reads −150°. A planted swap of the TIA inputs at the top level is caught by the model bench (row model_sign); swaps of the LO and RF connections are not planted.
    * - 8
      - B
      - beat_error_pct and gain_error_db are blind to sign: a reversed chirp or swapped IF reads 0% error.
-     - chirp prints θ and the sign of fRF − fLO; the model bench is to print its own θ.
-     - chirp at typical with the project row chirp_sideband; the measurement test with RF below the LO reads −40 MHz. The model part is not built yet.
+     - chirp prints θ and the sign of fRF − fLO; the model bench prints its own θ against the transistors' in the same two-tone.
+     - chirp at typical with the project row chirp_sideband; the measurement test with RF below the LO reads −40 MHz. Project rows model_phase_agreement (30° at every corner, @PHASEERR@) and model_sign; the model test with its LO pins swapped reads 180° away, and the planted fault with the TIA inputs crossed reads 178° at ss_cold.
    * - 9
      - A
      - With every switch off the TIA crossover moves to 150 to 250 MHz and the margin falls to about 42°.
@@ -89,8 +89,8 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 13
      - A
      - IIP3 judged on a model with linear switches misses the switches' own distortion; a TIA at +2 dBm and a ring at +3 dBm give about −0.5 dBm together while the row prints +2 dBm.
-     - The model's third-order term is to come from a two-tone conversion through the transistor ring and TIA together, driven by the CML at the same corner.
-     - The model is not built yet; the rule stands in its open item.
+     - The model's third-order term comes from a two-tone conversion through the whole macro on transistors, driven by the CML at the same corner (tones at LO + 40 and LO + 55 MHz, so that the products sit three bins from the tones in a 200 ns window).
+     - The model bench fits c3 until the model's products agree with the transistors' within 0.2 dB at every corner, and prints both intercepts.
    * - 14
      - A
      - ss_cold and ss_hot with the LO running: switch gates driven DC-coupled from the CML can never rise above VDDA while the switch sources sit at VDDA/3, so Vgs stops at 0.72 V against a 0.55 V threshold at ss_cold. The first cut read an all-off fraction of 48% and about 3.4 dB of gain at ss_cold. This was found in the first cut's simulation, not in the review of the plan.

@@ -286,3 +286,12 @@ its inputs. In the macro the ring sits across those inputs, and through the feed
 loads the OTA outputs, so the gain at 40 MHz was 18.0 in the AC run and 16.8 in the two-tone run at
 ss_cold. The model read the conversion gain 0.8 to 1.8 dB above the transistors. The AC run now has
 the ring's mean conductance, from the ring run at the same corner, across the TIA inputs.
+
+Release common mode read on the LO ripple
+-----------------------------------------
+
+The conversion bench sampled the IF common mode at the instant the clamp opens. The common mode
+carries about 10 mV of LO ripple, so the row release_cm_conv read the ripple at the LO phase of that
+instant: 8.7 mV at ff_hot with the LO at 5.80013 GHz and 9.996 mV against its 10 mV limit once the LO
+was set to exactly 5.8 GHz, while the mean over the 5 ns before release was 0.07 mV from its settled
+value. The bench now averages the common mode over those 5 ns, as it already did the supply current.

@@ -17,11 +17,13 @@ set start [expr {$release + 20e-9}]
 set stop [expr {$start + 25e-9}]
 conversion_figures $table $start $stop
 
-# bias and common mode at the instant of release, against their settled values
+# Bias and common mode as the clamp opens, over the 5 ns before release, against their settled
+# values. The IF common mode carries LO ripple of about 10 mV, which a single sample would read as
+# an error that depends on the LO phase at release.
 set supplySettled [signal::mean $time [signal::column $table idd] $start $stop]
 set supplyRelease [signal::mean $time [signal::column $table idd] [expr {$release - 5e-9}] $release]
 set commonSettled [signal::mean $time [signal::column $table ifcm] $start $stop]
-set commonRelease [signal::at $time [signal::column $table ifcm] $release]
+set commonRelease [signal::mean $time [signal::column $table ifcm] [expr {$release - 5e-9}] $release]
 figure release_ns [expr {1e9 * $release}]
 figure release_bias_error_pct [expr {100.0 * abs($supplyRelease - $supplySettled) / $supplySettled}]
 figure release_cm_error_mv [expr {1e3 * abs($commonRelease - $commonSettled)}]

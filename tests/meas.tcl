@@ -194,7 +194,8 @@ check "missing iso record fails" {$status != 0}
 
 # conversion: 10 mV at the primary, 30 mV EMF, 8 mV at the ring, 60 mV IF lagging the ring beat
 # by 30 degrees. The gate peaks differ (1.25 V and 1.23 V), and the supply current steps from
-# 8.2 mA in the last 5 ns before release to 8 mA settled.
+# 8.2 mA in the last 5 ns before release to 8 mA settled. The IF common mode steps from 0.41 V to
+# 0.4 V under 20 mV of LO ripple, which a sample at the release instant would misread.
 proc conversion_rows {lopAmplitude lonAmplitude} {
     global pi
     set rows {}
@@ -210,7 +211,7 @@ proc conversion_rows {lopAmplitude lonAmplitude} {
         set if [expr {60e-3 * cos($wi + 0.7 + 0.2 - 30.0 * $pi / 180) - 1e-3}]
         set clamp [expr {$t < $release ? 1.2 : 0.0}]
         set idd [expr {$t < $release - 5e-9 ? 9e-3 : ($t < $release ? 8.2e-3 : 8e-3)}]
-        set cm [expr {$t < $release + 1e-9 ? 0.41 : 0.4}]
+        set cm [expr {($t < $release + 1e-9 ? 0.41 : 0.4) + 0.02 * cos($wl + 1.0)}]
         lappend rows [list $t $if $cm $rf $lop $lon [expr {$lop - $lon}] 0.4 [expr {10e-3 * cos($wr)}] [expr {30e-3 * cos($wr)}] $idd $clamp 0.45]
     }
     return $rows

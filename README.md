@@ -117,6 +117,11 @@ near 53 MHz, below the 79 MHz that the held-phase bandwidth bench estimates. The
 b89a7b5, before the bias block's swing-reference amplifier and divider legs were redrawn,
 read 18.74, 16.81, 14.95 and 13.33 dB.
 
+`make twotone` (commit a1038b3, the whole macro on transistors with the extracted core, tones at
+LO + 40 and LO + 41 MHz, −25 dBm available each, a 1 µs window after 400 ns) read an in-band IIP3 of
+1.68 dBm at ss_cold and 0.66 dBm at ss_hot, with the products 53.4 and 51.4 dB below the tones.
+The model at the same tones reads @MODELIIP3@ in the CI run.
+
 With the wiring stand-in that the core's first budget used (60 fF on each gate line, 50 fF on each CML
 output, 30 fF on the ring's LO nets), conv at ss_hot read 14.57 dB on the schematic of commit 41d69f1,
 before the core was drawn.
