@@ -228,7 +228,7 @@ LO + 41 MHz with −20 dBm available per tone, where the products grow 3 dB per 
 
 The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone``, −25 dBm per tone,
 commit a1038b3) read an intercept of 1.68 dBm at ss_cold and 0.66 dBm at ss_hot, against
-@MODELIIP3@ from the model. At its own fitting tones the model agrees with the transistors within
+2.63 dBm at ss_cold and 3.69 dBm at ss_hot from the model. At its own fitting tones the model agrees with the transistors within
 0.1 dB, so the 1 to 3 dB by which it is more optimistic at 1 MHz spacing comes from how the products
 move with their frequency. The model's third-order term sits on the OTA and follows the OTA's
 response, and the transistors' products were not traced to their source, so this gap is not
@@ -254,7 +254,7 @@ Plots
 
 .. figure:: conv_gain.png
 
-   Conversion gain at the RF balun primary at the four corners, @RUN@, against the 12 dB limit
+   Conversion gain at the RF balun primary at the four corners, CI run of 2026-12-25 on commit e46035b, against the 12 dB limit
    (extracted core).
 
 .. figure:: if_response.png
@@ -265,9 +265,9 @@ Plots
 
 .. figure:: two_tone_spectrum.png
 
-   Two-tone spectrum of the Verilog-A model at the IF at @SPECCORNER@, tones at LO + 40 and
+   Two-tone spectrum of the Verilog-A model at the IF at ss_cold, tones at LO + 40 and
    LO + 41 MHz at −20 dBm available each, with the model fitted to the transistors at that corner
-   (@RUN@).
+   (CI run of 2026-12-25 on commit e46035b).
 
 .. figure:: rx_core_layout.png
 
@@ -285,7 +285,7 @@ These are known weaknesses of the present design and its checks:
 - The held-phase IF bandwidth is optimistic against the converted IF sweep.
 - The gate-bias replica is a single 2.5 µm finger on its own VDDA/3 divider. Over ten mismatch seeds
   at ss_cold the gate overdrive came within a few millivolts of its 0.25 V stretch row.
-- The held-phase benches (noise, loop, ifbw) each take about 70 to 120 s a corner, above the 30 s planned,
+- The held-phase benches (noise, loop, ifbw) each take about 55 to 90 s a corner, above the 30 s planned,
   because each runs 40 ns of the whole macro with the LO first.
 - The kit's wide-line spacing rules are checked by our own measurement of the core, because the kit's
   KLayout deck finds no violation at all in KLayout 0.30.

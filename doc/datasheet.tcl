@@ -77,6 +77,8 @@ namespace eval datasheet {
         operating_point_iso        "transient-op fallbacks of iso"
         swing_loop_stability       "CML swing-reference loop phase margin, °"
         wake_settled_cm            "settled IF common mode against VDDA/3, mV"
+        model_phase_agreement      "model IF phase against the transistors', °"
+        model_sign                 "model IF sign against the transistors', °"
         core_gain                  "core's conversion gain from the enabled state, dB"
         core_polarity              "IF phase against the ring's RF and LO, °"
     }

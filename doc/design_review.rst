@@ -35,12 +35,12 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ss_hot, two tones at −30 dBm: with RF = 800 Ω and 0.7 GHz GBW the loop gain at 40 MHz is about 1.5 and the input pair alone leaves about +2 dBm IIP3.
      - RF = 470 Ω, CF = 1.5 pF, OTA unity-gain frequency 1.4 to 1.9 GHz over the corners (OTA alone).
-     - model.iip3_dbm at every corner (@IIP3@); `make twotone`, the transistors at LO + 40 and LO + 41 MHz, read 1.68 dBm at ss_cold and 0.66 dBm at ss_hot (commit a1038b3).
+     - model.iip3_dbm at every corner (2.63 to 5.85 dBm, the least at ss_cold, CI run of 2026-12-25 on commit e46035b); `make twotone`, the transistors at LO + 40 and LO + 41 MHz, read 1.68 dBm at ss_cold and 0.66 dBm at ss_hot (commit a1038b3).
    * - 3
      - A
      - The model reads 6 to 10 dB above the transistors if it has a DC Ron and an ideal virtual ground.
      - The model's TIA is the OTA's A0, GBW and second pole closed around RF, CF and Cin, with the OTA's gain taken with the ring's mean conductance across its inputs. The switch conductance (mean, fundamental and third harmonic) and the RF pins' capacitance come from a ring transient driven by the CML.
-     - model.gain_error_db at every corner (@GAINERR@); the model test with an unlimited OTA gives the closed-form gain within 0.1 dB.
+     - model.gain_error_db at every corner (0.22 to 0.82 dB, CI run of 2026-12-25 on commit e46035b); the model test with an unlimited OTA gives the closed-form gain within 0.1 dB.
    * - 4
      - A
      - Gain divided by the source EMF and gain divided by the primary voltage differ by 3.5 to 10 dB, so the budget could not be checked.
@@ -50,7 +50,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ss_cold wake: an adc_bridge with separate thresholds hands x to Icarus, a 0→x→1 clock edge counts twice, and the clamp opens near 350 ns while wake_clamp still passes.
      - Every adc_bridge has in_low = in_high = vddd/2, and every dac_bridge has 100 ps edges and out_undef at a rail.
-     - conv (every corner) and wake print release_clocks, held to 34 ± 1 by the project rows release_clocks_conv and release_clocks_wake. The logic bench is not built yet.
+     - conv (every corner) and wake print release_clocks, held to 34 ± 1 by the project rows release_clocks_conv and release_clocks_wake. The logic bench (row logic_bench) checks the count against a reference model, and the planted count one short fails it.
    * - 6
      - A
      - ff_hot power-down: the start-up injector conducts from the power-down switch, about 50 µA against the 10 µA limit, and a partly-on injector after start-up shifts the current unseen.
@@ -65,7 +65,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - B
      - beat_error_pct and gain_error_db are blind to sign: a reversed chirp or swapped IF reads 0% error.
      - chirp prints θ and the sign of fRF − fLO; the model bench prints its own θ against the transistors' in the same two-tone.
-     - chirp at typical with the project row chirp_sideband; the measurement test with RF below the LO reads −40 MHz. Project rows model_phase_agreement (30° at every corner, @PHASEERR@) and model_sign; the model test with its LO pins swapped reads 180° away, and the planted fault with the TIA inputs crossed reads 178° at ss_cold.
+     - chirp at typical with the project row chirp_sideband; the measurement test with RF below the LO reads −40 MHz. Project rows model_phase_agreement (30° at every corner, 0.3° to 1.7°) and model_sign; the model test with its LO pins swapped reads 180° away, and the planted fault with the TIA inputs crossed reads 178° at ss_cold.
    * - 9
      - A
      - With every switch off the TIA crossover moves to 150 to 250 MHz and the margin falls to about 42°.
@@ -145,7 +145,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - B
      - The sequencer fed the first synchroniser flop into logic (en_bias_q <= en_meta | en_sync), so a metastable en_meta could reach another flop.
      - A third flop delays the synchronised enable, and en_bias is registered from the synchronised enable and that copy only. The bias now starts three clocks after enable; the clamp still opens after 34.
-     - wake and conv read release_clocks 33.75 at every corner. The logic bench with enable edges at every phase of the clock is not built yet and is listed as open.
+     - wake and conv read release_clocks 33.75 at every corner. The logic bench sweeps the enable edge over every phase of the clock against its reference model (row logic_bench, 0 mismatches).
    * - 25
      - C
      - loop and iso reached their operating point at ss_cold only through ngspice's transient fallback; loop's AC runs were linearised around that point.

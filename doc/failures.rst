@@ -295,3 +295,5 @@ carries about 10 mV of LO ripple, so the row release_cm_conv read the ripple at 
 instant: 8.7 mV at ff_hot with the LO at 5.80013 GHz and 9.996 mV against its 10 mV limit once the LO
 was set to exactly 5.8 GHz, while the mean over the 5 ns before release was 0.07 mV from its settled
 value. The bench now averages the common mode over those 5 ns, as it already did the supply current.
+The sign-off tool then took the 0.2 mV that the row reads for a figure printed without its unit
+prefix, so the bench lists its release errors as printed.

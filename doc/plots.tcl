@@ -220,15 +220,17 @@ proc plots::spectrum {path sourceName output} {
         }
     }
     set markers [expr {[llength $points] <= 200 ? ", \\\n     \"\" using 1:2 with points pt 7 ps 0.5 lc rgb \"#3a6ea5\" notitle" : ""}]
+    # each bin a line from the floor of the plot
+    set bottom [expr {10 * floor([lindex $levels 0] / 10.0) - 10}]
     set script "$terminal
 set output @output
 set title [quoted "Two-tone spectrum at the IF, $sourceName"]
 set xlabel \"frequency (MHz)\"
 set ylabel \"level (dBV)\"
-set yrange \[[expr {10 * floor([lindex $levels 0] / 10.0) - 10}]:[expr {10 * ceil([lindex $levels end] / 10.0) + 10}]\]
+set yrange \[$bottom:[expr {10 * ceil([lindex $levels end] / 10.0) + 10}]\]
 set grid
 set key top right
-${labels}plot @data using 1:2 with lines lw 1.5 lc rgb \"#3a6ea5\" title \"IF spectrum\"$markers"
+${labels}plot @data using 1:($bottom):(0):(\$2 - ($bottom)) with vectors nohead lw 2 lc rgb \"#3a6ea5\" title \"IF spectrum, 1 MHz bins\"$markers"
     draw two_tone_spectrum $output $script $data
 }
 
