@@ -34,9 +34,9 @@ Wake-up
 In power-down every tail is off, the dividers are open, the CML outputs sit at VDDA, the IF clamp is
 closed and the IF outputs are pulled to VSS. When ``en`` rises, the sequencer synchronises it in two
 clocks and raises ``en_bias`` (EN_IN) three clocks after the enable. After 34 clocks of 20 ns it opens
-the clamp and raises ``ready``. When ``en`` falls, the clamp closes at once and ``en_bias`` drops two
-to three clocks later, so the outputs are held before the bias goes away. A new enable during the count
-restarts it.
+the clamp and raises ``ready``. When ``en`` falls, the clamp closes at once and ``en_bias`` drops three
+to four clocks later, so the outputs are held before the bias goes away. Any low enable restarts the
+count, even one that falls between clock edges.
 
 Pins
 ----
@@ -227,10 +227,10 @@ transistors' at LO + 40 and LO + 55 MHz within 0.2 dB. The intercept is then rea
 LO + 41 MHz with −20 dBm available per tone, where the products grow 3 dB per dB of input.
 
 The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone``, −25 dBm per tone,
-commit a1038b3) read an intercept of 1.68 dBm at ss_cold and 0.66 dBm at ss_hot, against
-2.63 dBm at ss_cold and 3.69 dBm at ss_hot from the model. At its own fitting tones the model agrees with the transistors within
-0.1 dB, so the 1 to 3 dB by which it is more optimistic at 1 MHz spacing comes from how the products
-move with their frequency. The model's third-order term sits on the OTA and follows the OTA's
+commit a1038b3) read an intercept of 1.68 dBm at ss_cold and 0.66 dBm at ss_hot, against 2.63 dBm
+at ss_cold and 3.69 dBm at ss_hot from the model. At its own fitting tones the model agrees with the
+transistors within 0.1 dB, so the 1 to 3 dB by which it is more optimistic at 1 MHz spacing comes
+from how the products move with their frequency. The model's third-order term sits on the OTA and follows the OTA's
 response, and the transistors' products were not traced to their source, so this gap is not
 explained yet.
 
@@ -254,8 +254,8 @@ Plots
 
 .. figure:: conv_gain.png
 
-   Conversion gain at the RF balun primary at the four corners, CI run of 2026-12-25 on commit e46035b, against the 12 dB limit
-   (extracted core).
+   Conversion gain at the RF balun primary at the four corners, CI run of 2026-12-25 on commit
+   e46035b, against the 12 dB limit (extracted core).
 
 .. figure:: if_response.png
 
@@ -283,6 +283,8 @@ These are known weaknesses of the present design and its checks:
 
 - The DSB noise figure estimate misses 12 dB at ss_hot and ff_hot (see above).
 - The held-phase IF bandwidth is optimistic against the converted IF sweep.
+- The model's intercept at 1 MHz spacing reads 1 to 3 dB above the transistors' own two-tone at
+  ss_cold and ss_hot (see above).
 - The gate-bias replica is a single 2.5 µm finger on its own VDDA/3 divider. Over ten mismatch seeds
   at ss_cold the gate overdrive came within a few millivolts of its 0.25 V stretch row.
 - The held-phase benches (noise, loop, ifbw) each take about 55 to 90 s a corner, above the 30 s planned,
