@@ -143,11 +143,8 @@ set cInput [expr {($inputIm - $feedbackIm / 2.0) / $omega}]
 # the transistors: two tones through the whole macro
 deck twotone.sp twotone
 simulate twotone
-set transistor [conversion [record twotone.dat] hann 5e6]
-set twotoneParameters {}
-foreach {key value} {f_low f_low f_high f_high} {
-    dict set twotoneParameters $key [lindex [signal::column [record twotone.dat] $value] 0]
-}
+set twotone [record twotone.dat]
+set transistor [conversion $twotone hann 5e6]
 
 proc card {c3} {
     global directory gMax halfOn loSoft cRf a0 fUnity fSecond rFeedback cFeedback cInput vdd
@@ -160,8 +157,10 @@ proc card {c3} {
 # The model at the transistors' tones. Its products grow as c3 once they stand clear of its own
 # floor, about 76 dB below the tones, so the search starts well above the floor and corrects c3
 # by the ratio of the products until they agree within 0.2 dB.
-set emf [lindex [regexp -inline {tone_emf=(\S+)} [exec grep {^\.param} [file join $root bench model twotone.sp]]] 1]
-set same [dict merge $twotoneParameters [dict create tone_emf $emf lo_amplitude $loAmplitude settle 100n window 200n]]
+set same [dict create lo_amplitude $loAmplitude settle 100n window 200n]
+foreach key {f_low f_high tone_emf} {
+    dict set same $key [lindex [signal::column $twotone $key] 0]
+}
 set c3 100.0
 set converged 0
 foreach pass {1 2 3 4 5} {

@@ -22,3 +22,7 @@ proc must_fail {name script} {
         puts "FAILED $name: no error"
     }
 }
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}

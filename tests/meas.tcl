@@ -9,10 +9,6 @@ source [file join $root tests check.tcl]
 
 set pi [expr {acos(-1)}]
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
 # uneven steps alternate between two sizes, like a simulator's
 proc sampled {expression stop shortStep longStep} {
     set times {}

@@ -10,10 +10,6 @@ source [file join $root tests check.tcl]
 
 set pi [expr {acos(-1)}]
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
 # uneven steps, like a simulator's, over 1.1 us
 proc record {expression} {
     set times {}

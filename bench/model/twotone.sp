@@ -27,6 +27,7 @@ VRFN2 rfmidn 0 SIN(0 {-tone_emf} {f_high})
 BFL flow 0 V={f_low}
 BFH fhigh 0 V={f_high}
 BFLO flo 0 V={f_lo}
+BTE temf 0 V={tone_emf}
 Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 
 Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
@@ -40,7 +41,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(flow) v(fhigh) v(flo)
++ v(flow) v(fhigh) v(flo) v(temf)
 op
 tran 1n 300n
 let ifd = v(ifp) - v(ifn)
@@ -51,6 +52,7 @@ let emf = v(rfemfp) - v(rfemfn)
 let f_low = v(flow)
 let f_high = v(fhigh)
 let f_lo = v(flo)
-wrdata twotone.dat ifd rfd lod prim emf f_low f_high f_lo
+let tone_emf = v(temf)
+wrdata twotone.dat ifd rfd lod prim emf f_low f_high f_lo tone_emf
 .endc
 .end
