@@ -107,15 +107,21 @@ proc datasheet::toml_value {text where} {
     error "$where: cannot read the value $text"
 }
 
+# The text of a file that a table or plot is made from; a missing one stops the generator
+proc datasheet::read_text {path what} {
+    if {![file readable $path]} {
+        error "missing $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Corners and [[spec]] rows of a configuration, an included file first
 proc datasheet::read_configuration {path} {
     variable root
-    if {![file readable $path]} {
-        error "missing configuration $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path configuration] \n]
 
     set corners {}
     set rows {}
@@ -163,12 +169,7 @@ proc datasheet::read_configuration {path} {
 
 # values.csv of a run: a list of {row where value unit}
 proc datasheet::read_values {path} {
-    if {![file readable $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [read_text $path record] \n] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: the header is not row,where,value,unit,netlist"
     }
@@ -194,12 +195,7 @@ proc datasheet::read_values {path} {
 
 # table.md of a run: its status for each row, keyed by the row's description
 proc datasheet::read_status {path} {
-    if {![file readable $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [read_text $path record] \n] \n]
     if {![string match "| Row | Limit | Worst | *| Status |" [lindex $lines 0]]} {
         error "$path: unexpected header [lindex $lines 0]"
     }
@@ -399,12 +395,7 @@ proc datasheet::table {title corners rows values status} {
 }
 
 proc datasheet::core_area {path} {
-    if {![file readable $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set report [read $channel]
-    close $channel
+    set report [read_text $path report]
     if {![regexp {"rx_core\.area_um2":\s*([-+0-9.eE]+)} $report -> area] || ![string is double -strict $area]} {
         error "$path: no figure rx_core.area_um2"
     }

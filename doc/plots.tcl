@@ -71,12 +71,7 @@ proc plots::if_sweep_data {run} {
 
 # Lines "frequency_mhz level_dbv", with # comments. Frequencies must rise.
 proc plots::read_spectrum {path} {
-    if {![file readable $path]} {
-        error "missing spectrum $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [datasheet::read_text $path spectrum] \n]
     set points {}
     set number 0
     foreach line $lines {
