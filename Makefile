@@ -23,8 +23,8 @@ $(MODEL): model/ringmix.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# main job: one conversion at typical
-conv: all
+# main job: one conversion at typical, on the drawn and extracted core
+conv: all layout
 	$(SIGNOFF) sim signoff/downconv.toml conv --corner tt > build/conv.log 2>&1; status=$$?; \
 	cat build/conv.log; exit $$status
 
@@ -73,6 +73,7 @@ meas-test:
 	tclsh tests/meas.tcl
 	tclsh tests/operating_point.tcl
 	tclsh tests/logic_output.tcl
+	tclsh tests/flow_figures.tcl
 
 doc-test:
 	tclsh tests/datasheet.tcl

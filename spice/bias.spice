@@ -40,43 +40,15 @@ XMSW1 setsw EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1     $ Ron below 0.5% of th
 * reference branch and IBLO source
 XMR fb gref VDDA VDDA sg13_lv_pmos w=40u l=1u ng=8
 XMO IBLO gref VDDA VDDA sg13_lv_pmos w=40u l=1u ng=8
-* 35 separate units of the LO buffer load, so that the CML swing tracks both the sheet and
-* the head resistance of its loads
-XRR1 fb rr1 VSS rppd w=4u l=2.3u b=0
-XRR2 rr1 rr2 VSS rppd w=4u l=2.3u b=0
-XRR3 rr2 rr3 VSS rppd w=4u l=2.3u b=0
-XRR4 rr3 rr4 VSS rppd w=4u l=2.3u b=0
-XRR5 rr4 rr5 VSS rppd w=4u l=2.3u b=0
-XRR6 rr5 rr6 VSS rppd w=4u l=2.3u b=0
-XRR7 rr6 rr7 VSS rppd w=4u l=2.3u b=0
-XRR8 rr7 rr8 VSS rppd w=4u l=2.3u b=0
-XRR9 rr8 rr9 VSS rppd w=4u l=2.3u b=0
-XRR10 rr9 rr10 VSS rppd w=4u l=2.3u b=0
-XRR11 rr10 rr11 VSS rppd w=4u l=2.3u b=0
-XRR12 rr11 rr12 VSS rppd w=4u l=2.3u b=0
-XRR13 rr12 rr13 VSS rppd w=4u l=2.3u b=0
-XRR14 rr13 rr14 VSS rppd w=4u l=2.3u b=0
-XRR15 rr14 rr15 VSS rppd w=4u l=2.3u b=0
-XRR16 rr15 rr16 VSS rppd w=4u l=2.3u b=0
-XRR17 rr16 rr17 VSS rppd w=4u l=2.3u b=0
-XRR18 rr17 rr18 VSS rppd w=4u l=2.3u b=0
-XRR19 rr18 rr19 VSS rppd w=4u l=2.3u b=0
-XRR20 rr19 rr20 VSS rppd w=4u l=2.3u b=0
-XRR21 rr20 rr21 VSS rppd w=4u l=2.3u b=0
-XRR22 rr21 rr22 VSS rppd w=4u l=2.3u b=0
-XRR23 rr22 rr23 VSS rppd w=4u l=2.3u b=0
-XRR24 rr23 rr24 VSS rppd w=4u l=2.3u b=0
-XRR25 rr24 rr25 VSS rppd w=4u l=2.3u b=0
-XRR26 rr25 rr26 VSS rppd w=4u l=2.3u b=0
-XRR27 rr26 rr27 VSS rppd w=4u l=2.3u b=0
-XRR28 rr27 rr28 VSS rppd w=4u l=2.3u b=0
-XRR29 rr28 rr29 VSS rppd w=4u l=2.3u b=0
-XRR30 rr29 rr30 VSS rppd w=4u l=2.3u b=0
-XRR31 rr30 rr31 VSS rppd w=4u l=2.3u b=0
-XRR32 rr31 rr32 VSS rppd w=4u l=2.3u b=0
-XRR33 rr32 rr33 VSS rppd w=4u l=2.3u b=0
-XRR34 rr33 rr34 VSS rppd w=4u l=2.3u b=0
-XRR35 rr34 VSS VSS rppd w=4u l=2.3u b=0
+* 35 units of the LO buffer load in series, seven strings of five, so that the CML swing tracks
+* both the sheet and the head resistance of its loads
+XRR1 fb rr1 VSS load_string
+XRR2 rr1 rr2 VSS load_string
+XRR3 rr2 rr3 VSS load_string
+XRR4 rr3 rr4 VSS load_string
+XRR5 rr4 rr5 VSS load_string
+XRR6 rr5 rr6 VSS load_string
+XRR7 rr6 VSS VSS load_string
 
 * LO centre tap, 0.85 VDDA for CML tail headroom at ss_cold
 XRLT VDDA VLOCM VSS rppd w=0.5u l=18u b=2          $ 3 segments over 17
@@ -90,6 +62,15 @@ XCW2 IB1 VSS cparasitic c=20f
 XCW3 IB2 VSS cparasitic c=20f
 XCW4 VLOCM VSS cparasitic c=20f
 .ends bias_core
+
+* five units of the LO buffer load in series
+.subckt load_string A B VSS
+XR1 A n1 VSS rppd w=4u l=2.3u b=0
+XR2 n1 n2 VSS rppd w=4u l=2.3u b=0
+XR3 n2 n3 VSS rppd w=4u l=2.3u b=0
+XR4 n3 n4 VSS rppd w=4u l=2.3u b=0
+XR5 n4 B VSS rppd w=4u l=2.3u b=0
+.ends load_string
 
 * error amplifier that holds fb at vset
 * NMOS pair, because 0.45 VDDA leaves no room for a PMOS tail at ss_cold.
