@@ -10,7 +10,7 @@ LAYOUT_GDS := build/layout/rx_core.gds
 CORE_NETLIST := build/layout/rx_core.merged.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all conv test meas-test doc-test model-test rules-test rules signoff clean layout layout-png mismatch crossings twotone if-sweep \
+.PHONY: all conv test meas-test doc-test model-test rules-test rules signoff clean layout layout-png couplings mismatch crossings twotone if-sweep \
 	datasheet plots flow
 
 all: $(RTL_IMAGE) $(MODEL)
@@ -43,6 +43,10 @@ $(CORE_NETLIST): $(LAYOUT_GDS) layout/merge_fingers.tcl spice/rx_core.spice spic
 	$(SIGNOFF) extract -D netlist= signoff/rx_core.toml rx_core
 	tclsh layout/merge_fingers.tcl build/extracted/rx_core.spice $@
 
+# wiring capacitance of the LO and CML nets, and the LO-to-RF couplings, of the extracted core
+couplings: layout
+	tclsh layout/net_caps.tcl $(CORE_NETLIST) lop lon cmlp cmln -- lop RFP lop RFN lon RFP lon RFN
+
 layout-png: $(LAYOUT_GDS)
 	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/rx_core_layout.png
 
@@ -74,6 +78,7 @@ meas-test:
 	tclsh tests/operating_point.tcl
 	tclsh tests/logic_output.tcl
 	tclsh tests/flow_figures.tcl
+	tclsh tests/net_caps.tcl
 
 doc-test:
 	tclsh tests/datasheet.tcl
@@ -104,6 +109,7 @@ flow:
 
 rules-test:
 	$(PYTHON) tests/rule_margins_test.py
+	$(PYTHON) tests/kit_wide_space_test.py
 
 # LU.b and wide-line spaces of the drawn core
 rules: $(LAYOUT_GDS)

@@ -245,8 +245,9 @@ def measure_wide_space(layers, rules, dbu):
             print(f"{rule}: no {metal_name} wider than {width:g} um")
             continue
 
-        # Shielding is off: with it on (the default, as in the kit's deck) KLayout 0.30
-        # finds no pair at all, because the wide part shares its edges with the metal.
+        # Shielding is off. With it on (the default, as in the kit's deck) KLayout 0.30 pairs
+        # no edge that the wide part shares with its own line, so a narrow line beside a wide
+        # one is still flagged but two wide lines are not (tests/kit_wide_space_test.py).
         window = round(SEARCH_FACTOR * limit / dbu)
         min_run = round(run / dbu) + round(0.001 / dbu)
         pairs = metal.separation_check(wide, window, False, db.Region.Euclidian, None, min_run, None, False)

@@ -1,0 +1,2 @@
+* a capacitor line with no value
+C1 A VSS
