@@ -71,6 +71,7 @@ if-sweep: all layout
 
 meas-test:
 	tclsh tests/meas.tcl
+	tclsh tests/ifbw.tcl
 	tclsh tests/operating_point.tcl
 	tclsh tests/logic_output.tcl
 
