@@ -6,7 +6,9 @@ IF bandwidth of the downconverter, six small tones converted at once
 .include ports.inc
 
 * Tones at LO + 5, 20, 40, 60, 80 and 100 MHz, -40 dBm available each (emf per side). They all
-* sit on the 5 MHz grid, so the last 200 ns of the run is a whole number of periods of each.
+* sit on the 5 MHz grid, so the last 200 ns of the run holds whole periods of each. The run is
+* 300 ns long, because the gate bias is still settling from the LO start. At ss_cold a window
+* from 50 ns read the 5 MHz tone 0.06 dB higher than one from 100 ns, and one from 75 ns 0.013 dB.
 .param f_lo=5.8e9 tone_emf=4.472m
 .param f1=5e6 f2=20e6 f3=40e6 f4=60e6 f5=80e6 f6=100e6 tone_count=6
 
@@ -55,7 +57,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp1) v(rfp2) v(tones) v(if1) v(if2) v(if3) v(if4) v(if5) v(if6) v(flo)
-op
 tran 1n 300n
 let ifd = v(ifp) - v(ifn)
 let prim = v(rfp1) - v(rfp2)

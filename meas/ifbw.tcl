@@ -58,7 +58,8 @@ proc ifbw::common_period {frequencies} {
 
 # Conversion gain at each tone in dB, IF over the same tone at the RF balun primary, as conv
 # defines it. Every tone is read by DFT over one window of whole periods of all of them, so the
-# others and the LO fall on empty bins.
+# others and the LO fall on empty bins. The window is rectangular, because the lowest tone sits
+# one bin above DC, where a Hann window would take in half of the IF offset.
 proc ifbw::gains {table frequencies start stop} {
     set times [signal::column $table time]
     set output [signal::column $table ifd]
