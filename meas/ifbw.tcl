@@ -30,8 +30,10 @@ proc ifbw::tones {table} {
                 error "tone if$index changes over the record"
             }
         }
-        if {$frequency in $frequencies} {
-            error "tone if$index repeats $frequency Hz"
+        foreach other $frequencies {
+            if {$other == $frequency} {
+                error "tone if$index repeats $frequency Hz"
+            }
         }
         lappend frequencies $frequency
     }

@@ -196,6 +196,11 @@ write_record $path $names [record_columns $names [record_rows 250e-9] 6]
 lassign [run_script $directory] status figures
 check "record that leaves no settling fails" {$status != 0 && ![dict exists $figures bw_mhz]}
 
+set recordTones {60e6 5e6 100e6 20e6 80e6 6e7}
+write_record $path $names [record_columns $names $rows 6]
+lassign [run_script $directory] status figures
+check "record with a tone twice fails" {$status != 0 && ![dict exists $figures bw_mhz]}
+
 file delete $path
 lassign [run_script $directory] status figures
 check "missing record fails" {$status != 0 && ![dict exists $figures bw_mhz]}
