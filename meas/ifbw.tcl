@@ -85,8 +85,8 @@ proc ifbw::gains {table frequencies start stop} {
 # Frequency where the gain first falls 3 dB below its value at the lowest tone, interpolated
 # linearly in dB against frequency between the two tones that straddle it. Returns the frequency
 # and whether it was crossed. A response that stays within 3 dB up to the highest tone returns
-# that tone as a lower bound, because the row it serves is a minimum and the bound decides it;
-# a response between the tones is not seen, so nothing higher is claimed.
+# that tone as a lower bound, because the row it serves is a minimum and the bound decides it.
+# Nothing higher is claimed, since the response between the tones is not seen.
 proc ifbw::bandwidth {frequencies gains} {
     if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 2} {
         error "need two or more tones, each with one gain"
