@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan of the downconverter was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through the plan by hand (headroom, range, stability and start-up at the
-worst corner, the sequencer's edges, the CPU time of the longest run) and reported only faults that
-they could show. A second reading of the plan against the specification added two more cases
-(12 and 13). The plan was fixed for every case, and no limit of the specification was eased.
+They worked concrete cases through the plan by calculation from the kit's model files, without
+simulation (headroom, range, stability and start-up at the worst corner, the sequencer's edges, the
+CPU time of the longest run), and reported only faults that they could show. A second reading of the
+plan against the specification added two more cases (12 and 13). The plan was fixed for every case,
+and no limit of the specification was eased.
 
 The first cut's simulation then showed that the switch gates cannot be driven DC-coupled (case 14).
 The gate coupling that replaced it was reviewed in the same way by a reviewer who had no part in it,
@@ -14,6 +15,12 @@ with simulations of the changed core at ss_cold, ss_hot and ff_hot, which gave c
 The first cut as a whole (netlists, benches, measurements and documents) was then read again by a
 reviewer who had no part in it, with its figures measured again in copies of the project. Its ten
 findings are cases 18 to 27, in the reviewer's order.
+
+The design as signed off was read once more in the same way, measured in copies of the project on
+the extracted core, with attention to what the sign-off's stand-ins hide. Its nine findings are
+cases 28 to 36. Cases 28 (the switches never turn off at the hot corners) and 32 (the LO's coupling
+into RF in the drawn array) and the redesign parts of cases 30 and 31 are open items of the next
+design step.
 
 Severity A breaks a binding row, B breaks a stretch row or hides a fault, C costs time.
 

@@ -68,13 +68,14 @@ primary at 0.8·√((1 + kab)/2), and the balun bench reads 0.800 for both balun
 Extracted core merged into multi-finger devices
 -----------------------------------------------
 
-Magic extracts every finger as a device, 889 of them in the core, and the extracted core made the
-supply-current bench six times slower. Our first merge wrote each group of parallel fingers as one
+Magic extracts every finger as a device, 889 of them in the core, which made every bench of the
+extracted core much slower. Our first merge wrote each group of parallel fingers as one
 device with ng fingers. The core bench at ss_hot then read 16.0 dB against 15.1 dB for Magic's own
 netlist, because with pre_layout=0 the kit's model divides the fringe capacitance by ng, so a
 16-finger switch unit showed 38.6 fF of gate capacitance instead of 53.6 fF. The merge now writes
-only fingers that are equal in every respect as one device with m, which reads 15.114 dB against
-Magic's 15.110 dB and keeps the mismatch of each group.
+only fingers that are equal in every respect as one device with m, which keeps the mismatch of each
+group. The core bench at ss_hot on commit 6dd7fc3 read 15.116 dB with it and 15.113 dB with Magic's
+own netlist.
 
 Gate bias late at wake-up
 -------------------------

@@ -1,0 +1,224 @@
+Design notes
+============
+
+These notes explain how the downconverter is built and checked, for a colleague who takes it over.
+The datasheet gives the figures, and the design failures list what went wrong on the way.
+
+Gate drive
+----------
+
+The switch gates are AC-coupled. The first cut drove them straight from the CML outputs, and then
+the gate can never rise above VDDA while the switch source sits at VDDA/3, which left every switch
+off for half the LO cycle at ss_cold (Design failures, section Switch gates DC-coupled to the LO
+buffer). The gate lines are now biased through 4 kΩ from a replica of one switch unit whose
+source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner. In power-down the gate
+bias waits at VDDA, so that it settles quickly at enable. The CML loads are two 160 Ω units a side
+with a 6.5 mA tail at typical, because the output pole of a single unit left too little LO
+fundamental at the gates (Design failures, section Gate swing lost to the CML output pole). The
+LO balun's centre tap (VLOCM) sits at 0.85·VDDA for CML tail headroom.
+
+Every block has an active-high EN and its complement ENB, both made by the control buffers, because
+the power-down switches need both polarities and we would rather not build an inverter into every
+block. The circuits in ``spice/`` are hand-written. The long divider legs of ``spice/bias.spice`` are
+single bent rppd, and the CML swing reference is 35 units of the LO buffer's load in series, written
+as seven instances of a string of five.
+
+Sign convention
+---------------
+
+LO, RF and IF are positive when the P net is above the N net. The conversion bench takes the RF
+phase at RFP − RFN, the LO phase at the switch gates and the IF phase at the outputs, each by a DFT
+over whole periods, and prints θ = φRF − φLO − φIF as ``if_phase_deg``. It holds only the lag of the
+ring and the TIA, and a swapped ring, TIA or IF connection reads near 180°. The LO path's sign comes
+from a DC step through the CML, and each balun model's polarity from a step at its primary (P1 and
+S1 dotted). The chirp bench prints θ against the product of RF and LO at the ring, and the sign of
+fRF − fLO.
+
+Drawn core
+----------
+
+The core ``rx_core`` (ring, CML LO buffer, gate coupling and gate bias) is drawn by
+``layout/rx_core.tcl``, which places the kit's Magic device generators and wires them. Every device
+size is a variable at the top of the script and the placement follows from the sizes. Magic leaves
+the rppd implant block (EXTBlock) out of its GDS, so ``layout/extblock.py`` adds it. The core is
+signed off on its own by ``signoff/rx_core.toml``: DRC, LVS, the extracted netlist, a planted layout
+fault and its conversion gain with the rest of the macro around it (bench ``core``).
+
+The sixteen switch units stand in a 4 × 4 common-centroid array inside a ring of dummy units, whose
+gates, sources and drains are tied to the substrate ring. The array is its own mirror image with LO+
+and LO−, and RFP and RFN, exchanged. Each row's gates reach a TopMetal1 LO trunk on their side
+through a track in the channel above the row, and the trunks join the coupling caps beside the
+array. RF and IF leave at the top on Metal4.
+
+Below the array, one row holds the CML input pair (a single finger row in the order ABBA, with end
+dummies) between its loads, which are interleaved in the same order. The gate bias resistors stand
+at the two ends of that row, under the LO trunks. The tail mirror, the footers and the gate bias
+replica follow in rows of their own, wired through Metal5 channels between the rows and Metal4 spines
+on the left, where LOIP, LOIN, IBLO, EN, ENB, VDDA and VSS leave at the bottom. The hold caps of the
+tail mirror gate and of gbias sit below the right coupling cap.
+
+Every simulation of the macro uses the extracted core. Magic extracts each finger as a device (889
+of them in ``make layout``), which slows every bench, so ``layout/merge_fingers.tcl`` writes fingers
+that are equal in every respect as one device with m. The core bench at ss_hot on commit 6dd7fc3
+read 15.116 dB with the merged netlist and 15.113 dB with Magic's own
+(``signoff sim signoff/rx_core.toml core --corner ss_hot``, the second with
+``-D netlist=build/extracted/rx_core.spice``).
+
+``make couplings`` prints the wiring capacitance of the nets that cost conversion gain, summed over
+every capacitor on the net in the merged netlist, and the couplings from each LO gate line to each RF
+net. On commit e7666f9 it read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Net or pair
+     - Capacitance, fF
+   * - lop
+     - 74.4
+   * - lon
+     - 77.1
+   * - cmlp
+     - 61.1
+   * - cmln
+     - 52.9
+   * - lop to RFP
+     - 7.513
+   * - lop to RFN
+     - 7.128
+   * - lon to RFP
+     - 6.992
+   * - lon to RFN
+     - 7.371
+
+The LO couples differentially into RF through (7.513 − 7.128) − (6.992 − 7.371) = 0.76 fF. The
+array's mirror exchanges LO+ with LO− and RFP with RFN together, so it keeps that path rather than
+cancelling it, and this sets the isolation of the extracted core (about 76 dB in the CI runs, against
+117.3 dB for the schematic core at tt, ``signoff sim signoff/downconv.toml iso --corner tt
+--schematic`` on commit 6dd7fc3). The unequal totals of lop and lon only make LO common mode.
+
+Layout rule margins
+-------------------
+
+Besides the kit's DRC, we measure two groups of the kit's layout rules with our own script,
+``layout/rule_margins.py``. LU.b (section 7.2) asks that every part of an N+ Activ area in PWell lies
+within 20 µm of a pSD substrate tie in PWell. M1.e, M1.f, M2.e to M5.e, M2.f to M5.f (sections 5.16
+and 5.17) and TM2.bR (section 5.25) set the space beside a wide line over a long parallel run. The
+script takes the layer numbers from the kit's KLayout layer properties and the rule values from the
+kit's DRC rule table, derives the wells, ties and wide lines as the kit's deck does, and flattens the
+layout. For example, ``$PYTHON_EXE layout/rule_margins.py build/layout/rx_core.gds`` prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Meaning
+   * - ``lub_distance_um``
+     - largest distance from any point of an N+ area to the nearest tie
+   * - ``lub_margin_um``
+     - the LU.b limit less that distance
+   * - ``lub_nearest_distance_um``
+     - the same, from the nearest point of the worst N+ area, which is all the kit's deck checks
+   * - ``m1_e_space_um``, ``m1_e_limit_um``, ``m1_e_margin_um``
+     - smallest space beside a wide Metal1 line over a run above 1 µm, the limit and the margin (likewise for each rule)
+   * - ``wide_space_margin_um``
+     - smallest margin of all wide-line rules
+   * - ``worst_margin_um``
+     - smallest margin of all
+
+Each worst place is printed in µm on its own line. A rule that finds no wide line, or no neighbour
+within twice its limit, prints a plain line instead of figures. The script exits with 2 when it
+cannot measure (a missing or unreadable file, no single top cell, N+ areas without any tie, a layer
+missing from the layer map), and ``--check`` makes it exit with 1 when a margin is negative.
+
+The LU.b distance is found by growing the ties by a polygon inscribed in a disc, so it reads at most
+0.002 µm above the true distance. The wide-line check runs unshielded. The kit's deck checks these
+rules shielded, and in KLayout 0.30 it then pairs no edge that the wide part shares with its own
+line. It still flags a narrow line too close to a wide one, but it misses two wide lines too close to
+each other. ``tests/kit_wide_space_test.py`` (in ``make rules-test``) draws one case of each kind on
+Metal1, 0.20 µm apart over a 3 µm run, and checks that the kit's ``run_drc.py`` reports M1.e for a
+0.5 µm line beside a 0.2 µm line and nothing for two 0.5 µm lines, while our script reads −0.02 µm
+of margin for both.
+
+Sequencer flow
+--------------
+
+The wake-up sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS at
+``$FLOW_HOME``, platform ihp-sg13g2 with sg13g2_stdcell). ``flow/flow.tcl`` empties ``build/flow``,
+runs the whole flow there from synthesis to the final GDS, and exits with 0 only when the final
+database, GDS, netlist, SDC and report exist. The make output goes to ``build/flow/flow.log``, and
+nothing is written outside ``build/flow``. ``flow/figures.tcl`` then reads the figures from the
+flow's own reports and prints them, or exits with 1 and prints none if a report or a section of it is
+missing or does not parse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - File
+     - Contents
+   * - ``flow/config.mk``
+     - the design configuration
+   * - ``flow/wake_seq.sdc``
+     - the constraints
+   * - ``flow/tracks.tcl``, ``flow/fastroute.tcl``
+     - routing tracks on the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5), routing layers and a global routing adjustment of 0.3
+   * - ``flow/clock_names.tcl``
+     - renames the clock tree's buffers and nets without brackets once the tree is built (Design failures, section Clock tree missing from the final timing of the sequencer)
+   * - ``flow/figures.tcl``
+     - reads the figures
+
+The flow repairs and times two corners, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C), with a hold
+margin of 0.1 ns. The SDC derates cell and net delays by 5% (early 0.95, late 1.05). The clock tree
+has leaf clusters of at most 8 sinks and buffers every 100 µm, because the Liberty fanout limit of 8
+binds the clock too. Fill cells are sg13g2_fill_1 to _8, without decap cells. The core is 60 µm
+square in a 95 µm die, the smallest round size that the stock power grid's TopMetal straps fit.
+
+The SDC puts a 20 ns clock on pins_in[0] (the clk bit of {rst_n, en, clk}) with 0.2 ns of setup and
+0.05 ns of hold uncertainty. The outputs drive the control buffers of the analog blocks, and keep
+4 ns (a fifth of the period) for that wiring. The raw enable and reset are asynchronous to the clock.
+They carry no hold check and a 10 ns bound without clock latency, which keeps their wiring short.
+Only the first synchroniser stage samples the raw enable (it also gates ready straight to the
+outputs), and at reset release every other register already holds its reset value at D, so a
+release close to a clock edge is harmless.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Read from
+   * - ``route_violations``
+     - the last violation count of the detailed route in ``logs/.../5_2_route.log``, after the router's completion line, checked against the violations listed in ``reports/.../5_route_drc.rpt``
+   * - ``setup_slack_ns``
+     - the worst slack of section "finish report_checks -path_delay max" of ``reports/.../6_finish.rpt``, checked against its "report_worst_slack"
+   * - ``hold_slack_ns``
+     - the worst slack of section "finish report_checks -path_delay min" of the same report
+
+The final report times the routed block with its extracted parasitics at both corners at once, so
+each figure is the worse of slow and fast. ``make flow`` runs both scripts, and the sign-off bench
+``flow`` runs them with no corners, because the flow times its own. ``make flow`` on commit e7666f9
+placed 50 cells (960 µm², 28% of the core) and 209 fill cells, read 0 route violations, 5.13 ns of
+setup slack and 0.14 ns of hold slack, and took 61 s.
+
+Sequencer logic bench
+---------------------
+
+The command bench ``logic`` runs ``tests/logic/logic.tcl``, which compiles ``rtl/wake_seq.sv`` with
+Icarus into the run folder together with two testbenches and runs them. ``tests/logic/wake_seq_tb.sv``
+compares the outputs with a reference model just after every rising clock edge, just before the next
+one and just after every change of enable or reset, and prints the mismatches as ``errors``. The
+model counts the clock edges since enable last rose (or reset was released) and expects ready and an
+open clamp from the 34th edge while enable is high, and it takes en_bias from the enable seen two or
+three edges before. The stimulus covers enable pulses from 5 ns to just past ready, drops of enable
+during the count and after ready, reset during the count and after ready, enable edges swept over the
+20 ns clock period, and enable cycles in a row. Every input edge is kept at least 100 fs away from a
+clock edge, because an edge exactly on a clock edge is a race in RTL.
+
+``tests/logic/wake_seq_reset_tb.sv`` asserts reset with enable and clock unknown, first with no clock
+and then with one, releases it with enable low, and prints every output bit that is x or z as
+``unknown_outputs``. The script fails when a compile or a simulation fails, or when a log does not
+end with its testbench's last line. ``tests/logic_output.tcl`` (in ``make meas-test``) checks that
+reading on the logs in ``tests/cases/``. The planted fault ``tests/faults/count_one_short.patch``
+opens the clamp a clock early, and logic_bench must fail on it.
