@@ -59,7 +59,7 @@ crossings: all layout
 	$(SIGNOFF) run bench/crossings.toml -j 4 > build/crossings.log 2>&1; status=$$?; \
 	cat build/crossings.log; cat build/signoff/crossings/spec/table.md; exit $$status
 
-# the transistors' two-tone at LO + 40 and LO + 41 MHz at ss_cold and ss_hot, outside CI
+# the transistors' two-tone at LO + 40 and LO + 41 MHz at every corner and two levels, outside CI
 twotone: all layout
 	$(SIGNOFF) run bench/twotone.toml -j 2 > build/twotone.log 2>&1; status=$$?; \
 	cat build/twotone.log; cat build/signoff/twotone/spec/table.md; exit $$status

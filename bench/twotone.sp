@@ -2,12 +2,14 @@ Two tones at the specification's LO + 40 and LO + 41 MHz converted by the whole 
 * Sign: LO, RF and IF are positive when the P net is above the N net. The macro starts enabled
 * with its clamp open, and the LO and RF start at zero time. The window is the last 1 us, one
 * period of the 1 MHz spacing, read with a rectangular window because the products sit one bin
-* from the tones, so the run waits 400 ns for the gate bias to settle first.
+* from the tones, so the run waits 400 ns for the gate bias to settle first. The deck runs twice,
+* at -20 and at -25 dBm available per tone, so that the products show their 3 dB/dB slope.
 .include ../spice/downconv.spice
 .include ports.inc
 
-* -25 dBm available per tone (emf per side), where the products stand clear of the run's accuracy
-.param f_lo=5.8e9 f_low=5.84e9 f_high=5.841e9 tone_emf=25.15m
+* -20 dBm available per tone (emf per side), the level of the model's intercept; the second run is
+* at -25 dBm, where the products still stand clear of the run's accuracy
+.param f_lo=5.8e9 f_low=5.84e9 f_high=5.841e9 tone_emf=44.72m
 
 VDD vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -48,5 +50,17 @@ let f_low = v(flow)
 let f_high = v(fhigh)
 let f_lo = v(flo)
 wrdata twotone.dat ifd prim emf f_low f_high f_lo
+
+* -25 dBm
+alterparam tone_emf=25.15m
+reset
+tran 1n 1.4u 0.399u
+let ifd = v(ifp) - v(ifn)
+let prim = v(rfp1) - v(rfp2)
+let emf = v(rfemfp) - v(rfemfn)
+let f_low = v(flow)
+let f_high = v(fhigh)
+let f_lo = v(flo)
+wrdata twotone_quiet.dat ifd prim emf f_low f_high f_lo
 .endc
 .end

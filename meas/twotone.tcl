@@ -45,3 +45,20 @@ proc twotone::figures {times output lowIf highIf inputDbm start stop {window rec
         iip3_low_dbm $lowIntercept iip3_high_dbm $highIntercept \
         iip3_dbm [expr {min($lowIntercept, $highIntercept)}]]
 }
+
+# Slope of the third-order products against the input in dB/dB, from the figures of two runs at
+# different input levels; the products of both sides are averaged in dB
+proc twotone::slope {firstInputDbm firstFigures secondInputDbm secondFigures} {
+    if {!(abs($firstInputDbm - $secondInputDbm) >= 1.0)} {
+        error "input levels $firstInputDbm and $secondInputDbm dBm are less than 1 dB apart"
+    }
+    foreach figures [list $firstFigures $secondFigures] {
+        set low [dict get $figures product_low]
+        set high [dict get $figures product_high]
+        if {!($low > 0 && $high > 0)} {
+            error "products must be positive: $low $high"
+        }
+        lappend levels [expr {10.0 * log10($low * $high)}]
+    }
+    return [expr {([lindex $levels 0] - [lindex $levels 1]) / ($firstInputDbm - $secondInputDbm)}]
+}
