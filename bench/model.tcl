@@ -74,57 +74,133 @@ proc record {name {first time}} {
     return [signal::read_table [file join $directory $name] $first]
 }
 
-# Conversion of the 40 MHz tone and the products of a two-tone record, over the last period of its
-# frequency grid (the greatest common divisor of the tones and the LO)
-proc conversion {table window grid} {
+# Conversion of the lower tone and the products of a two-tone record over its last window seconds
+proc conversion {table window {shape hann}} {
     set times [signal::column $table time]
     set lo [lindex [signal::column $table f_lo] 0]
     set low [lindex [signal::column $table f_low] 0]
     set high [lindex [signal::column $table f_high] 0]
     set stop [lindex $times end]
-    set start [expr {$stop - 1.0 / $grid}]
-    set measure [expr {$window eq "hann" ? "signal::tone_hann" : "signal::tone"}]
+    set start [expr {$stop - $window}]
+    set measure [expr {$shape eq "hann" ? "signal::tone_hann" : "signal::tone"}]
     set emf [lindex [$measure $times [signal::column $table emf] $low $start $stop] 0]
     set primary [lindex [$measure $times [signal::column $table prim] $low $start $stop] 0]
     lassign [$measure $times [signal::column $table ifd] [expr {$low - $lo}] $start $stop] output outputPhase
     set ringPhase [lindex [$measure $times [signal::column $table rfd] $low $start $stop] 1]
     set loPhase [lindex [$measure $times [signal::column $table lod] $lo $start $stop] 1]
     set result [twotone::figures $times [signal::column $table ifd] [expr {$low - $lo}] [expr {$high - $lo}] \
-        [twotone::available_dbm $emf] $start $stop $window]
+        [twotone::available_dbm $emf] $start $stop $shape]
     dict set result input_dbm [twotone::available_dbm $emf]
     dict set result gain_db [signal::db20 [expr {$output / $primary}]]
     dict set result if_phase_deg [signal::wrap180 [expr {$ringPhase - $loPhase - $outputPhase}]]
     return $result
 }
 
-# the larger product, relative to its tone
-proc worst_product {figures} {
-    return [expr {max([dict get $figures product_low] / [dict get $figures tone_low], \
-        [dict get $figures product_high] / [dict get $figures tone_high])}]
+# the geometric mean of the two products, relative to their tones
+proc product_level {figures} {
+    return [expr {sqrt([dict get $figures product_low] * [dict get $figures product_high] \
+        / ([dict get $figures tone_low] * [dict get $figures tone_high]))}]
+}
+
+proc elapsed {part} {
+    global clockStart
+    set now [clock milliseconds]
+    figure seconds_$part [expr {($now - $clockStart) / 1000.0}]
+    set clockStart $now
 }
 
 set pi [expr {acos(-1)}]
 set vdd [supply vdd]
+set channel [expr {$vdd / 3.0}]
+set loHz 5.8e9
+set clockStart [clock milliseconds]
 
-# switch conductance (mean, fundamental and third harmonic) and the RF pins' capacitance, from the
-# ring driven by the CML
+# The switches' mean conductance and the RF pins' capacitance from the ring driven by the CML, and
+# one switch unit's conductance against its gate with the channel at the TIA input level
 deck ring.sp ring
 simulate ring
-lassign [fit::ring_conductance [record ring.dat] 15e-9 40e-9] gMean gFundamental cRf gThird
-set loAmplitude 1.0
-lassign [fit::switch_shape $gMean $gFundamental $gThird $loAmplitude] gMax halfOn loSoft
+set ring [record ring.dat]
+set times [signal::column $ring time]
+set stop [lindex $times end]
+set start [expr {$stop - 5e-9}]
+lassign [fit::ring_conductance $ring $start $stop] gMean gFundamental cRf
 if {!($cRf >= 0)} {
     error "the RF pins read a negative capacitance, [format %.3g $cRf] F"
 }
+set ringGate [signal::column $ring lop]
+set ringTimes $times
+set ringStart $start
+set ringStop $stop
+set unit [record unit.dat v-sweep]
+elapsed ring
+
+# The transistors: two tones through the whole macro, the comparison for the model below. Its
+# window also gives the gate levels that the CML holds once the gate bias has settled, which the
+# short ring run above does not wait for.
+deck twotone.sp twotone
+simulate twotone
+set twotone [record twotone.dat]
+set comparisonWindow 100e-9
+set transistor [conversion $twotone $comparisonWindow]
+set times [signal::column $twotone time]
+set stop [lindex $times end]
+set start [expr {$stop - $comparisonWindow}]
+foreach side {lop lon} {
+    lassign [fit::gate_levels $times [signal::column $twotone $side] $loHz $start $stop] trough($side) peak($side) mean($side) fundamental($side)
+}
+set gateTrough [expr {min($trough(lop), $trough(lon))}]
+set gatePeak [expr {max($peak(lop), $peak(lon))}]
+set gateMean [expr {0.5 * ($mean(lop) + $mean(lon))}]
+set gateFundamental [expr {0.5 * ($fundamental(lop) + $fundamental(lon))}]
+elapsed transistor_twotone
+
+# the tanh through the unit's conductance between the gate's trough and peak, four units a switch
+set voltages {}
+set conductances {}
+foreach gate [signal::column $unit v-sweep] g [signal::column $unit conductance] {
+    if {$gate >= $gateTrough && $gate <= $gatePeak} {
+        lappend voltages [expr {$gate - $channel}]
+        lappend conductances [expr {4.0 * $g}]
+    }
+}
+lassign [fit::tanh_conductance $voltages $conductances] gMax vHalf vSoft
+set worst 0.0
+foreach v $voltages g $conductances {
+    set worst [expr {max($worst, abs($g - 0.5 * $gMax * (1.0 + tanh(($v - $vHalf) / $vSoft))))}]
+}
+set fitError [expr {$worst / [tcl::mathfunc::max {*}$conductances]}]
+
+# the body effect, from the same switch with its channel 50 mV higher
+set sweep [signal::column $unit v-sweep]
+set lowerChannel {}
+set higherChannel {}
+foreach g [signal::column $unit conductance] shifted [signal::column $unit conductance_high] {
+    lappend lowerChannel [expr {4.0 * $g}]
+    lappend higherChannel [expr {4.0 * $shifted}]
+}
+set body [fit::body $sweep $lowerChannel $higherChannel 0.05 $gateTrough $gatePeak]
+
+# The tanh conductance through the real gate waveform and through a sine of its mean and
+# fundamental. Their agreement shows that the sine serves as the model's LO. The ring run's own
+# gate waveform through the tanh checks the fit against the conductance that the ring measured.
+lassign [fit::waveform_conductance $times [signal::column $twotone lop] $loHz $start $stop $gMax $vHalf $vSoft $channel] waveMean waveFundamental
+lassign [fit::sine_conductance $gMax $vHalf $vSoft $channel $gateMean $gateFundamental] sineMean sineFundamental
+lassign [fit::waveform_conductance $ringTimes $ringGate $loHz $ringStart $ringStop $gMax $vHalf $vSoft $channel] ringTanhMean ringTanhFundamental
+set loMean $gateMean
+set loAmplitude $gateFundamental
 
 # OTA gain with its loop opened and the ring across its inputs, feedback and input networks, at the
-# IF and where the gain crosses one
-deck tia.sp tia [dict create r_ring [expr {1.0 / $gMean}]]
+# IF and where the gain crosses one; and the TIA's own two-tone, its tones as large at the output
+# as the macro's
+set ifHz 40e6
+set omega [expr {2.0 * $pi * $ifHz}]
+set ringResistance [expr {1.0 / $gMean}]
+set toneCurrent [expr {[dict get $transistor tone_low] / (2.0 * 470.0)}]
+set tiaTones [dict create r_ring $ringResistance tone_current $toneCurrent f_low 40e6 f_high 41e6 settle 100n window 1u]
+deck tia.sp tia $tiaTones
 simulate tia
 set ota [record tia_ota.dat frequency]
 set input [record tia_input.dat frequency]
-set ifHz 40e6
-set omega [expr {2.0 * $pi * $ifHz}]
 lassign [fit::ac_at $ota real(gain) imag(gain) 1e3] re im
 set a0 [expr {hypot($re, $im)}]
 lassign [fit::ac_at $ota real(gain) imag(gain) $ifHz] re im
@@ -140,96 +216,138 @@ set rFeedback [expr {1.0 / $feedbackRe}]
 set cFeedback [expr {$feedbackIm / $omega}]
 set cInput [expr {($inputIm - $feedbackIm / 2.0) / $omega}]
 
-# the transistors: two tones through the whole macro
-deck twotone.sp twotone
-simulate twotone
-set twotone [record twotone.dat]
-set transistor [conversion $twotone hann 5e6]
+proc tia_products {path} {
+    set table [record $path]
+    set times [signal::column $table time]
+    set stop [lindex $times end]
+    set start [expr {$stop - 1e-6}]
+    set figures [twotone::figures $times [signal::column $table ifd] [lindex [signal::column $table f_low] 0] \
+        [lindex [signal::column $table f_high] 0] 0.0 $start $stop]
+    return $figures
+}
+set tiaTransistor [tia_products tia_twotone.dat]
+elapsed tia
 
-proc card {c3} {
-    global directory gMax halfOn loSoft cRf a0 fUnity fSecond rFeedback cFeedback cInput vdd
-    set channel [open [file join $directory mixer_card.spice] w]
-    puts $channel [format ".model ringmix_corner ringmix g_max=%.6g lo_half_on=%.6g lo_soft=%.6g c_rf=%.6g a0=%.6g f_unity=%.6g f_second=%.6g c3=%.6g r_feedback=%.6g c_feedback=%.6g c_input=%.6g v_ocm=%.6g" \
-        $gMax $halfOn $loSoft $cRf $a0 $fUnity $fSecond $c3 $rFeedback $cFeedback $cInput [expr {$vdd / 3.0}]]
+proc card {name model parameters} {
+    global directory
+    set channel [open [file join $directory $name] w]
+    set line ".model $model ringmix"
+    dict for {key value} $parameters {
+        append line [format " %s=%.6g" $key $value]
+    }
+    puts $channel $line
     close $channel
 }
+set tia [dict create a0 $a0 f_unity $fUnity f_second $fSecond r_feedback $rFeedback c_feedback $cFeedback \
+    c_input $cInput v_ocm $channel]
 
-# The model at the transistors' tones. Its products grow as c3 once they stand clear of its own
-# floor, about 76 dB below the tones, so the search starts well above the floor and corrects c3
-# by the ratio of the products until they agree within 0.2 dB.
-set same [dict create lo_amplitude $loAmplitude settle 100n window 200n]
+# The OTA's third-order term: the model's TIA under the same two tones, its switches held, with c3
+# corrected until its products agree with the transistor TIA's within 0.2 dB
+set tiaPass 0
+proc tia_model {c3} {
+    global tia tiaPass tiaTones channel directory
+    incr tiaPass
+    card tia_card.spice ringmix_tia [dict merge $tia [dict create g_max 1e3 v_half 0 v_soft 0.01 c_rf 0 c3 $c3]]
+    deck tia_model.sp tia_model$tiaPass [dict merge $tiaTones [dict create v_ocm $channel]] 0
+    simulate tia_model$tiaPass
+    file rename -force [file join $directory tia_model.dat] [file join $directory tia_model$tiaPass.dat]
+    return [product_level [tia_products tia_model$tiaPass.dat]]
+}
+lassign [fit::proportional_search tia_model [product_level $tiaTransistor] 100.0] c3 c3Passes
+elapsed c3
+
+set mixer [dict merge $tia [dict create g_max $gMax v_half $vHalf v_soft $vSoft body $body c_rf $cRf c3 $c3]]
+card mixer_card.spice ringmix_corner $mixer
+
+# the model at the transistors' tones
+set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 20n window 100n step 10p grid 10p]
 foreach key {f_low f_high tone_emf} {
     dict set same $key [lindex [signal::column $twotone $key] 0]
 }
-set c3 100.0
-set converged 0
-foreach pass {1 2 3 4 5} {
-    card $c3
-    deck mixer.sp mixer_fit$pass $same 0
-    simulate mixer_fit$pass
-    file rename -force [file join $directory mixer.dat] [file join $directory mixer_fit$pass.dat]
-    set fitted [conversion [record mixer_fit$pass.dat] hann 5e6]
-    set ratio [expr {[worst_product $transistor] / [worst_product $fitted]}]
-    if {abs([signal::db20 $ratio]) < 0.2} {
-        set converged 1
-        break
-    }
-    set c3 [expr {$c3 * $ratio}]
-}
-if {!$converged} {
-    error "the third-order term did not converge in five passes, last ratio [format %.3f $ratio]"
-}
+deck mixer.sp mixer_same $same 0
+simulate mixer_same
+file rename -force [file join $directory mixer.dat] [file join $directory mixer_same.dat]
+set compared [conversion [record mixer_same.dat] $comparisonWindow]
+elapsed model_twotone
 
 # The specification's tones, LO + 40 and LO + 41 MHz. The intercept is read at -20 dBm available
 # per tone, where the products stand clear of the model's floor, and the run at -25 dBm shows that
-# they still grow 3 dB for each dB of input.
+# they still grow 3 dB for each dB of input. Only the IF is read, so the record's grid is coarse.
+proc intercept {table} {
+    set times [signal::column $table time]
+    set lo [lindex [signal::column $table f_lo] 0]
+    set stop [lindex $times end]
+    set start [expr {$stop - 1e-6}]
+    set input [twotone::available_dbm [expr {2.0 * [lindex [signal::column $table tone_emf] 0]}]]
+    set result [twotone::figures $times [signal::column $table ifd] [expr {[lindex [signal::column $table f_low] 0] - $lo}] \
+        [expr {[lindex [signal::column $table f_high] 0] - $lo}] $input $start $stop]
+    dict set result input_dbm $input
+    return $result
+}
 foreach {name emfPerSide} {mixer_iip3 44.72m mixer_slope 25.15m} {
-    deck mixer.sp $name [dict create f_low 5.84e9 f_high 5.841e9 tone_emf $emfPerSide lo_amplitude $loAmplitude settle 200n window 1u] 0
+    deck mixer.sp $name [dict create f_low 5.84e9 f_high 5.841e9 tone_emf $emfPerSide gate_mean $loMean \
+        gate_amplitude $loAmplitude settle 50n window 1u step 10p grid 200p] 0
     simulate $name
     file rename -force [file join $directory mixer.dat] [file join $directory $name.dat]
-    set result($name) [conversion [record $name.dat] rectangular 1e6]
+    set result($name) [intercept [record $name.dat]]
 }
 set model $result(mixer_iip3)
-set slope [expr {([signal::db20 [worst_product $model]] - [signal::db20 [worst_product $result(mixer_slope)]]) \
-    / ([dict get $model input_dbm] - [dict get $result(mixer_slope) input_dbm]) + 1.0}]
+set slope [twotone::slope [dict get $model input_dbm] $model [dict get $result(mixer_slope) input_dbm] $result(mixer_slope)]
+elapsed model_iip3
 
 # the model's IF spectrum around the tones, 1 MHz bins, for the datasheet
 set table [record mixer_iip3.dat]
 set times [signal::column $table time]
 set stop [lindex $times end]
-set channel [open [file join $directory model_spectrum.dat] w]
-puts $channel "# IF spectrum of the Verilog-A model, tones at LO + 40 and LO + 41 MHz, -20 dBm available each"
-puts $channel "# frequency_mhz level_dbv"
+set spectrum [open [file join $directory model_spectrum.dat] w]
+puts $spectrum "# IF spectrum of the Verilog-A model, tones at LO + 40 and LO + 41 MHz, -20 dBm available each"
+puts $spectrum "# frequency_mhz level_dbv"
 for {set megahertz 30} {$megahertz <= 51} {incr megahertz} {
     set amplitude [lindex [signal::tone $times [signal::column $table ifd] [expr {$megahertz * 1e6}] [expr {$stop - 1e-6}] $stop] 0]
-    puts $channel [format "%d %.2f" $megahertz [signal::db20 $amplitude]]
+    puts $spectrum [format "%d %.2f" $megahertz [signal::db20 $amplitude]]
 }
-close $channel
+close $spectrum
 
 puts "# every figure below is the Verilog-A model's unless its name says transistor"
 figure iip3_dbm [dict get $model iip3_dbm]
 figure iip3_low_dbm [dict get $model iip3_low_dbm]
 figure iip3_high_dbm [dict get $model iip3_high_dbm]
-figure gain_db [dict get $fitted gain_db]
-figure gain_transistor_db [dict get $transistor gain_db]
-figure gain_error_db [expr {abs([dict get $fitted gain_db] - [dict get $transistor gain_db])}]
-figure if_phase_deg [dict get $fitted if_phase_deg]
-figure if_phase_transistor_deg [dict get $transistor if_phase_deg]
-figure phase_error_deg [expr {abs([signal::wrap180 [expr {[dict get $fitted if_phase_deg] - [dict get $transistor if_phase_deg]}]])}]
-figure iip3_transistor_dbm [dict get $transistor iip3_dbm]
-figure iip3_fitted_dbm [dict get $fitted iip3_dbm]
 figure iip3_input_dbm [dict get $model input_dbm]
 figure im3_slope $slope
+figure gain_db [dict get $compared gain_db]
+figure gain_transistor_db [dict get $transistor gain_db]
+figure gain_error_db [expr {abs([dict get $compared gain_db] - [dict get $transistor gain_db])}]
+figure if_phase_deg [dict get $compared if_phase_deg]
+figure if_phase_transistor_deg [dict get $transistor if_phase_deg]
+figure phase_error_deg [expr {abs([signal::wrap180 [expr {[dict get $compared if_phase_deg] - [dict get $transistor if_phase_deg]}]])}]
+figure iip3_compared_dbm [dict get $compared iip3_dbm]
+figure iip3_transistor_dbm [dict get $transistor iip3_dbm]
+figure iip3_error_db [expr {abs([dict get $compared iip3_dbm] - [dict get $transistor iip3_dbm])}]
 figure twotone_input_dbm [dict get $transistor input_dbm]
-figure g_mean_ms [expr {1e3 * $gMean}]
-figure g_fundamental_ms [expr {1e3 * $gFundamental}]
-figure g_third_ms [expr {1e3 * $gThird}]
-figure lo_soft_v $loSoft
+figure gate_trough_v $gateTrough
+figure gate_peak_v $gatePeak
+figure gate_mean_v $gateMean
+figure gate_fundamental_v $gateFundamental
+figure g_max_ms [expr {1e3 * $gMax}]
+figure v_half_v $vHalf
+figure v_soft_v $vSoft
+figure tanh_fit_error_pct [expr {100.0 * $fitError}]
+figure body $body
+figure g_mean_ring_ms [expr {1e3 * $gMean}]
+figure g_fundamental_ring_ms [expr {1e3 * $gFundamental}]
+figure g_mean_waveform_ms [expr {1e3 * $waveMean}]
+figure g_fundamental_waveform_ms [expr {1e3 * $waveFundamental}]
+figure g_mean_sine_ms [expr {1e3 * $sineMean}]
+figure g_mean_ring_tanh_ms [expr {1e3 * $ringTanhMean}]
+figure g_fundamental_ring_tanh_ms [expr {1e3 * $ringTanhFundamental}]
+figure g_fundamental_sine_ms [expr {1e3 * $sineFundamental}]
 figure c_rf_pf [expr {1e12 * $cRf}]
 figure a0 $a0
 figure f_unity_ghz [expr {$fUnity / 1e9}]
 figure f_second_ghz [expr {$fSecond / 1e9}]
-figure c3_per_v2 $c3
 figure r_feedback_ohm $rFeedback
 figure c_feedback_pf [expr {1e12 * $cFeedback}]
 figure c_input_pf [expr {1e12 * $cInput}]
+figure c3_per_v2 $c3
+figure c3_passes $c3Passes
+figure tia_products_transistor_dbc [signal::db20 [product_level $tiaTransistor]]

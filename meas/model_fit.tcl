@@ -3,7 +3,7 @@
 namespace eval fit {}
 
 # Mean, fundamental and third harmonic (signed, in phase with sin 3x), per unit g_max, of
-# g = g_max/2 (1 + tanh((a sin - halfOn) / soft)) over one cycle of an LO of amplitude a
+# g = g_max/2 (1 + tanh((a sin - halfOn) / soft)) over one cycle of a gate swing of amplitude a
 proc fit::tanh_switch {amplitude halfOn soft} {
     set points 1000
     set pi [expr {acos(-1)}]
@@ -20,70 +20,135 @@ proc fit::tanh_switch {amplitude halfOn soft} {
     return [list [expr {$mean / $points}] [expr {2.0 * $fundamental / $points}] [expr {2.0 * $third / $points}]]
 }
 
-# g_max and the half-on LO voltage that give a switch the measured mean and fundamental. The ratio
-# of fundamental to mean rises from 0 (always on) towards 2 (a short pulse) as halfOn rises.
-proc fit::switch {mean fundamental amplitude soft} {
-    if {!($mean > 0 && $fundamental > 0 && $amplitude > 0 && $soft > 0)} {
-        error "switch fit needs positive mean, fundamental, amplitude and width: $mean $fundamental $amplitude $soft"
+# Sum of squared errors of g_max/2 (1 + tanh((v - half) / soft)) against the samples, with the
+# g_max that minimises it for this half and soft, which is linear
+proc fit::tanh_error {voltages conductances half soft} {
+    set shapeShape 0.0
+    set shapeSample 0.0
+    foreach v $voltages g $conductances {
+        set shape [expr {0.5 * (1.0 + tanh(($v - $half) / $soft))}]
+        set shapeShape [expr {$shapeShape + $shape * $shape}]
+        set shapeSample [expr {$shapeSample + $shape * $g}]
     }
-    set ratio [expr {$fundamental / $mean}]
-    set low [expr {-$amplitude - 5.0 * $soft}]
-    set high [expr {$amplitude + 5.0 * $soft}]
-    lassign [tanh_switch $amplitude $high $soft] m f
-    if {$ratio >= $f / $m} {
-        error "fundamental over mean of [format %.3f $ratio] is out of the tanh switch's reach"
+    set gMax [expr {$shapeShape > 0 ? $shapeSample / $shapeShape : 0.0}]
+    set error 0.0
+    foreach v $voltages g $conductances {
+        set residual [expr {$g - 0.5 * $gMax * (1.0 + tanh(($v - $half) / $soft))}]
+        set error [expr {$error + $residual * $residual}]
     }
+    return [list $error $gMax]
+}
+
+# Half-on voltage that minimises the error at one width, by golden sections between low and high,
+# and the error there
+proc fit::best_half {voltages conductances soft low high} {
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set step 0} {$step < 50} {incr step} {
+        set c [expr {$high - $ratio * ($high - $low)}]
+        set d [expr {$low + $ratio * ($high - $low)}]
+        if {[lindex [tanh_error $voltages $conductances $c $soft] 0] < [lindex [tanh_error $voltages $conductances $d $soft] 0]} {
+            set high $d
+        } else {
+            set low $c
+        }
+    }
+    set half [expr {0.5 * ($low + $high)}]
+    return [list $half [lindex [tanh_error $voltages $conductances $half $soft] 0]]
+}
+
+# Least-squares fit of g = g_max/2 (1 + tanh((v - v_half) / v_soft)) to sampled conductances
+# against gate-to-channel voltage. Golden sections search the width, each point of it with the best
+# half-on voltage, inside bounds that the samples' span sets. Returns g_max, v_half and v_soft.
+proc fit::tanh_conductance {voltages conductances} {
+    if {[llength $voltages] != [llength $conductances] || [llength $voltages] < 5} {
+        error "tanh fit needs five or more pairs of voltage and conductance"
+    }
+    foreach v $voltages g $conductances {
+        if {![string is double -strict $v] || ![string is double -strict $g]} {
+            error "tanh fit: not a number in $v $g"
+        }
+    }
+    set low [tcl::mathfunc::min {*}$voltages]
+    set high [tcl::mathfunc::max {*}$voltages]
+    set span [expr {$high - $low}]
+    if {!($span > 0 && [tcl::mathfunc::max {*}$conductances] > 0)} {
+        error "tanh fit needs a span of voltage and a positive conductance"
+    }
+    set halfLow [expr {$low - 2.0 * $span}]
+    set halfHigh [expr {$high + $span}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set softLow [expr {0.01 * $span}]
+    set softHigh [expr {2.0 * $span}]
     for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
-        lassign [tanh_switch $amplitude $middle $soft] m f
-        if {$f / $m < $ratio} {
-            set low $middle
+        set c [expr {$softHigh - $ratio * ($softHigh - $softLow)}]
+        set d [expr {$softLow + $ratio * ($softHigh - $softLow)}]
+        set errorC [lindex [best_half $voltages $conductances $c $halfLow $halfHigh] 1]
+        set errorD [lindex [best_half $voltages $conductances $d $halfLow $halfHigh] 1]
+        if {$errorC < $errorD} {
+            set softHigh $d
         } else {
-            set high $middle
+            set softLow $c
         }
     }
-    lassign [tanh_switch $amplitude $middle $soft] m f
-    return [list [expr {$mean / $m}] $middle]
+    set soft [expr {0.5 * ($softLow + $softHigh)}]
+    set half [lindex [best_half $voltages $conductances $soft $halfLow $halfHigh] 0]
+    set gMax [lindex [tanh_error $voltages $conductances $half $soft] 1]
+    if {!($gMax > 0)} {
+        error "tanh fit found no positive g_max"
+    }
+    return [list $gMax $half $soft]
 }
 
-# g_max, half-on voltage and tanh width that give a switch the measured mean, fundamental and size
-# of third harmonic. A wider tanh rounds the conductance towards a sine, and the third harmonic
-# over the fundamental falls from a square wave's 1/3 until it changes sign near a width of 0.85 a,
-# so the width is searched below 0.75 a.
-proc fit::switch_shape {mean fundamental third amplitude} {
-    if {!($third > 0)} {
-        error "switch shape fit needs a positive third harmonic: $third"
+# Threshold rise per volt of channel (the body effect beyond the gate-to-channel voltage), from a
+# switch's conductance swept against its gate with its channel at one level and again shift volts
+# higher. For each gate between low and high, the gate that gives the first sweep the shifted
+# conductance is interpolated; the two gates differ by (1 + body) shift. Returns the mean body.
+proc fit::body {gates conductances shiftedConductances shift low high} {
+    if {!($shift > 0 && $high > $low)} {
+        error "body fit needs a positive shift and a gate range: $shift, $low to $high"
     }
-    set target [expr {$third / $fundamental}]
-    set narrow [expr {0.05 * $amplitude}]
-    set wide [expr {0.75 * $amplitude}]
-    foreach soft [list $narrow $wide] {
-        lassign [switch $mean $fundamental $amplitude $soft] gMax halfOn
-        lassign [tanh_switch $amplitude $halfOn $soft] m f t
-        lappend ratios [expr {abs($t / $f)}]
+    if {[llength $gates] != [llength $conductances] || [llength $gates] != [llength $shiftedConductances]} {
+        error "body fit: sweeps of unequal length"
     }
-    if {!($target <= [lindex $ratios 0] && $target >= [lindex $ratios 1])} {
-        error "third over fundamental of [format %.3f $target] is out of the tanh switch's reach"
-    }
-    for {set step 0} {$step < 30} {incr step} {
-        set soft [expr {0.5 * ($narrow + $wide)}]
-        lassign [switch $mean $fundamental $amplitude $soft] gMax halfOn
-        lassign [tanh_switch $amplitude $halfOn $soft] m f t
-        if {abs($t / $f) > $target} {
-            set narrow $soft
-        } else {
-            set wide $soft
+    set sum 0.0
+    set count 0
+    foreach gate $gates shifted $shiftedConductances {
+        if {$gate < $low || $gate > $high} {
+            continue
         }
+        set previousGate {}
+        set previous {}
+        set matched {}
+        foreach other $gates g $conductances {
+            if {$previous ne "" && $previous < $shifted && $g >= $shifted} {
+                set matched [expr {$previousGate + ($shifted - $previous) / ($g - $previous) * ($other - $previousGate)}]
+                break
+            }
+            set previousGate $other
+            set previous $g
+        }
+        if {$matched eq ""} {
+            error "body fit: no gate gives [format %.3g $shifted] S at the lower channel"
+        }
+        set sum [expr {$sum + ($gate - $matched) / $shift - 1.0}]
+        incr count
     }
-    return [list $gMax $halfOn $soft]
+    if {$count < 3} {
+        error "body fit: fewer than three sweep points between $low and $high V"
+    }
+    set body [expr {$sum / $count}]
+    if {$body < 0} {
+        error "the conductance falls less than the gate-to-channel voltage alone gives: body [format %.3f $body]"
+    }
+    return $body
 }
 
-# Mean, fundamental and third harmonic of one switch's conductance, and the capacitance of each RF
-# pin, from a ring run with a small RF tone at f_rf on ideal sources and the IF pins held. The
-# record holds rfd (the RF voltage across the pins), rf_current (half the difference of the
-# currents into RFP and RFN), if_current (out at IFP less IFN), f_rf and f_lo. The RF admittance is
-# the mean conductance plus half of one pin's capacitance, and the IF current at f_rf - f_lo and at
-# 3 f_lo - f_rf is the fundamental and the third harmonic times the RF amplitude.
+# Mean and fundamental of one switch's conductance, and the capacitance of each RF pin, from a
+# ring run with a small RF tone at f_rf on ideal sources and the IF pins held. The record holds rfd
+# (the RF voltage across the pins), rf_current (half the difference of the currents into RFP and
+# RFN), if_current (out at IFP less IFN), f_rf and f_lo. The RF admittance is the mean conductance
+# plus half of one pin's capacitance, and the IF current at f_rf - f_lo is the fundamental times
+# the RF amplitude.
 proc fit::ring_conductance {table start stop} {
     set pi [expr {acos(-1)}]
     set times [signal::column $table time]
@@ -95,14 +160,103 @@ proc fit::ring_conductance {table start stop} {
     lassign [signal::tone $times [signal::column $table rfd] $rf $start $stop] voltage voltagePhase
     lassign [signal::tone $times [signal::column $table rf_current] $rf $start $stop] current currentPhase
     set output [lindex [signal::tone $times [signal::column $table if_current] [expr {$rf - $lo}] $start $stop] 0]
-    set third [lindex [signal::tone $times [signal::column $table if_current] [expr {3.0 * $lo - $rf}] $start $stop] 0]
     if {!($voltage > 0)} {
         error "no RF tone at the ring"
     }
     set angle [expr {($currentPhase - $voltagePhase) * $pi / 180.0}]
     set mean [expr {$current / $voltage * cos($angle)}]
     set capacitance [expr {2.0 * $current / $voltage * sin($angle) / (2.0 * $pi * $rf)}]
-    return [list $mean [expr {$output / $voltage}] $capacitance [expr {$third / $voltage}]]
+    return [list $mean [expr {$output / $voltage}] $capacitance]
+}
+
+# Trough, peak, mean and fundamental amplitude at the LO of a gate waveform over a window
+proc fit::gate_levels {times gate lo start stop} {
+    lassign [signal::window $times $gate $start $stop] ts vs
+    set mean [signal::mean $times $gate $start $stop]
+    set fundamental [lindex [signal::tone $times $gate $lo $start $stop] 0]
+    return [list [tcl::mathfunc::min {*}$vs] [tcl::mathfunc::max {*}$vs] $mean $fundamental]
+}
+
+# Mean and fundamental at the LO of the tanh conductance that a gate waveform gives, the channel
+# held at one voltage
+proc fit::waveform_conductance {times gate lo start stop gMax half soft channel} {
+    set conductances {}
+    foreach v $gate {
+        lappend conductances [expr {0.5 * $gMax * (1.0 + tanh(($v - $channel - $half) / $soft))}]
+    }
+    set mean [signal::mean $times $conductances $start $stop]
+    set fundamental [lindex [signal::tone $times $conductances $lo $start $stop] 0]
+    return [list $mean $fundamental]
+}
+
+# Mean and fundamental of the tanh conductance for a sine gate of a mean and an amplitude
+proc fit::sine_conductance {gMax half soft channel gateMean gateAmplitude} {
+    lassign [tanh_switch $gateAmplitude [expr {$half + $channel - $gateMean}] $soft] mean fundamental
+    return [list [expr {$gMax * $mean}] [expr {$gMax * $fundamental}]]
+}
+
+# Mean and amplitude of a sine gate that gives the tanh conductance a target mean and
+# fundamental. For each amplitude, bisection finds the gate mean that meets the conductance mean,
+# which rises with it; around that, bisection finds the amplitude that meets the fundamental,
+# which rises with the amplitude at a held conductance mean.
+proc fit::sine_for_conductance {gMax half soft channel targetMean targetFundamental low high} {
+    if {!($targetMean > 0 && $targetMean < $gMax && $targetFundamental > 0 && $high > $low && $low > 0)} {
+        error "no sine gate for conductance mean $targetMean and fundamental $targetFundamental of g_max $gMax"
+    }
+    foreach amplitude [list $low $high] {
+        lappend reach [lindex [sine_at_mean $gMax $half $soft $channel $targetMean $amplitude] 1]
+    }
+    if {!($targetFundamental >= [lindex $reach 0] && $targetFundamental <= [lindex $reach 1])} {
+        error "fundamental $targetFundamental S is outside [lindex $reach 0] to [lindex $reach 1] S for amplitudes $low to $high V"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set amplitude [expr {0.5 * ($low + $high)}]
+        lassign [sine_at_mean $gMax $half $soft $channel $targetMean $amplitude] gateMean fundamental
+        if {$fundamental < $targetFundamental} {
+            set low $amplitude
+        } else {
+            set high $amplitude
+        }
+    }
+    return [list $gateMean $amplitude]
+}
+
+# gate mean for a conductance mean at one amplitude, and the fundamental there
+proc fit::sine_at_mean {gMax half soft channel targetMean amplitude} {
+    set low [expr {$channel + $half - $amplitude - 10.0 * $soft}]
+    set high [expr {$channel + $half + $amplitude + 10.0 * $soft}]
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[lindex [sine_conductance $gMax $half $soft $channel $middle $amplitude] 0] < $targetMean} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list $middle [lindex [sine_conductance $gMax $half $soft $channel $middle $amplitude] 1]]
+}
+
+# A coefficient that brings a measured product to a target, where the product grows in proportion
+# to the coefficient once it stands clear of any floor. measure is a command prefix that takes
+# the coefficient and returns the product. Each pass corrects the coefficient by the ratio, until
+# the product agrees within tolerance dB; returns the coefficient and the passes it took.
+proc fit::proportional_search {measure target start {tolerance 0.2} {passes 6}} {
+    if {!([string is double -strict $target] && $target > 0 && $start > 0)} {
+        error "proportional search needs a positive target and start: $target $start"
+    }
+    set coefficient $start
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set product [{*}$measure $coefficient]
+        if {!([string is double -strict $product] && $product > 0)} {
+            error "the product at $coefficient is not a positive number: $product"
+        }
+        set ratio [expr {$target / $product}]
+        if {abs(20.0 * log10($ratio)) < $tolerance} {
+            return [list $coefficient $pass]
+        }
+        set coefficient [expr {$coefficient * $ratio}]
+    }
+    error "no agreement within $tolerance dB in $passes passes, last ratio [format %.3f $ratio]"
 }
 
 # Poles of a two-pole amplifier a0 / ((1 + jf/p1) (1 + jf/p2)) that has the measured magnitude at

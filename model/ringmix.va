@@ -1,8 +1,9 @@
 // Double-balanced commutating ring and its IF transimpedance amplifier, behavioural.
-// Each switch conductance follows a smooth tanh of the LO voltage. The TIA is the OTA's
-// DC gain, unity-gain frequency and second pole closed around the feedback and input
-// networks, so its input impedance comes out of the equations. The third-order term sits
-// on the OTA's input stage, where the error voltage of the loop is largest at the IF.
+// Each switch conducts g(vgc) vds, where vgc is its gate against the middle of its channel, as in
+// a MOS switch in triode, less the threshold's rise with the channel above v_ocm (body effect).
+// The RF swing on the channel moves vgc, so the ring distorts as the transistors do. The TIA is
+// the OTA's DC gain, gain-bandwidth product and second pole closed around the feedback and input
+// networks, with a third-order term on the OTA's input stage.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -13,10 +14,11 @@ module ringmix(rfp, rfn, lop, lon, ifp, ifn, vss);
     electrical tip, tin;
     electrical stage1, stage2;
 
-    // switches
+    // switches: lop and lon are the absolute gate voltages
     parameter real g_max = 0.1 from (0:inf);          // S, conductance of a switch fully on
-    parameter real lo_half_on = 0.0;                  // V, LO voltage at which a switch is half on
-    parameter real lo_soft = 0.05 from (0:inf);       // V, width of the tanh
+    parameter real v_half = 0.5;                      // V, gate-to-channel voltage at which a switch is half on
+    parameter real v_soft = 0.1 from (0:inf);         // V, width of the tanh
+    parameter real body = 0 from [0:inf);             // V/V, threshold rise per volt of channel above v_ocm
     parameter real c_rf = 0 from [0:inf);             // F, from each RF pin to vss
 
     // OTA
@@ -29,22 +31,30 @@ module ringmix(rfp, rfn, lop, lon, ifp, ifn, vss);
     parameter real r_feedback = 470 from (0:inf);     // ohm, each side
     parameter real c_feedback = 1.5e-12 from [0:inf); // F, each side
     parameter real c_input = 4e-12 from [0:inf);      // F, across the TIA inputs
-    parameter real v_ocm = 0.4;                       // V
+    parameter real v_ocm = 0.4;                       // V, output common mode, which the TIA inputs follow
 
-    real lo, g_plus, g_minus, vd, tau1, tau2;
+    real channel_a, channel_b, channel_c, channel_d;
+    real g_a, g_b, g_c, g_d, vd, tau1, tau2;
 
     analog begin
         tau1 = a0 / (`M_TWO_PI * f_unity);
         tau2 = 1.0 / (`M_TWO_PI * f_second);
 
-        // commutation: A (RFP-IFP) and B (RFN-IFN) on LO+, C (RFP-IFN) and D (RFN-IFP) on LO-
-        lo = V(lop, lon);
-        g_plus = 0.5 * g_max * (1.0 + tanh((lo - lo_half_on) / lo_soft));
-        g_minus = 0.5 * g_max * (1.0 + tanh((-lo - lo_half_on) / lo_soft));
-        I(rfp, tip) <+ g_plus * V(rfp, tip);
-        I(rfn, tin) <+ g_plus * V(rfn, tin);
-        I(rfp, tin) <+ g_minus * V(rfp, tin);
-        I(rfn, tip) <+ g_minus * V(rfn, tip);
+        // channel middles
+        channel_a = 0.5 * (V(rfp, vss) + V(tip, vss));
+        channel_b = 0.5 * (V(rfn, vss) + V(tin, vss));
+        channel_c = 0.5 * (V(rfp, vss) + V(tin, vss));
+        channel_d = 0.5 * (V(rfn, vss) + V(tip, vss));
+
+        // A (RFP-IFP) and B (RFN-IFN) on lop, C (RFP-IFN) and D (RFN-IFP) on lon
+        g_a = 0.5 * g_max * (1.0 + tanh((V(lop, vss) - channel_a - body * (channel_a - v_ocm) - v_half) / v_soft));
+        g_b = 0.5 * g_max * (1.0 + tanh((V(lop, vss) - channel_b - body * (channel_b - v_ocm) - v_half) / v_soft));
+        g_c = 0.5 * g_max * (1.0 + tanh((V(lon, vss) - channel_c - body * (channel_c - v_ocm) - v_half) / v_soft));
+        g_d = 0.5 * g_max * (1.0 + tanh((V(lon, vss) - channel_d - body * (channel_d - v_ocm) - v_half) / v_soft));
+        I(rfp, tip) <+ g_a * V(rfp, tip);
+        I(rfn, tin) <+ g_b * V(rfn, tin);
+        I(rfp, tin) <+ g_c * V(rfp, tin);
+        I(rfn, tip) <+ g_d * V(rfn, tip);
         I(rfp, vss) <+ c_rf * ddt(V(rfp, vss));
         I(rfn, vss) <+ c_rf * ddt(V(rfn, vss));
 

@@ -103,30 +103,119 @@ check "Hann, swapped, worst is the lower intercept" {[near [dict get $figures ii
 check "Hann, swapped, upper intercept at Pin + 30 dB" {[near [dict get $figures iip3_high_dbm] 0.0 0.05]}
 must_fail "unknown window" { twotone::figures $t $v 40e6 55e6 -30.0 50e-9 250e-9 blackman }
 
-# switch fit: forward and back
-lassign [fit::tanh_switch 1.0 0.1 0.2] mean fundamental
-check "square-ish switch, mean below one half" {$mean > 0.4 && $mean < 0.5}
-lassign [fit::switch [expr {0.05 * $mean}] [expr {0.05 * $fundamental}] 1.0 0.2] gMax halfOn
-check "switch fit finds g_max 0.05" {[near $gMax 0.05 1e-6]}
-check "switch fit finds half-on 0.1 V" {[near $halfOn 0.1 1e-6]}
-lassign [fit::tanh_switch 1.0 -0.3 0.2] mean fundamental
-lassign [fit::switch [expr {0.02 * $mean}] [expr {0.02 * $fundamental}] 1.0 0.2] gMax halfOn
-check "overlapping switch, half-on -0.3 V" {[near $halfOn -0.3 1e-6] && [near $gMax 0.02 1e-8]}
-must_fail "fundamental beyond a tanh switch" { fit::switch 0.01 0.025 1.0 0.2 }
+# Tanh conductance: g_max 60 mS, half-on 0.5 V, width 0.15 V, sampled from 0.3 to 0.8 V as a
+# sweep would give it, and again with the samples in reverse order
+set voltages {}
+set conductances {}
+for {set k 0} {$k <= 50} {incr k} {
+    set v [expr {0.3 + 0.01 * $k}]
+    lappend voltages $v
+    lappend conductances [expr {0.03 * (1.0 + tanh(($v - 0.5) / 0.15))}]
+}
+lassign [fit::tanh_conductance $voltages $conductances] gMax half soft
+check "tanh fit finds g_max 60 mS" {[near $gMax 0.06 1e-4]}
+check "tanh fit finds half-on 0.5 V" {[near $half 0.5 1e-3]}
+check "tanh fit finds the width 0.15 V" {[near $soft 0.15 1e-3]}
+lassign [fit::tanh_conductance [lreverse $voltages] [lreverse $conductances]] gMax half soft
+check "tanh fit, samples reversed" {[near $gMax 0.06 1e-4] && [near $half 0.5 1e-3] && [near $soft 0.15 1e-3]}
 
-# shape fit: a switch with g_max 50 mS, half-on 0.1 V and width 0.45 V, forward and back
-lassign [fit::tanh_switch 1.0 0.1 0.45] mean fundamental third
-lassign [fit::switch_shape [expr {0.05 * $mean}] [expr {0.05 * $fundamental}] [expr {0.05 * abs($third)}] 1.0] gMax halfOn soft
-check "shape fit finds the width 0.45 V" {[near $soft 0.45 1e-3]}
-check "shape fit finds half-on 0.1 V and g_max 50 mS" {[near $halfOn 0.1 1e-3] && [near $gMax 0.05 1e-4]}
-lassign [fit::tanh_switch 1.0 -0.2 0.15] mean fundamental third
-lassign [fit::switch_shape [expr {0.03 * $mean}] [expr {0.03 * $fundamental}] [expr {0.03 * abs($third)}] 1.0] gMax halfOn soft
-check "shape fit, overlapping and sharp: width 0.15 V, half-on -0.2 V" {[near $soft 0.15 1e-3] && [near $halfOn -0.2 1e-3]}
-must_fail "third harmonic beyond a square wave" { fit::switch_shape 0.03 0.038 0.02 1.0 }
-must_fail "negative mean" { fit::switch -0.01 0.01 1.0 0.2 }
+# only the lower part of the curve, below half-on, as a gate swing that stays near threshold sees it
+set lower {}
+set lowerConductances {}
+foreach v $voltages g $conductances {
+    if {$v <= 0.55} {
+        lappend lower $v
+        lappend lowerConductances $g
+    }
+}
+lassign [fit::tanh_conductance $lower $lowerConductances] gMax half soft
+check "tanh fit from the lower part" {[near $gMax 0.06 1e-3] && [near $half 0.5 0.01] && [near $soft 0.15 0.005]}
+must_fail "tanh fit, garbled conductance" { fit::tanh_conductance {0.1 0.2 0.3 0.4 0.5} {0.01 0.02 x 0.04 0.05} }
+must_fail "tanh fit, lists of unequal length" { fit::tanh_conductance {0.1 0.2 0.3 0.4 0.5 0.6} {0.01 0.02 0.03 0.04 0.05} }
+must_fail "tanh fit, too few samples" { fit::tanh_conductance {0.1 0.2 0.3} {0.01 0.02 0.03} }
+must_fail "tanh fit, no conductance" { fit::tanh_conductance {0.1 0.2 0.3 0.4 0.5} {0 0 0 0 0} }
+
+# Body effect: a switch whose threshold rises 0.12 V per volt of channel, swept from 0.3 to 1.3 V
+# with its channel at 0.4 V and at 0.45 V; the channels swapped read a negative body, which fails
+proc body_switch {gate channel} {
+    return [expr {0.03 * (1.0 + tanh(($gate - $channel - 0.12 * ($channel - 0.4) - 0.5) / 0.15))}]
+}
+set gates {}
+set atChannel {}
+set shiftedUp {}
+for {set k 0} {$k <= 100} {incr k} {
+    set gate [expr {0.3 + 0.01 * $k}]
+    lappend gates $gate
+    lappend atChannel [body_switch $gate 0.4]
+    lappend shiftedUp [body_switch $gate 0.45]
+}
+check "body 0.12 V/V" {[near [fit::body $gates $atChannel $shiftedUp 0.05 0.8 1.1] 0.12 2e-3]}
+must_fail "body with the channels swapped" { fit::body $gates $shiftedUp $atChannel 0.05 0.8 1.1 }
+must_fail "body outside the sweep" { fit::body $gates $atChannel $shiftedUp 0.05 1.5 1.8 }
+must_fail "body from sweeps of unequal length" { fit::body $gates [lrange $atChannel 1 end] $shiftedUp 0.05 0.8 1.1 }
+
+# A sine gate of 0.9 V mean and 0.2 V amplitude on the same switch with its channel at 0.4 V: its
+# conductance's mean and fundamental, and the sine found back from them
+lassign [fit::sine_conductance 0.06 0.5 0.15 0.4 0.9 0.2] sineMean sineFundamental
+lassign [fit::tanh_switch 0.2 0.0 0.15] unitMean unitFundamental
+check "sine gate centred on half-on: mean g_max / 2" {[near $sineMean 0.03 1e-6]}
+check "sine gate: fundamental from the switch shape" {[near $sineFundamental [expr {0.06 * $unitFundamental}] 1e-9]}
+lassign [fit::sine_conductance 0.06 0.5 0.15 0.4 0.8 0.2] lowMean lowFundamental
+check "a lower gate mean conducts less" {$lowMean < 0.7 * $sineMean}
+lassign [fit::sine_for_conductance 0.06 0.5 0.15 0.4 $lowMean $lowFundamental 0.05 0.5] gateMean gateAmplitude
+check "sine found back: mean 0.8 V, amplitude 0.2 V" {[near $gateMean 0.8 1e-4] && [near $gateAmplitude 0.2 1e-4]}
+must_fail "no sine gives a mean above g_max" { fit::sine_for_conductance 0.06 0.5 0.15 0.4 0.07 0.01 0.05 0.5 }
+must_fail "fundamental out of the amplitudes' reach" { fit::sine_for_conductance 0.06 0.5 0.15 0.4 $lowMean 0.2 0.05 0.5 }
+
+# gate levels and the conductance of a sampled gate waveform: the sine above with a second
+# harmonic, which moves the trough and peak but not the mean or fundamental
+set times {}
+set gate {}
+for {set k 0} {$k <= 4000} {incr k} {
+    set t [expr {$k * 2.5e-12}]
+    lappend times $t
+    lappend gate [expr {0.8 + 0.2 * sin(2 * $pi * 5.8e9 * $t) + 0.03 * cos(4 * $pi * 5.8e9 * $t)}]
+}
+set period [expr {1.0 / 5.8e9}]
+set stop [expr {10 * $period}]
+lassign [fit::gate_levels $times $gate 5.8e9 0 $stop] trough peak mean fundamental
+check "gate mean 0.8 V and fundamental 0.2 V" {[near $mean 0.8 1e-4] && [near $fundamental 0.2 5e-4]}
+check "gate trough 0.57 V and peak 0.97 V" {[near $trough 0.57 1e-3] && [near $peak 0.97 1e-3]}
+lassign [fit::waveform_conductance $times $gate 5.8e9 0 $stop 0.06 0.5 0.15 0.4] waveMean waveFundamental
+check "the harmonic changes the conductance's mean" {abs($waveMean / $lowMean - 1.0) > 0.01}
+set pure {}
+foreach t $times {
+    lappend pure [expr {0.8 + 0.2 * sin(2 * $pi * 5.8e9 * $t)}]
+}
+lassign [fit::waveform_conductance $times $pure 5.8e9 0 $stop 0.06 0.5 0.15 0.4] waveMean waveFundamental
+check "a sampled sine gives the sine's conductance" {abs($waveMean / $lowMean - 1.0) < 1e-3 && abs($waveFundamental / $lowFundamental - 1.0) < 1e-3}
+must_fail "gate window outside the record" { fit::gate_levels $times $gate 5.8e9 0 1e-6 }
+
+# proportional search: a product of 2e-4 per unit coefficient over a floor of 1e-7, target 6e-3
+proc product_of {slope floor coefficient} {
+    return [expr {$slope * $coefficient + $floor}]
+}
+lassign [fit::proportional_search {product_of 2e-4 1e-7} 6e-3 100.0] coefficient passes
+check "search finds 30 within 0.2 dB" {abs(20 * log10($coefficient / 30.0)) < 0.2}
+check "search takes two or three passes" {$passes >= 2 && $passes <= 3}
+lassign [fit::proportional_search {product_of 2e-4 1e-7} 6e-3 0.1] coefficient passes
+check "search from below finds 30" {abs(20 * log10($coefficient / 30.0)) < 0.2}
+must_fail "search with a product stuck on its floor" { fit::proportional_search {product_of 0 1e-7} 6e-3 100.0 }
+must_fail "search with a garbled target" { fit::proportional_search {product_of 2e-4 0} abc 100.0 }
+must_fail "search with a garbled product" { fit::proportional_search {string cat x} 6e-3 100.0 }
+
+# slope: products 20 dB up for 10 dB more input is 2 dB/dB, in either order
+lassign [record [tones 0.1 0.1 1e-4 1e-4]] t v
+set quiet [twotone::figures $t $v 40e6 41e6 -30.0 100e-9 1.1e-6]
+lassign [record [tones 0.3 0.3 2.7e-3 2.7e-3]] t v
+set loud [twotone::figures $t $v 40e6 41e6 -20.0 100e-9 1.1e-6]
+check "slope of 28.6 dB over 10 dB" {[near [twotone::slope -20.0 $loud -30.0 $quiet] 2.863 0.01]}
+check "slope, levels swapped" {[near [twotone::slope -30.0 $quiet -20.0 $loud] 2.863 0.01]}
+must_fail "slope from one level" { twotone::slope -20.0 $loud -20.5 $quiet }
 
 # Ring conductance: mean 30 mS, fundamental 40 mS and 0.4 pF on each RF pin, from a 10 mV tone at
-# 5.84 GHz; the IF current carries displacement at the LO, which the IF tone does not see.
+# 5.84 GHz; the IF current carries displacement at the LO and a third harmonic, which the IF tone
+# does not see.
 set omega [expr {2 * $pi * 5.84e9}]
 set ring [dict create time {} rfd {} rf_current {} if_current {} f_rf {} f_lo {}]
 for {set k 0} {$k <= 60000} {incr k} {
@@ -139,8 +228,7 @@ for {set k 0} {$k <= 60000} {incr k} {
     dict lappend ring f_rf 5.84e9
     dict lappend ring f_lo 5.8e9
 }
-lassign [fit::ring_conductance $ring 5e-9 30e-9] gMean gFundamental cRf gThird
-check "ring third harmonic 6 mS" {[near $gThird 0.006 1e-5]}
+lassign [fit::ring_conductance $ring 5e-9 30e-9] gMean gFundamental cRf
 check "ring mean conductance 30 mS" {[near $gMean 0.03 3e-5]}
 check "ring fundamental 40 mS" {[near $gFundamental 0.04 4e-5]}
 check "RF pin capacitance 0.4 pF" {[near $cRf 0.4e-12 0.004e-12]}
@@ -177,17 +265,26 @@ must_fail "frequency outside the AC record" { fit::ac_at $ac re im 1e16 }
 
 # The model with an ideal virtual ground against the closed form, and with its LO pins swapped.
 # ngspice and OpenVAF run in a scratch folder.
-proc run_model {source folder} {
-    global root
+proc compile_model {source folder} {
     file mkdir $folder
     exec openvaf $source -o [file join $folder ringmix.osdi] 2>@1
-    file copy -force [file join $root tests cases model_ideal.sp] [file join $folder model_ideal.sp]
-    exec sh -c "cd '$folder' && ngspice -b model_ideal.sp > model_ideal.log 2>&1"
-    set log [read [set channel [open [file join $folder model_ideal.log]]]]
+}
+
+proc run_case {folder name} {
+    global root
+    file copy -force [file join $root tests cases $name.sp] [file join $folder $name.sp]
+    exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"
+    set log [read [set channel [open [file join $folder $name.log]]]]
     close $channel
     if {[regexp {(?m)^\s*(Error|Timestep too small)} $log]} {
-        error "ngspice failed in $folder"
+        error "ngspice failed on $name in $folder"
     }
+    return $log
+}
+
+proc run_model {source folder} {
+    compile_model $source $folder
+    run_case $folder model_ideal
     set table [signal::read_table [file join $folder model_ideal.dat]]
     set times [signal::column $table time]
     lassign [signal::tone $times [signal::column $table ifd] 40e6 50e-9 150e-9] amplitude ifPhase
@@ -199,11 +296,29 @@ proc run_model {source folder} {
 set scratch [file join $root build model_test]
 file delete -force $scratch
 lassign [run_model [file join $root model ringmix.va] [file join $scratch right]] amplitude phase
-lassign [fit::tanh_switch 1.0 0.1 0.2] mean fundamental
+lassign [fit::sine_conductance 0.05 0.6 0.1 0.4 0.9 0.2] mean fundamental
 set omega [expr {2.0 * $pi * 40e6}]
-set closed [expr {470.0 / hypot(1.0, $omega * 470.0 * 1.5e-12) * 0.05 * $fundamental * 0.01}]
+set closed [expr {470.0 / hypot(1.0, $omega * 470.0 * 1.5e-12) * $fundamental * 0.01}]
 check "infinite GBW gives the closed-form gain within 0.1 dB" {abs([signal::db20 [expr {$amplitude / $closed}]]) <= 0.1}
 check "model's IF lags by the feedback pole only" {[near $phase [expr {atan($omega * 470.0 * 1.5e-12) * 180.0 / $pi}] 5.0]}
+
+# Switches A and B held at 1 V on their gates pass 5 mV each into the feedback resistors. With
+# g_max 50 mS, half-on 0.5 V and width 0.1 V, A conducts 43.1 mS with its channel at 0.4 V and
+# 25.0 mS at 0.5 V, so the IF reads 470 ohm times 5 mV times the sum of A and B.
+proc held_if {channel} {
+    set sum 0.0
+    foreach offset {-2.5e-3 2.5e-3} {
+        set sum [expr {$sum + 0.025 * (1.0 + tanh((1.0 - $channel + $offset - 0.5) / 0.1))}]
+    }
+    return [expr {470.0 * 5e-3 * $sum}]
+}
+set log [run_case [file join $scratch right] model_channel]
+set readings [regexp -all -inline {v\(ifp\) - v\(ifn\) = (\S+)} $log]
+check "the held switches read twice" {[llength $readings] == 4}
+lassign [list [lindex $readings 1] [lindex $readings 3]] lowChannel highChannel
+check "channel at 0.4 V: IF from 43.1 mS a switch" {[string is double -strict $lowChannel] && abs($lowChannel / [held_if 0.4] - 1.0) < 0.01}
+check "channel at 0.5 V: IF from 25.0 mS a switch" {[string is double -strict $highChannel] && abs($highChannel / [held_if 0.5] - 1.0) < 0.01}
+check "a higher channel conducts less" {$highChannel < 0.7 * $lowChannel}
 
 set copy [file join $scratch swapped]
 file mkdir [file join $copy model]

@@ -1,13 +1,13 @@
-Switch conductance of the drawn ring with the CML LO buffer driving its gates
+Switch conductance of the drawn ring with the CML LO buffer driving its gates, and of one switch unit
 * The model bench puts the corner's header and netlist in front of this deck. A small RF tone at
-* LO + 40 MHz drives the RF pins from ideal sources around the ring's DC level, and the IF pins
-* sit at that level, as the TIA holds them. The IF current at 40 MHz over the RF amplitude is the
+* LO + 200 MHz drives the RF pins from ideal sources around the ring's DC level, and the IF pins
+* sit at that level, as the TIA holds them. The IF current at 200 MHz over the RF amplitude is the
 * fundamental of one switch's conductance, and the RF current at the tone is the mean conductance
-* with the RF pins' capacitance.
+* with the RF pins' capacitance. The record also carries the gate waveform of each side.
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
-.param f_lo=5.8e9 f_rf=5.84e9 rf_amplitude=10m
+.param f_lo=5.8e9 f_rf=6.0e9 rf_amplitude=10m settle=6n window=5n
 
 VDD vdda 0 {vdd}
 REN vdda en_in 1k
@@ -27,19 +27,44 @@ VIFP ifp 0 {vdd/3}
 VIFN ifn 0 {vdd/3}
 BFRF frf 0 V={f_rf}
 BFLO flo 0 V={f_lo}
+BST tstop 0 V={settle + window}
+
+* One switch unit, a quarter of a switch, with its channel centred on the ring's DC level and
+* 10 mV across it, and a second unit whose channel sits 50 mV higher. The gate is swept.
+VUG ugate 0 0
+VUD udrain 0 {vdd/3 + 5m}
+VUS usource 0 {vdd/3 - 5m}
+XMU udrain ugate usource 0 sg13_lv_nmos w=40u l=0.13u ng=16
+VHD hdrain 0 {vdd/3 + 55m}
+VHS hsource 0 {vdd/3 + 45m}
+XMH hdrain ugate hsource 0 sg13_lv_nmos w=40u l=0.13u ng=16
+BVCH vchannel 0 V={vdd/3}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vrfp) i(vrfn) i(vifp) i(vifn) v(rfp) v(rfn) v(xcore.lop) v(xcore.lon) v(frf) v(flo)
-tran 1p 40n 0 5p
+save i(vud) i(vhd) v(ugate) v(vchannel)
+dc vug -0.2 2.0 10m
+let gate = v(ugate)
+let channel = v(vchannel)
+let conductance = -i(vud) / 10m
+let conductance_high = -i(vhd) / 10m
+wrdata unit.dat conductance conductance_high channel
+destroy all
+
+save i(vrfp) i(vrfn) i(vifp) i(vifn) v(rfp) v(rfn) v(xcore.lop) v(xcore.lon) v(frf) v(flo) v(tstop)
+op
+let stop_time = v(tstop)
+tran 1p $&stop_time 0 5p
+let lop = v(xcore.lop)
+let lon = v(xcore.lon)
 let lod = v(xcore.lop) - v(xcore.lon)
 let rfd = v(rfp) - v(rfn)
 let rf_current = (i(vrfn) - i(vrfp)) / 2
 let if_current = i(vifp) - i(vifn)
 let f_rf = v(frf)
 let f_lo = v(flo)
-wrdata ring.dat rfd rf_current if_current lod f_rf f_lo
+wrdata ring.dat rfd rf_current if_current lod lop lon f_rf f_lo
 .endc
 .end

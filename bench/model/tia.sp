@@ -1,13 +1,15 @@
-OTA gain with its loop opened at the inputs, and the TIA's feedback and input networks
+OTA gain with its loop opened at the inputs, the TIA's feedback and input networks, and the TIA's own two-tone
 * The model bench puts the corner's header and netlist in front of this deck. The OTA sees
 * its own feedback network, CMFB sense and IF load; a series source at each input opens the
 * differential loop. Its input is a gate, so the voltage ratio across the OTA alone is its gain.
 * A second copy of the network, with its outputs or inputs driven and the other side held,
-* gives the feedback admittance and the capacitance across the inputs.
+* gives the feedback admittance and the capacitance across the inputs. A whole TIA on a bias
+* block of its own takes two IF tones at 40 and 41 MHz as currents from a source of r_ring
+* across its inputs, which stands for the ring's mean resistance.
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
-.param r_ring=1g
+.param r_ring=1g tone_current=100u f_low=40e6 f_high=41e6 settle=100n window=1u
 
 VDD vdda 0 {vdd}
 REN vdda en_in 1k
@@ -33,6 +35,20 @@ VNIN nin 0 dc {vdd/3} ac 0
 VNOP nop 0 dc {vdd/3} ac 0.5
 VNON non 0 dc {vdd/3} ac 0.5 180
 
+* closed TIA and its two tones
+Xbiast en enb iblot ib1t ib2t vlocmt vdda 0 bias
+XMDIODET iblot iblot 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
+Xtia tinp tinn toutp toutn ib1t ib2t en enb clamp vdda 0 tia
+Xloadt toutp toutn 0 if_load
+ILOW tinn tinp dc 0 SIN(0 {tone_current} {f_low})
+IHIGH tinn tinp dc 0 SIN(0 {tone_current} {f_high})
+RSOURCE tinp tinn {r_ring}
+BFL flow 0 V={f_low}
+BFH fhigh 0 V={f_high}
+BTI tcurrent 0 V={tone_current}
+BST tstop 0 V={settle + window}
+BWIN twindow 0 V={window}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -50,5 +66,17 @@ alter vnin acphase = 180
 ac dec 40 1k 20g
 let input = -i(vnip)
 wrdata tia_input.dat real(input) imag(input)
+
+* the tones are kept from 1 ns before the window, on 1 ns steps or finer
+save v(toutp) v(toutn) v(flow) v(fhigh) v(tcurrent) v(tstop) v(twindow)
+op
+let stop_time = v(tstop)
+let settle_time = v(tstop) - v(twindow) - 1n
+tran 1n $&stop_time $&settle_time 1n
+let ifd = v(toutp) - v(toutn)
+let f_low = v(flow)
+let f_high = v(fhigh)
+let tone_current = v(tcurrent)
+wrdata tia_twotone.dat ifd f_low f_high tone_current
 .endc
 .end

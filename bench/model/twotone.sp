@@ -1,14 +1,14 @@
-Two tones converted by the whole downconverter, for the model's third-order term and gain
+Two tones converted by the whole downconverter, against which the model's conversion is compared
 * Sign: LO, RF and IF are positive when the P net is above the N net. The model bench puts the
 * corner's header and netlist in front of this deck. The macro starts enabled with its clamp
 * open, and the LO and RF start at zero time. The record carries the tone frequencies.
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
-* Tones at LO + 40 and LO + 55 MHz, -25 dBm available each (emf per side). The window is the last
-* 200 ns, a period of the 5 MHz grid, and the products at 25 and 70 MHz sit three bins from the
-* tones, where a Hann window keeps the last of the gate bias settling out of them.
-.param f_lo=5.8e9 f_low=5.84e9 f_high=5.855e9 tone_emf=25.15m
+* Tones at LO + 40 and LO + 60 MHz, -20 dBm available each (emf per side). The window is the last
+* 150 ns, three periods of the 20 MHz grid, and the products at 20 and 80 MHz sit three bins from
+* the tones, where a Hann window keeps the last of the gate bias settling out of them.
+.param f_lo=5.8e9 f_low=5.84e9 f_high=5.86e9 tone_emf=44.72m settle=40n window=150n
 
 VDD vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -28,6 +28,8 @@ BFL flow 0 V={f_low}
 BFH fhigh 0 V={f_high}
 BFLO flo 0 V={f_lo}
 BTE temf 0 V={tone_emf}
+BST tstop 0 V={settle + window}
+BWIN twindow 0 V={window}
 Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 
 Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
@@ -41,18 +43,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(flow) v(fhigh) v(flo) v(temf)
++ v(flow) v(fhigh) v(flo) v(temf) v(tstop) v(twindow)
 op
-tran 1n 300n
+let stop_time = v(tstop)
+let settle_time = v(tstop) - v(twindow) - 1n
+tran 1n $&stop_time $&settle_time
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)
-let lod = v(xdut.xcore.lop) - v(xdut.xcore.lon)
+let lop = v(xdut.xcore.lop)
+let lon = v(xdut.xcore.lon)
+let lod = lop - lon
 let prim = v(rfp1) - v(rfp2)
 let emf = v(rfemfp) - v(rfemfn)
 let f_low = v(flow)
 let f_high = v(fhigh)
 let f_lo = v(flo)
 let tone_emf = v(temf)
-wrdata twotone.dat ifd rfd lod prim emf f_low f_high f_lo tone_emf
+wrdata twotone.dat ifd rfd lod lop lon prim emf f_low f_high f_lo tone_emf
 .endc
 .end
