@@ -191,13 +191,12 @@ set loAmplitude $gateFundamental
 
 # OTA gain with its loop opened and the ring across its inputs, feedback and input networks, at the
 # IF and where the gain crosses one; and the TIA's own two-tone, its tones as large at the output
-# as the macro's
+# as the macro's at the comparison
 set ifHz 40e6
 set omega [expr {2.0 * $pi * $ifHz}]
 set ringResistance [expr {1.0 / $gMean}]
-set toneCurrent [expr {[dict get $transistor tone_low] / (2.0 * 470.0)}]
-set tiaTones [dict create r_ring $ringResistance tone_current $toneCurrent f_low 40e6 f_high 41e6 settle 100n window 1u]
-deck tia.sp tia $tiaTones
+deck tia.sp tia [dict create r_ring $ringResistance tone_target [dict get $transistor tone_low] f_low 40e6 f_high 41e6 \
+    settle 50n window 1u]
 simulate tia
 set ota [record tia_ota.dat frequency]
 set input [record tia_input.dat frequency]
@@ -226,6 +225,8 @@ proc tia_products {path} {
     return $figures
 }
 set tiaTransistor [tia_products tia_twotone.dat]
+set toneCurrent [lindex [signal::column [record tia_twotone.dat] tone_current] 0]
+set tiaTones [dict create r_ring $ringResistance tone_current $toneCurrent f_low 40e6 f_high 41e6 settle 50n window 1u]
 elapsed tia
 
 proc card {name model parameters} {
@@ -260,7 +261,7 @@ set mixer [dict merge $tia [dict create g_max $gMax v_half $vHalf v_soft $vSoft 
 card mixer_card.spice ringmix_corner $mixer
 
 # the model at the transistors' tones
-set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 20n window 100n step 10p grid 10p]
+set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 30n window 100n step 4p grid 10p]
 foreach key {f_low f_high tone_emf} {
     dict set same $key [lindex [signal::column $twotone $key] 0]
 }
@@ -271,32 +272,28 @@ set compared [conversion [record mixer_same.dat] $comparisonWindow]
 elapsed model_twotone
 
 # The specification's tones, LO + 40 and LO + 41 MHz. The intercept is read at -20 dBm available
-# per tone, where the products stand clear of the model's floor, and the run at -25 dBm shows that
-# they still grow 3 dB for each dB of input. Only the IF is read, so the record's grid is coarse.
-proc intercept {table} {
+# per tone, where the products stand clear of the model's floor, and the copy at -25 dBm shows
+# that they still grow 3 dB for each dB of input.
+proc intercept {table output emf} {
     set times [signal::column $table time]
     set lo [lindex [signal::column $table f_lo] 0]
     set stop [lindex $times end]
     set start [expr {$stop - 1e-6}]
-    set input [twotone::available_dbm [expr {2.0 * [lindex [signal::column $table tone_emf] 0]}]]
-    set result [twotone::figures $times [signal::column $table ifd] [expr {[lindex [signal::column $table f_low] 0] - $lo}] \
+    set input [twotone::available_dbm [expr {2.0 * [lindex [signal::column $table $emf] 0]}]]
+    set result [twotone::figures $times [signal::column $table $output] [expr {[lindex [signal::column $table f_low] 0] - $lo}] \
         [expr {[lindex [signal::column $table f_high] 0] - $lo}] $input $start $stop]
     dict set result input_dbm $input
     return $result
 }
-foreach {name emfPerSide} {mixer_iip3 44.72m mixer_slope 25.15m} {
-    deck mixer.sp $name [dict create f_low 5.84e9 f_high 5.841e9 tone_emf $emfPerSide gate_mean $loMean \
-        gate_amplitude $loAmplitude settle 50n window 1u step 10p grid 200p] 0
-    simulate $name
-    file rename -force [file join $directory mixer.dat] [file join $directory $name.dat]
-    set result($name) [intercept [record $name.dat]]
-}
-set model $result(mixer_iip3)
-set slope [twotone::slope [dict get $model input_dbm] $model [dict get $result(mixer_slope) input_dbm] $result(mixer_slope)]
+deck intercept.sp intercept [dict create tone_emf 44.72m quiet_emf 25.15m gate_mean $loMean gate_amplitude $loAmplitude] 0
+simulate intercept
+set table [record intercept.dat]
+set model [intercept $table ifd tone_emf]
+set quiet [intercept $table quiet_ifd quiet_emf]
+set slope [twotone::slope [dict get $model input_dbm] $model [dict get $quiet input_dbm] $quiet]
 elapsed model_iip3
 
 # the model's IF spectrum around the tones, 1 MHz bins, for the datasheet
-set table [record mixer_iip3.dat]
 set times [signal::column $table time]
 set stop [lindex $times end]
 set spectrum [open [file join $directory model_spectrum.dat] w]
@@ -351,3 +348,4 @@ figure c_input_pf [expr {1e12 * $cInput}]
 figure c3_per_v2 $c3
 figure c3_passes $c3Passes
 figure tia_products_transistor_dbc [signal::db20 [product_level $tiaTransistor]]
+figure tia_tone_current_ua [expr {1e6 * $toneCurrent}]

@@ -6,7 +6,7 @@ Two tones converted by the Verilog-A model of the ring and TIA
 .include ../ports.inc
 .include mixer_card.spice
 
-.param f_lo=5.8e9 f_low=5.84e9 f_high=5.845e9 tone_emf=25.1m gate_mean=0.9 gate_amplitude=0.4 settle=50n window=200n step=10p grid=10p
+.param f_lo=5.8e9 f_low=5.84e9 f_high=5.845e9 tone_emf=25.1m gate_mean=0.9 gate_amplitude=0.4 settle=50n window=200n step=4p grid=10p
 
 * The model's LO is its phase reference: a sine on each switch gate, with the mean and amplitude
 * of the gate waveform that the CML gives the transistors.
@@ -31,8 +31,8 @@ Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 NMIX rfp rfn lop lon ifp ifn 0 ringmix_corner
 Xload ifp ifn 0 if_load
 
-* The model is small, so it is resolved far below the third-order products.
-.options reltol=1e-6
+* resolved as in intercept.sp
+.options method=trap reltol=1e-4
 
 .control
 pre_osdi ringmix.osdi

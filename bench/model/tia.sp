@@ -5,11 +5,12 @@ OTA gain with its loop opened at the inputs, the TIA's feedback and input networ
 * A second copy of the network, with its outputs or inputs driven and the other side held,
 * gives the feedback admittance and the capacitance across the inputs. A whole TIA on a bias
 * block of its own takes two IF tones at 40 and 41 MHz as currents from a source of r_ring
-* across its inputs, which stands for the ring's mean resistance.
+* across its inputs, which stands for the ring's mean resistance. The currents are scaled from an
+* AC run at f_low so that each output tone is tone_target (differential amplitude).
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
-.param r_ring=1g tone_current=100u f_low=40e6 f_high=41e6 settle=100n window=1u
+.param r_ring=1g tone_target=0.2 f_low=40e6 f_high=41e6 settle=100n window=1u
 
 VDD vdda 0 {vdd}
 REN vdda en_in 1k
@@ -40,12 +41,12 @@ Xbiast en enb iblot ib1t ib2t vlocmt vdda 0 bias
 XMDIODET iblot iblot 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
 Xtia tinp tinn toutp toutn ib1t ib2t en enb clamp vdda 0 tia
 Xloadt toutp toutn 0 if_load
-ILOW tinn tinp dc 0 SIN(0 {tone_current} {f_low})
-IHIGH tinn tinp dc 0 SIN(0 {tone_current} {f_high})
+ILOW tinn tinp dc 0 ac 1 SIN(0 1u {f_low})
+IHIGH tinn tinp dc 0 SIN(0 1u {f_high})
 RSOURCE tinp tinn {r_ring}
 BFL flow 0 V={f_low}
 BFH fhigh 0 V={f_high}
-BTI tcurrent 0 V={tone_current}
+BTT ttarget 0 V={tone_target}
 BST tstop 0 V={settle + window}
 BWIN twindow 0 V={window}
 
@@ -54,6 +55,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let target = v(ttarget)
+let low_hz = v(flow)
+let high_hz = v(fhigh)
+let stop_time = v(tstop)
+let settle_time = v(tstop) - v(twindow) - 1n
+set target = $&target
+set low_hz = $&low_hz
+set high_hz = $&high_hz
+set stop_time = $&stop_time
+set settle_time = $&settle_time
 ac dec 40 1k 20g
 let gain = (v(ifp) - v(ifn)) / (v(ap) - v(an))
 let feedback = -2 * i(vnip)
@@ -63,20 +74,24 @@ alter vnon acmag = 0
 alter vnip acmag = 0.5
 alter vnin acmag = 0.5
 alter vnin acphase = 180
-ac dec 40 1k 20g
+ac dec 40 10meg 100meg
 let input = -i(vnip)
 wrdata tia_input.dat real(input) imag(input)
 
+* tone currents for the target output
+ac lin 1 $low_hz $low_hz
+let amplitude = $target / abs(v(toutp) - v(toutn))
+set amplitude = $&amplitude
+alter @ilow[sin] = [ 0 $amplitude $low_hz ]
+alter @ihigh[sin] = [ 0 $amplitude $high_hz ]
+
 * the tones are kept from 1 ns before the window, on 1 ns steps or finer
-save v(toutp) v(toutn) v(flow) v(fhigh) v(tcurrent) v(tstop) v(twindow)
-op
-let stop_time = v(tstop)
-let settle_time = v(tstop) - v(twindow) - 1n
-tran 1n $&stop_time $&settle_time 1n
+save v(toutp) v(toutn) v(flow) v(fhigh)
+tran 1n $stop_time $settle_time 1n
 let ifd = v(toutp) - v(toutn)
 let f_low = v(flow)
 let f_high = v(fhigh)
-let tone_current = v(tcurrent)
+let tone_current = 0 * ifd + $amplitude
 wrdata tia_twotone.dat ifd f_low f_high tone_current
 .endc
 .end
