@@ -62,7 +62,7 @@ proc simulate {name} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\M} {Timestep too small} {simulation\(s\) aborted} {(?m)^Transient op}} {
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\M} {Timestep too small} {simulation\(s\) aborted} {(?m)^(Note: )?Transient op}} {
         if {[regexp -- $pattern $text found]} {
             error "$name.sp: '$found' in $log"
         }
@@ -180,21 +180,23 @@ foreach g [signal::column $unit conductance] shifted [signal::column $unit condu
 }
 set body [fit::body $sweep $lowerChannel $higherChannel 0.05 $gateTrough $gatePeak]
 
-# The tanh conductance through the real gate waveform and through a sine of its mean and
-# fundamental. Their agreement shows that the sine serves as the model's LO. The ring run's own
-# gate waveform through the tanh checks the fit against the conductance that the ring measured.
+# The tanh conductance through the real gate waveform, and through a sine of the gate's mean and
+# fundamental. The gate's harmonics move the conductance's fundamental by a few percent, so the
+# model's LO is the sine that gives the real waveform's conductance mean and fundamental. The
+# ring run's own gate waveform through the tanh checks the fit against the conductance that the
+# ring measured.
 lassign [fit::waveform_conductance $times [signal::column $twotone lop] $loHz $start $stop $gMax $vHalf $vSoft $channel] waveMean waveFundamental
 lassign [fit::sine_conductance $gMax $vHalf $vSoft $channel $gateMean $gateFundamental] sineMean sineFundamental
 lassign [fit::waveform_conductance $ringTimes $ringGate $loHz $ringStart $ringStop $gMax $vHalf $vSoft $channel] ringTanhMean ringTanhFundamental
-set loMean $gateMean
-set loAmplitude $gateFundamental
+lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $waveMean $waveFundamental \
+    [expr {0.5 * $gateFundamental}] [expr {2.0 * $gateFundamental}]] loMean loAmplitude
 
 # OTA gain with its loop opened and the ring across its inputs, feedback and input networks, at the
 # IF and where the gain crosses one; and the TIA's own two-tone, its tones as large at the output
 # as the macro's at the comparison
 set ifHz 40e6
 set omega [expr {2.0 * $pi * $ifHz}]
-set ringResistance [expr {1.0 / $gMean}]
+set ringResistance [expr {1.0 / $waveMean}]
 deck tia.sp tia [dict create r_ring $ringResistance tone_target [dict get $transistor tone_low] f_low 40e6 f_high 41e6 \
     settle 50n window 1u]
 simulate tia
@@ -325,6 +327,8 @@ figure gate_trough_v $gateTrough
 figure gate_peak_v $gatePeak
 figure gate_mean_v $gateMean
 figure gate_fundamental_v $gateFundamental
+figure lo_mean_v $loMean
+figure lo_amplitude_v $loAmplitude
 figure g_max_ms [expr {1e3 * $gMax}]
 figure v_half_v $vHalf
 figure v_soft_v $vSoft

@@ -3,14 +3,18 @@ OTA gain with its loop opened at the inputs, the TIA's feedback and input networ
 * its own feedback network, CMFB sense and IF load; a series source at each input opens the
 * differential loop. Its input is a gate, so the voltage ratio across the OTA alone is its gain.
 * A second copy of the network, with its outputs or inputs driven and the other side held,
-* gives the feedback admittance and the capacitance across the inputs. A whole TIA on a bias
-* block of its own takes two IF tones at 40 and 41 MHz as currents from a source of r_ring
-* across its inputs, which stands for the ring's mean resistance. The currents are scaled from an
-* AC run at f_low so that each output tone is tone_target (differential amplitude).
+* gives the feedback admittance and the capacitance across the inputs. The series sources are
+* 0 V at DC and in the transient, where the same TIA takes two IF tones at 40 and 41 MHz as
+* currents across r_ring, which stands for the ring's mean resistance. The currents are scaled
+* from an AC run at f_low so that each output tone is tone_target (differential amplitude).
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
 .param r_ring=1g tone_target=0.2 f_low=40e6 f_high=41e6 settle=100n window=1u
+
+* 10 Gohm from every node to ground: at ss_cold the operating point failed gmin and source stepping
+* without it and fell back to a transient one; with it, source stepping converges
+.options rshunt=1e10
 
 VDD vdda 0 {vdd}
 REN vdda en_in 1k
@@ -28,6 +32,8 @@ Xload ifp ifn 0 if_load
 RRING fp fn {r_ring}
 VTP ap fp dc 0 ac 0.5
 VTN an fn dc 0 ac 0.5 180
+ILOW fn fp dc 0 ac 0 SIN(0 1u {f_low})
+IHIGH fn fp dc 0 SIN(0 1u {f_high})
 
 * network alone
 Xnetwork nip nin nop non nvocm en enb clamp vdda 0 tia_network
@@ -36,14 +42,6 @@ VNIN nin 0 dc {vdd/3} ac 0
 VNOP nop 0 dc {vdd/3} ac 0.5
 VNON non 0 dc {vdd/3} ac 0.5 180
 
-* closed TIA and its two tones
-Xbiast en enb iblot ib1t ib2t vlocmt vdda 0 bias
-XMDIODET iblot iblot 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xtia tinp tinn toutp toutn ib1t ib2t en enb clamp vdda 0 tia
-Xloadt toutp toutn 0 if_load
-ILOW tinn tinp dc 0 ac 1 SIN(0 1u {f_low})
-IHIGH tinn tinp dc 0 SIN(0 1u {f_high})
-RSOURCE tinp tinn {r_ring}
 BFL flow 0 V={f_low}
 BFH fhigh 0 V={f_high}
 BTT ttarget 0 V={tone_target}
@@ -79,16 +77,19 @@ let input = -i(vnip)
 wrdata tia_input.dat real(input) imag(input)
 
 * tone currents for the target output
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter ilow acmag = 1
 ac lin 1 $low_hz $low_hz
-let amplitude = $target / abs(v(toutp) - v(toutn))
+let amplitude = $target / abs(v(ifp) - v(ifn))
 set amplitude = $&amplitude
 alter @ilow[sin] = [ 0 $amplitude $low_hz ]
 alter @ihigh[sin] = [ 0 $amplitude $high_hz ]
 
 * the tones are kept from 1 ns before the window, on 1 ns steps or finer
-save v(toutp) v(toutn) v(flow) v(fhigh)
+save v(ifp) v(ifn) v(flow) v(fhigh)
 tran 1n $stop_time $settle_time 1n
-let ifd = v(toutp) - v(toutn)
+let ifd = v(ifp) - v(ifn)
 let f_low = v(flow)
 let f_high = v(fhigh)
 let tone_current = 0 * ifd + $amplitude
