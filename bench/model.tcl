@@ -263,7 +263,7 @@ set mixer [dict merge $tia [dict create g_max $gMax v_half $vHalf v_soft $vSoft 
 card mixer_card.spice ringmix_corner $mixer
 
 # the model at the transistors' tones
-set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 30n window 100n step 4p grid 10p]
+set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 30n window 100n step 6p grid 10p]
 foreach key {f_low f_high tone_emf} {
     dict set same $key [lindex [signal::column $twotone $key] 0]
 }

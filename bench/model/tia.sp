@@ -13,8 +13,9 @@ OTA gain with its loop opened at the inputs, the TIA's feedback and input networ
 .param r_ring=1g tone_target=0.2 f_low=40e6 f_high=41e6 settle=100n window=1u
 
 * 10 Gohm from every node to ground: at ss_cold the operating point failed gmin and source stepping
-* without it and fell back to a transient one; with it, source stepping converges
-.options rshunt=1e10
+* without it and fell back to a transient one; with it, source stepping converges. Gmin stepping,
+* which fails here at every corner tried, is skipped.
+.options rshunt=1e10 gminsteps=0
 
 VDD vdda 0 {vdd}
 REN vdda en_in 1k

@@ -38,7 +38,7 @@ Xload ifp ifn 0 if_load
 
 * Resolved to reltol = 3e-3, which keeps the run short. Against reltol = 1e-3 and a 150 ns window
 * after 40 ns, it moved the gain by 0.1 dB and the intercept by 0.3 dB or less at typical. Steps
-* are held to 15 ps, a tenth of the RF period, which the tone measurement needs.
+* are held to 17 ps, a tenth of the RF period, which the tone measurement needs.
 .options reltol=3e-3
 
 .control
@@ -50,7 +50,7 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcor
 op
 let stop_time = v(tstop)
 let settle_time = v(tstop) - v(twindow) - 1n
-tran 1n $&stop_time $&settle_time 15p
+tran 1n $&stop_time $&settle_time 17p
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)
 let lop = v(xdut.xcore.lop)
