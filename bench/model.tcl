@@ -182,13 +182,16 @@ set body [fit::body $sweep $lowerChannel $higherChannel 0.05 $gateTrough $gatePe
 
 # The tanh conductance through the real gate waveform, and through a sine of the gate's mean and
 # fundamental. The gate's harmonics move the conductance's fundamental by a few percent, so the
-# model's LO is the sine that gives the real waveform's conductance mean and fundamental. The
-# ring run's own gate waveform through the tanh checks the fit against the conductance that the
-# ring measured.
+# model's LO is a sine fitted to the conductance instead. The ring run's own gate waveform through
+# the tanh, against the conductance that the ring measured, gives the tanh's error on the drawn
+# ring, which corrects the targets: the sine reproduces the measured conductance, carried to the
+# settled gate.
 lassign [fit::waveform_conductance $times [signal::column $twotone lop] $loHz $start $stop $gMax $vHalf $vSoft $channel] waveMean waveFundamental
 lassign [fit::sine_conductance $gMax $vHalf $vSoft $channel $gateMean $gateFundamental] sineMean sineFundamental
 lassign [fit::waveform_conductance $ringTimes $ringGate $loHz $ringStart $ringStop $gMax $vHalf $vSoft $channel] ringTanhMean ringTanhFundamental
-lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $waveMean $waveFundamental \
+set targetMean [expr {$waveMean * $gMean / $ringTanhMean}]
+set targetFundamental [expr {$waveFundamental * $gFundamental / $ringTanhFundamental}]
+lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $targetMean $targetFundamental \
     [expr {0.5 * $gateFundamental}] [expr {2.0 * $gateFundamental}]] loMean loAmplitude
 
 # OTA gain with its loop opened and the ring across its inputs, feedback and input networks, at the
@@ -196,7 +199,7 @@ lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $waveMean $waveF
 # as the macro's at the comparison
 set ifHz 40e6
 set omega [expr {2.0 * $pi * $ifHz}]
-set ringResistance [expr {1.0 / $waveMean}]
+set ringResistance [expr {1.0 / $targetMean}]
 deck tia.sp tia [dict create r_ring $ringResistance tone_target [dict get $transistor tone_low] f_low 40e6 f_high 41e6 \
     settle 50n window 1u]
 simulate tia
@@ -342,6 +345,8 @@ figure g_mean_sine_ms [expr {1e3 * $sineMean}]
 figure g_mean_ring_tanh_ms [expr {1e3 * $ringTanhMean}]
 figure g_fundamental_ring_tanh_ms [expr {1e3 * $ringTanhFundamental}]
 figure g_fundamental_sine_ms [expr {1e3 * $sineFundamental}]
+figure g_mean_target_ms [expr {1e3 * $targetMean}]
+figure g_fundamental_target_ms [expr {1e3 * $targetFundamental}]
 figure c_rf_pf [expr {1e12 * $cRf}]
 figure a0 $a0
 figure f_unity_ghz [expr {$fUnity / 1e9}]
