@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Model bench: fit the Verilog-A ring mixer to transistor runs at this corner, then convert with it
+# Model bench: fit the Verilog-A ring mixer to block runs at this corner, convert with it, and
+# compare it with the whole macro on transistors
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas signal.tcl]
@@ -102,6 +103,7 @@ proc product_level {figures} {
         / ([dict get $figures tone_low] * [dict get $figures tone_high]))}]
 }
 
+# wall time of each part, printed as a figure
 proc elapsed {part} {
     global clockStart
     set now [clock milliseconds]
@@ -220,6 +222,8 @@ set rFeedback [expr {1.0 / $feedbackRe}]
 set cFeedback [expr {$feedbackIm / $omega}]
 set cInput [expr {($inputIm - $feedbackIm / 2.0) / $omega}]
 
+# products of a TIA record, 40 and 41 MHz tones over its last microsecond; the intercepts that
+# twotone::figures also returns are unused here
 proc tia_products {path} {
     set table [record $path]
     set times [signal::column $table time]

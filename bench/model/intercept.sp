@@ -8,6 +8,7 @@ Two tones at the specification's LO + 40 and LO + 41 MHz converted by the Verilo
 
 .param f_lo=5.8e9 f_low=5.84e9 f_high=5.841e9 tone_emf=44.72m quiet_emf=25.15m gate_mean=0.9 gate_amplitude=0.4 settle=50n window=1u step=6p
 
+* LO as in mixer.sp
 VLOP lop 0 SIN({gate_mean} {gate_amplitude} {f_lo})
 VLON lon 0 SIN({gate_mean} {-gate_amplitude} {f_lo})
 

@@ -8,8 +8,8 @@ Two tones converted by the Verilog-A model of the ring and TIA
 
 .param f_lo=5.8e9 f_low=5.84e9 f_high=5.845e9 tone_emf=25.1m gate_mean=0.9 gate_amplitude=0.4 settle=50n window=200n step=6p grid=10p
 
-* The model's LO is its phase reference: a sine on each switch gate, with the mean and amplitude
-* of the gate waveform that the CML gives the transistors.
+* The model's LO is its phase reference: a sine on each switch gate, whose mean and amplitude give
+* the switches the conductance that the CML's gate waveform gives the transistors.
 VLOP lop 0 SIN({gate_mean} {gate_amplitude} {f_lo})
 VLON lon 0 SIN({gate_mean} {-gate_amplitude} {f_lo})
 

@@ -37,8 +37,8 @@ Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
 Xload ifp ifn 0 if_load
 
 * Resolved to reltol = 3e-3, which keeps the run short. Against reltol = 1e-3 and a 150 ns window
-* after 40 ns, it moved the gain by 0.1 dB and the intercept by 0.3 dB or less at typical. Steps
-* are held to 17 ps, a tenth of the RF period, which the tone measurement needs.
+* after 40 ns, it moved the gain by 0.1 dB and the intercept by 0.5 dB at typical. Steps are held
+* to 17 ps, a tenth of the RF period, which the tone measurement needs.
 .options reltol=3e-3
 
 .control
