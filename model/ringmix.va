@@ -22,7 +22,7 @@ module ringmix(rfp, rfn, lop, lon, ifp, ifn, vss);
     parameter real c_rf = 0 from [0:inf);             // F, from each RF pin to vss
 
     // OTA
-    parameter real a0 = 100 from (0:inf);             // DC gain
+    parameter real a0 = 100 from (0:inf);             // V/V, DC gain
     parameter real f_unity = 1.5e9 from (0:inf);      // Hz, gain-bandwidth product
     parameter real f_second = 1e9 from (0:inf);       // Hz, second pole
     parameter real c3 = 0 from [0:inf);               // 1/V^2, input stage: a0 * (vd - c3 * vd^3)
