@@ -1,13 +1,21 @@
-OTA gain with its loop opened at the inputs, and the TIA's feedback and input networks
+OTA gain with its loop opened at the inputs, the TIA's feedback and input networks, and the TIA's own two-tone
 * The model bench puts the corner's header and netlist in front of this deck. The OTA sees
 * its own feedback network, CMFB sense and IF load; a series source at each input opens the
 * differential loop. Its input is a gate, so the voltage ratio across the OTA alone is its gain.
 * A second copy of the network, with its outputs or inputs driven and the other side held,
-* gives the feedback admittance and the capacitance across the inputs.
+* gives the feedback admittance and the capacitance across the inputs. The series sources are
+* 0 V at DC and in the transient, where the same TIA takes two IF tones at 40 and 41 MHz as
+* currents across r_ring, which stands for the ring's mean resistance. The currents are scaled
+* from an AC run at f_low so that each output tone is tone_target (differential amplitude).
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
-.param r_ring=1g
+.param r_ring=1g tone_target=0.2 f_low=40e6 f_high=41e6 settle=100n window=1u
+
+* 10 Gohm from every node to ground: at ss_cold the operating point failed gmin and source stepping
+* without it and fell back to a transient one; with it, source stepping converges. Gmin stepping,
+* which fails here at every corner tried, is skipped.
+.options rshunt=1e10 gminsteps=0
 
 VDD vdda 0 {vdd}
 REN vdda en_in 1k
@@ -25,6 +33,8 @@ Xload ifp ifn 0 if_load
 RRING fp fn {r_ring}
 VTP ap fp dc 0 ac 0.5
 VTN an fn dc 0 ac 0.5 180
+ILOW fn fp dc 0 ac 0 SIN(0 1u {f_low})
+IHIGH fn fp dc 0 SIN(0 1u {f_high})
 
 * network alone
 Xnetwork nip nin nop non nvocm en enb clamp vdda 0 tia_network
@@ -33,11 +43,27 @@ VNIN nin 0 dc {vdd/3} ac 0
 VNOP nop 0 dc {vdd/3} ac 0.5
 VNON non 0 dc {vdd/3} ac 0.5 180
 
+BFL flow 0 V={f_low}
+BFH fhigh 0 V={f_high}
+BTT ttarget 0 V={tone_target}
+BST tstop 0 V={settle + window}
+BWIN twindow 0 V={window}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let target = v(ttarget)
+let low_hz = v(flow)
+let high_hz = v(fhigh)
+let stop_time = v(tstop)
+let settle_time = v(tstop) - v(twindow) - 1n
+set target = $&target
+set low_hz = $&low_hz
+set high_hz = $&high_hz
+set stop_time = $&stop_time
+set settle_time = $&settle_time
 ac dec 40 1k 20g
 let gain = (v(ifp) - v(ifn)) / (v(ap) - v(an))
 let feedback = -2 * i(vnip)
@@ -47,8 +73,27 @@ alter vnon acmag = 0
 alter vnip acmag = 0.5
 alter vnin acmag = 0.5
 alter vnin acphase = 180
-ac dec 40 1k 20g
+ac dec 40 10meg 100meg
 let input = -i(vnip)
 wrdata tia_input.dat real(input) imag(input)
+
+* tone currents for the target output
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter ilow acmag = 1
+ac lin 1 $low_hz $low_hz
+let amplitude = $target / abs(v(ifp) - v(ifn))
+set amplitude = $&amplitude
+alter @ilow[sin] = [ 0 $amplitude $low_hz ]
+alter @ihigh[sin] = [ 0 $amplitude $high_hz ]
+
+* the tones are kept from 1 ns before the window, on 1 ns steps or finer
+save v(ifp) v(ifn) v(flow) v(fhigh)
+tran 1n $stop_time $settle_time 1n
+let ifd = v(ifp) - v(ifn)
+let f_low = v(flow)
+let f_high = v(fhigh)
+let tone_current = 0 * ifd + $amplitude
+wrdata tia_twotone.dat ifd f_low f_high tone_current
 .endc
 .end

@@ -1,14 +1,15 @@
-Two tones converted by the whole downconverter, for the model's third-order term and gain
+Two tones converted by the whole downconverter, against which the model's conversion is compared
 * Sign: LO, RF and IF are positive when the P net is above the N net. The model bench puts the
 * corner's header and netlist in front of this deck. The macro starts enabled with its clamp
 * open, and the LO and RF start at zero time. The record carries the tone frequencies.
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
-* Tones at LO + 40 and LO + 55 MHz, -25 dBm available each (emf per side). The window is the last
-* 200 ns, a period of the 5 MHz grid, and the products at 25 and 70 MHz sit three bins from the
-* tones, where a Hann window keeps the last of the gate bias settling out of them.
-.param f_lo=5.8e9 f_low=5.84e9 f_high=5.855e9 tone_emf=25.15m
+* Tones at LO + 40 and LO + 60 MHz, -20 dBm available each (emf per side). The window is the last
+* 100 ns, two periods of the 20 MHz grid, and the products at 20 and 80 MHz sit two bins from the
+* tones, where a Hann window leaks nothing of a steady tone. The gate bias settles with a time
+* constant near 8 ns, so 30 ns is waited first.
+.param f_lo=5.8e9 f_low=5.84e9 f_high=5.86e9 tone_emf=44.72m settle=30n window=100n
 
 VDD vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -28,31 +29,39 @@ BFL flow 0 V={f_low}
 BFH fhigh 0 V={f_high}
 BFLO flo 0 V={f_lo}
 BTE temf 0 V={tone_emf}
+BST tstop 0 V={settle + window}
+BWIN twindow 0 V={window}
 Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 
 Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
 Xload ifp ifn 0 if_load
 
-* Resolved to reltol = 1e-3, as in the conversion bench.
-.options reltol=1e-3
+* Resolved to reltol = 3e-3, which keeps the run short. Against reltol = 1e-3 and a 150 ns window
+* after 40 ns, it moved the gain by 0.1 dB and the intercept by 0.5 dB at typical. Steps are held
+* to 17 ps, a tenth of the RF period, which the tone measurement needs.
+.options reltol=3e-3
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(flow) v(fhigh) v(flo) v(temf)
++ v(flow) v(fhigh) v(flo) v(temf) v(tstop) v(twindow)
 op
-tran 1n 300n
+let stop_time = v(tstop)
+let settle_time = v(tstop) - v(twindow) - 1n
+tran 1n $&stop_time $&settle_time 17p
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)
-let lod = v(xdut.xcore.lop) - v(xdut.xcore.lon)
+let lop = v(xdut.xcore.lop)
+let lon = v(xdut.xcore.lon)
+let lod = lop - lon
 let prim = v(rfp1) - v(rfp2)
 let emf = v(rfemfp) - v(rfemfn)
 let f_low = v(flow)
 let f_high = v(fhigh)
 let f_lo = v(flo)
 let tone_emf = v(temf)
-wrdata twotone.dat ifd rfd lod prim emf f_low f_high f_lo tone_emf
+wrdata twotone.dat ifd rfd lod lop lon prim emf f_low f_high f_lo tone_emf
 .endc
 .end
