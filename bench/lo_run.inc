@@ -1,5 +1,6 @@
-* whole downconverter with its LO running, for the gate levels of the held-phase benches
-* The deck sets rf_emf, the RF EMF per side (0 for an idle RF source).
+* whole downconverter with its LO running, for the gate levels and IF source impedance of the held-phase benches
+* The deck sets rf_emf, the RF EMF per side (0 for an idle RF source), and may drive an IF
+* test current into if_testp and if_testn, which are the TIA's inputs.
 
 * LO, 0 dBm from 50 ohm; the second source cancels the first one's low level, so the LO
 * starts from zero on a rising edge and the coupling caps start balanced
@@ -12,8 +13,20 @@ VRFP rfemfp 0 SIN(0 {rf_emf} 5.84g 0.1n)
 VRFN rfemfn 0 SIN(0 {-rf_emf} 5.84g 0.1n)
 Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 
-Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
+Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 if_testp if_testn downconv_sensed
 Xload ifp ifn 0 if_load
+
+* The top level again, with zero-volt sensors between the core's IF pins and the TIA, so that a
+* deck can read the current into the ring and inject at if_testp and if_testn. Its lines must
+* follow spice/downconv.spice.
+.subckt downconv_sensed RFP RFN LOIP LOIN IFP IFN EN_IN CLAMP_IN VLOCM VDDA VSS TIAP TIAN
+Xctrl EN_IN CLAMP_IN en enb clamp clampb VDDA VSS ctrl
+Xbias en enb iblo ib1 ib2 VLOCM VDDA VSS bias
+Xcore RFP RFN tip tin LOIP LOIN iblo en enb VDDA VSS rx_core
+VSENSEP tip TIAP 0
+VSENSEN tin TIAN 0
+Xtia TIAP TIAN IFP IFN ib1 ib2 en enb clamp VDDA VSS tia
+.ends downconv_sensed
 
 * conductance probes, one switch unit (a quarter of a switch) on each gate line, source at the
 * ring's DC level. Each gate line drives two probes at +5 mV and -5 mV through controlled sources,

@@ -11,12 +11,15 @@ Phase margin of the TIA differential and common-mode loops in three source state
 * through three source states in turn:
 *   phase   A and B on, C and D off, RF balun in place (a short at IF)
 *   off     all four gates at the trough of the gate waveform, RF balun in place
-*   source  A and B on, C and D off, balun replaced by the 100 ohm commutated source
-* The on and off levels and the resistor across the TIA inputs are those of the noise bench, so
-* that the TIA sees the ring as it does with the LO running.
+*   source  A and B on, C and D off, balun replaced by the commutated source
+* The on and off levels, the resistor across the TIA inputs and the source resistor are found as
+* in the noise bench, so that the TIA sees the ring as it does with the LO running. The RF source
+* is idle here, so the IF test current runs through the whole transient and the ring's impedance
+* is read in the same period as the gate levels.
 .include ../spice/downconv.spice
 .include ports.inc
 .param rf_emf=0
+.param test_emf=4
 .include lo_run.inc
 
 * Without this 10 Gohm to ground at every node, ngspice reaches the operating point at ss_cold
@@ -37,14 +40,18 @@ RGN gate_off open_lon 50
 Xoctrl en_in clamp_in open_en open_enb open_clamp open_clampb vdda 0 ctrl
 Xobias open_en open_enb open_iblo open_ib1 open_ib2 open_vlocm vdda 0 bias
 XMODIODE open_iblo open_iblo 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xoring open_rfp open_rfn fp fn open_lop open_lon 0 ring
+Xoring open_rfp open_rfn ring_p ring_n open_lop open_lon 0 ring
+ROVERLAP ring_p ring_n 1e12
+VOSENSEP ring_p fp 0
+VOSENSEN ring_n fn 0
+IOTEST fn fp dc 0 ac 0
 Xonet fp fn open_ifp open_ifn open_vocm open_en open_enb open_clamp vdda 0 tia_network
 Xoamp ap an open_ifp open_ifn ca open_vocm open_ib1 open_ib2 open_en open_enb vdda 0 ota_amp
 Xosense open_ifp open_ifn cs 0 ota_sense
 Xoload open_ifp open_ifn 0 if_load
-ROVERLAP fp fn 1e12
 
 * RF side: the balun and its idle source, or the commutated source, each through a switch
+* XRS is a 100 ohm unit whose m is altered to the resistor that matches the ring's IF impedance.
 Xosrc 0 0 open_rfa open_rfb balun_p balun_n rf_port
 RBALUNP balun_p open_rfp 1m
 RBALUNN balun_n open_rfn 1m
@@ -52,6 +59,15 @@ XRS open_rfp source_n 0 rppd w=8u l=2.8u b=0
 RSOURCE source_n open_rfn 1e12
 RFLP open_rfp 0 1g
 RFLN open_rfn 0 1g
+
+* IF test current for the source impedance, 0.4 mA through 10 kohm
+VTEST test_emfp test_emfn dc 0 SIN(0 {test_emf} 40meg 0)
+XRTP test_emfp if_testp 0 rppd w=1u l=19.2u b=0
+XRTN if_testn test_emfn 0 rppd w=1u l=19.2u b=0
+
+* resistance of the source unit, read back
+ICHK 0 rchk dc 1m ac 1m
+XRCHK rchk 0 0 rppd w=8u l=2.8u b=0
 
 * injection sources
 Vtp ap fp dc 0 ac 0
@@ -64,6 +80,7 @@ Itc 0 cs dc 0 ac 0
 .control
 set num_threads=1
 save v(xdut.xcore.lop) v(xdut.xcore.lon) v(ring_level) v(vtg)
++ v(xdut.tip) v(xdut.tin) i(v.xdut.vsensep) i(v.xdut.vsensen)
 + i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
 
 * LO run, 15 ns to settle and 145 LO cycles to measure, with reltol as in the noise bench
@@ -103,12 +120,64 @@ if g_overlap > 0
   let r_overlap = 2/g_overlap
 end
 print gate_on gate_trough r_overlap
-save v(fp) v(fn) v(ap) v(an) v(cs) v(ca) i(vtp) i(vtn) i(vtc)
 
-* phase state (ac1 to ac4)
+* source impedance at the ring's IF pins, voltage and current into the ring
+let fif = 40meg
+let tipd = v(xdut.tip) - v(xdut.tin)
+let iring = (i(v.xdut.vsensen) - i(v.xdut.vsensep))/2
+let tip_cos = tipd*cos(2*pi*fif*time)
+let tip_sin = tipd*sin(2*pi*fif*time)
+let iring_cos = iring*cos(2*pi*fif*time)
+let iring_sin = iring*sin(2*pi*fif*time)
+meas tran tip_c integ tip_cos from=15n to=40n
+meas tran tip_s integ tip_sin from=15n to=40n
+meas tran iring_c integ iring_cos from=15n to=40n
+meas tran iring_s integ iring_sin from=15n to=40n
+let z_ring = (tip_c - j(tip_s))/(iring_c - j(iring_s))
+let z_ring_re = real(z_ring)
+let z_ring_im = imag(z_ring)
+let i_test_ring_ua = 2e6*sqrt(iring_c^2 + iring_s^2)/span
+print z_ring_re z_ring_im i_test_ring_ua
+save v(fp) v(fn) v(ap) v(an) v(cs) v(ca) i(vtp) i(vtn) i(vtc) v(rchk) i(vosensep) i(vosensen)
+
+* source resistor (ac1 to ac3)
+* The held impedance at the TIA inputs is bilinear in the source resistor, so three runs with the
+* source open, shorted and at one unit fix the resistor that matches z_ring.
 alter vgon dc = $&gate_on
 alter vgoff dc = $&gate_trough
 alter roverlap = $&r_overlap
+alter rbalunp = 1e12
+alter rbalunn = 1e12
+alter rsource = 1m
+alter iotest acmag = 1
+alter n.xrs.nr1 m = 1e-6
+ac lin 1 40meg 40meg
+let z_open = v(fp,fn)/((i(vosensen) - i(vosensep))/2)
+alter n.xrs.nr1 m = 1e6
+ac lin 1 40meg 40meg
+let z_short = v(fp,fn)/((i(vosensen) - i(vosensep))/2)
+alter n.xrs.nr1 m = 1
+ac lin 1 40meg 40meg
+let z_unit = v(fp,fn)/((i(vosensen) - i(vosensep))/2)
+let rsrc_unit = mag(v(rchk))/1m
+let r_source = 0
+let k = rsrc_unit*(ac1.z_open - z_unit)/(z_unit - ac2.z_short)
+let r_match = k*(tran1.z_ring - ac2.z_short)/(ac1.z_open - tran1.z_ring)
+let r_source = real(r_match)
+let x_source = imag(r_match)
+if r_source le 0
+  echo "error: the ring's IF impedance is below what the held switches and overlap resistor give"
+  quit 1
+end
+let m_source = rsrc_unit/r_source
+alter n.xrs.nr1 m = $&m_source
+print r_source x_source
+alter iotest acmag = 0
+alter rbalunp = 1m
+alter rbalunn = 1m
+alter rsource = 1e12
+
+* phase state (ac4 to ac7)
 alter vtp acmag = 1
 alter vtn acmag = 1
 alter vtn acphase = 180
@@ -128,7 +197,7 @@ alter itc acmag = 1
 ac dec 40 100k 20g
 alter itc acmag = 0
 
-* off state (ac5 to ac8)
+* off state (ac8 to ac11)
 setplot tran1
 alter vgon dc = $&gate_trough
 alter roverlap = 1e12
@@ -149,7 +218,7 @@ alter itc acmag = 1
 ac dec 40 100k 20g
 alter itc acmag = 0
 
-* source state (ac9 to ac12)
+* source state (ac12 to ac15)
 setplot tran1
 alter vgon dc = $&gate_on
 alter roverlap = $&r_overlap
@@ -173,11 +242,11 @@ alter itc acmag = 1
 ac dec 40 100k 20g
 
 * phase state
-let tv = -(ac1.v(fp) - ac1.v(fn))/(ac1.v(ap) - ac1.v(an))
-let ti = 2/(ac2.i(vtn) - ac2.i(vtp)) - 1
+let tv = -(ac4.v(fp) - ac4.v(fn))/(ac4.v(ap) - ac4.v(an))
+let ti = 2/(ac5.i(vtn) - ac5.i(vtp)) - 1
 let t1dm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(cs)/ac3.v(ca)
-let ti = -1/ac4.i(vtc) - 1
+let tv = -ac6.v(cs)/ac6.v(ca)
+let ti = -1/ac7.i(vtc) - 1
 let t1cm = (tv*ti - 1)/(tv + ti + 2)
 let mag1dm = mag(t1dm)
 let ph1dm = 180/pi*cph(t1dm)
@@ -189,11 +258,11 @@ meas ac fc1cm when mag1cm=1 fall=1
 meas ac phc1cm find ph1cm at=fc1cm
 
 * off state
-let tv = -(ac5.v(fp) - ac5.v(fn))/(ac5.v(ap) - ac5.v(an))
-let ti = 2/(ac6.i(vtn) - ac6.i(vtp)) - 1
+let tv = -(ac8.v(fp) - ac8.v(fn))/(ac8.v(ap) - ac8.v(an))
+let ti = 2/(ac9.i(vtn) - ac9.i(vtp)) - 1
 let t2dm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac7.v(cs)/ac7.v(ca)
-let ti = -1/ac8.i(vtc) - 1
+let tv = -ac10.v(cs)/ac10.v(ca)
+let ti = -1/ac11.i(vtc) - 1
 let t2cm = (tv*ti - 1)/(tv + ti + 2)
 let mag2dm = mag(t2dm)
 let ph2dm = 180/pi*cph(t2dm)
@@ -205,11 +274,11 @@ meas ac fc2cm when mag2cm=1 fall=1
 meas ac phc2cm find ph2cm at=fc2cm
 
 * source state
-let tv = -(ac9.v(fp) - ac9.v(fn))/(ac9.v(ap) - ac9.v(an))
-let ti = 2/(ac10.i(vtn) - ac10.i(vtp)) - 1
+let tv = -(ac12.v(fp) - ac12.v(fn))/(ac12.v(ap) - ac12.v(an))
+let ti = 2/(ac13.i(vtn) - ac13.i(vtp)) - 1
 let t3dm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac11.v(cs)/ac11.v(ca)
-let ti = -1/ac12.i(vtc) - 1
+let tv = -ac14.v(cs)/ac14.v(ca)
+let ti = -1/ac15.i(vtc) - 1
 let t3cm = (tv*ti - 1)/(tv + ti + 2)
 let mag3dm = mag(t3dm)
 let ph3dm = 180/pi*cph(t3dm)

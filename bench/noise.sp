@@ -2,8 +2,8 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 * ngspice has no periodic noise analysis, so nf_dsb_db is an estimate. A short transient of the
 * whole macro with the LO running comes first. A second copy, placed block by block, then holds
 * switches A and B on and C and D off at gate levels taken from that transient, with the RF balun
-* and its 100 ohm source replaced by the commutated source (a resistor commutated by +-1 is the
-* same resistor at IF). .noise on that copy gives F_held, and F_dsb = F_held * pi^2/8, since 8/pi^2
+* and its 100 ohm source replaced by a commutated source (a resistor commutated by +-1 is the same
+* resistor at IF). .noise on that copy gives F_held, and F_dsb = F_held * pi^2/8, since 8/pi^2
 * of a broadband source's folded noise comes from the two sidebands of the fundamental.
 *
 * The TIA cannot follow 2fLO, so it sees the ring as two time averages: the signal conductance
@@ -13,11 +13,22 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 * mean conductance left over comes from all four switches conducting around each LO crossing,
 * so a resistor across the TIA inputs carries it, with its thermal noise.
 *
-* held_gain_db is the held AC gain from the ring's RF pins to the IF, times 2/pi. The transient
-* also converts an RF tone at LO + 40 MHz, and held_gain_gap_db compares the two over one IF period.
+* The held source is not 100 ohm. The running ring shows the TIA a lower impedance at 40 MHz
+* than a held pair into 100 ohm, so the transient measures it with a test current at the ring's
+* IF pins, and the held source resistor is set so that the held ring and overlap resistor show
+* the TIA that impedance.
+*
+* The transient converts an RF tone at LO + 40 MHz over one IF period with the test current off,
+* then runs the test current over a second IF period, from which the first period's phasors are
+* taken, since the conversion lands on 40 MHz too. Both held gains are times 2/pi against that
+* conversion: from the ring's RF pins, and from the source EMF. VSRC stands for the differential
+* EMF of the RF source (rfemfp - rfemfn, before the two 50 ohm resistors), which an ideal 1:1
+* balun would bring unchanged to the ring's RF pins, and of which the commutation brings 2/pi to
+* the IF pins. held_gain_gap_db is the larger of the two gaps.
 .include ../spice/downconv.spice
 .include ports.inc
 .param rf_emf=14.14m
+.param test_emf=4
 .include lo_run.inc
 
 * Without this 10 Gohm to ground at every node, ngspice reaches the operating point at ss_cold
@@ -37,31 +48,41 @@ RGN gate_off held_lon 50
 Xhctrl en_in clamp_in held_en held_enb held_clamp held_clampb vdda 0 ctrl
 Xhbias held_en held_enb held_iblo held_ib1 held_ib2 held_vlocm vdda 0 bias
 XMHDIODE held_iblo held_iblo 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xhring held_rfp held_rfn held_tip held_tin held_lop held_lon 0 ring
+Xhring held_rfp held_rfn held_rip held_rin held_lop held_lon 0 ring
+ROVERLAP held_rip held_rin 1e12
+VHSENSEP held_rip held_tip 0
+VHSENSEN held_rin held_tin 0
 Xhtia held_tip held_tin held_ifp held_ifn held_ib1 held_ib2 held_en held_enb held_clamp vdda 0 tia
 Xhload held_ifp held_ifn 0 if_load
-ROVERLAP held_tip held_tin 1e12
+IHTEST held_tin held_tip dc 0 ac 0
 
-* source EMF in series with the commutated-equivalent resistor
+* source EMF in series with the commutated-equivalent resistor, a 100 ohm unit whose m is altered
 VSRC emf held_rfn dc 0 ac 1
 XRS emf held_rfp 0 rppd w=8u l=2.8u b=0
 RFLP held_rfp 0 1g
 RFLN held_rfn 0 1g
 
+* IF test current for the source impedance, 0.4 mA from 40 ns through 10 kohm
+VTEST test_emfp test_emfn dc 0 SIN(0 {test_emf} 40meg 40n)
+XRTP test_emfp if_testp 0 rppd w=1u l=19.2u b=0
+XRTN if_testn test_emfn 0 rppd w=1u l=19.2u b=0
+
 * resistance and temperature of the source, read back for the thermal-noise check
-ICHK 0 rchk 1m
+ICHK 0 rchk dc 1m ac 1m
 XRCHK rchk 0 0 rppd w=8u l=2.8u b=0
 BTK tk 0 V=temper+273.15
 
 .control
 set num_threads=1
 save v(xdut.xcore.lop) v(xdut.xcore.lon) v(ring_level) v(vtg) v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2)
++ v(rfemfp) v(rfemfn) v(xdut.tip) v(xdut.tin) i(v.xdut.vsensep) i(v.xdut.vsensen)
 + i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
 
-* LO run, 15 ns to settle and one IF period (145 LO cycles) to measure
+* LO run, 15 ns to settle, one IF period (145 LO cycles) of conversion, 5 ns for the test current
+* to settle and one IF period of conversion and test current
 * reltol = 3e-4 moved no figure by more than 0.03 dB against 1e-4 at ss_cold, in half the time.
 option reltol=3e-4
-tran 1n 40n
+tran 1n 70n
 option reltol=1e-4
 
 * gate levels and switch conductance, each probe a quarter of a switch
@@ -103,27 +124,55 @@ if g_overlap > 0
 end
 print gate_peak gate_on gate_trough overlap_fraction g_on g_off g_mean g_overlap r_overlap
 
-* conversion at the ring and at the balun primary over the same period
+* conversion at the ring, the balun primary and the source EMF over the same period
 let fif = 40meg
 let frf = 5.84g
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)
 let prim = v(rfp1) - v(rfp2)
+let emfd = v(rfemfp) - v(rfemfn)
 let if_cos = ifd*cos(2*pi*fif*time)
 let if_sin = ifd*sin(2*pi*fif*time)
 let ring_cos = rfd*cos(2*pi*frf*time)
 let ring_sin = rfd*sin(2*pi*frf*time)
 let prim_cos = prim*cos(2*pi*frf*time)
 let prim_sin = prim*sin(2*pi*frf*time)
+let emf_cos = emfd*cos(2*pi*frf*time)
+let emf_sin = emfd*sin(2*pi*frf*time)
 meas tran if_c integ if_cos from=15n to=40n
 meas tran if_s integ if_sin from=15n to=40n
 meas tran ring_c integ ring_cos from=15n to=40n
 meas tran ring_s integ ring_sin from=15n to=40n
 meas tran prim_c integ prim_cos from=15n to=40n
 meas tran prim_s integ prim_sin from=15n to=40n
+meas tran emf_c integ emf_cos from=15n to=40n
+meas tran emf_s integ emf_sin from=15n to=40n
 let conv_ring_db = db(sqrt(if_c^2 + if_s^2)/sqrt(ring_c^2 + ring_s^2))
 let conv_primary_db = db(sqrt(if_c^2 + if_s^2)/sqrt(prim_c^2 + prim_s^2))
-print conv_ring_db conv_primary_db
+let conv_emf_db = db(sqrt(if_c^2 + if_s^2)/sqrt(emf_c^2 + emf_s^2))
+print conv_ring_db conv_primary_db conv_emf_db
+
+* source impedance at the ring's IF pins, voltage and current into the ring over both periods
+* The conversion lands on 40 MHz too, so the first period's phasors are taken from the second's.
+let tipd = v(xdut.tip) - v(xdut.tin)
+let iring = (i(v.xdut.vsensen) - i(v.xdut.vsensep))/2
+let tip_cos = tipd*cos(2*pi*fif*time)
+let tip_sin = tipd*sin(2*pi*fif*time)
+let iring_cos = iring*cos(2*pi*fif*time)
+let iring_sin = iring*sin(2*pi*fif*time)
+meas tran tip_c1 integ tip_cos from=15n to=40n
+meas tran tip_s1 integ tip_sin from=15n to=40n
+meas tran iring_c1 integ iring_cos from=15n to=40n
+meas tran iring_s1 integ iring_sin from=15n to=40n
+meas tran tip_c2 integ tip_cos from=45n to=70n
+meas tran tip_s2 integ tip_sin from=45n to=70n
+meas tran iring_c2 integ iring_cos from=45n to=70n
+meas tran iring_s2 integ iring_sin from=45n to=70n
+let z_ring = ((tip_c2 - tip_c1) - j(tip_s2 - tip_s1))/((iring_c2 - iring_c1) - j(iring_s2 - iring_s1))
+let z_ring_re = real(z_ring)
+let z_ring_im = imag(z_ring)
+let i_test_ring_ua = 2e6*sqrt((iring_c2 - iring_c1)^2 + (iring_s2 - iring_s1)^2)/span
+print z_ring_re z_ring_im i_test_ring_ua
 
 * held copy at those levels
 alter vgon dc = $&gate_on
@@ -131,26 +180,67 @@ alter vgoff dc = $&gate_trough
 alter roverlap = $&r_overlap
 save all
 op
-let rsrc = v(rchk)/1m
+let rsrc_unit = v(rchk)/1m
 let tkelvin = v(tk)
 
+* held impedance at the TIA inputs with the source open, shorted and at one unit
+* It is bilinear in the source resistor, so these three fix the resistor that matches z_ring.
+alter vsrc acmag = 0
+alter ihtest acmag = 1
+alter n.xrs.nr1 m = 1e-6
+ac lin 1 40meg 40meg
+let z_open = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
+alter n.xrs.nr1 m = 1e6
+ac lin 1 40meg 40meg
+let z_short = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
+alter n.xrs.nr1 m = 1
+ac lin 1 40meg 40meg
+let z_unit = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
+let r_source = 0
+let k = op1.rsrc_unit*(ac1.z_open - z_unit)/(z_unit - ac2.z_short)
+let r_match = k*(tran1.z_ring - ac2.z_short)/(ac1.z_open - tran1.z_ring)
+let r_source = real(r_match)
+let x_source = imag(r_match)
+print ac1.z_open ac2.z_short z_unit r_source x_source
+if r_source le 0
+  echo "error: the ring's IF impedance is below what the held switches and overlap resistor give"
+  quit 1
+end
+
+* source at the matching resistor, read back at 40 MHz and checked against the measured impedance
+let m_source = op1.rsrc_unit/r_source
+alter n.xrs.nr1 m = $&m_source
+alter n.xrchk.nr1 m = $&m_source
+ac lin 1 40meg 40meg
+let rsrc = mag(v(rchk))/1m
+set rsrc_value = $&rsrc
+let z_held = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
+let z_held_re = real(z_held)
+let z_held_im = imag(z_held)
+print rsrc z_held_re z_held_im
+
+* held gains, from the ring's RF pins and from the source EMF
+alter ihtest acmag = 0
+alter vsrc acmag = 1
 ac lin 1 40meg 40meg
 let ring_gain = mag(v(held_ifp,held_ifn)/v(held_rfp,held_rfn))
 let emf_gain = mag(v(held_ifp,held_ifn))
 let held_gain_db = db(2/pi*ring_gain)
 let held_gain_emf_db = db(2/pi*emf_gain)
-let held_gain_gap_db = abs(held_gain_db - tran1.conv_ring_db)
-print held_gain_db held_gain_emf_db held_gain_gap_db
+let ring_gap_db = abs(held_gain_db - tran1.conv_ring_db)
+let emf_gap_db = abs(held_gain_emf_db - tran1.conv_emf_db)
+let held_gain_gap_db = (ring_gap_db + emf_gap_db + abs(ring_gap_db - emf_gap_db))/2
+print held_gain_db held_gain_emf_db ring_gap_db emf_gap_db held_gain_gap_db
 
 * spot noise at 40 MHz, the middle of three points
 noise v(held_ifp,held_ifn) VSRC lin 3 39meg 41meg 1
-setplot noise1
+setplot previous
 let out_total = onoise_spectrum[1]
 let out_source = onoise_n.xrs.nr1[1]
 
 * The source rppd must show 4kTR at the output; an r3_cmc without noise would read zero
 * here and leave nf_dsb_db undefined.
-let out_expected = sqrt(4*1.380649e-23*op1.tkelvin*op1.rsrc)*ac1.emf_gain
+let out_expected = sqrt(4*1.380649e-23*op1.tkelvin*$rsrc_value)*ac5.emf_gain
 let source_noise_ratio = out_source/out_expected
 let nf_held_db = 10*log10((out_total/out_source)^2)
 if source_noise_ratio > 0.8
@@ -158,6 +248,49 @@ if source_noise_ratio > 0.8
     let nf_dsb_db = nf_held_db + 10*log10(pi^2/8)
   end
 end
-print op1.rsrc source_noise_ratio nf_held_db nf_dsb_db
+print source_noise_ratio nf_held_db nf_dsb_db
+
+* shares of the output noise power by group
+let power_total = onoise_spectrum^2
+let power_pair = 0
+foreach device xmp1.nsg13_lv_pmos xmp2.nsg13_lv_pmos
+  let power_pair = power_pair + onoise_n.xhtia.xota.xamp.$device ^2
+end
+let power_loads = 0
+foreach device xml1.nsg13_lv_nmos xml2.nsg13_lv_nmos
+  let power_loads = power_loads + onoise_n.xhtia.xota.xamp.$device ^2
+end
+let power_ota_rest = 0
+foreach device xmt.nsg13_lv_pmos xmd1.nsg13_lv_pmos xmd2.nsg13_lv_pmos xmf1.nsg13_lv_pmos xmf2.nsg13_lv_pmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmo1.nsg13_lv_pmos xmo2.nsg13_lv_pmos xmct.nsg13_lv_pmos xmc1.nsg13_lv_pmos xmc2.nsg13_lv_pmos xmc3.nsg13_lv_nmos xmc4.nsg13_lv_nmos xsw1.nsg13_lv_pmos xsw2.nsg13_lv_pmos xsw3.nsg13_lv_nmos xsw4.nsg13_lv_nmos xsw5.nsg13_lv_nmos
+  let power_ota_rest = power_ota_rest + onoise_n.xhtia.xota.xamp.$device ^2
+end
+foreach device n.xhtia.xota.xamp.xrz1.nr1 n.xhtia.xota.xamp.xrz2.nr1 r.xhtia.xota.xamp.xcc1.r1 r.xhtia.xota.xamp.xcc2.r1 n.xhtia.xota.xsense.xrs1.nr1 n.xhtia.xota.xsense.xrs2.nr1 r.xhtia.xota.xsense.xcs1.r1 r.xhtia.xota.xsense.xcs2.r1
+  let power_ota_rest = power_ota_rest + onoise_$device ^2
+end
+let power_feedback = onoise_n.xhtia.xnet.xrf1.nr1^2 + onoise_n.xhtia.xnet.xrf2.nr1^2
+let power_source = onoise_n.xrs.nr1^2
+let power_switches = 0
+foreach device xma1.nsg13_lv_nmos xma2.nsg13_lv_nmos xma3.nsg13_lv_nmos xma4.nsg13_lv_nmos xmb1.nsg13_lv_nmos xmb2.nsg13_lv_nmos xmb3.nsg13_lv_nmos xmb4.nsg13_lv_nmos xmc1.nsg13_lv_nmos xmc2.nsg13_lv_nmos xmc3.nsg13_lv_nmos xmc4.nsg13_lv_nmos xmd1.nsg13_lv_nmos xmd2.nsg13_lv_nmos xmd3.nsg13_lv_nmos xmd4.nsg13_lv_nmos
+  let power_switches = power_switches + onoise_n.xhring.$device ^2
+end
+let power_overlap = onoise_roverlap^2
+
+* The rest of the held copy: the TIA's other passives and switches, the IF load and the gate and
+* float resistors. The bias and control blocks are left out, since they reach the symmetric
+* copy's output only in common mode, so the sum of all shares checks the grouping.
+let power_other = 0
+foreach device r.xhtia.xnet.xcf1.r1 r.xhtia.xnet.xcf2.r1 r.xhtia.xnet.xcin.r1 r.xhtia.xnet.xcv1.r1 n.xhtia.xnet.xrv1.nr1 n.xhtia.xnet.xrv2.nr1 n.xhtia.xnet.xrv3.nr1 n.xhtia.xnet.xsv1.nsg13_lv_nmos n.xhtia.xnet.xsc1.nsg13_lv_nmos n.xhtia.xnet.xsp1.nsg13_lv_nmos n.xhtia.xnet.xsp2.nsg13_lv_nmos n.xhload.xr1.nr1 n.xhload.xr2.nr1 r.xhload.xc1.r1 r.xhload.xc2.r1 rgp rgn rflp rfln
+  let power_other = power_other + onoise_$device ^2
+end
+let share_pair = power_pair[1]/power_total[1]
+let share_loads = power_loads[1]/power_total[1]
+let share_ota_rest = power_ota_rest[1]/power_total[1]
+let share_feedback = power_feedback[1]/power_total[1]
+let share_source = power_source[1]/power_total[1]
+let share_switches = power_switches[1]/power_total[1]
+let share_overlap = power_overlap[1]/power_total[1]
+let share_other = power_other[1]/power_total[1]
+let share_sum = share_pair + share_loads + share_ota_rest + share_feedback + share_source + share_switches + share_overlap + share_other
+print share_pair share_loads share_ota_rest share_feedback share_source share_switches share_overlap share_other share_sum
 .endc
 .end
