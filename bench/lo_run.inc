@@ -1,4 +1,4 @@
-* whole downconverter with its LO running, for the gate levels and IF source impedance of the held-phase benches
+* whole downconverter with its LO running, for the held-phase benches' gate levels and IF source
 * The deck sets rf_emf, the RF EMF per side (0 for an idle RF source), and may drive an IF
 * test current into if_testp and if_testn, which are the TIA's inputs.
 

@@ -21,10 +21,12 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 * The transient converts an RF tone at LO + 40 MHz over one IF period with the test current off,
 * then runs the test current over a second IF period, from which the first period's phasors are
 * taken, since the conversion lands on 40 MHz too. Both held gains are times 2/pi against that
-* conversion: from the ring's RF pins, and from the source EMF. VSRC stands for the differential
-* EMF of the RF source (rfemfp - rfemfn, before the two 50 ohm resistors), which an ideal 1:1
-* balun would bring unchanged to the ring's RF pins, and of which the commutation brings 2/pi to
-* the IF pins. held_gain_gap_db is the larger of the two gaps.
+* conversion: from the ring's RF pins, and from the source EMF. Since the held source stands in
+* for the RF source and its balun together, VSRC stands for their open-circuit differential EMF
+* at the ring's RF pins at LO + 40 MHz, of which the commutation brings 2/pi to the IF pins. An
+* ideal 1:1 balun would pass the source EMF (rfemfp - rfemfn) unchanged. The balun here does
+* not, so an AC run of the source and balun alone gives the ratio, and the conversion is referred
+* to that EMF. held_gain_gap_db is the larger of the two gaps.
 .include ../spice/downconv.spice
 .include ports.inc
 .param rf_emf=14.14m
@@ -61,6 +63,10 @@ VSRC emf held_rfn dc 0 ac 1
 XRS emf held_rfp 0 rppd w=8u l=2.8u b=0
 RFLP held_rfp 0 1g
 RFLN held_rfn 0 1g
+
+* RF source and balun alone, for their open-circuit EMF at the ring's RF pins
+VTHEV thev_emf 0 dc 0 ac 0
+Xthev thev_emf 0 thev_p1 thev_p2 thev_rfp thev_rfn rf_port
 
 * IF test current for the source impedance, 0.4 mA from 40 ns through 10 kohm
 VTEST test_emfp test_emfn dc 0 SIN(0 {test_emf} 40meg 40n)
@@ -168,10 +174,12 @@ meas tran tip_c2 integ tip_cos from=45n to=70n
 meas tran tip_s2 integ tip_sin from=45n to=70n
 meas tran iring_c2 integ iring_cos from=45n to=70n
 meas tran iring_s2 integ iring_sin from=45n to=70n
-let z_ring = ((tip_c2 - tip_c1) - j(tip_s2 - tip_s1))/((iring_c2 - iring_c1) - j(iring_s2 - iring_s1))
+let v_test = (tip_c2 - tip_c1) - j(tip_s2 - tip_s1)
+let i_test = (iring_c2 - iring_c1) - j(iring_s2 - iring_s1)
+let z_ring = v_test/i_test
 let z_ring_re = real(z_ring)
 let z_ring_im = imag(z_ring)
-let i_test_ring_ua = 2e6*sqrt((iring_c2 - iring_c1)^2 + (iring_s2 - iring_s1)^2)/span
+let i_test_ring_ua = 2e6*mag(i_test)/span
 print z_ring_re z_ring_im i_test_ring_ua
 
 * held copy at those levels
@@ -219,20 +227,29 @@ let z_held_re = real(z_held)
 let z_held_im = imag(z_held)
 print rsrc z_held_re z_held_im
 
-* held gains, from the ring's RF pins and from the source EMF
+* held gains at 40 MHz, from the ring's RF pins and from the source EMF, and the open-circuit
+* EMF of the RF source and balun at 5.84 GHz
 alter ihtest acmag = 0
 alter vsrc acmag = 1
-ac lin 1 40meg 40meg
-let ring_gain = mag(v(held_ifp,held_ifn)/v(held_rfp,held_rfn))
-let emf_gain = mag(v(held_ifp,held_ifn))
+alter vthev acmag = 1
+ac lin 2 40meg 5.84g
+let held_if = v(held_ifp,held_ifn)
+let held_rf = v(held_rfp,held_rfn)
+let thev_rf = v(thev_rfp,thev_rfn)
+let ring_gain = mag(held_if[0]/held_rf[0])
+let emf_gain = mag(held_if[0])
 let held_gain_db = db(2/pi*ring_gain)
 let held_gain_emf_db = db(2/pi*emf_gain)
+let balun_emf_db = db(mag(thev_rf[1]))
+let conv_thevenin_db = tran1.conv_emf_db - balun_emf_db
 let ring_gap_db = abs(held_gain_db - tran1.conv_ring_db)
-let emf_gap_db = abs(held_gain_emf_db - tran1.conv_emf_db)
+let emf_gap_db = abs(held_gain_emf_db - conv_thevenin_db)
 let held_gain_gap_db = (ring_gap_db + emf_gap_db + abs(ring_gap_db - emf_gap_db))/2
-print held_gain_db held_gain_emf_db ring_gap_db emf_gap_db held_gain_gap_db
+print held_gain_db held_gain_emf_db balun_emf_db conv_thevenin_db
+print ring_gap_db emf_gap_db held_gain_gap_db
 
 * spot noise at 40 MHz, the middle of three points
+alter vthev acmag = 0
 noise v(held_ifp,held_ifn) VSRC lin 3 39meg 41meg 1
 setplot previous
 let out_total = onoise_spectrum[1]
@@ -261,16 +278,24 @@ foreach device xml1.nsg13_lv_nmos xml2.nsg13_lv_nmos
   let power_loads = power_loads + onoise_n.xhtia.xota.xamp.$device ^2
 end
 let power_ota_rest = 0
-foreach device xmt.nsg13_lv_pmos xmd1.nsg13_lv_pmos xmd2.nsg13_lv_pmos xmf1.nsg13_lv_pmos xmf2.nsg13_lv_pmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmo1.nsg13_lv_pmos xmo2.nsg13_lv_pmos xmct.nsg13_lv_pmos xmc1.nsg13_lv_pmos xmc2.nsg13_lv_pmos xmc3.nsg13_lv_nmos xmc4.nsg13_lv_nmos xsw1.nsg13_lv_pmos xsw2.nsg13_lv_pmos xsw3.nsg13_lv_nmos xsw4.nsg13_lv_nmos xsw5.nsg13_lv_nmos
+foreach device xmt.nsg13_lv_pmos xmd1.nsg13_lv_pmos xmd2.nsg13_lv_pmos xmf1.nsg13_lv_pmos
++ xmf2.nsg13_lv_pmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmo1.nsg13_lv_pmos xmo2.nsg13_lv_pmos
++ xmct.nsg13_lv_pmos xmc1.nsg13_lv_pmos xmc2.nsg13_lv_pmos xmc3.nsg13_lv_nmos xmc4.nsg13_lv_nmos
++ xsw1.nsg13_lv_pmos xsw2.nsg13_lv_pmos xsw3.nsg13_lv_nmos xsw4.nsg13_lv_nmos xsw5.nsg13_lv_nmos
   let power_ota_rest = power_ota_rest + onoise_n.xhtia.xota.xamp.$device ^2
 end
-foreach device n.xhtia.xota.xamp.xrz1.nr1 n.xhtia.xota.xamp.xrz2.nr1 r.xhtia.xota.xamp.xcc1.r1 r.xhtia.xota.xamp.xcc2.r1 n.xhtia.xota.xsense.xrs1.nr1 n.xhtia.xota.xsense.xrs2.nr1 r.xhtia.xota.xsense.xcs1.r1 r.xhtia.xota.xsense.xcs2.r1
+foreach device n.xhtia.xota.xamp.xrz1.nr1 n.xhtia.xota.xamp.xrz2.nr1 r.xhtia.xota.xamp.xcc1.r1
++ r.xhtia.xota.xamp.xcc2.r1 n.xhtia.xota.xsense.xrs1.nr1 n.xhtia.xota.xsense.xrs2.nr1
++ r.xhtia.xota.xsense.xcs1.r1 r.xhtia.xota.xsense.xcs2.r1
   let power_ota_rest = power_ota_rest + onoise_$device ^2
 end
 let power_feedback = onoise_n.xhtia.xnet.xrf1.nr1^2 + onoise_n.xhtia.xnet.xrf2.nr1^2
 let power_source = onoise_n.xrs.nr1^2
 let power_switches = 0
-foreach device xma1.nsg13_lv_nmos xma2.nsg13_lv_nmos xma3.nsg13_lv_nmos xma4.nsg13_lv_nmos xmb1.nsg13_lv_nmos xmb2.nsg13_lv_nmos xmb3.nsg13_lv_nmos xmb4.nsg13_lv_nmos xmc1.nsg13_lv_nmos xmc2.nsg13_lv_nmos xmc3.nsg13_lv_nmos xmc4.nsg13_lv_nmos xmd1.nsg13_lv_nmos xmd2.nsg13_lv_nmos xmd3.nsg13_lv_nmos xmd4.nsg13_lv_nmos
+foreach device xma1.nsg13_lv_nmos xma2.nsg13_lv_nmos xma3.nsg13_lv_nmos xma4.nsg13_lv_nmos
++ xmb1.nsg13_lv_nmos xmb2.nsg13_lv_nmos xmb3.nsg13_lv_nmos xmb4.nsg13_lv_nmos xmc1.nsg13_lv_nmos
++ xmc2.nsg13_lv_nmos xmc3.nsg13_lv_nmos xmc4.nsg13_lv_nmos xmd1.nsg13_lv_nmos xmd2.nsg13_lv_nmos
++ xmd3.nsg13_lv_nmos xmd4.nsg13_lv_nmos
   let power_switches = power_switches + onoise_n.xhring.$device ^2
 end
 let power_overlap = onoise_roverlap^2
@@ -279,7 +304,10 @@ let power_overlap = onoise_roverlap^2
 * float resistors. The bias and control blocks are left out, since they reach the symmetric
 * copy's output only in common mode, so the sum of all shares checks the grouping.
 let power_other = 0
-foreach device r.xhtia.xnet.xcf1.r1 r.xhtia.xnet.xcf2.r1 r.xhtia.xnet.xcin.r1 r.xhtia.xnet.xcv1.r1 n.xhtia.xnet.xrv1.nr1 n.xhtia.xnet.xrv2.nr1 n.xhtia.xnet.xrv3.nr1 n.xhtia.xnet.xsv1.nsg13_lv_nmos n.xhtia.xnet.xsc1.nsg13_lv_nmos n.xhtia.xnet.xsp1.nsg13_lv_nmos n.xhtia.xnet.xsp2.nsg13_lv_nmos n.xhload.xr1.nr1 n.xhload.xr2.nr1 r.xhload.xc1.r1 r.xhload.xc2.r1 rgp rgn rflp rfln
+foreach device r.xhtia.xnet.xcf1.r1 r.xhtia.xnet.xcf2.r1 r.xhtia.xnet.xcin.r1 r.xhtia.xnet.xcv1.r1
++ n.xhtia.xnet.xrv1.nr1 n.xhtia.xnet.xrv2.nr1 n.xhtia.xnet.xrv3.nr1 n.xhtia.xnet.xsv1.nsg13_lv_nmos
++ n.xhtia.xnet.xsc1.nsg13_lv_nmos n.xhtia.xnet.xsp1.nsg13_lv_nmos n.xhtia.xnet.xsp2.nsg13_lv_nmos
++ n.xhload.xr1.nr1 n.xhload.xr2.nr1 r.xhload.xc1.r1 r.xhload.xc2.r1 rgp rgn rflp rfln
   let power_other = power_other + onoise_$device ^2
 end
 let share_pair = power_pair[1]/power_total[1]
@@ -290,7 +318,9 @@ let share_source = power_source[1]/power_total[1]
 let share_switches = power_switches[1]/power_total[1]
 let share_overlap = power_overlap[1]/power_total[1]
 let share_other = power_other[1]/power_total[1]
-let share_sum = share_pair + share_loads + share_ota_rest + share_feedback + share_source + share_switches + share_overlap + share_other
-print share_pair share_loads share_ota_rest share_feedback share_source share_switches share_overlap share_other share_sum
+let share_amplifier = share_pair + share_loads + share_ota_rest + share_feedback
+let share_sum = share_amplifier + share_source + share_switches + share_overlap + share_other
+print share_pair share_loads share_ota_rest share_feedback
+print share_source share_switches share_overlap share_other share_sum
 .endc
 .end
