@@ -228,11 +228,11 @@ let z_held_im = imag(z_held)
 print rsrc z_held_re z_held_im
 
 * held gains at 40 MHz, from the ring's RF pins and from the source EMF, and the open-circuit
-* EMF of the RF source and balun at 5.84 GHz
+* EMF of the RF source and balun at 5.84 GHz (ngspice gives one point for lin 2)
 alter ihtest acmag = 0
 alter vsrc acmag = 1
 alter vthev acmag = 1
-ac lin 2 40meg 5.84g
+ac lin 3 40meg 5.84g
 let held_if = v(held_ifp,held_ifn)
 let held_rf = v(held_rfp,held_rfn)
 let thev_rf = v(thev_rfp,thev_rfn)
@@ -240,7 +240,7 @@ let ring_gain = mag(held_if[0]/held_rf[0])
 let emf_gain = mag(held_if[0])
 let held_gain_db = db(2/pi*ring_gain)
 let held_gain_emf_db = db(2/pi*emf_gain)
-let balun_emf_db = db(mag(thev_rf[1]))
+let balun_emf_db = db(mag(thev_rf[2]))
 let conv_thevenin_db = tran1.conv_emf_db - balun_emf_db
 let ring_gap_db = abs(held_gain_db - tran1.conv_ring_db)
 let emf_gap_db = abs(held_gain_emf_db - conv_thevenin_db)
