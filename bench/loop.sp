@@ -14,8 +14,7 @@ Phase margin of the TIA differential and common-mode loops in three source state
 *   source  A and B on, C and D off, balun replaced by the commutated source
 * The on and off levels, the resistor across the TIA inputs and the source resistor are found as
 * in the noise bench, so that the TIA sees the ring as it does with the LO running. The RF source
-* is idle here, so the IF test current runs through the whole transient and the ring's impedance
-* is read in the same period as the gate levels.
+* is idle here, so the IF test current runs through the whole transient.
 .include ../spice/downconv.spice
 .include ports.inc
 .param rf_emf=0
@@ -83,9 +82,10 @@ save v(xdut.xcore.lop) v(xdut.xcore.lon) v(ring_level) v(vtg)
 + v(xdut.tip) v(xdut.tin) i(v.xdut.vsensep) i(v.xdut.vsensen)
 + i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
 
-* LO run, 15 ns to settle and 145 LO cycles to measure, with reltol as in the noise bench
+* LO run, 15 ns to settle and 145 LO cycles to measure, then a second IF period for the ring's
+* impedance, with reltol as in the noise bench
 option reltol=3e-4
-tran 1n 40n
+tran 1n 70n
 option reltol=1e-4
 
 * gate levels and switch conductance, each probe a quarter of a switch
@@ -122,6 +122,8 @@ end
 print gate_on gate_trough r_overlap
 
 * source impedance at the ring's IF pins, voltage and current into the ring
+* It is read over 45 to 70 ns, as in the noise bench, because it still settles in the first IF
+* period (at ss_cold 89 ohm over 15 to 40 ns against 80 ohm over 45 to 70 ns).
 let fif = 40meg
 let tipd = v(xdut.tip) - v(xdut.tin)
 let iring = (i(v.xdut.vsensen) - i(v.xdut.vsensep))/2
@@ -129,10 +131,10 @@ let tip_cos = tipd*cos(2*pi*fif*time)
 let tip_sin = tipd*sin(2*pi*fif*time)
 let iring_cos = iring*cos(2*pi*fif*time)
 let iring_sin = iring*sin(2*pi*fif*time)
-meas tran tip_c integ tip_cos from=15n to=40n
-meas tran tip_s integ tip_sin from=15n to=40n
-meas tran iring_c integ iring_cos from=15n to=40n
-meas tran iring_s integ iring_sin from=15n to=40n
+meas tran tip_c integ tip_cos from=45n to=70n
+meas tran tip_s integ tip_sin from=45n to=70n
+meas tran iring_c integ iring_cos from=45n to=70n
+meas tran iring_s integ iring_sin from=45n to=70n
 let z_ring = (tip_c - j(tip_s))/(iring_c - j(iring_s))
 let z_ring_re = real(z_ring)
 let z_ring_im = imag(z_ring)

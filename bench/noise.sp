@@ -160,6 +160,8 @@ print conv_ring_db conv_primary_db conv_emf_db
 
 * source impedance at the ring's IF pins, voltage and current into the ring over both periods
 * The conversion lands on 40 MHz too, so the first period's phasors are taken from the second's.
+* The impedance still settles in the first period (at ss_cold 89 ohm over 15 to 40 ns against
+* 80 ohm over 45 to 70 ns, both with the RF idle), so the second is the one to read.
 let tipd = v(xdut.tip) - v(xdut.tin)
 let iring = (i(v.xdut.vsensen) - i(v.xdut.vsensep))/2
 let tip_cos = tipd*cos(2*pi*fif*time)
