@@ -142,9 +142,8 @@ let i_test_ring_ua = 2e6*sqrt(iring_c^2 + iring_s^2)/span
 print z_ring_re z_ring_im i_test_ring_ua
 save v(fp) v(fn) v(ap) v(an) v(cs) v(ca) i(vtp) i(vtn) i(vtc) v(rchk) i(vosensep) i(vosensen)
 
-* source resistor (ac1 to ac3)
-* The held impedance at the TIA inputs is bilinear in the source resistor, so three runs with the
-* source open, shorted and at one unit fix the resistor that matches z_ring.
+* source resistor (ac1 to ac3), found as in the noise bench from the source at a quarter, one and
+* four units
 alter vgon dc = $&gate_on
 alter vgoff dc = $&gate_trough
 alter roverlap = $&r_overlap
@@ -152,19 +151,22 @@ alter rbalunp = 1e12
 alter rbalunn = 1e12
 alter rsource = 1m
 alter iotest acmag = 1
-alter n.xrs.nr1 m = 1e-6
+alter n.xrs.nr1 m = 4
 ac lin 1 40meg 40meg
-let z_open = v(fp,fn)/((i(vosensen) - i(vosensep))/2)
-alter n.xrs.nr1 m = 1e6
+let z_low = v(fp,fn)/((i(vosensen) - i(vosensep))/2)
+alter n.xrs.nr1 m = 0.25
 ac lin 1 40meg 40meg
-let z_short = v(fp,fn)/((i(vosensen) - i(vosensep))/2)
+let z_high = v(fp,fn)/((i(vosensen) - i(vosensep))/2)
 alter n.xrs.nr1 m = 1
 ac lin 1 40meg 40meg
 let z_unit = v(fp,fn)/((i(vosensen) - i(vosensep))/2)
 let rsrc_unit = mag(v(rchk))/1m
+let r_low = rsrc_unit/4
+let r_unit = rsrc_unit
+let r_high = rsrc_unit*4
 let r_source = 0
-let k = rsrc_unit*(ac1.z_open - z_unit)/(z_unit - ac2.z_short)
-let r_match = k*(tran1.z_ring - ac2.z_short)/(ac1.z_open - tran1.z_ring)
+let cross = (tran1.z_ring - ac1.z_low)*(z_unit - ac2.z_high)/((tran1.z_ring - ac2.z_high)*(z_unit - ac1.z_low))
+let r_match = (r_low*(r_unit - r_high) - cross*r_high*(r_unit - r_low))/((r_unit - r_high) - cross*(r_unit - r_low))
 let r_source = real(r_match)
 let x_source = imag(r_match)
 if r_source le 0

@@ -193,25 +193,32 @@ op
 let rsrc_unit = v(rchk)/1m
 let tkelvin = v(tk)
 
-* held impedance at the TIA inputs with the source open, shorted and at one unit
-* It is bilinear in the source resistor, so these three fix the resistor that matches z_ring.
+* held impedance at the TIA inputs with the source at a quarter, one and four units
+* It is bilinear in the source resistor, so three points fix the resistor that matches z_ring
+* through their cross ratio. An open source leaves the RF pins to the switches alone, and its
+* operating point falls back to a transient one at ss_cold.
+* The match leaves a reactance near 1 ohm in series (x_source), which is left out, since it is
+* 2 to 3% of the resistor and moves the held impedance by about 1%.
 alter vsrc acmag = 0
 alter ihtest acmag = 1
-alter n.xrs.nr1 m = 1e-6
+alter n.xrs.nr1 m = 4
 ac lin 1 40meg 40meg
-let z_open = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
-alter n.xrs.nr1 m = 1e6
+let z_low = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
+alter n.xrs.nr1 m = 0.25
 ac lin 1 40meg 40meg
-let z_short = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
+let z_high = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
 alter n.xrs.nr1 m = 1
 ac lin 1 40meg 40meg
 let z_unit = v(held_tip,held_tin)/((i(vhsensen) - i(vhsensep))/2)
+let r_low = op1.rsrc_unit/4
+let r_unit = op1.rsrc_unit
+let r_high = op1.rsrc_unit*4
 let r_source = 0
-let k = op1.rsrc_unit*(ac1.z_open - z_unit)/(z_unit - ac2.z_short)
-let r_match = k*(tran1.z_ring - ac2.z_short)/(ac1.z_open - tran1.z_ring)
+let cross = (tran1.z_ring - ac1.z_low)*(z_unit - ac2.z_high)/((tran1.z_ring - ac2.z_high)*(z_unit - ac1.z_low))
+let r_match = (r_low*(r_unit - r_high) - cross*r_high*(r_unit - r_low))/((r_unit - r_high) - cross*(r_unit - r_low))
 let r_source = real(r_match)
 let x_source = imag(r_match)
-print ac1.z_open ac2.z_short z_unit r_source x_source
+print ac1.z_low ac2.z_high z_unit r_source x_source
 if r_source le 0
   echo "error: the ring's IF impedance is below what the held switches and overlap resistor give"
   quit 1
