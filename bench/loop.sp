@@ -82,10 +82,9 @@ save v(xdut.xcore.lop) v(xdut.xcore.lon) v(ring_level) v(vtg)
 + v(xdut.tip) v(xdut.tin) i(v.xdut.vsensep) i(v.xdut.vsensen)
 + i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
 
-* LO run, 15 ns to settle and 145 LO cycles to measure, then a second IF period for the ring's
-* impedance, with reltol as in the noise bench
+* LO run, 15 ns to settle and 145 LO cycles to measure, with reltol as in the noise bench
 option reltol=3e-4
-tran 1n 70n
+tran 1n 40n
 option reltol=1e-4
 
 * gate levels and switch conductance, each probe a quarter of a switch
@@ -122,8 +121,9 @@ end
 print gate_on gate_trough r_overlap
 
 * source impedance at the ring's IF pins, voltage and current into the ring
-* It is read over 45 to 70 ns, as in the noise bench, because it still settles in the first IF
-* period (at ss_cold 89 ohm over 15 to 40 ns against 80 ohm over 45 to 70 ns).
+* It still settles in this first IF period, so it reads 2% (ff_hot) to 12% (ss_cold) above the noise
+* bench's, which waits a second period. A second period here would nearly double the run time,
+* and the source state's margin moved by about 1 deg between the two.
 let fif = 40meg
 let tipd = v(xdut.tip) - v(xdut.tin)
 let iring = (i(v.xdut.vsensen) - i(v.xdut.vsensep))/2
@@ -131,10 +131,10 @@ let tip_cos = tipd*cos(2*pi*fif*time)
 let tip_sin = tipd*sin(2*pi*fif*time)
 let iring_cos = iring*cos(2*pi*fif*time)
 let iring_sin = iring*sin(2*pi*fif*time)
-meas tran tip_c integ tip_cos from=45n to=70n
-meas tran tip_s integ tip_sin from=45n to=70n
-meas tran iring_c integ iring_cos from=45n to=70n
-meas tran iring_s integ iring_sin from=45n to=70n
+meas tran tip_c integ tip_cos from=15n to=40n
+meas tran tip_s integ tip_sin from=15n to=40n
+meas tran iring_c integ iring_cos from=15n to=40n
+meas tran iring_s integ iring_sin from=15n to=40n
 let z_ring = (tip_c - j(tip_s))/(iring_c - j(iring_s))
 let z_ring_re = real(z_ring)
 let z_ring_im = imag(z_ring)
