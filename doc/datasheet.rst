@@ -167,8 +167,10 @@ source impedances with real edges and load it with the next stage:
    * - IF load
      - 10 kΩ differential (rppd) and 0.5 pF from each output to VSS (cmim)
 
-The benches that hold the switches in one LO phase (noise, ifbw, loop) see the RF balun as a short
-at the IF, so there the balun and its source are replaced by an rppd equal to the commutated source.
+The benches that hold the switches in one LO phase (noise, loop) see the RF balun as a short at the
+IF, so there the balun and its source are replaced by an rppd. Its resistance is solved so that the
+held copy shows the impedance that the running ring presents at its IF pins, which the same deck
+measures first with a small 40 MHz test current while the LO runs.
 
 Figures
 -------
@@ -191,7 +193,7 @@ The source column says what was simulated:
    * - held phase
      - the whole macro with the extracted core runs 40 ns with the LO to give the gate levels, then a copy of ring, TIA, bias and ctrl from their schematics is held in one LO phase at those levels
    * - held phase, estimate
-     - as held phase, for a figure that only approximates the commutating circuit (noise figure, IF bandwidth)
+     - as held phase, for a figure that only approximates the commutating circuit (noise figure)
    * - schematic
      - a block on its own from its schematic (the bias start-up, and the CML swing-reference loop)
    * - balun model
