@@ -20,13 +20,14 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 *
 * The transient converts an RF tone at LO + 40 MHz over one IF period with the test current off,
 * then runs the test current over a second IF period, from which the first period's phasors are
-* taken, since the conversion lands on 40 MHz too. Both held gains are times 2/pi against that
-* conversion: from the ring's RF pins, and from the source EMF. Since the held source stands in
-* for the RF source and its balun together, VSRC stands for their open-circuit differential EMF
-* at the ring's RF pins at LO + 40 MHz, of which the commutation brings 2/pi to the IF pins. An
-* ideal 1:1 balun would pass the source EMF (rfemfp - rfemfn) unchanged. The balun here does
-* not, so an AC run of the source and balun alone gives the ratio, and the conversion is referred
-* to that EMF. held_gain_gap_db is the larger of the two gaps.
+* taken, since the conversion lands on 40 MHz too. The held gain from the ring's RF pins is times
+* 2/pi against that conversion. Its gain from VSRC is checked at the IF pins, where the held copy
+* stands for the running ring's Thevenin equivalent, so the conversion is referred to the ring's
+* open-circuit IF EMF (V_oc = V_pins + Z_if I, with I out of the ring) and the held IF per unit
+* VSRC to VSRC. An EMF on the RF side cannot do this, because the converted signal follows the
+* source impedance at the LO fundamental while Z_if sums it over the harmonics, and a held source
+* matched to Z_if reads 3 to 5 dB high from there (rf_emf_gap_db, printed for information).
+* held_gain_gap_db is the larger of the ring gap and the IF EMF gap.
 .include ../spice/downconv.spice
 .include ports.inc
 .param rf_emf=14.14m
@@ -184,6 +185,20 @@ let z_ring_im = imag(z_ring)
 let i_test_ring_ua = 2e6*mag(i_test)/span
 print z_ring_re z_ring_im i_test_ring_ua
 
+* open-circuit IF EMF of the running ring over the conversion period, and its short-circuit current
+* iring flows into the ring, so the current out of it into the TIA is -iring.
+let v_pins = tip_c1 - j(tip_s1)
+let i_out = -(iring_c1 - j(iring_s1))
+let v_oc = v_pins + z_ring*i_out
+let i_sc = v_oc/z_ring
+let emf_amplitude = sqrt(emf_c^2 + emf_s^2)
+let voc_emf_db = db(mag(v_oc)/emf_amplitude)
+let voc_mv = 2e3*mag(v_oc)/span
+let isc_ua = 2e6*mag(i_sc)/span
+let isc_per_emf_ms = 1e3*mag(i_sc)/emf_amplitude
+let conv_voc_db = db(sqrt(if_c^2 + if_s^2)/mag(v_oc))
+print voc_emf_db voc_mv isc_ua isc_per_emf_ms conv_voc_db
+
 * held copy at those levels
 alter vgon dc = $&gate_on
 alter vgoff dc = $&gate_trough
@@ -236,8 +251,8 @@ let z_held_re = real(z_held)
 let z_held_im = imag(z_held)
 print rsrc z_held_re z_held_im
 
-* held gains at 40 MHz, from the ring's RF pins and from the source EMF, and the open-circuit
-* EMF of the RF source and balun at 5.84 GHz (ngspice gives one point for lin 2)
+* held gains at 40 MHz, from the ring's RF pins and from VSRC, and the open-circuit EMF of the RF
+* source and balun at 5.84 GHz for the RF-plane figure (ngspice gives one point for lin 2)
 alter ihtest acmag = 0
 alter vsrc acmag = 1
 alter vthev acmag = 1
@@ -248,14 +263,19 @@ let thev_rf = v(thev_rfp,thev_rfn)
 let ring_gain = mag(held_if[0]/held_rf[0])
 let emf_gain = mag(held_if[0])
 let held_gain_db = db(2/pi*ring_gain)
-let held_gain_emf_db = db(2/pi*emf_gain)
-let balun_emf_db = db(mag(thev_rf[2]))
-let conv_thevenin_db = tran1.conv_emf_db - balun_emf_db
+let held_gain_vsrc_db = db(emf_gain)
 let ring_gap_db = abs(held_gain_db - tran1.conv_ring_db)
-let emf_gap_db = abs(held_gain_emf_db - conv_thevenin_db)
+let emf_gap_db = abs(held_gain_vsrc_db - tran1.conv_voc_db)
 let held_gain_gap_db = (ring_gap_db + emf_gap_db + abs(ring_gap_db - emf_gap_db))/2
-print held_gain_db held_gain_emf_db balun_emf_db conv_thevenin_db
+print held_gain_db held_gain_vsrc_db
 print ring_gap_db emf_gap_db held_gain_gap_db
+
+* the same held gain times 2/pi against the conversion from the balun's open-circuit RF EMF
+let held_gain_rf_emf_db = db(2/pi*emf_gain)
+let balun_emf_db = db(mag(thev_rf[2]))
+let conv_rf_emf_db = tran1.conv_emf_db - balun_emf_db
+let rf_emf_gap_db = abs(held_gain_rf_emf_db - conv_rf_emf_db)
+print held_gain_rf_emf_db balun_emf_db conv_rf_emf_db rf_emf_gap_db
 
 * spot noise at 40 MHz, the middle of three points
 alter vthev acmag = 0
