@@ -270,6 +270,14 @@ let held_gain_gap_db = (ring_gap_db + emf_gap_db + abs(ring_gap_db - emf_gap_db)
 print held_gain_db held_gain_vsrc_db
 print ring_gap_db emf_gap_db held_gain_gap_db
 
+* the held copy's own open-circuit IF EMF per unit VSRC, from its sensors
+* The off switches and the overlap resistor load the held source, so this falls below 0 dB and
+* the EMF gap carries that loss.
+let held_pins = v(held_tip,held_tin)
+let held_out = (i(vhsensep) - i(vhsensen))/2
+let held_voc_vsrc_db = db(held_pins[0] + ac4.z_held*held_out[0])
+print held_voc_vsrc_db
+
 * the same held gain times 2/pi against the conversion from the balun's open-circuit RF EMF
 let held_gain_rf_emf_db = db(2/pi*emf_gain)
 let balun_emf_db = db(mag(thev_rf[2]))
