@@ -21,12 +21,12 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 * The transient converts an RF tone at LO + 40 MHz over one IF period with the test current off,
 * then runs the test current over a second IF period, from which the first period's phasors are
 * taken, since the conversion lands on 40 MHz too. The held gain from the ring's RF pins is times
-* 2/pi against that conversion. Its gain from VSRC is checked at the IF pins, where the held copy
-* stands for the running ring's Thevenin equivalent, so the conversion is referred to the ring's
-* open-circuit IF EMF (V_oc = V_pins + Z_if I, with I out of the ring) and the held IF per unit
-* VSRC to VSRC. An EMF on the RF side cannot do this, because the converted signal follows the
-* source impedance at the LO fundamental while Z_if sums it over the harmonics, and a held source
-* matched to Z_if reads 3 to 5 dB high from there (rf_emf_gap_db, printed for information).
+* 2/pi against that conversion. The gain from VSRC is compared at the IF pins, where the held copy
+* stands for the running ring's Thevenin equivalent, so we set the held IF per unit VSRC against
+* the conversion's IF per unit of the ring's open-circuit IF EMF (V_oc = V_pins + Z_if I, with I
+* out of the ring). An EMF on the RF side cannot serve, because the converted signal follows the
+* source impedance at the LO fundamental while Z_if sums it over all harmonics, so a held source
+* matched to Z_if reads 3 to 5 dB high against it (rf_emf_gap_db, printed for information only).
 * held_gain_gap_db is the larger of the ring gap and the IF EMF gap.
 .include ../spice/downconv.spice
 .include ports.inc
