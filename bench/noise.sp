@@ -2,9 +2,10 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 * ngspice has no periodic noise analysis, so nf_dsb_db is an estimate. A short transient of the
 * whole macro with the LO running comes first. A second copy, placed block by block, then holds
 * switches A and B on and C and D off at gate levels taken from that transient, with the RF balun
-* and its 100 ohm source replaced by a commutated source (a resistor commutated by +-1 is the same
-* resistor at IF). .noise on that copy gives F_held, and F_dsb = F_held * pi^2/8, since 8/pi^2
-* of a broadband source's folded noise comes from the two sidebands of the fundamental.
+* and its 100 ohm source replaced by a resistor that gives the TIA the same source impedance.
+* .noise on that copy gives the output noise, and nf_dsb_db refers it to the noise of the 100 ohm
+* RF source in the two signal sidebands, carried by the conversion gain measured in the transient,
+* so the commutation factor is the simulated one rather than the ideal pi^2/8.
 *
 * The TIA cannot follow 2fLO, so it sees the ring as two time averages: the signal conductance
 * (pi/4 times the fundamental of gA - gC, which a held pair carries as g_on - g_off) and the load
@@ -27,7 +28,9 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 * out of the ring). An EMF on the RF side cannot serve, because the converted signal follows the
 * source impedance at the LO fundamental while Z_if sums it over all harmonics, so a held source
 * matched to Z_if reads 3 to 5 dB high against it (rf_emf_gap_db, printed for information only).
-* held_gain_gap_db is the larger of the ring gap and the IF EMF gap.
+* The held copy's own EMF at its IF pins is below VSRC where the off switches and the overlap
+* resistor load its source, so its IF is referred to that EMF in turn. held_gain_gap_db is the
+* larger of the ring gap and the IF EMF gap.
 .include ../spice/downconv.spice
 .include ports.inc
 .param rf_emf=14.14m
@@ -264,19 +267,19 @@ let ring_gain = mag(held_if[0]/held_rf[0])
 let emf_gain = mag(held_if[0])
 let held_gain_db = db(2/pi*ring_gain)
 let held_gain_vsrc_db = db(emf_gain)
-let ring_gap_db = abs(held_gain_db - tran1.conv_ring_db)
-let emf_gap_db = abs(held_gain_vsrc_db - tran1.conv_voc_db)
-let held_gain_gap_db = (ring_gap_db + emf_gap_db + abs(ring_gap_db - emf_gap_db))/2
-print held_gain_db held_gain_vsrc_db
-print ring_gap_db emf_gap_db held_gain_gap_db
 
-* the held copy's own open-circuit IF EMF per unit VSRC, from its sensors
-* The off switches and the overlap resistor load the held source, so this falls below 0 dB and
-* the EMF gap carries that loss.
+* The held copy's own open-circuit IF EMF per unit VSRC, from its sensors. The off switches and
+* the overlap resistor load the held source (by up to 4 dB at ff_hot), so the held IF is referred
+* to this EMF, as the conversion's is to the running ring's.
 let held_pins = v(held_tip,held_tin)
 let held_out = (i(vhsensep) - i(vhsensen))/2
 let held_voc_vsrc_db = db(held_pins[0] + ac4.z_held*held_out[0])
-print held_voc_vsrc_db
+let held_gain_voc_db = held_gain_vsrc_db - held_voc_vsrc_db
+let ring_gap_db = abs(held_gain_db - tran1.conv_ring_db)
+let emf_gap_db = abs(held_gain_voc_db - tran1.conv_voc_db)
+let held_gain_gap_db = (ring_gap_db + emf_gap_db + abs(ring_gap_db - emf_gap_db))/2
+print held_gain_db held_gain_vsrc_db held_voc_vsrc_db held_gain_voc_db
+print ring_gap_db emf_gap_db held_gain_gap_db
 
 * the same held gain times 2/pi against the conversion from the balun's open-circuit RF EMF
 let held_gain_rf_emf_db = db(2/pi*emf_gain)
@@ -297,12 +300,23 @@ let out_source = onoise_n.xrs.nr1[1]
 let out_expected = sqrt(4*1.380649e-23*op1.tkelvin*$rsrc_value)*ac5.emf_gain
 let source_noise_ratio = out_source/out_expected
 let nf_held_db = 10*log10((out_total/out_source)^2)
+
+* The reference is the 100 ohm RF source's own noise in the two signal sidebands, carried to the
+* output by the conversion gain from its EMF in the same deck, with the image sideband taken at
+* the same gain. The ideal commutation factor pi^2/8 on the held figure assumes that 8/pi^2 of
+* the held source's noise comes from those sidebands; with the running ring's harmonics, loss and
+* overlap it is 0.4 to 0.5, so nf_dsb_ideal_db is printed for comparison only.
+let out_reference = sqrt(2*4*1.380649e-23*op1.tkelvin*100)*10^(tran1.conv_emf_db/20)
+let reference_share = (out_reference/out_source)^2
 if source_noise_ratio > 0.8
   if source_noise_ratio < 1.25
-    let nf_dsb_db = nf_held_db + 10*log10(pi^2/8)
+    let nf_dsb_ideal_db = nf_held_db + 10*log10(pi^2/8)
+    if out_reference < out_total
+      let nf_dsb_db = 10*log10((out_total/out_reference)^2)
+    end
   end
 end
-print source_noise_ratio nf_held_db nf_dsb_db
+print source_noise_ratio nf_held_db reference_share nf_dsb_ideal_db nf_dsb_db
 
 * shares of the output noise power by group
 let power_total = onoise_spectrum^2
