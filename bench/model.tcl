@@ -97,12 +97,6 @@ proc conversion {table window {shape hann}} {
     return $result
 }
 
-# the geometric mean of the two products, relative to their tones
-proc product_level {figures} {
-    return [expr {sqrt([dict get $figures product_low] * [dict get $figures product_high] \
-        / ([dict get $figures tone_low] * [dict get $figures tone_high]))}]
-}
-
 # wall time of each part, printed as a figure
 proc elapsed {part} {
     global clockStart
@@ -197,13 +191,13 @@ lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $targetMean $tar
     [expr {0.5 * $gateFundamental}] [expr {2.0 * $gateFundamental}]] loMean loAmplitude
 
 # OTA gain with its loop opened and the ring across its inputs, feedback and input networks, at the
-# IF and where the gain crosses one; and the TIA's own two-tone, its tones as large at the output
-# as the macro's at the comparison
+# IF and where the gain crosses one; and the TIA's own two-tone at 40/41 and at 40/60 MHz, its tones
+# as large at the output as the macro's at the comparison
 set ifHz 40e6
 set omega [expr {2.0 * $pi * $ifHz}]
 set ringResistance [expr {1.0 / $targetMean}]
 deck tia.sp tia [dict create r_ring $ringResistance tone_target [dict get $transistor tone_low] f_low 40e6 f_high 41e6 \
-    settle 50n window 1u]
+    f_wide 60e6 settle 50n window 1u]
 simulate tia
 set ota [record tia_ota.dat frequency]
 set input [record tia_input.dat frequency]
@@ -222,20 +216,21 @@ set rFeedback [expr {1.0 / $feedbackRe}]
 set cFeedback [expr {$feedbackIm / $omega}]
 set cInput [expr {($inputIm - $feedbackIm / 2.0) / $omega}]
 
-# products of a TIA record, 40 and 41 MHz tones over its last microsecond; the intercepts that
-# twotone::figures also returns are unused here
-proc tia_products {path} {
+# products of a TIA record against their tones, at 40/41 MHz and then at 40/60 MHz, over the last
+# microsecond
+proc tia_phasors {path} {
     set table [record $path]
     set times [signal::column $table time]
     set stop [lindex $times end]
     set start [expr {$stop - 1e-6}]
-    set figures [twotone::figures $times [signal::column $table ifd] [lindex [signal::column $table f_low] 0] \
-        [lindex [signal::column $table f_high] 0] 0.0 $start $stop]
-    return $figures
+    set low [lindex [signal::column $table f_low] 0]
+    return [concat [fit::product_phasors $times [signal::column $table ifd] $low [lindex [signal::column $table f_high] 0] $start $stop] \
+        [fit::product_phasors $times [signal::column $table wide_ifd] $low [lindex [signal::column $table f_wide] 0] $start $stop]]
 }
-set tiaTransistor [tia_products tia_twotone.dat]
+set tiaTransistor [tia_phasors tia_twotone.dat]
 set toneCurrent [lindex [signal::column [record tia_twotone.dat] tone_current] 0]
-set tiaTones [dict create r_ring $ringResistance tone_current $toneCurrent f_low 40e6 f_high 41e6 settle 50n window 1u]
+set tiaTones [dict create r_ring $ringResistance tone_current $toneCurrent f_low 40e6 f_high 41e6 f_wide 60e6 \
+    settle 50n window 1u]
 elapsed tia
 
 proc card {name model parameters} {
@@ -251,22 +246,24 @@ proc card {name model parameters} {
 set tia [dict create a0 $a0 f_unity $fUnity f_second $fSecond r_feedback $rFeedback c_feedback $cFeedback \
     c_input $cInput v_ocm $channel]
 
-# The OTA's third-order term: the model's TIA under the same two tones, its switches held, with c3
-# corrected until its products agree with the transistor TIA's within 0.2 dB
-set tiaPass 0
-proc tia_model {c3} {
-    global tia tiaPass tiaTones channel directory
-    incr tiaPass
-    card tia_card.spice ringmix_tia [dict merge $tia [dict create g_max 1e3 v_half 0 v_soft 0.01 c_rf 0 c3 $c3]]
-    deck tia_model.sp tia_model$tiaPass [dict merge $tiaTones [dict create v_ocm $channel]] 0
-    simulate tia_model$tiaPass
-    file rename -force [file join $directory tia_model.dat] [file join $directory tia_model$tiaPass.dat]
-    return [product_level [tia_products tia_model$tiaPass.dat]]
+# The OTA's third-order terms: the model's TIA under the same tones, its switches held, with each
+# term alone and then with both as fitted to the transistor TIA's products. The output term is
+# tried at 0.1/V^2, since at 1/V^2 its cubic folds over below the tones' peaks.
+proc tia_model {name stage1 stage2} {
+    global tia tiaTones channel directory
+    card tia_card.spice ringmix_tia [dict merge $tia [dict create g_max 1e3 v_half 0 v_soft 0.01 c_rf 0 \
+        c3_stage1 $stage1 c3_stage2 $stage2]]
+    deck tia_model.sp $name [dict merge $tiaTones [dict create v_ocm $channel]] 0
+    simulate $name
+    file rename -force [file join $directory tia_model.dat] [file join $directory $name.dat]
+    return [tia_phasors $name.dat]
 }
-lassign [fit::proportional_search tia_model [product_level $tiaTransistor] 100.0] c3 c3Passes
+lassign [fit::two_terms [tia_model tia_stage1 1.0 0.0] [tia_model tia_stage2 0.0 0.1] $tiaTransistor] c3Stage1 stage2Share
+set c3Stage2 [expr {0.1 * $stage2Share}]
+set tiaModel [tia_model tia_fitted $c3Stage1 $c3Stage2]
 elapsed c3
 
-set mixer [dict merge $tia [dict create g_max $gMax v_half $vHalf v_soft $vSoft body $body c_rf $cRf c3 $c3]]
+set mixer [dict merge $tia [dict create g_max $gMax v_half $vHalf v_soft $vSoft body $body c_rf $cRf c3_stage1 $c3Stage1 c3_stage2 $c3Stage2]]
 card mixer_card.spice ringmix_corner $mixer
 
 # the model at the transistors' tones
@@ -358,7 +355,11 @@ figure f_second_ghz [expr {$fSecond / 1e9}]
 figure r_feedback_ohm $rFeedback
 figure c_feedback_pf [expr {1e12 * $cFeedback}]
 figure c_input_pf [expr {1e12 * $cInput}]
-figure c3_per_v2 $c3
-figure c3_passes $c3Passes
-figure tia_products_transistor_dbc [signal::db20 [product_level $tiaTransistor]]
+figure c3_stage1_per_v2 $c3Stage1
+figure c3_stage2_per_v2 $c3Stage2
 figure tia_tone_current_ua [expr {1e6 * $toneCurrent}]
+foreach {name products} [list tia_transistor $tiaTransistor tia $tiaModel] {
+    foreach {re im} $products part {narrow_low narrow_high wide_low wide_high} {
+        figure ${name}_${part}_dbc [signal::db20 [expr {hypot($re, $im)}]]
+    }
+}

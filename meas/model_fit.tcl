@@ -236,27 +236,90 @@ proc fit::sine_at_mean {gMax half soft channel targetMean amplitude} {
     return [list $middle [lindex [sine_conductance $gMax $half $soft $channel $middle $amplitude] 1]]
 }
 
-# A coefficient that brings a measured product to a target, where the product grows in proportion
-# to the coefficient once it stands clear of any floor. measure is a command prefix that takes
-# the coefficient and returns the product. Each pass corrects the coefficient by the ratio, until
-# the product agrees within tolerance dB; returns the coefficient and the passes it took.
-proc fit::proportional_search {measure target start {tolerance 0.2} {passes 6}} {
-    if {!([string is double -strict $target] && $target > 0 && $start > 0)} {
-        error "proportional search needs a positive target and start: $target $start"
+# Third-order products of a two-tone record against the tones beside them, as complex ratios:
+# each product's amplitude over its tone's, at its phase less that of the tones' own product
+# (2 low - high for the lower, 2 high - low for the upper). Returns the real and imaginary parts
+# of the lower, then of the upper.
+proc fit::product_phasors {times values low high start stop} {
+    if {!($low > 0 && $high > $low && 2 * $low > $high)} {
+        error "tones at $low and $high Hz leave no product above zero"
     }
-    set coefficient $start
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        set product [{*}$measure $coefficient]
-        if {!([string is double -strict $product] && $product > 0)} {
-            error "the product at $coefficient is not a positive number: $product"
-        }
-        set ratio [expr {$target / $product}]
-        if {abs(20.0 * log10($ratio)) < $tolerance} {
-            return [list $coefficient $pass]
-        }
-        set coefficient [expr {$coefficient * $ratio}]
+    set pi [expr {acos(-1)}]
+    lassign [signal::tone $times $values $low $start $stop] lowAmplitude lowPhase
+    lassign [signal::tone $times $values $high $start $stop] highAmplitude highPhase
+    lassign [signal::tone $times $values [expr {2.0 * $low - $high}] $start $stop] lowProduct lowProductPhase
+    lassign [signal::tone $times $values [expr {2.0 * $high - $low}] $start $stop] highProduct highProductPhase
+    if {!($lowAmplitude > 0 && $highAmplitude > 0)} {
+        error "no tones in the record"
     }
-    error "no agreement within $tolerance dB in $passes passes, last ratio [format %.3f $ratio]"
+    set lowAngle [expr {($lowProductPhase - 2.0 * $lowPhase + $highPhase) * $pi / 180.0}]
+    set highAngle [expr {($highProductPhase - 2.0 * $highPhase + $lowPhase) * $pi / 180.0}]
+    set lowRatio [expr {$lowProduct / $lowAmplitude}]
+    set highRatio [expr {$highProduct / $highAmplitude}]
+    return [list [expr {$lowRatio * cos($lowAngle)}] [expr {$lowRatio * sin($lowAngle)}] \
+        [expr {$highRatio * cos($highAngle)}] [expr {$highRatio * sin($highAngle)}]]
+}
+
+# Two coefficients, a and b, that make a A + b B closest to the target products T, where A and B
+# are the products of each term alone at unit coefficient, all as flat lists of real and imaginary
+# parts. The error is summed relative to each target, |(a A + b B) / T - 1|^2, which is linear
+# least squares in a and b. A coefficient below zero would turn its term expansive; it is then
+# held at zero and the other fitted alone. Returns a and b.
+proc fit::two_terms {first second target} {
+    set count [llength $target]
+    if {$count < 4 || $count % 2 || [llength $first] != $count || [llength $second] != $count} {
+        error "two-term fit needs equal lists of two or more complex values"
+    }
+    foreach value [concat $first $second $target] {
+        if {![string is double -strict $value]} {
+            error "two-term fit: not a number: $value"
+        }
+    }
+    set uu 0.0
+    set vv 0.0
+    set uv 0.0
+    set u1 0.0
+    set v1 0.0
+    foreach {aRe aIm} $first {bRe bIm} $second {tRe tIm} $target {
+        set size [expr {$tRe * $tRe + $tIm * $tIm}]
+        if {!($size > 0)} {
+            error "two-term fit: a target product is zero"
+        }
+        # u = A / T and v = B / T
+        set uRe [expr {($aRe * $tRe + $aIm * $tIm) / $size}]
+        set uIm [expr {($aIm * $tRe - $aRe * $tIm) / $size}]
+        set vRe [expr {($bRe * $tRe + $bIm * $tIm) / $size}]
+        set vIm [expr {($bIm * $tRe - $bRe * $tIm) / $size}]
+        set uu [expr {$uu + $uRe * $uRe + $uIm * $uIm}]
+        set vv [expr {$vv + $vRe * $vRe + $vIm * $vIm}]
+        set uv [expr {$uv + $uRe * $vRe + $uIm * $vIm}]
+        set u1 [expr {$u1 + $uRe}]
+        set v1 [expr {$v1 + $vRe}]
+    }
+    if {!($uu > 0 && $vv > 0)} {
+        error "two-term fit: a term gives no products"
+    }
+    set determinant [expr {$uu * $vv - $uv * $uv}]
+    if {$determinant > 1e-9 * $uu * $vv} {
+        set a [expr {($u1 * $vv - $v1 * $uv) / $determinant}]
+        set b [expr {($v1 * $uu - $u1 * $uv) / $determinant}]
+    } else {
+        set a -1.0
+        set b -1.0
+    }
+    if {$a < 0 || $b < 0} {
+        set aAlone [expr {$u1 / $uu}]
+        set bAlone [expr {$v1 / $vv}]
+        set errorA [expr {$count / 2 - $u1 * $u1 / $uu}]
+        set errorB [expr {$count / 2 - $v1 * $v1 / $vv}]
+        if {$aAlone > 0 && ($errorA <= $errorB || $bAlone <= 0)} {
+            return [list $aAlone 0.0]
+        } elseif {$bAlone > 0} {
+            return [list 0.0 $bAlone]
+        }
+        error "two-term fit: neither term alone compresses like the target"
+    }
+    return [list $a $b]
 }
 
 # Poles of a two-pole amplifier a0 / ((1 + jf/p1) (1 + jf/p2)) that has the measured magnitude at

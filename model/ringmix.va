@@ -3,7 +3,9 @@
 // a MOS switch in triode, less the threshold's rise with the channel above v_ocm (body effect).
 // The RF swing on the channel moves vgc, so the ring distorts as the transistors do. The TIA is
 // the OTA's DC gain, gain-bandwidth product and second pole closed around the feedback and input
-// networks, with a third-order term on the OTA's input stage.
+// networks. Its third order is the output stage's, in two parts: one at the node of the first pole,
+// where the Miller integrator filters it as in the transistor OTA, and one at the output, which
+// only the loop holds down.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -25,7 +27,8 @@ module ringmix(rfp, rfn, lop, lon, ifp, ifn, vss);
     parameter real a0 = 100 from (0:inf);             // V/V, DC gain
     parameter real f_unity = 1.5e9 from (0:inf);      // Hz, gain-bandwidth product
     parameter real f_second = 1e9 from (0:inf);       // Hz, second pole
-    parameter real c3 = 0 from [0:inf);               // 1/V^2, input stage: a0 * (vd - c3 * vd^3)
+    parameter real c3_stage1 = 0 from [0:inf);        // 1/V^2, stage1 loaded by c3_stage1 * V(stage1)^3
+    parameter real c3_stage2 = 0 from [0:inf);        // 1/V^2, stage2 driven by V(stage1) - c3_stage2 * V(stage1)^3
 
     // feedback and input networks, and the common mode
     parameter real r_feedback = 470 from (0:inf);     // ohm, each side
@@ -34,7 +37,7 @@ module ringmix(rfp, rfn, lop, lon, ifp, ifn, vss);
     parameter real v_ocm = 0.4;                       // V, output common mode, which the TIA inputs follow
 
     real channel_a, channel_b, channel_c, channel_d;
-    real g_a, g_b, g_c, g_d, vd, tau1, tau2;
+    real g_a, g_b, g_c, g_d, vd, cube, tau1, tau2;
 
     analog begin
         tau1 = a0 / (`M_TWO_PI * f_unity);
@@ -65,9 +68,10 @@ module ringmix(rfp, rfn, lop, lon, ifp, ifn, vss);
 
         // OTA: two poles, each a unit conductance and a capacitor
         vd = V(tip, tin);
-        I(stage1) <+ V(stage1) - a0 * (vd - c3 * vd * vd * vd);
+        cube = V(stage1) * V(stage1) * V(stage1);
+        I(stage1) <+ V(stage1) + c3_stage1 * cube - a0 * vd;
         I(stage1) <+ tau1 * ddt(V(stage1));
-        I(stage2) <+ V(stage2) - V(stage1);
+        I(stage2) <+ V(stage2) - (V(stage1) - c3_stage2 * cube);
         I(stage2) <+ tau2 * ddt(V(stage2));
 
         // outputs, common mode held at v_ocm

@@ -191,18 +191,47 @@ lassign [fit::waveform_conductance $times $pure 5.8e9 0 $stop 0.06 0.5 0.15 0.4]
 check "a sampled sine gives the sine's conductance" {abs($waveMean / $lowMean - 1.0) < 1e-3 && abs($waveFundamental / $lowFundamental - 1.0) < 1e-3}
 must_fail "gate window outside the record" { fit::gate_levels $times $gate 5.8e9 0 1e-6 }
 
-# proportional search: a product of 2e-4 per unit coefficient over a floor of 1e-7, target 6e-3
-proc product_of {slope floor coefficient} {
-    return [expr {$slope * $coefficient + $floor}]
+# Product phasors: the lower product 60 dB below its tone and lagging the tones' own product by
+# 30 degrees, the upper 52 dB below its tone and leading by 90 degrees
+set times {}
+set values {}
+for {set k 0} {$k <= 6000} {incr k} {
+    set t [expr {$k * 0.2e-9}]
+    lappend times $t
+    set lowAngle [expr {2 * $pi * 40e6 * $t + 0.3}]
+    set highAngle [expr {2 * $pi * 41e6 * $t - 1.1}]
+    lappend values [expr {0.1 * cos($lowAngle) + 0.08 * cos($highAngle) \
+        + 1e-4 * cos(2 * $lowAngle - $highAngle - $pi / 6) + 2e-4 * cos(2 * $highAngle - $lowAngle + $pi / 2)}]
 }
-lassign [fit::proportional_search {product_of 2e-4 1e-7} 6e-3 100.0] coefficient passes
-check "search finds 30 within 0.2 dB" {abs(20 * log10($coefficient / 30.0)) < 0.2}
-check "search takes two or three passes" {$passes >= 2 && $passes <= 3}
-lassign [fit::proportional_search {product_of 2e-4 1e-7} 6e-3 0.1] coefficient passes
-check "search from below finds 30" {abs(20 * log10($coefficient / 30.0)) < 0.2}
-must_fail "search with a product stuck on its floor" { fit::proportional_search {product_of 0 1e-7} 6e-3 100.0 }
-must_fail "search with a garbled target" { fit::proportional_search {product_of 2e-4 0} abc 100.0 }
-must_fail "search with a garbled product" { fit::proportional_search {string cat x} 6e-3 100.0 }
+lassign [fit::product_phasors $times $values 40e6 41e6 100e-9 1.1e-6] lowRe lowIm highRe highIm
+check "lower product 1e-3 of its tone at -30 degrees" {[near $lowRe [expr {1e-3 * cos($pi / 6)}] 2e-6] && [near $lowIm -5e-4 2e-6]}
+check "upper product 2.5e-3 of its tone at +90 degrees" {[near $highRe 0.0 5e-6] && [near $highIm 2.5e-3 5e-6]}
+must_fail "product phasors with the tones swapped" { fit::product_phasors $times $values 41e6 40e6 100e-9 1.1e-6 }
+must_fail "product phasors with no tones" { fit::product_phasors $times [lrepeat [llength $times] 0.0] 40e6 41e6 100e-9 1.1e-6 }
+
+# Two terms: targets made of 0.3 of the first and 0.7 of the second, four complex values each,
+# found back in either order; a target that only the first term can make, with the second turned
+# expansive, leaves the second at zero
+set first {1e-3 2e-4 1.1e-3 1e-4 1.6e-3 5e-4 1.4e-3 -2e-4}
+set second {-2e-4 1e-3 -3e-4 9e-4 -1e-4 8e-4 -6e-4 3e-4}
+set target {}
+foreach {aRe aIm} $first {bRe bIm} $second {
+    lappend target [expr {0.3 * $aRe + 0.7 * $bRe}] [expr {0.3 * $aIm + 0.7 * $bIm}]
+}
+lassign [fit::two_terms $first $second $target] a b
+check "two terms: 0.3 and 0.7" {[near $a 0.3 1e-6] && [near $b 0.7 1e-6]}
+lassign [fit::two_terms $second $first $target] a b
+check "two terms swapped: 0.7 and 0.3" {[near $a 0.7 1e-6] && [near $b 0.3 1e-6]}
+set expansive {}
+foreach {aRe aIm} $first {bRe bIm} $second {
+    lappend expansive [expr {0.5 * $aRe - 0.2 * $bRe}] [expr {0.5 * $aIm - 0.2 * $bIm}]
+}
+lassign [fit::two_terms $first $second $expansive] a b
+check "an expansive second term is held at zero" {$b == 0.0 && $a > 0.3 && $a < 0.7}
+must_fail "two terms with a garbled target" { fit::two_terms $first $second [lreplace $target 2 2 abc] }
+must_fail "two terms with a target of zero" { fit::two_terms $first $second [lreplace $target 0 1 0.0 0.0] }
+must_fail "two terms of unequal length" { fit::two_terms $first [lrange $second 0 5] $target }
+must_fail "two terms against a target neither can make" { fit::two_terms $first $first [lmap value $target {expr {-$value}}] }
 
 # slope: products 20 dB up for 10 dB more input is 2 dB/dB, in either order
 lassign [record [tones 0.1 0.1 1e-4 1e-4]] t v
@@ -319,6 +348,57 @@ lassign [list [lindex $readings 1] [lindex $readings 3]] lowChannel highChannel
 check "channel at 0.4 V: IF from 43.1 mS a switch" {[string is double -strict $lowChannel] && abs($lowChannel / [held_if 0.4] - 1.0) < 0.01}
 check "channel at 0.5 V: IF from 25.0 mS a switch" {[string is double -strict $highChannel] && abs($highChannel / [held_if 0.5] - 1.0) < 0.01}
 check "a higher channel conducts less" {$highChannel < 0.7 * $lowChannel}
+
+# The output stage's third-order terms at low frequency, where the TIA is memoryless: with a loop
+# gain T = a0 r_source / (2 r_feedback + r_source) and X = 2 a0 i / (1 / r_feedback + 2 / r_source),
+# the output v solves v (1 + T) + c v^3 = X for c3_stage1, and v = u - c u^3 with
+# u (1 + T) - T c u^3 = X for c3_stage2. Solved here sample by sample, the products come out near
+# 3/4 c v^2 / (1 + T) of each tone and in antiphase, since a positive term compresses. The first
+# copy has c3_stage1 at 1 and a0 100, the second c3_stage2 at 0.2 and a0 30.
+proc memoryless {times a0 coefficient stage} {
+    set pi [expr {acos(-1)}]
+    set conductance [expr {1.0 / 470.0 + 2.0 / 940.0}]
+    set loop [expr {$a0 / (470.0 * $conductance)}]
+    set outputs {}
+    foreach t $times {
+        set x [expr {2.0 * $a0 * 300e-6 * (sin(2 * $pi * 40e6 * $t) + sin(2 * $pi * 41e6 * $t)) / $conductance}]
+        set y [expr {$x / (1.0 + $loop)}]
+        for {set step 0} {$step < 30} {incr step} {
+            if {$stage == 1} {
+                set y [expr {$y - ($y * (1.0 + $loop) + $coefficient * $y ** 3 - $x) / (1.0 + $loop + 3.0 * $coefficient * $y ** 2)}]
+            } else {
+                set y [expr {$y - ($y * (1.0 + $loop) - $loop * $coefficient * $y ** 3 - $x) / (1.0 + $loop - 3.0 * $loop * $coefficient * $y ** 2)}]
+            }
+        }
+        lappend outputs [expr {$stage == 1 ? $y : $y - $coefficient * $y ** 3}]
+    }
+    return $outputs
+}
+
+proc product_ratios {times values} {
+    lassign [signal::tone $times $values 40e6 50e-9 1.05e-6] low lowPhase
+    lassign [signal::tone $times $values 41e6 50e-9 1.05e-6] high highPhase
+    lassign [signal::tone $times $values 39e6 50e-9 1.05e-6] lowProduct lowProductPhase
+    lassign [signal::tone $times $values 42e6 50e-9 1.05e-6] highProduct highProductPhase
+    return [list [expr {$lowProduct / $low}] [signal::wrap180 [expr {$lowProductPhase - 2.0 * $lowPhase + $highPhase}]] \
+        [expr {$highProduct / $high}] [signal::wrap180 [expr {$highProductPhase - 2.0 * $highPhase + $lowPhase}]]]
+}
+
+run_case [file join $scratch right] model_output_stage
+set table [signal::read_table [file join $scratch right model_output_stage.dat]]
+set times [signal::column $table time]
+foreach output {ifd second_ifd} a0 {100.0 30.0} coefficient {1.0 0.2} stage {1 2} {
+    lassign [product_ratios $times [signal::column $table $output]] lowRatio lowAngle highRatio highAngle
+    lassign [product_ratios $times [memoryless $times $a0 $coefficient $stage]] lowExpected - highExpected -
+    check "$output: lower product within 0.3 dB of the memoryless answer" \
+        {abs([signal::db20 [expr {$lowRatio / $lowExpected}]]) < 0.3}
+    check "$output: upper product within 0.3 dB of the memoryless answer" \
+        {abs([signal::db20 [expr {$highRatio / $highExpected}]]) < 0.3}
+    check "$output: products in antiphase" {abs($lowAngle) > 170.0 && abs($highAngle) > 170.0}
+}
+set loop [expr {100.0 / (470.0 * (1.0 / 470.0 + 2.0 / 940.0))}]
+lassign [product_ratios $times [signal::column $table ifd]] lowRatio
+check "first copy near 3/4 c v^2 / (1 + T)" {abs([signal::db20 [expr {$lowRatio / (0.75 * 0.0758 / (1.0 + $loop))}]]) < 0.5}
 
 set copy [file join $scratch swapped]
 file mkdir [file join $copy model]

@@ -6,11 +6,13 @@ OTA gain with its loop opened at the inputs, the TIA's feedback and input networ
 * gives the feedback admittance and the capacitance across the inputs. The series sources are
 * 0 V at DC and in the transient, where the same TIA takes two IF tones at 40 and 41 MHz as
 * currents across r_ring, which stands for the ring's mean resistance. The currents are scaled
-* from an AC run at f_low so that each output tone is tone_target (differential amplitude).
+* from an AC run at f_low so that each output tone is tone_target (differential amplitude). A
+* second TIA with its own bias takes the same currents at f_low and f_wide, so that one transient
+* also gives the products at the wider spacing.
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
-.param r_ring=1g tone_target=0.2 f_low=40e6 f_high=41e6 settle=100n window=1u
+.param r_ring=1g tone_target=0.2 f_low=40e6 f_high=41e6 f_wide=60e6 settle=100n window=1u
 
 * 10 Gohm from every node to ground: at ss_cold the operating point failed gmin and source stepping
 * without it and fell back to a transient one; with it, source stepping converges. Gmin stepping,
@@ -36,6 +38,17 @@ VTN an fn dc 0 ac 0.5 180
 ILOW fn fp dc 0 ac 0 SIN(0 1u {f_low})
 IHIGH fn fp dc 0 SIN(0 1u {f_high})
 
+* the copy at the wider spacing
+Xwidebias en enb wiblo wib1 wib2 wvlocm vdda 0 bias
+XMWDIODE wiblo wiblo 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
+Xwidenet wfp wfn wifp wifn wvocm en enb clamp vdda 0 tia_network
+Xwideamp wfp wfn wifp wifn wcms wvocm wib1 wib2 en enb vdda 0 ota_amp
+Xwidesense wifp wifn wcms 0 ota_sense
+Xwideload wifp wifn 0 if_load
+RWRING wfp wfn {r_ring}
+IWLOW wfn wfp dc 0 SIN(0 1u {f_low})
+IWIDE wfn wfp dc 0 SIN(0 1u {f_wide})
+
 * network alone
 Xnetwork nip nin nop non nvocm en enb clamp vdda 0 tia_network
 VNIP nip 0 dc {vdd/3} ac 0
@@ -45,6 +58,7 @@ VNON non 0 dc {vdd/3} ac 0.5 180
 
 BFL flow 0 V={f_low}
 BFH fhigh 0 V={f_high}
+BFW fwide 0 V={f_wide}
 BTT ttarget 0 V={tone_target}
 BST tstop 0 V={settle + window}
 BWIN twindow 0 V={window}
@@ -57,11 +71,13 @@ op
 let target = v(ttarget)
 let low_hz = v(flow)
 let high_hz = v(fhigh)
+let wide_hz = v(fwide)
 let stop_time = v(tstop)
 let settle_time = v(tstop) - v(twindow) - 1n
 set target = $&target
 set low_hz = $&low_hz
 set high_hz = $&high_hz
+set wide_hz = $&wide_hz
 set stop_time = $&stop_time
 set settle_time = $&settle_time
 ac dec 40 1k 20g
@@ -86,14 +102,20 @@ let amplitude = $target / abs(v(ifp) - v(ifn))
 set amplitude = $&amplitude
 alter @ilow[sin] = [ 0 $amplitude $low_hz ]
 alter @ihigh[sin] = [ 0 $amplitude $high_hz ]
+alter @iwlow[sin] = [ 0 $amplitude $low_hz ]
+alter @iwide[sin] = [ 0 $amplitude $wide_hz ]
 
-* the tones are kept from 1 ns before the window, on 1 ns steps or finer
-save v(ifp) v(ifn) v(flow) v(fhigh)
-tran 1n $stop_time $settle_time 1n
+* The tones are kept from 1 ns before the window, on 1 ns steps. Steps are held to 0.5 ns: on
+* 1 ns steps the products at typical read 1.8 dB low, and on 0.5 ns they agree with reltol 1e-6
+* within 0.1 dB.
+save v(ifp) v(ifn) v(wifp) v(wifn) v(flow) v(fhigh) v(fwide)
+tran 1n $stop_time $settle_time 0.5n
 let ifd = v(ifp) - v(ifn)
 let f_low = v(flow)
 let f_high = v(fhigh)
+let wide_ifd = v(wifp) - v(wifn)
+let f_wide = v(fwide)
 let tone_current = 0 * ifd + $amplitude
-wrdata tia_twotone.dat ifd f_low f_high tone_current
+wrdata tia_twotone.dat ifd f_low f_high tone_current wide_ifd f_wide
 .endc
 .end

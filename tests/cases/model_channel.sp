@@ -9,7 +9,7 @@ VRN rfn 0 {channel - 5m}
 VLP lop 0 1.0
 VLN lon 0 -1.0
 NMIX rfp rfn lop lon ifp ifn 0 held_mixer
-.model held_mixer ringmix g_max=0.05 v_half=0.5 v_soft=0.1 a0=1e5 f_unity=1e13 f_second=1e13 c3=0
+.model held_mixer ringmix g_max=0.05 v_half=0.5 v_soft=0.1 a0=1e5 f_unity=1e13 f_second=1e13 c3_stage1=0 c3_stage2=0
 + r_feedback=470 c_feedback=1.5e-12 c_input=4e-12 v_ocm={channel}
 
 .control

@@ -9,7 +9,7 @@ VRN rfn 0 SIN({vocm} -5m 5.84g)
 VLP lop 0 SIN(0.9 0.2 5.8g)
 VLN lon 0 SIN(0.9 -0.2 5.8g)
 NMIX rfp rfn lop lon ifp ifn 0 ideal_mixer
-.model ideal_mixer ringmix g_max=0.05 v_half=0.6 v_soft=0.1 a0=1e5 f_unity=1e13 f_second=1e13 c3=0
+.model ideal_mixer ringmix g_max=0.05 v_half=0.6 v_soft=0.1 a0=1e5 f_unity=1e13 f_second=1e13 c3_stage1=0 c3_stage2=0
 + r_feedback=470 c_feedback=1.5e-12 c_input=4e-12 v_ocm=0.4
 .options method=gear reltol=1e-6
 
