@@ -95,12 +95,11 @@ datasheet:
 	tclsh doc/datasheet.tcl $(RUN) "$(RUN_NAME)"
 
 # plots of the datasheet with gnuplot, outside CI
-IF_SWEEP ?= build/signoff/if_sweep
 plots:
-	@[ -n "$(RUN_NAME)" ] && [ -n "$(IF_SWEEP_NAME)" ] && [ -n "$(SPECTRUM)" ] && [ -n "$(SPECTRUM_NAME)" ] || { \
-		echo "plots needs RUN_NAME, IF_SWEEP_NAME, SPECTRUM and SPECTRUM_NAME (RUN and IF_SWEEP have defaults)"; exit 1; }
+	@[ -n "$(RUN_NAME)" ] && [ -n "$(SPECTRUM)" ] && [ -n "$(SPECTRUM_NAME)" ] || { \
+		echo "plots needs RUN_NAME, SPECTRUM and SPECTRUM_NAME (RUN has a default)"; exit 1; }
 	tclsh doc/plots.tcl gain $(RUN) "$(RUN_NAME)" doc/conv_gain.png
-	tclsh doc/plots.tcl if_sweep $(IF_SWEEP) "$(IF_SWEEP_NAME)" doc/if_response.png
+	tclsh doc/plots.tcl if_response $(RUN) "$(RUN_NAME)" doc/if_response.png
 	tclsh doc/plots.tcl spectrum $(SPECTRUM) "$(SPECTRUM_NAME)" doc/two_tone_spectrum.png
 
 # the sequencer through the stock ORFS flow in build/flow, and its route and slack figures

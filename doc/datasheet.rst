@@ -18,12 +18,13 @@ noise stays out of the low radar IF.
 
 Because the gates are AC-coupled, their mean level is set separately. A replica of one switch unit,
 with its source at VDDA/3, biases both gate lines through 4 kΩ, so the gate mean follows Vocm + Vt
-over process and temperature. The CML tail follows 0.45·VDDA over an rppd matched to its loads, which
-keeps the LO swing near 0.5 V a side at every corner. A beta multiplier on rppd, with a start-up
-branch gated by the enable, feeds the OTA and the CML reference.
+over process and temperature. The CML tail follows 0.45·VDDA over an rppd matched to its loads,
+which keeps the LO swing nearly constant over the corners. A beta multiplier on rppd, with a
+start-up branch gated by the enable, feeds the OTA and the CML reference.
 
 For example, conv at tt converts an RF tone at 5.84 GHz, −30 dBm available from the 100 Ω source
-(28 mV of EMF amplitude), into a 40 MHz IF of 73 mV amplitude across IFP and IFN.
+(28 mV of EMF amplitude), into a 40 MHz IF of 73.0 mV amplitude across IFP and IFN (``make conv``
+in the CI run of 2026-12-25 on commit 2e34968).
 
 The ring, the CML buffer, the gate coupling and the gate bias form the drawn core ``rx_core``. The
 OTA, TIA, bias and control buffers are schematics with estimated wire loads.
@@ -191,7 +192,7 @@ The source column says what was simulated:
    * - extracted core
      - the whole macro, with ``rx_core`` from its extracted netlist (wiring capacitance) and ctrl, bias, OTA and TIA from their schematics
    * - held phase
-     - the whole macro with the extracted core runs 40 ns with the LO to give the gate levels, then a copy of ring, TIA, bias and ctrl from their schematics is held in one LO phase at those levels
+     - the whole macro with the extracted core runs with the LO (70 ns in noise, 40 ns in loop) to give the gate levels and the impedance that the ring shows at its IF pins, then a copy of ring, TIA, bias and ctrl from their schematics is held in one LO phase at those levels, with a source of that impedance
    * - held phase, estimate
      - as held phase, for a figure that only approximates the commutating circuit (noise figure)
    * - schematic
@@ -213,43 +214,82 @@ simulates, so the source column here is set for each bench instead.
 The core area is that of the drawn ``rx_core`` alone. The untrimmed IF offset is the DC difference
 between IFP and IFN with the LO running and the RF idle, taken from the isolation bench over its 30
 fixed mismatch seeds at tt. The ring commutates the offset into a square wave at fLO on the RF side,
-so the isolation falls as the offset grows. The seed with the largest offset (41 mV) gives the worst
-isolation of the mismatch row.
+so the isolation falls as the offset grows. In the CI run of 2026-12-25 on commit 2e34968 the seed
+with the largest offset (sample 26, −40.7 mV) gave the worst isolation of the mismatch row, 45.2 dB.
 
 Model and intercept
 ~~~~~~~~~~~~~~~~~~~
 
 The in-band IIP3 comes from the Verilog-A model (``model/ringmix.va``), as the specification asks.
-At each corner the model bench simulates the ring with the CML, the OTA with its loop opened and a
-two-tone of the whole macro on transistors, fits the model to them, and converts with the model.
-Its switches follow a tanh of the LO voltage, with their mean, fundamental and third harmonic from
-the ring run, its TIA is the OTA's DC gain, gain-bandwidth product and second pole around the
-feedback and input networks, and its third-order term is set so that its products match the
-transistors' at LO + 40 and LO + 55 MHz within 0.2 dB. The intercept is then read at LO + 40 and
-LO + 41 MHz with −20 dBm available per tone, where the products grow 3 dB per dB of input.
+Each of its switches conducts as a tanh of its own gate against the middle of its channel, so the
+ring distorts as the RF swings its terminals, and its TIA is the OTA's DC gain, gain-bandwidth
+product, second pole and output-stage third order closed around the feedback and input networks.
+At each corner the model bench fits these to block runs of the same corner: a switch unit's sweep at
+the gate levels that the CML reaches, the OTA with its loop opened, and the TIA's own two-tone. The
+intercept is then read at LO + 40 and LO + 41 MHz with −20 dBm available per tone, where the
+products grow 3 dB per dB of input. The whole macro's two-tone on transistors, at LO + 40 and
+LO + 60 MHz in the same run, is the comparison only (rows model_agreement, model_phase_agreement
+and model_iip3_agreement). The design notes describe the fits.
 
-The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone``, −25 dBm per tone,
-commit a1038b3) read an intercept of 1.68 dBm at ss_cold and 0.66 dBm at ss_hot, against 2.63 dBm
-at ss_cold and 3.69 dBm at ss_hot from the model. At its own fitting tones the model agrees with the
-transistors within 0.1 dB, so the 1 to 3 dB by which it is more optimistic at 1 MHz spacing comes
-from how the products move with their frequency. The model's third-order term sits on the OTA and follows the OTA's
-response, and the transistors' products were not traced to their source, so this gap is not
-explained yet.
+The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone``, commit ca794aa, the
+whole macro with the extracted core, a 1 µs window) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - transistors' IIP3 at −20 dBm per tone, dBm
+     - 3.68
+     - 1.42
+     - 0.87
+     - 3.65
+   * - transistors' IIP3 at −25 dBm per tone, dBm
+     - 3.88
+     - 1.68
+     - 0.66
+     - 2.48
+   * - slope of the products between the two levels, dB/dB
+     - 3.24
+     - 3.12
+     - 2.92
+     - 2.54
+   * - the model's iip3_dbm at −20 dBm per tone, dBm (CI run of 2026-12-25 on commit 2e34968)
+     - 3.93
+     - 1.27
+     - 1.56
+     - 3.40
+
+The CML swing reference was rewritten as seven strings of five load units after that run, the same
+35 units in series. The model agrees with the transistors within 1 dB at every corner at these
+tones. At LO + 40 and LO + 60 MHz it agrees within 0.6 dB at tt, ss_cold and ss_hot, and reads
+3.46 dBm against the transistors' 5.01 dBm at ff_hot, where only the transistors'
+products at 20 and 80 MHz move with their frequency (open item). The transistors' slope at ff_hot,
+2.54 dB/dB, is below the 2.7 to 3.3 dB/dB that ``make twotone`` asks as a stretch.
 
 Estimates and stretch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so the DSB
 noise figure is an estimate. The noise bench holds the switches in one LO phase at the real gate
-levels, runs ``.noise`` and scales the held noise factor by π²/8. It misses its 12 dB stretch row at
-ss_hot and ff_hot, where the switches overlap around each LO crossing and put a resistor across the
-TIA inputs. The held-phase gain agrees with a real conversion in the same deck within 1 dB
-(``held_gain_agreement``), which is the check that the held circuit is the right one.
+levels, with the source that the running ring shows at its IF pins, runs ``.noise``, and refers the
+output noise at 40 MHz to the RF source's noise in both signal sidebands through the conversion
+simulated in the same deck. The held-phase gain agrees with that conversion within 1 dB, from the
+ring's pins and from the held copy's own open-circuit IF EMF (``held_gain_agreement``), which is the
+check that the held circuit and its source are the right ones. The noise figure misses its 12 dB
+stretch row at every corner. Of the output noise at 40 MHz, the OTA input pair gives 66 to 72%, its
+loads 16 to 21%, the switches about 5% and the source 2 to 4% (CI run of 2026-12-25 on commit
+2e34968), so the OTA sets it.
 
-The IF bandwidth row also comes from a held phase, and it is optimistic. The converted IF of the core
-bench falls 3 dB from its 20 MHz value near 53 MHz at ss_cold (plot below), against the 79 MHz that
-the held phase gives. The gate overdrive is a stretch row of the project, read from the simulated
-gate waveform.
+The IF bandwidth is read from the converted response: six RF tones at once through the whole macro,
+the −3 dB point against the lowest tone (plot below). It misses its 60 MHz stretch row at ss_cold,
+because the TIA's closed-loop pole, GBW / (1 + ZF/ZS), sits low with the ring's 60 to 80 Ω at the
+TIA inputs. The gate overdrive is a stretch row of the project, read from the simulated gate
+waveform.
 
 Plots
 -----
@@ -257,39 +297,44 @@ Plots
 .. figure:: conv_gain.png
 
    Conversion gain at the RF balun primary at the four corners, CI run of 2026-12-25 on commit
-   e46035b, against the 12 dB limit (extracted core).
+   2e34968, against the 12 dB limit (extracted core).
 
 .. figure:: if_response.png
 
-   Conversion gain of the core bench at ss_cold at 20, 40, 60 and 80 MHz IF (``make if-sweep`` on
-   commit 6fe7de9, extracted core). The gain is referred to the RF balun primary, with the RF at
-   the LO plus the IF.
+   Converted IF response at ss_cold, six RF tones at −40 dBm each through the whole macro (bench
+   ifbw, CI run of 2026-12-25 on commit 2e34968, extracted core), against the if_bandwidth stretch
+   row. The gain is referred to the RF balun primary.
 
 .. figure:: two_tone_spectrum.png
 
    Two-tone spectrum of the Verilog-A model at the IF at ss_cold, tones at LO + 40 and
-   LO + 41 MHz at −20 dBm available each, with the model fitted to the transistors at that corner
-   (CI run of 2026-12-25 on commit e46035b).
+   LO + 41 MHz at −20 dBm available each, with the model fitted to block runs at that corner
+   (CI run of 2026-12-25 on commit 2e34968).
 
 .. figure:: rx_core_layout.png
 
    The drawn core ``rx_core``, drawn by ``make layout-png`` from the GDS of ``make layout``.
 
-The plots are drawn by ``make plots`` with gnuplot, outside CI, from a run (``RUN``), an IF sweep
-(``IF_SWEEP``) and a spectrum file (``SPECTRUM``), each with its name for the title.
+The plots are drawn by ``make plots`` with gnuplot, outside CI, from a run (``RUN``) and a spectrum
+file (``SPECTRUM``), each with its name for the title.
 
 Open items
 ----------
 
 These are known weaknesses of the present design and its checks:
 
-- The DSB noise figure estimate misses 12 dB at ss_hot and ff_hot (see above).
-- The held-phase IF bandwidth is optimistic against the converted IF sweep.
-- The model's intercept at 1 MHz spacing reads 1 to 3 dB above the transistors' own two-tone at
-  ss_cold and ss_hot (see above).
+- The switches never turn off at ss_hot and ff_hot: the gate swing and bias leave every switch
+  conducting through the whole LO cycle, so the ring modulates a resistor there.
+- The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair.
+- The converted IF bandwidth misses 60 MHz at ss_cold, set by the OTA's gain-bandwidth product.
+- The model's intercept at LO + 40 and LO + 60 MHz reads 1.5 dB below the transistors' at ff_hot,
+  just outside the project row's 1.5 dB.
+- The drawn array keeps a differential LO-to-RF coupling of 0.76 fF, which sets the isolation of
+  the extracted core.
 - The gate-bias replica is a single 2.5 µm finger on its own VDDA/3 divider. Over ten mismatch seeds
   at ss_cold the gate overdrive came within a few millivolts of its 0.25 V stretch row.
-- The held-phase benches (noise, loop, ifbw) each take about 55 to 90 s a corner, above the 30 s planned,
-  because each runs 40 ns of the whole macro with the LO first.
+- The held-phase benches (noise, loop) and ifbw each take about 1 to 2.5 minutes a corner, above
+  the 30 s planned, because each runs the whole macro with the LO.
 - The kit's wide-line spacing rules are checked by our own measurement of the core, because the kit's
-  KLayout deck finds no violation at all in KLayout 0.30.
+  KLayout deck in KLayout 0.30 flags a narrow line too close to a wide one but misses two wide lines
+  too close to each other.

@@ -93,9 +93,10 @@ net. On commit e7666f9 it read:
 
 The LO couples differentially into RF through (7.513 − 7.128) − (6.992 − 7.371) = 0.76 fF. The
 array's mirror exchanges LO+ with LO− and RFP with RFN together, so it keeps that path rather than
-cancelling it, and this sets the isolation of the extracted core (about 76 dB in the CI runs, against
-117.3 dB for the schematic core at tt, ``signoff sim signoff/downconv.toml iso --corner tt
---schematic`` on commit 6dd7fc3). The unequal totals of lop and lon only make LO common mode.
+cancelling it, and this sets the isolation of the extracted core (75.3 to 77.8 dB over the corners
+in the CI run of 2026-12-25 on commit 2e34968, against 117.3 dB for the schematic core at tt,
+``signoff sim signoff/downconv.toml iso --corner tt --schematic`` on commit 6dd7fc3). The unequal
+totals of lop and lon only make LO common mode.
 
 Layout rule margins
 -------------------
@@ -222,3 +223,90 @@ and then with one, releases it with enable low, and prints every output bit that
 end with its testbench's last line. ``tests/logic_output.tcl`` (in ``make meas-test``) checks that
 reading on the logs in ``tests/cases/``. The planted fault ``tests/faults/count_one_short.patch``
 opens the clamp a clock early, and logic_bench must fail on it.
+
+Verilog-A model
+---------------
+
+``model/ringmix.va`` (compiled by make with OpenVAF) is the ring and the TIA as equations, with no
+events. Each switch conducts g(vgc) vds, where vgc is its gate against the middle of its channel less
+a body term, and g(vgc) = g_max/2 (1 + tanh((vgc − v_half)/v_soft)), as a MOS switch in triode. The
+RF swing on the channel moves vgc, so the ring distorts as the transistors do. A capacitance on each
+RF pin stands for the ring's own. The TIA is the OTA's DC gain, gain-bandwidth product and second
+pole closed around the feedback resistor and capacitor and the capacitance across its inputs. Its
+third order is the output stage's, in two parts: one at the node of the first pole, where the Miller
+integrator filters it as in the transistor OTA, and one at the output, which only the loop holds
+down.
+
+Nothing in the model is typed in. The bench ``model`` (``bench/model.tcl``, a command bench of
+``signoff/downconv.toml``) simulates the blocks at each corner through the corner's header and
+netlist, with the extracted core, and fits the model to them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 20 42
+
+   * - Run
+     - Deck
+     - Gives
+   * - the ring driven by the CML, a small RF tone at LO + 200 MHz on ideal sources, IF pins held; one switch unit swept at its gate with its channel at the TIA input level, and 50 mV higher
+     - ``bench/model/ring.sp``
+     - the switches' mean conductance and the RF pins' capacitance; g_max, v_half and v_soft through the unit's conductance between the gate's trough and peak; the body term
+   * - the whole macro on transistors, tones at LO + 40 and LO + 60 MHz, −20 dBm available each, a 100 ns Hann window after 30 ns
+     - ``bench/model/twotone.sp``
+     - the comparison: the transistors' conversion gain, IF phase and third-order products, and the gate levels that the CML holds once the gate bias has settled
+   * - the OTA with its loop opened and the ring's mean conductance across its inputs; the feedback network alone; the TIA's own two-tone at 40/41 and 40/60 MHz, as large at its output as the macro's
+     - ``bench/model/tia.sp``
+     - DC gain, gain-bandwidth product and second pole, RF, CF and the input capacitance; the TIA's products
+   * - the model's TIA under the same tones, its switches held
+     - ``bench/model/tia_model.sp``
+     - the two third-order terms, fitted to the transistor TIA's products
+   * - the model in the same balun and two-tone as the transistors
+     - ``bench/model/mixer.sp``
+     - gain_error_db, phase_error_deg and iip3_error_db against the transistors
+   * - two copies of the model, tones at LO + 40 and LO + 41 MHz, −20 and −25 dBm each
+     - ``bench/model/intercept.sp``
+     - iip3_dbm at −20 dBm, and the slope of the products (3 dB/dB)
+
+The model's LO is a sine fitted so that the tanh gives the conductance that the ring measured, since
+the gate's harmonics move the conductance's fundamental by a few percent. The gate levels are read
+from the settled whole-macro run, because the short ring run ends before the gate bias settles. The
+bench prints ``iip3_dbm`` (model), ``gain_error_db`` (the model against the transistors in the same
+two-tone, both at the RF balun primary), ``phase_error_deg`` (the IF phases, both referred to the
+ring) and ``iip3_error_db`` (the intercepts at LO + 40 and LO + 60 MHz). The comparison's tones are
+20 MHz apart so that its window is 100 ns and the products sit two bins from the tones; the
+specification's tones, 1 MHz apart, would need a microsecond of the whole macro. The model's own
+runs are resolved on 6 ps steps at reltol 1e-4 (Design failures, section Model runs resolved too
+coarsely).
+
+The model's tests (``tests/model.tcl``, in ``make test``) hold the fits and the two-tone measurement
+to known answers, check that the model with an unlimited OTA gives the closed-form gain the
+magnitude of Zf times g1 V within 0.1 dB, check that a switch's conductance follows its
+gate-to-channel voltage and that the output-stage terms give the products of their closed form, and
+check that a copy with its LO pins swapped (``tests/faults/model_lo_sign.patch``) keeps its gain and
+reads its IF phase 180° away.
+
+``make twotone`` (``bench/twotone.toml``, outside CI) runs the transistors' own two-tone at LO + 40
+and LO + 41 MHz at every corner, at −20 and −25 dBm per tone, and prints the intercept at each level
+and the slope of the products between them.
+
+Benches of the converting circuit
+---------------------------------
+
+The IF bandwidth is read from the converted response. ``bench/ifbw.sp`` converts six RF tones at
+once, at LO + 5, 20, 40, 60, 80 and 100 MHz and −40 dBm each, through the whole macro with the
+extracted core. Each IF tone is read by DFT over a common window of whole periods (100 to 300 ns),
+and ``meas/ifbw.tcl`` interpolates the −3 dB frequency against the lowest tone, linearly in dB
+against frequency between the two tones that straddle it. A response that never falls 3 dB prints
+the highest tone as a lower bound with a note, and a missing or repeated tone fails.
+
+The noise and loop benches hold the switches in one LO phase, because ngspice's .noise and .ac need
+a fixed operating point. Each first runs the whole macro with the LO, measures the switches'
+signal and mean conductance through replicas on the real gate lines, and measures the impedance that
+the running ring shows at its IF pins with a small 40 MHz test current, read by DFT. The held copy's
+source is then the rppd that gives that impedance, found from three source values, because the held
+impedance is bilinear in the source resistor. held_gain_agreement compares the held gain times 2/π
+with a conversion in the same deck, from the ring's pins and from the held copy's own open-circuit
+IF EMF, so a wrong source shows. The noise bench prints the share of the output noise at 40 MHz of
+the OTA input pair, the OTA loads, the feedback resistors, the source and the switches, and refers
+nf_dsb to the RF source's noise in both signal sidebands through the conversion simulated in the same
+deck. It is still an estimate, because the switches' noise is taken in one held phase.

@@ -298,3 +298,103 @@ was set to exactly 5.8 GHz, while the mean over the 5 ns before release was 0.07
 value. The bench now averages the common mode over those 5 ns, as it already did the supply current.
 The sign-off tool then took the 0.2 mV that the row reads for a figure printed without its unit
 prefix, so the bench lists its release errors as printed.
+
+IF bandwidth judged on a held copy with a 100 Ω source
+------------------------------------------------------
+
+The first IF bandwidth bench held the switches in one LO phase and drove the TIA from a 100 Ω rppd
+standing for the ring. It read 79.4 MHz at ss_cold (CI run on commit e46035b), while the converted
+IF of the core bench at ss_cold fell 3 dB from its 20 MHz value near 53 MHz (``make if-sweep``,
+commit 6fe7de9). The TIA's closed-loop pole is GBW / (1 + ZF/ZS), so it moves with the source, and
+the running ring shows only 43 to 79 Ω at its IF pins over the corners (noise bench, CI run of
+2026-12-25 on commit 2e34968). held_gain_agreement compared gains from the ring's pins, where the
+source does not enter, so it could not see the error. The bench ``ifbw`` now converts six RF tones
+at once through the whole macro and reads the −3 dB point against the lowest tone: 42.2 MHz at
+ss_cold (CI run of 2026-12-25 on commit 2e34968), which misses the 60 MHz stretch row (open item
+if_bandwidth_converted). The held-phase benches (noise, loop) take their source from the impedance
+measured at the ring's IF pins in the same deck.
+
+A held-gain check that could not see its source
+-----------------------------------------------
+
+When held_gain_agreement first compared the gains from the source EMF, it referred the held copy to
+the open-circuit EMF that the RF source and balun show at the ring's RF pins. A copy of the noise
+bench's tt deck with its held source forced back to 100 Ω (a scratch run on commit ed37cdf) read
+that gap at 0.31 dB, inside the row's 1 dB, because the RF plane is the same in both copies.
+Referred to the held copy's own open-circuit IF EMF, the same wrong source reads 3.95 dB and fails
+the row, and the corrected deck reads 0.22 dB at tt and 0.43 dB at ff_hot (commit ed37cdf).
+
+Noise figure referred to an ideal commutating ring
+--------------------------------------------------
+
+The first noise estimate scaled the held-phase output noise by π²/8, the factor of an ideal
+commutating ring. The switches here overlap at every corner and never turn off at the hot ones, so
+the ring converts less than that factor assumes. Referred instead to the RF source's noise in both
+signal sidebands, carried by the conversion simulated in the same deck, nf_dsb reads 17.5 dB at tt
+and 20.0 dB at ff_hot, where the ideal factor gives 14.5 and 16.7 dB (CI run of 2026-12-25 on commit
+2e34968). The first open item blamed the overlap resistor across the TIA inputs; the breakdown of
+the output noise at 40 MHz gives the OTA input pair 66 to 72% and its loads 16 to 21% in the same
+run, so the OTA is the cause (open item nf_dsb_ota).
+
+A model ring that was linear in its RF
+--------------------------------------
+
+The first model's switches followed a tanh of the LO voltage alone, so the ring was linear in its RF
+and every third-order term sat on the OTA, with c3 fitted to a whole-macro two-tone at LO + 40 and
+LO + 55 MHz. At LO + 40 and LO + 41 MHz it read 3.69 dBm at ss_hot (CI run on commit e46035b) where
+the transistors read 0.66 dBm (``make twotone``, commit a1038b3). Each switch now follows a tanh of
+its own gate-to-channel voltage with a body term, fitted to a switch unit's sweep at the gate levels
+that the CML reaches, and the OTA's third order comes from the TIA's own two-tone. The model now
+reads within 0.7 dB of ``make twotone`` at LO + 40 and LO + 41 MHz at every corner (CI run of
+2026-12-25 on commit 2e34968, against ``make twotone`` on commit ca794aa).
+
+The model's third order at fast and hot
+---------------------------------------
+
+The project row model_iip3_agreement holds the model's IIP3 within 1.5 dB of the transistors' at the
+comparison tones, LO + 40 and LO + 60 MHz, in the same run. It is missed only at ff_hot, after three
+attempts:
+
+1. A cubic on the OTA's input stage, a0 (vd − c3 vd³), fitted to the TIA alone at 40 and 41 MHz: the
+   model read 1.75 dBm against the transistors' 5.01 dBm, 3.27 dB apart (commit 875cf2e).
+2. A cubic on the second stage: the model's lower and upper products changed places against the
+   transistors', so the fit could not match both (a trial of the model bench at ff_hot, not
+   committed).
+3. The output stage's cubic in two parts, one at the node of the first pole and one at the output,
+   fitted to the TIA alone at 40/41 and 40/60 MHz: the model reads 3.46 dBm against 5.01 dBm, 1.55
+   dB apart (signoff sim model --corner ff_hot on commit eac8625, and the CI run of 2026-12-25 on
+   commit 2e34968).
+
+At LO + 40 and LO + 41 MHz the model (3.40 dBm, CI run of 2026-12-25 on commit 2e34968) and the
+transistors (3.65 dBm, ``make twotone`` on commit ca794aa) agree at ff_hot. Only the transistors'
+products at 20 and 80 MHz, which the 40/60 tones make, move with their frequency there, and no term
+of the model's OTA follows them. The row stays open (downconv:spec:model_iip3_agreement).
+
+The model bench's TIA deck on a transient operating point
+---------------------------------------------------------
+
+The TIA deck of the model bench reached its operating point at ss_cold only through ngspice's
+transient fallback, and the bench did not look for it. It now fails on a "Transient op" line in any
+of its logs. The deck sets a 10 GΩ shunt from every node (as iso, loop, noise and ifbw do) and skips
+gmin stepping, which failed at every corner tried, so source stepping converges.
+
+Model runs resolved too coarsely
+--------------------------------
+
+The model's intercept runs at reltol 1e-4 with 10 ps steps read the intercept 0.6 dB low at typical
+against gear at reltol 1e-6. Steps of 6 ps or less read within 0.05 dB (−20 dBm) and 0.15 dB (−25
+dBm) of it in an eighth of the time.
+
+An open source in the loop bench
+--------------------------------
+
+The loop bench first found its held source resistor from the held impedance with the source open,
+shorted and at one unit. With the source open the RF pins are left to the switches alone, and the
+operating point fell back to a transient one at ss_cold. The resistor now comes from the source at a
+quarter, one and four units, since the held impedance is bilinear in it.
+
+An AC sweep of two points
+-------------------------
+
+The noise bench read the RF balun's open-circuit EMF from an AC sweep ``lin 2`` at 5.84 GHz, and
+ngspice gives one point for that. It now sweeps three points and takes the last.

@@ -2,7 +2,7 @@
 # Plots of the datasheet, drawn by gnuplot
 #
 # usage: tclsh doc/plots.tcl gain RUN_FOLDER RUN_NAME PNG
-#        tclsh doc/plots.tcl if_sweep RUN_FOLDER RUN_NAME PNG
+#        tclsh doc/plots.tcl if_response RUN_FOLDER RUN_NAME PNG
 #        tclsh doc/plots.tcl spectrum FILE SOURCE_NAME PNG
 
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
@@ -42,31 +42,28 @@ proc plots::gain_data {run} {
     return [list $points [dict get $row min]]
 }
 
-# gain_db against if_mhz from each run of the core bench in a sweep
-proc plots::if_sweep_data {run} {
-    set runs [lsort -dictionary [glob -nocomplain -directory [file join $run spec core] -type d *]]
-    if {[llength $runs] < 2} {
-        error "[file join $run spec core] holds [llength $runs] runs of the core bench, a sweep needs two or more"
+# The converted IF response of the ifbw bench: the gain at each tone against its IF in MHz, and
+# bw_mhz, from the bench's one corner in the run
+proc plots::if_response_data {run} {
+    set folders [lsort [glob -nocomplain -directory [file join $run spec ifbw] -type d *]]
+    if {[llength $folders] != 1} {
+        error "[file join $run spec ifbw] holds [llength $folders] runs of the ifbw bench, not one"
     }
-    set corner ""
+    set folder [lindex $folders 0]
+    set figures [sample_figures [file join $folder post.log]]
     set points {}
-    foreach folder $runs {
-        if {![regexp {^(.+)_fif_} [file tail $folder] -> runCorner]} {
-            error "$folder is not a run of the IF sweep"
+    dict for {name value} $figures {
+        if {[regexp {^gain_([0-9p]+)mhz_db$} $name -> label]} {
+            lappend points [list [string map {p .} $label] $value]
         }
-        if {$corner ne "" && $runCorner ne $corner} {
-            error "the sweep mixes the corners $corner and $runCorner"
-        }
-        set corner $runCorner
-        set figures [sample_figures [file join $folder post.log]]
-        foreach name {if_mhz gain_db} {
-            if {![dict exists $figures $name]} {
-                error "[file join $folder post.log] gives no $name"
-            }
-        }
-        lappend points [list [dict get $figures if_mhz] [dict get $figures gain_db]]
     }
-    return [list $corner [lsort -real -index 0 $points]]
+    if {[llength $points] < 2} {
+        error "[file join $folder post.log] gives [llength $points] tone gains, a response needs two or more"
+    }
+    if {![dict exists $figures bw_mhz]} {
+        error "[file join $folder post.log] gives no bw_mhz"
+    }
+    return [list [file tail $folder] [lsort -real -index 0 $points] [dict get $figures bw_mhz]]
 }
 
 # Lines "frequency_mhz level_dbv", with # comments. Frequencies must rise.
@@ -158,9 +155,9 @@ plot @data using 1:3:xtic(2) with boxes lc rgb \"#3a6ea5\" title \"conv_gain\", 
     draw conv_gain $output $script $data
 }
 
-proc plots::if_sweep {run runName output} {
+proc plots::if_response {run runName output} {
     variable terminal
-    lassign [if_sweep_data $run] corner points
+    lassign [if_response_data $run] corner points bandwidth
     set data ""
     foreach point $points {
         append data "[join $point { }]\n"
@@ -168,27 +165,32 @@ proc plots::if_sweep {run runName output} {
     lassign [lindex $points 0] lowest reference
     set flat [expr {$reference - 3.0}]
     set limit {}
-    foreach row [dict get [datasheet::read_configuration [file join $datasheet::root signoff rx_core.toml]] rows] {
-        if {[dict get $row name] eq "core_gain" && [dict exists $row min]} {
+    foreach row [dict get [datasheet::read_configuration [file join $datasheet::root signoff downconv.toml]] rows] {
+        if {[dict get $row name] eq "if_bandwidth" && [dict exists $row min]} {
             set limit [dict get $row min]
         }
     }
     if {$limit eq ""} {
-        error "signoff/rx_core.toml has no core_gain row with a lower limit"
+        error "signoff/downconv.toml has no if_bandwidth row with a lower limit"
     }
+    set gains [lsort -real [lmap point $points {lindex $point 1}]]
+    set bottom [expr {floor([lindex $gains 0]) - 2}]
+    set top [expr {ceil([lindex $gains end]) + 2}]
     set script "$terminal
 set output @output
-set title [quoted "Core bench at $corner over the IF, $runName"]
+set title [quoted "Converted IF response at $corner, $runName"]
 set xlabel \"IF (MHz)\"
 set ylabel \"conversion gain (dB)\"
 set xrange \[0:[expr {10 * ceil([lindex $points end 0] / 10.0 + 1)}]\]
-set yrange \[[expr {min($limit - 2, floor([lindex [lsort -real -index 1 $points] 0 1]) - 2)}]:[expr {ceil($reference) + 2}]\]
+set yrange \[$bottom:$top\]
 set grid
-set key top right
-plot @data using 1:2 with linespoints pt 7 ps 1 lw 2 lc rgb \"#3a6ea5\" title \"core_gain\", \\
+set key bottom left
+set arrow from $limit,$bottom to $limit,$top nohead dt 2 lw 2 lc rgb \"#c03030\"
+set arrow from $bandwidth,$bottom to $bandwidth,$top nohead dt 3 lw 1 lc rgb \"#3a6ea5\"
+set label \"if_bandwidth stretch row, $limit MHz \" at $limit,[expr {$top - 0.5}] right tc rgb \"#c03030\"
+plot @data using 1:2 with linespoints pt 7 ps 1 lw 2 lc rgb \"#3a6ea5\" title \"gain at each converted tone\", \\
      \"\" using 1:2:(sprintf(\"%.2f\", \$2)) with labels offset 0,1 notitle, \\
-     $flat with lines dt 3 lw 1 lc rgb \"#606060\" title \"3 dB below the value at [datasheet::number $lowest] MHz\", \\
-     $limit with lines dt 2 lw 2 lc rgb \"#c03030\" title \"core_gain limit, $limit dB\""
+     $flat with lines dt 3 lw 1 lc rgb \"#606060\" title \"3 dB below the value at [datasheet::number $lowest] MHz, crossed at [datasheet::number $bandwidth] MHz\""
     draw if_response $output $script $data
 }
 
@@ -231,8 +233,8 @@ ${labels}plot @data using 1:($bottom):(0):(\$2 - ($bottom)) with vectors nohead 
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv plot input name output
-    if {[llength $argv] != 4 || $plot ni {gain if_sweep spectrum} || $name eq ""} {
-        puts stderr "usage: tclsh doc/plots.tcl gain|if_sweep|spectrum INPUT NAME PNG"
+    if {[llength $argv] != 4 || $plot ni {gain if_response spectrum} || $name eq ""} {
+        puts stderr "usage: tclsh doc/plots.tcl gain|if_response|spectrum INPUT NAME PNG"
         exit 2
     }
     if {[catch {plots::$plot $input $name $output} message]} {
