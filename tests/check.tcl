@@ -26,3 +26,13 @@ proc must_fail {name script} {
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
+
+# A simulator-like record: a header line of column names, then one line of numbers a row
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel " [join $names { }]"
+    foreach row $rows {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+}

@@ -97,15 +97,6 @@ proc record_rows {stop} {
     return $rows
 }
 
-proc write_record {path names rows} {
-    set channel [open $path w]
-    puts $channel " [join $names { }]"
-    foreach row $rows {
-        puts $channel " [join $row { }]"
-    }
-    close $channel
-}
-
 # names: the record's columns, each if<n>, tones, f_lo, ifd or prim
 proc record_columns {names rows toneCount} {
     global lo recordTones
@@ -148,7 +139,7 @@ file mkdir $directory
 set path [file join $directory ifbw.dat]
 set rows [record_rows 300e-9]
 set names {time if3 prim tones if1 f_lo if6 ifd if2 if5 if4}
-write_record $path $names [record_columns $names $rows 6]
+write_table $path $names [record_columns $names $rows 6]
 lassign [run_script $directory] status figures output
 check "record runs" {$status == 0}
 foreach frequency $recordTones gain $recordGains {
@@ -167,7 +158,7 @@ check "record bw crossed" {[dict exists $figures bw_lower_bound] && [dict get $f
 
 # a flat record reads its highest tone, says so, and flags it as a bound
 set recordGains [lrepeat 6 16.0]
-write_record $path $names [record_columns $names [record_rows 300e-9] 6]
+write_table $path $names [record_columns $names [record_rows 300e-9] 6]
 lassign [run_script $directory] status figures output
 check "flat record runs" {$status == 0}
 check "flat record bw 100 as a bound" {[dict exists $figures bw_mhz] && [near [dict get $figures bw_mhz] 100.0 1e-6] \
@@ -176,28 +167,28 @@ set recordGains [one_pole $recordTones]
 
 # a missing tone, a garbled row, a changing tone, a short record and no record must fail
 set missing {time if3 prim tones if1 f_lo if6 ifd if2 if4}
-write_record $path $missing [record_columns $missing $rows 6]
+write_table $path $missing [record_columns $missing $rows 6]
 lassign [run_script $directory] status figures
 check "record without if5 fails" {$status != 0 && ![dict exists $figures bw_mhz]}
 
 set garbled [record_columns $names $rows 6]
 lset garbled 1000 7 1.2.3
-write_record $path $names $garbled
+write_table $path $names $garbled
 lassign [run_script $directory] status figures
 check "garbled record fails" {$status != 0 && ![dict exists $figures bw_mhz]}
 
 set changing [record_columns $names $rows 6]
 lset changing end 1 61e6
-write_record $path $names $changing
+write_table $path $names $changing
 lassign [run_script $directory] status figures
 check "record whose tone changes fails" {$status != 0 && ![dict exists $figures bw_mhz]}
 
-write_record $path $names [record_columns $names [record_rows 250e-9] 6]
+write_table $path $names [record_columns $names [record_rows 250e-9] 6]
 lassign [run_script $directory] status figures
 check "record that leaves no settling fails" {$status != 0 && ![dict exists $figures bw_mhz]}
 
 set recordTones {60e6 5e6 100e6 20e6 80e6 6e7}
-write_record $path $names [record_columns $names $rows 6]
+write_table $path $names [record_columns $names $rows 6]
 lassign [run_script $directory] status figures
 check "record with a tone twice fails" {$status != 0 && ![dict exists $figures bw_mhz]}
 

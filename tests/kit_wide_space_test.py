@@ -9,6 +9,9 @@ import tempfile
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from check import check, summary  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_DRC = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
                        "run_drc.py")
@@ -16,19 +19,6 @@ RULE_MARGINS = os.path.join(ROOT, "layout", "rule_margins.py")
 METAL1 = (8, 0)
 VIOLATED = re.compile(r"Violated rules are : \{(.*)\}")
 PASSED = "No DRC violations detected"
-
-passed = 0
-failed = 0
-
-
-def check(name, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAILED {name}{': ' + detail if detail else ''}")
-
 
 def draw(path, boxes):
     layout = db.Layout()
@@ -80,8 +70,7 @@ def main():
             margin = own_margin(path)
             check(f"own measurement reads -0.02 um of M1.e margin, {name}",
                   margin is not None and abs(margin + 0.02) <= 0.001, f"read {margin}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed or not passed else 0
+    return summary()
 
 
 if __name__ == "__main__":

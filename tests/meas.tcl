@@ -133,15 +133,6 @@ check "spread least s2, greatest s1" {$low == 14.0 && $least eq "s2" && $high ==
 must_fail "spread of one sample" { spread {s1} {15.0} }
 
 # bench scripts on synthetic records with known answers
-proc write_table {path names rows} {
-    set channel [open $path w]
-    puts $channel " [join $names { }]"
-    foreach row $rows {
-        puts $channel " [join $row { }]"
-    }
-    close $channel
-}
-
 proc run_script {script directory} {
     global root env
     set env(SIGNOFF_DIR) $directory

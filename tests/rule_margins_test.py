@@ -9,6 +9,9 @@ import tempfile
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from check import check, summary  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "rule_margins.py")
 FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (-?[0-9]+(?:\.[0-9]+)?)$")
@@ -19,19 +22,6 @@ TOLERANCE = 0.01
 # table is checked against them
 GDS = {"Activ": (1, 0), "pSD": (14, 0), "nSD.block": (7, 21), "NWell": (31, 0), "Metal1": (8, 0),
        "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
-
-passed = 0
-failed = 0
-
-
-def check(name, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAILED {name}{': ' + detail if detail else ''}")
-
 
 def draw(path, boxes, top_names=("TOP",)):
     layout = db.Layout()
@@ -195,8 +185,7 @@ def main():
         latchup_tests(folder)
         wide_space_tests(folder)
         input_tests(folder)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed or not passed else 0
+    return summary()
 
 
 if __name__ == "__main__":
