@@ -28,6 +28,8 @@ VSENSEN tin TIAN 0
 Xtia TIAP TIAN IFP IFN ib1 ib2 en enb clamp VDDA VSS tia
 .ends downconv_sensed
 
+.include switch_unit.inc
+
 * conductance probes, one switch unit (a quarter of a switch) on each gate line, source at the
 * ring's DC level. Each gate line drives two probes at +5 mV and -5 mV through controlled sources,
 * which load nothing. Their gate-drain displacement currents are equal, so the difference of the
@@ -40,10 +42,10 @@ VPROBEPU probe_pu ring_level 5m
 VPROBEPL probe_pl ring_level -5m
 VPROBENU probe_nu ring_level 5m
 VPROBENL probe_nl ring_level -5m
-XMPROBEPU probe_pu probe_gate_p ring_level 0 sg13_lv_nmos w=40u l=0.13u ng=16
-XMPROBEPL probe_pl probe_gate_p ring_level 0 sg13_lv_nmos w=40u l=0.13u ng=16
-XMPROBENU probe_nu probe_gate_n ring_level 0 sg13_lv_nmos w=40u l=0.13u ng=16
-XMPROBENL probe_nl probe_gate_n ring_level 0 sg13_lv_nmos w=40u l=0.13u ng=16
+XMPROBEPU probe_pu probe_gate_p ring_level 0 switch_unit
+XMPROBEPL probe_pl probe_gate_p ring_level 0 switch_unit
+XMPROBENU probe_nu probe_gate_n ring_level 0 switch_unit
+XMPROBENL probe_nl probe_gate_n ring_level 0 switch_unit
 
 * threshold replica of one switch unit at the ring's DC level (0.1 uA per square), as in conv
 IVT 0 vtg {0.1u*10/0.13}

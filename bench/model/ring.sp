@@ -6,6 +6,7 @@ Switch conductance of the drawn ring with the CML LO buffer driving its gates, a
 * with the RF pins' capacitance. The record also carries the gate waveform of each side.
 .include ../../spice/downconv.spice
 .include ../ports.inc
+.include ../switch_unit.inc
 
 .param f_lo=5.8e9 f_rf=6.0e9 rf_amplitude=10m settle=6n window=5n
 
@@ -37,10 +38,10 @@ BST tstop 0 V={settle + window}
 VUG ugate 0 0
 VUD udrain 0 {vdd/3 + 5m}
 VUS usource 0 {vdd/3 - 5m}
-XMU udrain ugate usource 0 sg13_lv_nmos w=40u l=0.13u ng=16
+XMU udrain ugate usource 0 switch_unit
 VHD hdrain 0 {vdd/3 + 55m}
 VHS hsource 0 {vdd/3 + 45m}
-XMH hdrain ugate hsource 0 sg13_lv_nmos w=40u l=0.13u ng=16
+XMH hdrain ugate hsource 0 switch_unit
 BVCH vchannel 0 V={vdd/3}
 
 .control
