@@ -70,6 +70,47 @@ proc simulate {name} {
     }
 }
 
+# Units in switch A (RFP to IFP on LOP) of the ring, each of which must be the unit in
+# bench/switch_unit.inc, so that the unit's conductance scales to a switch
+proc switch_units {} {
+    global root
+    foreach {name path} {unit bench/switch_unit.inc ring spice/ring.spice} {
+        set channel [open [file join $root $path] r]
+        set text($name) [read $channel]
+        close $channel
+    }
+    set unitDevice {}
+    foreach line [split $text(unit) \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        if {[string match -nocase x* [lindex $words 0]] && [string toupper [lrange $words 1 4]] eq "D G S B"} {
+            set unitDevice [lrange $words 5 end]
+        }
+    }
+    if {![llength $unitDevice]} {
+        error "no device line in bench/switch_unit.inc"
+    }
+    set count 0
+    set inside 0
+    foreach line [split $text(ring) \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq "ring"}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $first] && [string toupper [lrange $words 1 3]] eq "RFP LOP IFP"} {
+            if {[lrange $words 5 end] ne $unitDevice} {
+                error "switch A's [lindex $words 0] is '[lrange $words 5 end]', not the unit '$unitDevice' of bench/switch_unit.inc"
+            }
+            incr count
+        }
+    }
+    if {!$count} {
+        error "no switch A (RFP LOP IFP) in the ring of spice/ring.spice"
+    }
+    return $count
+}
+
 proc record {name {first time}} {
     global directory
     return [signal::read_table [file join $directory $name] $first]
@@ -111,28 +152,38 @@ set channel [expr {$vdd / 3.0}]
 set loHz 5.8e9
 set clockStart [clock milliseconds]
 
-# The switches' mean conductance and the RF pins' capacitance from the ring driven by the CML, and
-# one switch unit's conductance against its gate with the channel at the TIA input level
+# The switches' conductance, the RF pins' capacitance and the gate levels from the ring driven by
+# the CML once the gate bias has settled, and one switch unit's conductance against its gate with
+# the channel at the TIA input level
 deck ring.sp ring
 simulate ring
 set ring [record ring.dat]
-set times [signal::column $ring time]
-set stop [lindex $times end]
-set start [expr {$stop - 5e-9}]
-lassign [fit::ring_conductance $ring $start $stop] gMean gFundamental cRf
+set ringTimes [signal::column $ring time]
+set window [lindex [signal::column $ring window] 0]
+set ringStop [lindex $ringTimes end]
+set ringStart [expr {$ringStop - $window}]
+lassign [fit::ring_conductance $ring $ringStart $ringStop] gMean gFundamental cRf
 if {!($cRf >= 0)} {
     error "the RF pins read a negative capacitance, [format %.3g $cRf] F"
 }
-set ringGate [signal::column $ring lop]
-set ringTimes $times
-set ringStart $start
-set ringStop $stop
+set gEarlier [lindex [fit::ring_conductance $ring [expr {$ringStart - $window}] $ringStart] 0]
+set drift [expr {($gMean - $gEarlier) / $gMean}]
+if {abs($drift) > 0.005} {
+    error "the ring's mean conductance moved [format %.2f [expr {100.0 * $drift}]]% over its last window, so the\
+        gate bias has not settled; lengthen settle in bench/model/ring.sp"
+}
+foreach side {lop lon} {
+    lassign [fit::gate_levels $ringTimes [signal::column $ring $side] $loHz $ringStart $ringStop] trough($side) peak($side) mean($side) fundamental($side)
+}
+set gateTrough [expr {min($trough(lop), $trough(lon))}]
+set gatePeak [expr {max($peak(lop), $peak(lon))}]
+set gateMean [expr {0.5 * ($mean(lop) + $mean(lon))}]
+set gateFundamental [expr {0.5 * ($fundamental(lop) + $fundamental(lon))}]
 set unit [record unit.dat v-sweep]
 elapsed ring
 
-# The transistors: two tones through the whole macro, the comparison for the model below. Its
-# window also gives the gate levels that the CML holds once the gate bias has settled, which the
-# short ring run above does not wait for.
+# The transistors: two tones through the whole macro, the comparison for the model below. Its gate
+# levels are printed beside the ring's.
 deck twotone.sp twotone
 simulate twotone
 set twotone [record twotone.dat]
@@ -140,23 +191,22 @@ set comparisonWindow 100e-9
 set transistor [conversion $twotone $comparisonWindow]
 set times [signal::column $twotone time]
 set stop [lindex $times end]
-set start [expr {$stop - $comparisonWindow}]
 foreach side {lop lon} {
-    lassign [fit::gate_levels $times [signal::column $twotone $side] $loHz $start $stop] trough($side) peak($side) mean($side) fundamental($side)
+    lassign [fit::gate_levels $times [signal::column $twotone $side] $loHz [expr {$stop - $comparisonWindow}] $stop] \
+        macroTrough($side) macroPeak($side) macroMean($side) macroFundamental($side)
 }
-set gateTrough [expr {min($trough(lop), $trough(lon))}]
-set gatePeak [expr {max($peak(lop), $peak(lon))}]
-set gateMean [expr {0.5 * ($mean(lop) + $mean(lon))}]
-set gateFundamental [expr {0.5 * ($fundamental(lop) + $fundamental(lon))}]
+set macroGateMean [expr {0.5 * ($macroMean(lop) + $macroMean(lon))}]
+set macroGateFundamental [expr {0.5 * ($macroFundamental(lop) + $macroFundamental(lon))}]
 elapsed transistor_twotone
 
-# the tanh through the unit's conductance between the gate's trough and peak, four units a switch
+# the tanh through the unit's conductance between the gate's trough and peak, scaled to a switch
+set units [switch_units]
 set voltages {}
 set conductances {}
 foreach gate [signal::column $unit v-sweep] g [signal::column $unit conductance] {
     if {$gate >= $gateTrough && $gate <= $gatePeak} {
         lappend voltages [expr {$gate - $channel}]
-        lappend conductances [expr {4.0 * $g}]
+        lappend conductances [expr {$units * $g}]
     }
 }
 lassign [fit::tanh_conductance $voltages $conductances] gMax vHalf vSoft
@@ -171,23 +221,18 @@ set sweep [signal::column $unit v-sweep]
 set lowerChannel {}
 set higherChannel {}
 foreach g [signal::column $unit conductance] shifted [signal::column $unit conductance_high] {
-    lappend lowerChannel [expr {4.0 * $g}]
-    lappend higherChannel [expr {4.0 * $shifted}]
+    lappend lowerChannel [expr {$units * $g}]
+    lappend higherChannel [expr {$units * $shifted}]
 }
 set body [fit::body $sweep $lowerChannel $higherChannel 0.05 $gateTrough $gatePeak]
 
-# The tanh conductance through the real gate waveform, and through a sine of the gate's mean and
-# fundamental. The gate's harmonics move the conductance's fundamental by a few percent, so the
-# model's LO is a sine fitted to the conductance instead. The ring run's own gate waveform through
-# the tanh, against the conductance that the ring measured, gives the tanh's error on the drawn
-# ring, which corrects the targets: the sine reproduces the measured conductance, carried to the
-# settled gate.
-lassign [fit::waveform_conductance $times [signal::column $twotone lop] $loHz $start $stop $gMax $vHalf $vSoft $channel] waveMean waveFundamental
+# The model's LO is a sine that gives the tanh the mean and fundamental conductance that the ring
+# measured. A sine of the gate's own mean and fundamental would miss by a few percent, because the
+# gate's harmonics move the conductance's fundamental. The ring's gate waveform through the tanh,
+# against the measured conductance, shows the tanh's error on the drawn ring.
+lassign [fit::waveform_conductance $ringTimes [signal::column $ring lop] $loHz $ringStart $ringStop $gMax $vHalf $vSoft $channel] ringTanhMean ringTanhFundamental
 lassign [fit::sine_conductance $gMax $vHalf $vSoft $channel $gateMean $gateFundamental] sineMean sineFundamental
-lassign [fit::waveform_conductance $ringTimes $ringGate $loHz $ringStart $ringStop $gMax $vHalf $vSoft $channel] ringTanhMean ringTanhFundamental
-set targetMean [expr {$waveMean * $gMean / $ringTanhMean}]
-set targetFundamental [expr {$waveFundamental * $gFundamental / $ringTanhFundamental}]
-lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $targetMean $targetFundamental \
+lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $gMean $gFundamental \
     [expr {0.5 * $gateFundamental}] [expr {2.0 * $gateFundamental}]] loMean loAmplitude
 
 # OTA gain with its loop opened and the ring across its inputs, feedback and input networks, at the
@@ -195,7 +240,7 @@ lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $targetMean $tar
 # as large at the output as the macro's at the comparison
 set ifHz 40e6
 set omega [expr {2.0 * $pi * $ifHz}]
-set ringResistance [expr {1.0 / $targetMean}]
+set ringResistance [expr {1.0 / $gMean}]
 deck tia.sp tia [dict create r_ring $ringResistance tone_target [dict get $transistor tone_low] f_low 40e6 f_high 41e6 \
     f_wide 60e6 settle 50n window 1u]
 simulate tia
@@ -331,6 +376,8 @@ figure gate_trough_v $gateTrough
 figure gate_peak_v $gatePeak
 figure gate_mean_v $gateMean
 figure gate_fundamental_v $gateFundamental
+figure gate_mean_transistor_v $macroGateMean
+figure gate_fundamental_transistor_v $macroGateFundamental
 figure lo_mean_v $loMean
 figure lo_amplitude_v $loAmplitude
 figure g_max_ms [expr {1e3 * $gMax}]
@@ -340,14 +387,11 @@ figure tanh_fit_error_pct [expr {100.0 * $fitError}]
 figure body $body
 figure g_mean_ring_ms [expr {1e3 * $gMean}]
 figure g_fundamental_ring_ms [expr {1e3 * $gFundamental}]
-figure g_mean_waveform_ms [expr {1e3 * $waveMean}]
-figure g_fundamental_waveform_ms [expr {1e3 * $waveFundamental}]
 figure g_mean_sine_ms [expr {1e3 * $sineMean}]
 figure g_mean_ring_tanh_ms [expr {1e3 * $ringTanhMean}]
 figure g_fundamental_ring_tanh_ms [expr {1e3 * $ringTanhFundamental}]
 figure g_fundamental_sine_ms [expr {1e3 * $sineFundamental}]
-figure g_mean_target_ms [expr {1e3 * $targetMean}]
-figure g_fundamental_target_ms [expr {1e3 * $targetFundamental}]
+figure g_mean_drift_pct [expr {100.0 * $drift}]
 figure c_rf_pf [expr {1e12 * $cRf}]
 figure a0 $a0
 figure f_unity_ghz [expr {$fUnity / 1e9}]

@@ -3,12 +3,20 @@ Switch conductance of the drawn ring with the CML LO buffer driving its gates, a
 * LO + 200 MHz drives the RF pins from ideal sources around the ring's DC level, and the IF pins
 * sit at that level, as the TIA holds them. The IF current at 200 MHz over the RF amplitude is the
 * fundamental of one switch's conductance, and the RF current at the tone is the mean conductance
-* with the RF pins' capacitance. The record also carries the gate waveform of each side.
+* with the RF pins' capacitance. The record also carries the gate waveform of each side, from which
+* the model's LO is fitted, and holds the last two windows.
 .include ../../spice/downconv.spice
 .include ../ports.inc
 .include ../switch_unit.inc
 
-.param f_lo=5.8e9 f_rf=6.0e9 rf_amplitude=10m settle=6n window=5n
+.param f_lo=5.8e9 f_rf=6.0e9 rf_amplitude=10m settle=85n window=5n
+
+* The gate lines settle on gbias through 4 kohm and the coupling caps in about 8 ns, but gbias
+* itself creeps up for tens of ns once the LO runs. In runs of this deck to 65 ns at tt and 100 ns
+* at ss_cold its mean rose 14 and 23 mV from the first 5 ns to 60 ns, and at ss_cold the mean
+* conductance read 17.7 mS over 6 to 11 ns, 21.2 mS over 60 to 65 ns and 21.5 mS over 85 to 90 ns.
+* The model bench fails a run whose mean conductance moves more than 0.5% from its second-last
+* window to its last.
 
 * reltol 1e-3 reads the conductance and capacitance within 0.3% of 1e-4 at typical, in half the time
 .options reltol=1e-3
@@ -32,9 +40,10 @@ VIFN ifn 0 {vdd/3}
 BFRF frf 0 V={f_rf}
 BFLO flo 0 V={f_lo}
 BST tstop 0 V={settle + window}
+BWIN twindow 0 V={window}
 
-* One switch unit, a quarter of a switch, with its channel centred on the ring's DC level and
-* 10 mV across it, and a second unit whose channel sits 50 mV higher. The gate is swept.
+* One switch unit with its channel centred on the ring's DC level and 10 mV across it, and a second
+* unit whose channel sits 50 mV higher. The gate is swept.
 VUG ugate 0 0
 VUD udrain 0 {vdd/3 + 5m}
 VUS usource 0 {vdd/3 - 5m}
@@ -57,10 +66,11 @@ let conductance_high = -i(vhd) / 10m
 wrdata unit.dat conductance conductance_high channel
 destroy all
 
-save i(vrfp) i(vrfn) i(vifp) i(vifn) v(rfp) v(rfn) v(xcore.lop) v(xcore.lon) v(frf) v(flo) v(tstop)
+save i(vrfp) i(vrfn) i(vifp) i(vifn) v(rfp) v(rfn) v(xcore.lop) v(xcore.lon) v(frf) v(flo) v(tstop) v(twindow)
 op
 let stop_time = v(tstop)
-tran 1p $&stop_time 0 5p
+let record_start = v(tstop) - 2 * v(twindow) - 1n
+tran 1p $&stop_time $&record_start 5p
 let lop = v(xcore.lop)
 let lon = v(xcore.lon)
 let lod = v(xcore.lop) - v(xcore.lon)
@@ -69,6 +79,7 @@ let rf_current = (i(vrfn) - i(vrfp)) / 2
 let if_current = i(vifp) - i(vifn)
 let f_rf = v(frf)
 let f_lo = v(flo)
-wrdata ring.dat rfd rf_current if_current lod lop lon f_rf f_lo
+let window = v(twindow)
+wrdata ring.dat rfd rf_current if_current lod lop lon f_rf f_lo window
 .endc
 .end
