@@ -182,8 +182,8 @@ set gateFundamental [expr {0.5 * ($fundamental(lop) + $fundamental(lon))}]
 set unit [record unit.dat v-sweep]
 elapsed ring
 
-# The transistors: two tones through the whole macro, the comparison for the model below. Its gate
-# levels are printed beside the ring's.
+# The transistors: two tones through the whole macro, the comparison for the model below. Only its
+# tones are used further on; no fit reads it. Its gate levels are printed beside the ring's.
 deck twotone.sp twotone
 simulate twotone
 set twotone [record twotone.dat]
@@ -236,14 +236,12 @@ lassign [fit::sine_for_conductance $gMax $vHalf $vSoft $channel $gMean $gFundame
     [expr {0.5 * $gateFundamental}] [expr {2.0 * $gateFundamental}]] loMean loAmplitude
 
 # OTA gain with its loop opened and the ring across its inputs, feedback and input networks, at the
-# IF and where the gain crosses one; and the TIA's own two-tone at 40/41 and at 40/60 MHz, its tones
-# as large at the output as the macro's at the comparison
+# IF and where the gain crosses one
 set ifHz 40e6
 set omega [expr {2.0 * $pi * $ifHz}]
 set ringResistance [expr {1.0 / $gMean}]
-deck tia.sp tia [dict create r_ring $ringResistance tone_target [dict get $transistor tone_low] f_low 40e6 f_high 41e6 \
-    f_wide 60e6 settle 50n window 1u]
-simulate tia
+deck tia.sp tia_ac [dict create r_ring $ringResistance two_tone 0]
+simulate tia_ac
 set ota [record tia_ota.dat frequency]
 set input [record tia_input.dat frequency]
 lassign [fit::ac_at $ota real(gain) imag(gain) 1e3] re im
@@ -260,6 +258,43 @@ if {!($feedbackRe > 0 && $feedbackIm > 0)} {
 set rFeedback [expr {1.0 / $feedbackRe}]
 set cFeedback [expr {$feedbackIm / $omega}]
 set cInput [expr {($inputIm - $feedbackIm / 2.0) / $omega}]
+
+proc card {name model parameters} {
+    global directory
+    set channel [open [file join $directory $name] w]
+    set line ".model $model ringmix"
+    dict for {key value} $parameters {
+        append line [format " %s=%.6g" $key $value]
+    }
+    puts $channel $line
+    close $channel
+}
+set tia [dict create a0 $a0 f_unity $fUnity f_second $fSecond r_feedback $rFeedback c_feedback $cFeedback \
+    c_input $cInput v_ocm $channel]
+set mixer [dict merge $tia [dict create g_max $gMax v_half $vHalf v_soft $vSoft body $body c_rf $cRf]]
+elapsed tia_ac
+
+# the model at the transistors' tones, first with its OTA linear and then with its fitted third order
+set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 30n window 100n step 6p grid 10p]
+foreach key {f_low f_high tone_emf} {
+    dict set same $key [lindex [signal::column $twotone $key] 0]
+}
+proc mixer_run {name} {
+    global same directory comparisonWindow
+    deck mixer.sp $name $same 0
+    simulate $name
+    file rename -force [file join $directory mixer.dat] [file join $directory $name.dat]
+    return [conversion [record $name.dat] $comparisonWindow]
+}
+card mixer_card.spice ringmix_corner [dict merge $mixer [dict create c3_stage1 0 c3_stage2 0]]
+set toneTarget [dict get [mixer_run mixer_linear] tone_low]
+elapsed model_linear
+
+# The TIA's own two-tone at 40/41 and at 40/60 MHz, its tones as large at the output as the linear
+# model's at the comparison
+deck tia.sp tia [dict create r_ring $ringResistance tone_target $toneTarget f_low 40e6 f_high 41e6 \
+    f_wide 60e6 settle 50n window 1u]
+simulate tia
 
 # products of a TIA record against their tones, at 40/41 MHz and then at 40/60 MHz, over the last
 # microsecond
@@ -278,19 +313,6 @@ set tiaTones [dict create r_ring $ringResistance tone_current $toneCurrent f_low
     settle 50n window 1u]
 elapsed tia
 
-proc card {name model parameters} {
-    global directory
-    set channel [open [file join $directory $name] w]
-    set line ".model $model ringmix"
-    dict for {key value} $parameters {
-        append line [format " %s=%.6g" $key $value]
-    }
-    puts $channel $line
-    close $channel
-}
-set tia [dict create a0 $a0 f_unity $fUnity f_second $fSecond r_feedback $rFeedback c_feedback $cFeedback \
-    c_input $cInput v_ocm $channel]
-
 # The OTA's third-order terms: the model's TIA under the same tones, its switches held, with each
 # term alone and then with both as fitted to the transistor TIA's products. The output term is
 # tried at 0.1/V^2, since at 1/V^2 its cubic folds over below the tones' peaks.
@@ -308,18 +330,10 @@ set c3Stage2 [expr {0.1 * $stage2Share}]
 set tiaModel [tia_model tia_fitted $c3Stage1 $c3Stage2]
 elapsed c3
 
-set mixer [dict merge $tia [dict create g_max $gMax v_half $vHalf v_soft $vSoft body $body c_rf $cRf c3_stage1 $c3Stage1 c3_stage2 $c3Stage2]]
+dict set mixer c3_stage1 $c3Stage1
+dict set mixer c3_stage2 $c3Stage2
 card mixer_card.spice ringmix_corner $mixer
-
-# the model at the transistors' tones
-set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 30n window 100n step 6p grid 10p]
-foreach key {f_low f_high tone_emf} {
-    dict set same $key [lindex [signal::column $twotone $key] 0]
-}
-deck mixer.sp mixer_same $same 0
-simulate mixer_same
-file rename -force [file join $directory mixer.dat] [file join $directory mixer_same.dat]
-set compared [conversion [record mixer_same.dat] $comparisonWindow]
+set compared [mixer_run mixer_same]
 elapsed model_twotone
 
 # The specification's tones, LO + 40 and LO + 41 MHz. The intercept is read at -20 dBm available

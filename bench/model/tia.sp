@@ -8,11 +8,11 @@ OTA gain with its loop opened at the inputs, the TIA's feedback and input networ
 * currents across r_ring, which stands for the ring's mean resistance. The currents are scaled
 * from an AC run at f_low so that each output tone is tone_target (differential amplitude). A
 * second TIA with its own bias takes the same currents at f_low and f_wide, so that one transient
-* also gives the products at the wider spacing.
+* also gives the products at the wider spacing. With two_tone=0 the deck stops after the AC runs.
 .include ../../spice/downconv.spice
 .include ../ports.inc
 
-.param r_ring=1g tone_target=0.2 f_low=40e6 f_high=41e6 f_wide=60e6 settle=100n window=1u
+.param r_ring=1g tone_target=0.2 f_low=40e6 f_high=41e6 f_wide=60e6 settle=100n window=1u two_tone=1
 
 * 10 Gohm from every node to ground: at ss_cold the operating point failed gmin and source stepping
 * without it and fell back to a transient one; with it, source stepping converges. Gmin stepping,
@@ -62,6 +62,7 @@ BFW fwide 0 V={f_wide}
 BTT ttarget 0 V={tone_target}
 BST tstop 0 V={settle + window}
 BWIN twindow 0 V={window}
+BTWO ttwo 0 V={two_tone}
 
 .control
 set num_threads=1
@@ -74,6 +75,8 @@ let high_hz = v(fhigh)
 let wide_hz = v(fwide)
 let stop_time = v(tstop)
 let settle_time = v(tstop) - v(twindow) - 1n
+let two_tone = v(ttwo)
+set two_tone = $&two_tone
 set target = $&target
 set low_hz = $&low_hz
 set high_hz = $&high_hz
@@ -92,6 +95,9 @@ alter vnin acphase = 180
 ac dec 40 10meg 100meg
 let input = -i(vnip)
 wrdata tia_input.dat real(input) imag(input)
+if $two_tone = 0
+  quit
+end
 
 * tone currents for the target output
 alter vtp acmag = 0
