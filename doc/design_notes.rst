@@ -248,35 +248,97 @@ netlist, with the extracted core, and fits the model to them:
    * - Run
      - Deck
      - Gives
-   * - the ring driven by the CML, a small RF tone at LO + 200 MHz on ideal sources, IF pins held; one switch unit swept at its gate with its channel at the TIA input level, and 50 mV higher
+   * - the ring driven by the CML, a small RF tone at LO + 200 MHz on ideal sources, IF pins held, read over its last 5 ns of 90 ns; one switch unit swept at its gate with its channel at the TIA input level, and 50 mV higher
      - ``bench/model/ring.sp``
-     - the switches' mean conductance and the RF pins' capacitance; g_max, v_half and v_soft through the unit's conductance between the gate's trough and peak; the body term
+     - the switches' mean and fundamental conductance, the RF pins' capacitance and the gate's trough, peak, mean and fundamental; g_max, v_half and v_soft through the unit's conductance between that trough and peak, scaled by the units of a switch in ``spice/ring.spice``; the body term
    * - the whole macro on transistors, tones at LO + 40 and LO + 60 MHz, −20 dBm available each, a 100 ns Hann window after 30 ns
      - ``bench/model/twotone.sp``
-     - the comparison: the transistors' conversion gain, IF phase and third-order products, and the gate levels that the CML holds once the gate bias has settled
-   * - the OTA with its loop opened and the ring's mean conductance across its inputs; the feedback network alone; the TIA's own two-tone at 40/41 and 40/60 MHz, as large at its output as the macro's
+     - the comparison only: the transistors' conversion gain, IF phase and third-order products
+   * - the OTA with its loop opened and the ring's mean conductance across its inputs; the feedback network alone; then the TIA's own two-tone at 40/41 and 40/60 MHz, as large at its output as the model's with its OTA linear
      - ``bench/model/tia.sp``
      - DC gain, gain-bandwidth product and second pole, RF, CF and the input capacitance; the TIA's products
    * - the model's TIA under the same tones, its switches held
      - ``bench/model/tia_model.sp``
      - the two third-order terms, fitted to the transistor TIA's products
-   * - the model in the same balun and two-tone as the transistors
+   * - the model in the same balun and two-tone as the transistors, first with its OTA linear and then with its fitted third order
      - ``bench/model/mixer.sp``
-     - gain_error_db, phase_error_deg and iip3_error_db against the transistors
+     - the IF tone that sets the level of the TIA's own two-tone; gain_error_db, phase_error_deg and iip3_error_db against the transistors
    * - two copies of the model, tones at LO + 40 and LO + 41 MHz, −20 and −25 dBm each
      - ``bench/model/intercept.sp``
      - iip3_dbm at −20 dBm, and the slope of the products (3 dB/dB)
 
-The model's LO is a sine fitted so that the tanh gives the conductance that the ring measured, since
-the gate's harmonics move the conductance's fundamental by a few percent. The gate levels are read
-from the settled whole-macro run, because the short ring run ends before the gate bias settles. The
-bench prints ``iip3_dbm`` (model), ``gain_error_db`` (the model against the transistors in the same
-two-tone, both at the RF balun primary), ``phase_error_deg`` (the IF phases, both referred to the
-ring) and ``iip3_error_db`` (the intercepts at LO + 40 and LO + 60 MHz). The comparison's tones are
-20 MHz apart so that its window is 100 ns and the products sit two bins from the tones; the
+The model's LO is a sine fitted so that the tanh gives the mean and fundamental conductance that the
+ring measured, since the gate's harmonics move the conductance's fundamental by a few percent. The
+gate levels and the conductance both come from the ring run, which lasts 90 ns so that the gate
+bias has settled. The gate lines settle on gbias in about 8 ns, but gbias itself creeps up for tens
+of nanoseconds once the LO runs. At ss_cold the ring's mean conductance read 17.7 mS over 6 to
+11 ns of a 100 ns run of the ring deck, against 21.5 mS over the last 5 ns of the bench's own run
+on commit b95b4d3. The bench fails a ring run whose mean conductance moves more than 0.5% between
+its last two 5 ns windows, and prints that move as ``g_mean_drift_pct`` (0.03 to 0.12% at the four
+corners on the same commit). The whole-macro two-tone is the comparison only, and nothing that is
+fitted comes from it. The TIA's own two-tone therefore takes its level from the model itself, run
+once with its OTA linear at the comparison tones.
+
+The bench prints ``iip3_dbm`` (model), ``gain_error_db`` (the model against the transistors in the
+same two-tone, both at the RF balun primary), ``phase_error_deg`` (the IF phases, both referred to
+the ring) and ``iip3_error_db`` (the intercepts at LO + 40 and LO + 60 MHz). The comparison's tones
+are 20 MHz apart so that its window is 100 ns and the products sit two bins from the tones; the
 specification's tones, 1 MHz apart, would need a microsecond of the whole macro. The model's own
 runs are resolved on 6 ps steps at reltol 1e-4 (Design failures, section Model runs resolved too
 coarsely).
+
+The table compares the model's figures from ``signoff sim signoff/downconv.toml model`` at each
+corner on commit b95b4d3 with those of the CI run of 2026-12-25 on commit 2e34968, where the gate
+levels came from the whole-macro two-tone and the TIA's two-tone took the macro's IF level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure, commit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gain_error_db, 2e34968
+     - 0.33
+     - 0.46
+     - 0.28
+     - 0.16
+   * - gain_error_db, b95b4d3
+     - 0.27
+     - 0.39
+     - 0.14
+     - 0.20
+   * - iip3_error_db, 2e34968
+     - 0.27
+     - 0.24
+     - 0.51
+     - 1.55
+   * - iip3_error_db, b95b4d3
+     - 0.28
+     - 0.21
+     - 0.24
+     - 1.84
+   * - iip3_dbm, 2e34968
+     - 3.93
+     - 1.27
+     - 1.56
+     - 3.40
+   * - iip3_dbm, b95b4d3
+     - 3.91
+     - 1.29
+     - 1.27
+     - 3.10
+
+At ff_hot the intercept agreement moved from 1.55 to 1.84 dB. The settled ring gives 0.02 dB of
+that, since commit 3c28baf, which took the gate levels from the ring but still set the TIA's
+two-tone from the macro's IF, read 1.57 dB there (``signoff sim`` at ff_hot). The rest comes from
+the TIA's two-tone level. At the comparison tones the model's IF is 0.85 dB above the transistors'
+at ff_hot and 0.68 dB above at ss_hot (within 0.07 dB at tt and ss_cold), while its gain from the
+balun primary agrees within 0.2 dB, so its balun primary sits higher than the transistors'. The
+transistor TIA's products grow faster than a cubic over that step, so both fitted third-order terms
+rose by about 7% at ff_hot and the model's IIP3 at the comparison tones fell by 0.27 dB.
 
 The model's tests (``tests/model.tcl``, in ``make test``) hold the fits and the two-tone measurement
 to known answers, check that the model with an unlimited OTA gives the closed-form gain the
