@@ -4,8 +4,8 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 * switches A and B on and C and D off at gate levels taken from that transient, with the RF balun
 * and its 100 ohm source replaced by a resistor that gives the TIA the same source impedance.
 * .noise on that copy gives the output noise, and nf_dsb_db refers it to the noise of the 100 ohm
-* RF source in the two signal sidebands, carried by the conversion gain measured in the transient,
-* so the commutation factor is the simulated one rather than the ideal pi^2/8.
+* RF source at 290 K in the two signal sidebands, carried by the conversion gain measured in the
+* transient, so the commutation factor is the simulated one rather than the ideal pi^2/8.
 *
 * The TIA cannot follow 2fLO, so it sees the ring as two time averages: the signal conductance
 * (pi/4 times the fundamental of gA - gC, which a held pair carries as g_on - g_off) and the load
@@ -299,20 +299,26 @@ let out_source = onoise_n.xrs.nr1[1]
 * here and leave nf_dsb_db undefined.
 let out_expected = sqrt(4*1.380649e-23*op1.tkelvin*$rsrc_value)*ac5.emf_gain
 let source_noise_ratio = out_source/out_expected
-let nf_held_db = 10*log10((out_total/out_source)^2)
 
-* The reference is the 100 ohm RF source's own noise in the two signal sidebands, carried to the
-* output by the conversion gain from its EMF in the same deck, with the image sideband taken at
-* the same gain. The ideal commutation factor pi^2/8 on the held figure assumes that 8/pi^2 of
+* A noise figure takes its source at T0 = 290 K, so the held source's part of the output is scaled
+* from the corner temperature to T0, while the devices keep the corner's.
+let t_zero = 290
+let out_source_t0 = out_source*sqrt(t_zero/op1.tkelvin)
+let out_total_t0 = sqrt(out_total^2 - out_source^2 + out_source_t0^2)
+let nf_held_db = 10*log10((out_total_t0/out_source_t0)^2)
+
+* The reference is the 100 ohm RF source's own noise at T0 in the two signal sidebands, carried to
+* the output by the conversion gain from its EMF in the same deck, with the image sideband taken
+* at the same gain. The ideal commutation factor pi^2/8 on the held figure assumes that 8/pi^2 of
 * the held source's noise comes from those sidebands; with the running ring's harmonics, loss and
 * overlap it is 0.4 to 0.5, so nf_dsb_ideal_db is printed for comparison only.
-let out_reference = sqrt(2*4*1.380649e-23*op1.tkelvin*100)*10^(tran1.conv_emf_db/20)
-let reference_share = (out_reference/out_source)^2
+let out_reference = sqrt(2*4*1.380649e-23*t_zero*100)*10^(tran1.conv_emf_db/20)
+let reference_share = (out_reference/out_source_t0)^2
 if source_noise_ratio > 0.8
   if source_noise_ratio < 1.25
     let nf_dsb_ideal_db = nf_held_db + 10*log10(pi^2/8)
-    if out_reference < out_total
-      let nf_dsb_db = 10*log10((out_total/out_reference)^2)
+    if out_reference < out_total_t0
+      let nf_dsb_db = 10*log10((out_total_t0/out_reference)^2)
     end
   end
 end
