@@ -1,6 +1,7 @@
 * whole downconverter with its LO running, for the held-phase benches' gate levels and IF source
 * The deck sets rf_emf, the RF EMF per side (0 for an idle RF source), and may drive an IF
-* test current into if_testp and if_testn, which are the TIA's inputs.
+* test current into if_testp and if_testn, which are the TIA's inputs. VSENSEP carries a 40 MHz
+* sine from 70 ns whose amplitude is zero unless the deck alters it.
 
 * LO, 0 dBm from 50 ohm; the second source cancels the first one's low level, so the LO
 * starts from zero on a rising edge and the coupling caps start balanced
@@ -23,7 +24,7 @@ Xload ifp ifn 0 if_load
 Xctrl EN_IN CLAMP_IN en enb clamp clampb VDDA VSS ctrl
 Xbias en enb iblo ib1 ib2 VLOCM VDDA VSS bias
 Xcore RFP RFN tip tin LOIP LOIN iblo en enb VDDA VSS rx_core
-VSENSEP tip TIAP 0
+VSENSEP tip TIAP dc 0 SIN(0 0 40meg 70n)
 VSENSEN tin TIAN 0
 Xtia TIAP TIAN IFP IFN ib1 ib2 en enb clamp VDDA VSS tia
 .ends downconv_sensed

@@ -20,17 +20,13 @@ Held-phase noise of the downconverter, DSB noise figure estimate
 * the TIA that impedance.
 *
 * The transient converts an RF tone at LO + 40 MHz over one IF period with the test current off,
-* then runs the test current over a second IF period, from which the first period's phasors are
-* taken, since the conversion lands on 40 MHz too. The held gain from the ring's RF pins is times
-* 2/pi against that conversion. The gain from VSRC is compared at the IF pins, where the held copy
-* stands for the running ring's Thevenin equivalent, so we set the held IF per unit VSRC against
-* the conversion's IF per unit of the ring's open-circuit IF EMF (V_oc = V_pins + Z_if I, with I
-* out of the ring). An EMF on the RF side cannot serve, because the converted signal follows the
-* source impedance at the LO fundamental while Z_if sums it over all harmonics, so a held source
-* matched to Z_if reads 3 to 5 dB high against it (rf_emf_gap_db, printed for information only).
-* The held copy's own EMF at its IF pins is below VSRC where the off switches and the overlap
-* resistor load its source, so its IF is referred to that EMF in turn. held_gain_gap_db is the
-* larger of the ring gap and the IF EMF gap.
+* runs the test current over a second IF period, and adds a 3 mV sine in VSENSEP, in series with
+* the TIA's positive input, over a third. Everything lands on 40 MHz, so each later period has the
+* phasors of the one before it taken out. The held gain from the ring's RF pins is times 2/pi
+* against the conversion (held_gain_gap_db). The noise estimate rests on the OTA's noise gain, so
+* the gain from the VSENSEP sine to the IF output is compared with the same gain of the held copy
+* (noise_gain_gap_db). A gain from the ring's open-circuit IF EMF would agree by construction,
+* because the held source is solved for the ring's impedance.
 .include ../spice/downconv.spice
 .include ports.inc
 .param rf_emf=14.14m
@@ -56,7 +52,7 @@ Xhbias held_en held_enb held_iblo held_ib1 held_ib2 held_vlocm vdda 0 bias
 XMHDIODE held_iblo held_iblo 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
 Xhring held_rfp held_rfn held_rip held_rin held_lop held_lon 0 ring
 ROVERLAP held_rip held_rin 1e12
-VHSENSEP held_rip held_tip 0
+VHSENSEP held_rip held_tip dc 0 ac 0
 VHSENSEN held_rin held_tin 0
 Xhtia held_tip held_tin held_ifp held_ifn held_ib1 held_ib2 held_en held_enb held_clamp vdda 0 tia
 Xhload held_ifp held_ifn 0 if_load
@@ -86,13 +82,15 @@ BTK tk 0 V=temper+273.15
 set num_threads=1
 save v(xdut.xcore.lop) v(xdut.xcore.lon) v(ring_level) v(vtg) v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2)
 + v(rfemfp) v(rfemfn) v(xdut.tip) v(xdut.tin) i(v.xdut.vsensep) i(v.xdut.vsensen)
-+ i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
++ i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl) v(if_testp)
 
 * LO run, 15 ns to settle, one IF period (145 LO cycles) of conversion, 5 ns for the test current
-* to settle and one IF period of conversion and test current
+* to settle, one IF period of conversion and test current, 5 ns for the sense sine to settle and
+* one IF period of all three
 * reltol = 3e-4 moved no figure by more than 0.03 dB against 1e-4 at ss_cold, in half the time.
+alter @v.xdut.vsensep[sin] = [ 0 3m 40meg 70n ]
 option reltol=3e-4
-tran 1n 70n
+tran 1n 100n
 option reltol=1e-4
 
 * gate levels and switch conductance, each probe a quarter of a switch
@@ -183,10 +181,10 @@ meas tran iring_s2 integ iring_sin from=45n to=70n
 let v_test = (tip_c2 - tip_c1) - j(tip_s2 - tip_s1)
 let i_test = (iring_c2 - iring_c1) - j(iring_s2 - iring_s1)
 let z_ring = v_test/i_test
-let z_ring_re = real(z_ring)
-let z_ring_im = imag(z_ring)
+let ring_if_z_re_ohm = real(z_ring)
+let ring_if_z_im_ohm = imag(z_ring)
 let i_test_ring_ua = 2e6*mag(i_test)/span
-print z_ring_re z_ring_im i_test_ring_ua
+print ring_if_z_re_ohm ring_if_z_im_ohm i_test_ring_ua
 
 * open-circuit IF EMF of the running ring over the conversion period, and its short-circuit current
 * iring flows into the ring, so the current out of it into the TIA is -iring.
@@ -195,12 +193,33 @@ let i_out = -(iring_c1 - j(iring_s1))
 let v_oc = v_pins + z_ring*i_out
 let i_sc = v_oc/z_ring
 let emf_amplitude = sqrt(emf_c^2 + emf_s^2)
-let voc_emf_db = db(mag(v_oc)/emf_amplitude)
+let ring_if_emf_vs_source_db = db(mag(v_oc)/emf_amplitude)
 let voc_mv = 2e3*mag(v_oc)/span
 let isc_ua = 2e6*mag(i_sc)/span
 let isc_per_emf_ms = 1e3*mag(i_sc)/emf_amplitude
-let conv_voc_db = db(sqrt(if_c^2 + if_s^2)/mag(v_oc))
-print voc_emf_db voc_mv isc_ua isc_per_emf_ms conv_voc_db
+print ring_if_emf_vs_source_db voc_mv isc_ua isc_per_emf_ms
+
+* running ring's noise gain, from the sense sine to the IF output over the third period
+let sensed = v(xdut.tip) - v(if_testp)
+let sensed_cos = sensed*cos(2*pi*fif*time)
+let sensed_sin = sensed*sin(2*pi*fif*time)
+meas tran if_c2 integ if_cos from=45n to=70n
+meas tran if_s2 integ if_sin from=45n to=70n
+meas tran if_c3 integ if_cos from=75n to=100n
+meas tran if_s3 integ if_sin from=75n to=100n
+meas tran sensed_c integ sensed_cos from=75n to=100n
+meas tran sensed_s integ sensed_sin from=75n to=100n
+let noise_gain_ring = ((if_c3 - if_c2) - j(if_s3 - if_s2))/(sensed_c - j(sensed_s))
+let noise_gain_ring_db = db(mag(noise_gain_ring))
+let sensed_mv = 2e3*sqrt(sensed_c^2 + sensed_s^2)/span
+print noise_gain_ring_db sensed_mv
+
+* IF amplitudes of the conversion, the test current and the sense sine, to show that the sense
+* stays small beside the signals that the TIA already carries
+let if_conv_mv = 2e3*sqrt(if_c^2 + if_s^2)/span
+let if_test_mv = 2e3*sqrt((if_c2 - if_c)^2 + (if_s2 - if_s)^2)/span
+let if_sense_mv = 2e3*sqrt((if_c3 - if_c2)^2 + (if_s3 - if_s2)^2)/span
+print if_conv_mv if_test_mv if_sense_mv
 
 * held copy at those levels
 alter vgon dc = $&gate_on
@@ -255,7 +274,7 @@ let z_held_im = imag(z_held)
 print rsrc z_held_re z_held_im
 
 * held gains at 40 MHz, from the ring's RF pins and from VSRC, and the open-circuit EMF of the RF
-* source and balun at 5.84 GHz for the RF-plane figure (ngspice gives one point for lin 2)
+* source and balun at 5.84 GHz (ngspice gives one point for lin 2)
 alter ihtest acmag = 0
 alter vsrc acmag = 1
 alter vthev acmag = 1
@@ -267,29 +286,22 @@ let ring_gain = mag(held_if[0]/held_rf[0])
 let emf_gain = mag(held_if[0])
 let held_gain_db = db(2/pi*ring_gain)
 let held_gain_vsrc_db = db(emf_gain)
+let held_gain_gap_db = abs(held_gain_db - tran1.conv_ring_db)
+let balun_emf_vs_source_db = db(mag(thev_rf[2]))
+print held_gain_db held_gain_vsrc_db held_gain_gap_db balun_emf_vs_source_db
 
-* The held copy's own open-circuit IF EMF per unit VSRC, from its sensors. The off switches and
-* the overlap resistor load the held source (by up to 4 dB at ff_hot), so the held IF is referred
-* to this EMF, as the conversion's is to the running ring's.
-let held_pins = v(held_tip,held_tin)
-let held_out = (i(vhsensep) - i(vhsensen))/2
-let held_voc_vsrc_db = db(held_pins[0] + ac4.z_held*held_out[0])
-let held_gain_voc_db = held_gain_vsrc_db - held_voc_vsrc_db
-let ring_gap_db = abs(held_gain_db - tran1.conv_ring_db)
-let emf_gap_db = abs(held_gain_voc_db - tran1.conv_voc_db)
-let held_gain_gap_db = (ring_gap_db + emf_gap_db + abs(ring_gap_db - emf_gap_db))/2
-print held_gain_db held_gain_vsrc_db held_voc_vsrc_db held_gain_voc_db
-print ring_gap_db emf_gap_db held_gain_gap_db
-
-* the same held gain times 2/pi against the conversion from the balun's open-circuit RF EMF
-let held_gain_rf_emf_db = db(2/pi*emf_gain)
-let balun_emf_db = db(mag(thev_rf[2]))
-let conv_rf_emf_db = tran1.conv_emf_db - balun_emf_db
-let rf_emf_gap_db = abs(held_gain_rf_emf_db - conv_rf_emf_db)
-print held_gain_rf_emf_db balun_emf_db conv_rf_emf_db rf_emf_gap_db
+* held copy's noise gain, from VHSENSEP to the IF output at 40 MHz
+alter vsrc acmag = 0
+alter vthev acmag = 0
+alter vhsensep acmag = 1
+ac lin 1 40meg 40meg
+let noise_gain_held_db = db(v(held_ifp,held_ifn)/v(held_rip,held_tip))
+let noise_gain_gap_db = abs(noise_gain_held_db - tran1.noise_gain_ring_db)
+print noise_gain_held_db noise_gain_gap_db
 
 * spot noise at 40 MHz, the middle of three points
-alter vthev acmag = 0
+alter vhsensep acmag = 0
+alter vsrc acmag = 1
 noise v(held_ifp,held_ifn) VSRC lin 3 39meg 41meg 1
 setplot previous
 let out_total = onoise_spectrum[1]
