@@ -28,6 +28,22 @@ VVTS vts 0 {vdd/3}
 IVT 0 vtg {0.1u*10/0.13}
 XMVT vtg vtg vts 0 sg13_lv_nmos w=10u l=0.13u ng=4
 
+* conductance probes, one switch unit on each gate line at the ring's DC level, as in the
+* held-phase benches (bench/lo_run.inc)
+.include switch_unit.inc
+ECMP ring_level ring_half xdut.tip 0 0.5
+ECMN ring_half 0 xdut.tin 0 0.5
+EGP probe_gate_p 0 xdut.xcore.lop 0 1
+EGN probe_gate_n 0 xdut.xcore.lon 0 1
+VPROBEPU probe_pu ring_level 5m
+VPROBEPL probe_pl ring_level -5m
+VPROBENU probe_nu ring_level 5m
+VPROBENL probe_nl ring_level -5m
+XMPROBEPU probe_pu probe_gate_p ring_level 0 switch_unit
+XMPROBEPL probe_pl probe_gate_p ring_level 0 switch_unit
+XMPROBENU probe_nu probe_gate_n ring_level 0 switch_unit
+XMPROBENL probe_nl probe_gate_n ring_level 0 switch_unit
+
 * Resolved to reltol = 1e-3, as in the conversion bench.
 .options reltol=1e-3
 
@@ -37,6 +53,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
 + v(xdut.tip) v(xdut.tin) i(vdd) v(vtg) v(vts) v(ifhz)
++ i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
 * 50 ns of settling, then whole IF periods of at least 25 ns
 op
 let periods = ceil(25n * v(ifhz) - 1e-6)
@@ -53,6 +70,8 @@ let emf = v(rfemfp) - v(rfemfn)
 let idd = -i(vdd)
 let vt = v(vtg) - v(vts)
 let ifhz = v(ifhz)
-wrdata core.dat ifd rfd lop lon lod ringcm prim emf idd vt ifhz
+let g_lop = (i(vprobepl) - i(vprobepu))/10m
+let g_lon = (i(vprobenl) - i(vprobenu))/10m
+wrdata core.dat ifd rfd lop lon lod ringcm prim emf idd vt ifhz g_lop g_lon
 .endc
 .end

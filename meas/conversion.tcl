@@ -19,6 +19,12 @@ proc conversion_figures {table start stop {if 40e6}} {
     figure ring_rf_amplitude_mv [expr {1e3 * $rfAmplitude}]
     figure if_offset_mv [expr {1e3 * [signal::mean $time [signal::column $table ifd] $start $stop]}]
 
+    # input impedance at the RF balun primary, behind 50 ohm a side
+    lassign [input_impedance $emfAmplitude $emfPhase $primaryAmplitude $primaryPhase 100.0] inputReal inputImaginary
+    figure input_z_re_ohm $inputReal
+    figure input_z_im_ohm $inputImaginary
+    figure return_loss_db [return_loss $inputReal $inputImaginary 100.0]
+
     # gate drive against the ring's DC level
     set ringLevel [signal::mean $time [signal::column $table ringcm] $start $stop]
     set threshold [signal::mean $time [signal::column $table vt] $start $stop]
@@ -34,4 +40,70 @@ proc conversion_figures {table start stop {if 40e6}} {
     set gates [list $positive $negative]
     figure all_off_fraction [signal::fraction_all $time $gates below [expr {$ringLevel + $threshold}] $start $stop]
     figure overlap_fraction [signal::fraction_all $time $gates above [expr {$ringLevel + $threshold}] $start $stop]
+
+    # turn-off of each LO phase, from its gate and its probe unit's channel conductance
+    set offFractions {}
+    set ratios {}
+    foreach phase {p n} gate [list $positive $negative] column {g_lop g_lon} {
+        set offFraction [signal::fraction_all $time [list $gate] below [expr {$ringLevel + $threshold}] $start $stop]
+        set ratio [conductance_ratio [lindex [signal::window $time [signal::column $table $column] $start $stop] 1] $column]
+        figure off_fraction_$phase $offFraction
+        figure conductance_ratio_$phase $ratio
+        lappend offFractions $offFraction
+        lappend ratios $ratio
+    }
+    figure off_fraction_min [tcl::mathfunc::min {*}$offFractions]
+    figure conductance_ratio_max [tcl::mathfunc::max {*}$ratios]
+}
+
+# Least over greatest of a conductance record. The probes read the channel as the difference of two
+# drain currents, so a least value at or below zero is below what they resolve and is refused.
+proc conductance_ratio {values name} {
+    set least [tcl::mathfunc::min {*}$values]
+    set greatest [tcl::mathfunc::max {*}$values]
+    if {!($greatest > 0)} {
+        error "$name never conducts"
+    }
+    if {!($least > 0)} {
+        error "$name reads [format %.3g $least] S at its least, below what the probes resolve"
+    }
+    return [expr {$least / $greatest}]
+}
+
+# Impedance that a port shows to a source of the given resistance, from the phasors of the
+# source EMF and of the port voltage (amplitude and phase in degrees). Returns real and imaginary
+# parts in ohm.
+proc input_impedance {emfAmplitude emfPhase portAmplitude portPhase resistance} {
+    set radian [expr {acos(-1) / 180.0}]
+    set emfReal [expr {$emfAmplitude * cos($emfPhase * $radian)}]
+    set emfImaginary [expr {$emfAmplitude * sin($emfPhase * $radian)}]
+    set portReal [expr {$portAmplitude * cos($portPhase * $radian)}]
+    set portImaginary [expr {$portAmplitude * sin($portPhase * $radian)}]
+    if {!($emfAmplitude > 0 && $portAmplitude > 0)} {
+        error "no RF tone at the source EMF or at the port"
+    }
+
+    # current into the port, (EMF - V) / R, then Z = V / I
+    set currentReal [expr {($emfReal - $portReal) / $resistance}]
+    set currentImaginary [expr {($emfImaginary - $portImaginary) / $resistance}]
+    set magnitude [expr {$currentReal * $currentReal + $currentImaginary * $currentImaginary}]
+    if {!($magnitude > 1e-6 * ($emfAmplitude / $resistance) ** 2)} {
+        error "no current into the port: its voltage equals the source EMF"
+    }
+    set real [expr {($portReal * $currentReal + $portImaginary * $currentImaginary) / $magnitude}]
+    set imaginary [expr {($portImaginary * $currentReal - $portReal * $currentImaginary) / $magnitude}]
+    return [list $real $imaginary]
+}
+
+# Return loss in dB of an impedance against a real reference
+proc return_loss {real imaginary reference} {
+    set numerator [expr {hypot($real - $reference, $imaginary)}]
+    set denominator [expr {hypot($real + $reference, $imaginary)}]
+    if {!($denominator > 0)} {
+        error "impedance $real + j$imaginary gives no reflection coefficient"
+    }
+    if {!($numerator > 0)} {
+        error "impedance $real + j$imaginary is matched exactly, so its return loss is unbounded"
+    }
+    return [expr {-20.0 * log10($numerator / $denominator)}]
 }
