@@ -56,10 +56,11 @@ Xload ifp ifn 0 if_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(rfp1) v(rfp2) v(tones) v(if1) v(if2) v(if3) v(if4) v(if5) v(if6) v(flo)
+save v(ifp) v(ifn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(tones) v(if1) v(if2) v(if3) v(if4) v(if5) v(if6) v(flo)
 tran 1n 300n
 let ifd = v(ifp) - v(ifn)
 let prim = v(rfp1) - v(rfp2)
+let emf = v(rfemfp) - v(rfemfn)
 let tones = v(tones)
 let if1 = v(if1)
 let if2 = v(if2)
@@ -68,6 +69,6 @@ let if4 = v(if4)
 let if5 = v(if5)
 let if6 = v(if6)
 let f_lo = v(flo)
-wrdata ifbw.dat ifd prim tones if1 if2 if3 if4 if5 if6 f_lo
+wrdata ifbw.dat ifd prim emf tones if1 if2 if3 if4 if5 if6 f_lo
 .endc
 .end

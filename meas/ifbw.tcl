@@ -58,14 +58,15 @@ proc ifbw::common_period {frequencies} {
     return [expr {1.0 / $divisor}]
 }
 
-# Conversion gain at each tone in dB, IF over the same tone at the RF balun primary, as conv
-# defines it. Every tone is read by DFT over one window of whole periods of all of them, so the
-# others and the LO fall on empty bins. The window is rectangular, because the lowest tone sits
-# one bin above DC, where a Hann window would take in half of the IF offset.
-proc ifbw::gains {table frequencies start stop} {
+# Conversion gain at each tone in dB, IF over the same tone at the RF balun primary (prim), as conv
+# defines it, or over the source EMF (emf). Every tone is read by DFT over one window of whole
+# periods of all of them, so the others and the LO fall on empty bins. The window is rectangular,
+# because the lowest tone sits one bin above DC, where a Hann window would take in half of the IF
+# offset.
+proc ifbw::gains {table frequencies start stop {reference prim}} {
     set times [signal::column $table time]
     set output [signal::column $table ifd]
-    set primary [signal::column $table prim]
+    set input [signal::column $table $reference]
     set lo [lindex [signal::column $table f_lo] 0]
     if {!($lo >= 1e9 && $lo <= 1e11)} {
         error "LO frequency $lo out of range"
@@ -73,9 +74,9 @@ proc ifbw::gains {table frequencies start stop} {
     set gains {}
     foreach frequency $frequencies {
         set ifAmplitude [lindex [signal::tone $times $output $frequency $start $stop] 0]
-        set rfAmplitude [lindex [signal::tone $times $primary [expr {$lo + $frequency}] $start $stop] 0]
+        set rfAmplitude [lindex [signal::tone $times $input [expr {$lo + $frequency}] $start $stop] 0]
         if {!($rfAmplitude > 0)} {
-            error "no RF tone at the primary for $frequency Hz"
+            error "no RF tone in $reference for $frequency Hz"
         }
         lappend gains [signal::db20 [expr {$ifAmplitude / $rfAmplitude}]]
     }
@@ -141,18 +142,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         error "window from [format %.3g $start] s starts before the gate bias settles"
     }
 
-    set gains [ifbw::gains $table $frequencies $start $stop]
-    set reference [lindex $gains 0]
-    foreach frequency $frequencies gain $gains {
-        figure gain_[ifbw::label $frequency]_db $gain
+    # against the primary, then against the source EMF, both read before either is printed
+    set responses [list [ifbw::gains $table $frequencies $start $stop prim] [ifbw::gains $table $frequencies $start $stop emf]]
+    foreach gains $responses prefix {"" emf_} {
+        set reference [lindex $gains 0]
+        foreach frequency $frequencies gain $gains {
+            figure gain_${prefix}[ifbw::label $frequency]_db $gain
+        }
+        foreach frequency [lrange $frequencies 1 end] gain [lrange $gains 1 end] {
+            figure relative_${prefix}[ifbw::label $frequency]_db [expr {$gain - $reference}]
+        }
+        lassign [ifbw::bandwidth $frequencies $gains] bandwidth crossed
+        if {!$crossed} {
+            puts "bw_${prefix}mhz is a lower bound, since the response stays within 3 dB up to the highest tone"
+        }
+        figure bw_${prefix}mhz [expr {$bandwidth / 1e6}]
+        figure bw_${prefix}lower_bound [expr {!$crossed}]
     }
-    foreach frequency [lrange $frequencies 1 end] gain [lrange $gains 1 end] {
-        figure relative_[ifbw::label $frequency]_db [expr {$gain - $reference}]
-    }
-    lassign [ifbw::bandwidth $frequencies $gains] bandwidth crossed
-    if {!$crossed} {
-        puts "bw_mhz is a lower bound, since the response stays within 3 dB up to the highest tone"
-    }
-    figure bw_mhz [expr {$bandwidth / 1e6}]
-    figure bw_lower_bound [expr {!$crossed}]
 }

@@ -71,11 +71,15 @@ check "label 2.5 MHz" {[ifbw::label 2.5e6] eq "2p5mhz"}
 # bench's does. The steps alternate between 9 and 14 ps. Between such steps the linear
 # interpolant of a 5.8 GHz tone reads 0.13 dB low, so every gain reads that much high, and the
 # gains are held to 0.2 dB while the relative figures, where it cancels, are held to 0.01 dB.
+# The EMF is set so that the response against it is a 60 MHz pole, 8 dB at DC, as the primary
+# rises with the IF. Its -3 dB point from 5 MHz is 60.42 MHz, and the line between 60 and 80 MHz
+# puts it at 60.28.
 set recordTones {60e6 5e6 100e6 20e6 80e6 40e6}
 set recordGains [one_pole $recordTones]
+set recordEmfGains [one_pole $recordTones 60e6 8.0]
 set lo 5.8e9
 proc record_rows {stop} {
-    global pi lo recordTones recordGains
+    global pi lo recordTones recordGains recordEmfGains
     set times {}
     set t 0.0
     for {set i 0} {$t < $stop} {incr i} {
@@ -87,28 +91,31 @@ proc record_rows {stop} {
     foreach t $times {
         set output [expr {3e-3 + 0.1e-3 * $t / $stop}]
         set primary [expr {40e-3 * cos(2 * $pi * $lo * $t)}]
-        foreach frequency $recordTones gain $recordGains {
+        set emf 0.0
+        foreach frequency $recordTones gain $recordGains emfGain $recordEmfGains {
             set rfArgument [expr {2 * $pi * ($lo + $frequency) * $t + 0.3}]
             set primary [expr {$primary + 5e-3 * cos($rfArgument)}]
+            set emf [expr {$emf + 5e-3 * 10 ** (($gain - $emfGain) / 20.0) * cos($rfArgument + 0.002 * $frequency / 1e6)}]
             set output [expr {$output + 5e-3 * 10 ** ($gain / 20.0) * cos(2 * $pi * $frequency * $t + 0.3 - 0.01 * $frequency / 1e6)}]
         }
-        lappend rows [list $t $output $primary]
+        lappend rows [list $t $output $primary $emf]
     }
     return $rows
 }
 
-# names: the record's columns, each if<n>, tones, f_lo, ifd or prim
+# names: the record's columns, each if<n>, tones, f_lo, ifd, prim or emf
 proc record_columns {names rows toneCount} {
     global lo recordTones
     set out {}
     foreach row $rows {
-        lassign $row t output primary
+        lassign $row t output primary emf
         set line [list $t]
         foreach name $names {
             switch -regexp -matchvar match -- $name {
                 {^time$} { continue }
                 {^ifd$} { lappend line $output }
                 {^prim$} { lappend line $primary }
+                {^emf$} { lappend line $emf }
                 {^tones$} { lappend line $toneCount }
                 {^f_lo$} { lappend line $lo }
                 {^if([0-9]+)$} { lappend line [lindex $recordTones [expr {[lindex $match 1] - 1}]] }
@@ -138,7 +145,7 @@ set directory [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp
 file mkdir $directory
 set path [file join $directory ifbw.dat]
 set rows [record_rows 300e-9]
-set names {time if3 prim tones if1 f_lo if6 ifd if2 if5 if4}
+set names {time if3 prim tones if1 emf f_lo if6 ifd if2 if5 if4}
 write_table $path $names [record_columns $names $rows 6]
 lassign [run_script $directory] status figures output
 check "record runs" {$status == 0}
@@ -155,6 +162,18 @@ foreach frequency {20e6 40e6 60e6 80e6 100e6} {
 check "record has no relative figure at the lowest tone" {![dict exists $figures relative_5mhz_db]}
 check "record bw 50.37 MHz" {[dict exists $figures bw_mhz] && [near [dict get $figures bw_mhz] 50.37 0.1]}
 check "record bw crossed" {[dict exists $figures bw_lower_bound] && [dict get $figures bw_lower_bound] == 0}
+foreach frequency $recordTones gain $recordEmfGains {
+    set name gain_emf_[ifbw::label $frequency]_db
+    check "record $name [format %.3f $gain]" {[dict exists $figures $name] && [near [dict get $figures $name] $gain 0.2]}
+}
+set reference [lindex [one_pole 5e6 60e6 8.0] 0]
+foreach frequency {20e6 40e6 60e6 80e6 100e6} {
+    set name relative_emf_[ifbw::label $frequency]_db
+    set expected [expr {[lindex [one_pole $frequency 60e6 8.0] 0] - $reference}]
+    check "record $name [format %.3f $expected]" {[dict exists $figures $name] && [near [dict get $figures $name] $expected 0.01]}
+}
+check "record bw against the EMF 60.28 MHz" {[dict exists $figures bw_emf_mhz] && [near [dict get $figures bw_emf_mhz] 60.28 0.1]}
+check "record bw against the EMF crossed" {[dict exists $figures bw_emf_lower_bound] && [dict get $figures bw_emf_lower_bound] == 0}
 
 # a flat record reads its highest tone, says so, and flags it as a bound
 set recordGains [lrepeat 6 16.0]
@@ -162,14 +181,32 @@ write_table $path $names [record_columns $names [record_rows 300e-9] 6]
 lassign [run_script $directory] status figures output
 check "flat record runs" {$status == 0}
 check "flat record bw 100 as a bound" {[dict exists $figures bw_mhz] && [near [dict get $figures bw_mhz] 100.0 1e-6] \
-    && [dict get $figures bw_lower_bound] == 1 && [string match "*lower bound*" $output]}
-set recordGains [one_pole $recordTones]
+    && [dict get $figures bw_lower_bound] == 1 && [string match "*bw_mhz is a lower bound*" $output]}
+check "flat record still crosses against the EMF" {[dict exists $figures bw_emf_mhz] && [near [dict get $figures bw_emf_mhz] 60.28 0.1] \
+    && [dict get $figures bw_emf_lower_bound] == 0 && ![string match "*bw_emf_mhz is a lower bound*" $output]}
 
-# a missing tone, a garbled row, a changing tone, a short record and no record must fail
-set missing {time if3 prim tones if1 f_lo if6 ifd if2 if4}
+# flat against the EMF alone: the bound is flagged on that response and no other
+set recordGains [one_pole $recordTones]
+set recordEmfGains [lrepeat 6 8.0]
+write_table $path $names [record_columns $names [record_rows 300e-9] 6]
+lassign [run_script $directory] status figures output
+check "record flat against the EMF runs" {$status == 0}
+check "record flat against the EMF bw 100 as a bound" {[dict exists $figures bw_emf_mhz] && [near [dict get $figures bw_emf_mhz] 100.0 1e-6] \
+    && [dict get $figures bw_emf_lower_bound] == 1 && [string match "*bw_emf_mhz is a lower bound*" $output]}
+check "record flat against the EMF keeps bw 50.37" {[dict exists $figures bw_mhz] && [near [dict get $figures bw_mhz] 50.37 0.1] \
+    && [dict get $figures bw_lower_bound] == 0}
+set recordEmfGains [one_pole $recordTones 60e6 8.0]
+
+# a missing tone or EMF, a garbled row, a changing tone, a short record and no record must fail
+set missing {time if3 prim tones if1 emf f_lo if6 ifd if2 if4}
 write_table $path $missing [record_columns $missing $rows 6]
 lassign [run_script $directory] status figures
 check "record without if5 fails" {$status != 0 && ![dict exists $figures bw_mhz]}
+
+set withoutEmf {time if3 prim tones if1 f_lo if6 ifd if2 if5 if4}
+write_table $path $withoutEmf [record_columns $withoutEmf $rows 6]
+lassign [run_script $directory] status figures
+check "record without the EMF fails" {$status != 0 && ![dict exists $figures bw_emf_mhz] && ![dict exists $figures bw_mhz]}
 
 set garbled [record_columns $names $rows 6]
 lset garbled 1000 7 1.2.3
