@@ -192,7 +192,7 @@ The source column says what was simulated:
    * - extracted core
      - the whole macro, with ``rx_core`` from its extracted netlist (wiring capacitance) and ctrl, bias, OTA and TIA from their schematics
    * - held phase
-     - the whole macro with the extracted core runs with the LO (70 ns in noise, 40 ns in loop) to give the gate levels and the impedance that the ring shows at its IF pins, then a copy of ring, TIA, bias and ctrl from their schematics is held in one LO phase at those levels, with a source of that impedance
+     - the whole macro with the extracted core runs with the LO (100 ns in noise, 40 ns in loop) to give the gate levels and the impedance that the ring shows at its IF pins, then a copy of ring, TIA, bias and ctrl from their schematics is held in one LO phase at those levels, with a source of that impedance
    * - held phase, estimate
      - as held phase, for a figure that only approximates the commutating circuit (noise figure)
    * - schematic
@@ -277,13 +277,16 @@ Estimates and stretch rows
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so the DSB
 noise figure is an estimate. The noise bench holds the switches in one LO phase at the real gate
 levels, with the source that the running ring shows at its IF pins, runs ``.noise``, and refers the
-output noise at 40 MHz to the RF source's noise in both signal sidebands through the conversion
-simulated in the same deck. The held-phase gain agrees with that conversion within 1 dB, from the
-ring's pins and from the held copy's own open-circuit IF EMF (``held_gain_agreement``), which is the
-check that the held circuit and its source are the right ones. The noise figure misses its 12 dB
-stretch row at every corner. Of the output noise at 40 MHz, the OTA input pair gives 66 to 72%, its
-loads 16 to 21%, the switches about 5% and the source 2 to 4% (CI run of 2026-12-25 on commit
-2e34968), so the OTA sets it.
+output noise at 40 MHz to the RF source's noise at 290 K in both signal sidebands through the
+conversion simulated in the same deck. Two project rows hold the held copy to the running ring
+within 1 dB. ``held_gain_agreement`` compares the held gain from the ring's RF pins, times 2/π, with
+the conversion from the same pins. ``noise_gain_agreement`` compares the gain from a small source in
+series with one OTA input to the IF output, which carries the OTA's noise, in the running ring and
+in the held copy. The held source cannot be checked by a gain from the ring's open-circuit IF EMF,
+because it is solved for the ring's impedance and agrees with it by construction. The noise figure
+misses its 12 dB stretch row at every corner. Of the output noise at 40 MHz, the OTA input pair
+gives 66 to 72%, its loads 16 to 21%, the switches about 5% and the source 2 to 4% (CI run of
+2026-12-25 on commit 2e34968), so the OTA sets it.
 
 The IF bandwidth is read from the converted response: six RF tones at once through the whole macro,
 the −3 dB point against the lowest tone (plot below). It misses its 60 MHz stretch row at ss_cold,

@@ -297,16 +297,31 @@ once, at LO + 5, 20, 40, 60, 80 and 100 MHz and −40 dBm each, through the whol
 extracted core. Each IF tone is read by DFT over a common window of whole periods (100 to 300 ns),
 and ``meas/ifbw.tcl`` interpolates the −3 dB frequency against the lowest tone, linearly in dB
 against frequency between the two tones that straddle it. A response that never falls 3 dB prints
-the highest tone as a lower bound with a note, and a missing or repeated tone fails.
+the highest tone as a lower bound with a note, and a missing or repeated tone fails. The row
+follows the specification's gain, IF over the RF balun primary. The bench also prints the same
+response against the source EMF (``bw_emf_mhz`` and the ``_emf_`` gains), because the primary's
+voltage rises with the IF as the TIA's input impedance rises, and that rise hides part of the
+TIA's own roll-off in the primary-referred figure.
 
 The noise and loop benches hold the switches in one LO phase, because ngspice's .noise and .ac need
 a fixed operating point. Each first runs the whole macro with the LO, measures the switches'
 signal and mean conductance through replicas on the real gate lines, and measures the impedance that
 the running ring shows at its IF pins with a small 40 MHz test current, read by DFT. The held copy's
 source is then the rppd that gives that impedance, found from three source values, because the held
-impedance is bilinear in the source resistor. held_gain_agreement compares the held gain times 2/π
-with a conversion in the same deck, from the ring's pins and from the held copy's own open-circuit
-IF EMF, so a wrong source shows. The noise bench prints the share of the output noise at 40 MHz of
-the OTA input pair, the OTA loads, the feedback resistors, the source and the switches, and refers
-nf_dsb to the RF source's noise in both signal sidebands through the conversion simulated in the same
-deck. It is still an estimate, because the switches' noise is taken in one held phase.
+impedance is bilinear in the source resistor.
+
+Two rows check the held copy against the running ring in the same deck. held_gain_agreement
+compares the held gain from the ring's RF pins, times 2/π, with the conversion from the same pins.
+A gain from the ring's open-circuit IF EMF cannot check the source, because the held source is
+solved for the running ring's impedance and would agree by construction. noise_gain_agreement
+compares what the noise estimate rests on, the gain from a small source in series with one OTA
+input to the IF output. In the running ring a 3 mV sine in ``VSENSEP`` (``bench/lo_run.inc``) is
+added over a third IF period of the transient, and in the held copy ``VHSENSEP`` drives an .ac at
+40 MHz. The noise bench prints the share of the output noise at 40 MHz of the OTA input pair, the
+OTA loads, the feedback resistors, the source and the switches, and refers nf_dsb to the 100 Ω RF
+source's noise at 290 K in both signal sidebands through the conversion simulated in the same
+deck. It is still an estimate, because the switches' noise is taken in one held phase. Beside the
+breakdown it prints the front end's losses: the balun's open-circuit EMF at the ring's RF pins
+against the source EMF (``balun_emf_vs_source_db``), the running ring's open-circuit IF EMF against
+the RF EMF (``ring_if_emf_vs_source_db``, −3.9 dB for an ideal ring behind a lossless 1:1 balun)
+and the ring's IF impedance (``ring_if_z_re_ohm``, ``ring_if_z_im_ohm``).
