@@ -289,9 +289,10 @@ gives 66 to 72%, its loads 16 to 21%, the switches about 5% and the source 2 to 
 2026-12-25 on commit 2e34968), so the OTA sets it.
 
 The IF bandwidth is read from the converted response: six RF tones at once through the whole macro,
-the −3 dB point against the lowest tone (plot below). It misses its 60 MHz stretch row at ss_cold,
-because the TIA's closed-loop pole, GBW / (1 + ZF/ZS), sits low with the ring's 60 to 80 Ω at the
-TIA inputs. The gate overdrive is a stretch row of the project, read from the simulated gate
+the −3 dB point against the lowest tone (plot below). It misses its 60 MHz stretch row at ss_cold.
+The row follows the specification's gain, IF over the RF balun primary. The primary's voltage rises
+with the IF as the TIA's input impedance rises, so this response falls 3 dB sooner than the one
+from the source EMF, which the bench prints beside it (``bw_emf_mhz``). The gate overdrive is a stretch row of the project, read from the simulated gate
 waveform.
 
 Plots
@@ -329,7 +330,8 @@ These are known weaknesses of the present design and its checks:
 - The switches never turn off at ss_hot and ff_hot: the gate swing and bias leave every switch
   conducting through the whole LO cycle, so the ring modulates a resistor there.
 - The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair.
-- The converted IF bandwidth misses 60 MHz at ss_cold, set by the OTA's gain-bandwidth product.
+- The converted IF bandwidth misses 60 MHz at ss_cold. Against the primary it is set by the OTA's
+  gain-bandwidth product and by the TIA's input impedance, which rises with the IF.
 - The model's intercept at LO + 40 and LO + 60 MHz reads 1.5 dB below the transistors' at ff_hot,
   just outside the project row's 1.5 dB.
 - The drawn array keeps a differential LO-to-RF coupling of 0.76 fF, which sets the isolation of
