@@ -85,12 +85,14 @@ save v(xdut.xcore.lop) v(xdut.xcore.lon) v(ring_level) v(vtg) v(ifp) v(ifn) v(rf
 + i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl) v(if_testp)
 
 * LO run, 15 ns to settle, one IF period (145 LO cycles) of conversion, 5 ns for the test current
-* to settle, one IF period of conversion and test current, 5 ns for the sense sine to settle and
+* to settle, one IF period of conversion and test current, 10 ns for the sense sine to settle and
 * one IF period of all three
+* After 5 ns the running noise gain read 0.14 dB high at ss_cold; after 10, 15 and 25 ns it
+* agreed within 0.06 dB.
 * reltol = 3e-4 moved no figure by more than 0.03 dB against 1e-4 at ss_cold, in half the time.
 alter @v.xdut.vsensep[sin] = [ 0 3m 40meg 70n ]
 option reltol=3e-4
-tran 1n 100n
+tran 1n 105n
 option reltol=1e-4
 
 * gate levels and switch conductance, each probe a quarter of a switch
@@ -205,10 +207,10 @@ let sensed_cos = sensed*cos(2*pi*fif*time)
 let sensed_sin = sensed*sin(2*pi*fif*time)
 meas tran if_c2 integ if_cos from=45n to=70n
 meas tran if_s2 integ if_sin from=45n to=70n
-meas tran if_c3 integ if_cos from=75n to=100n
-meas tran if_s3 integ if_sin from=75n to=100n
-meas tran sensed_c integ sensed_cos from=75n to=100n
-meas tran sensed_s integ sensed_sin from=75n to=100n
+meas tran if_c3 integ if_cos from=80n to=105n
+meas tran if_s3 integ if_sin from=80n to=105n
+meas tran sensed_c integ sensed_cos from=80n to=105n
+meas tran sensed_s integ sensed_sin from=80n to=105n
 let noise_gain_ring = ((if_c3 - if_c2) - j(if_s3 - if_s2))/(sensed_c - j(sensed_s))
 let noise_gain_ring_db = db(mag(noise_gain_ring))
 let sensed_mv = 2e3*sqrt(sensed_c^2 + sensed_s^2)/span
