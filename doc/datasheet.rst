@@ -192,7 +192,7 @@ The source column says what was simulated:
    * - extracted core
      - the whole macro, with ``rx_core`` from its extracted netlist (wiring capacitance) and ctrl, bias, OTA and TIA from their schematics
    * - held phase
-     - the whole macro with the extracted core runs with the LO (100 ns in noise, 40 ns in loop) to give the gate levels and the impedance that the ring shows at its IF pins, then a copy of ring, TIA, bias and ctrl from their schematics is held in one LO phase at those levels, with a source of that impedance
+     - the whole macro with the extracted core runs with the LO (105 ns in noise, 40 ns in loop) to give the gate levels and the impedance that the ring shows at its IF pins, then a copy of ring, TIA, bias and ctrl from their schematics is held in one LO phase at those levels, with a source of that impedance
    * - held phase, estimate
      - as held phase, for a figure that only approximates the commutating circuit (noise figure)
    * - schematic

@@ -325,3 +325,112 @@ breakdown it prints the front end's losses: the balun's open-circuit EMF at the 
 against the source EMF (``balun_emf_vs_source_db``), the running ring's open-circuit IF EMF against
 the RF EMF (``ring_if_emf_vs_source_db``, −3.9 dB for an ideal ring behind a lossless 1:1 balun)
 and the ring's IF impedance (``ring_if_z_re_ohm``, ``ring_if_z_im_ohm``).
+
+Baseline before the front-end redesign
+--------------------------------------
+
+The table holds today's design at the four corners, for comparison with the redesigned front end.
+conv and ifbw are from ``signoff sim signoff/downconv.toml conv --corner <corner>`` and ``ifbw
+--corner ss_cold`` on commit b6c4caf, and noise from ``signoff sim signoff/downconv.toml noise
+--corner <corner>`` on commit 4f626a3, all on 2026-12-25 with the core from ``make layout``. Commit
+4f626a3 only gives the noise bench's sense sine longer to settle, and no circuit changed between
+the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - figure (bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - conversion gain at the RF balun primary, ``gain_db`` (conv), dB
+     - 17.53
+     - 16.07
+     - 15.01
+     - 16.87
+   * - conversion gain from the source EMF, ``gain_emf_db`` (conv), dB
+     - 8.25
+     - 7.59
+     - 5.96
+     - 6.50
+   * - input impedance at the primary at the RF tone (conv), Ω
+     - 51.7 − j6.9
+     - 50.7 − j27.7
+     - 48.1 − j21.7
+     - 43.0 + j5.5
+   * - return loss at the primary against 100 Ω (conv), dB
+     - 9.87
+     - 8.65
+     - 8.51
+     - 7.96
+   * - balun's open-circuit EMF at the ring's RF pins against the source EMF (noise), dB
+     - −2.76
+     - −3.51
+     - −3.52
+     - −2.47
+   * - ring's open-circuit IF EMF against the RF EMF (noise), dB, −3.9 for an ideal ring behind a lossless 1:1 balun
+     - −12.01
+     - −10.76
+     - −13.62
+     - −15.62
+   * - ring's IF impedance at 40 MHz (noise), Ω
+     - 61.8 − j0.9
+     - 78.9 − j1.3
+     - 62.5 − j0.8
+     - 42.7 − j0.4
+   * - ``overlap_fraction`` (conv)
+     - 0.63
+     - 0.49
+     - 1.00
+     - 1.00
+   * - ``off_fraction_p``, ``off_fraction_n`` (conv)
+     - 0.186, 0.188
+     - 0.254, 0.256
+     - 0, 0
+     - 0, 0
+   * - ``conductance_ratio_p``, ``conductance_ratio_n`` (conv)
+     - 0.0111, 0.0110
+     - 0.00096, 0.00059
+     - 0.0336, 0.0326
+     - 0.0498, 0.0502
+   * - ``nf_dsb`` referred to the source at 290 K (noise), dB
+     - 17.66
+     - 16.40
+     - 20.98
+     - 21.30
+   * - ``noise_gain_gap_db`` (noise), dB
+     - 0.07
+     - 0.33
+     - 0.04
+     - 0.08
+   * - ``held_gain_gap_db`` (noise), dB
+     - 0.21
+     - 0.28
+     - 0.15
+     - 0.43
+   * - IF −3 dB bandwidth against the primary, ``bw_mhz`` (ifbw), MHz
+     - –
+     - 42.16
+     - –
+     - –
+   * - IF −3 dB bandwidth against the source EMF, ``bw_emf_mhz`` (ifbw), MHz
+     - –
+     - 50.30
+     - –
+     - –
+
+The input's real part is 43 to 52 Ω, about half the source, so the primary sits 8.5 to 10.4 dB
+below the EMF where a matched input sits 6 dB below it, and the primary-referred gain reads 2.5 to
+4.4 dB above what a matched input would show. Ahead of the OTA, the ring's open-circuit IF EMF sits
+6.9 to 11.7 dB below the ideal ring's −3.9 dB, of which the balun's EMF takes 2.5 to 3.5 dB and the
+switches' resistance and overlap the rest. At ss_hot and ff_hot no switch gate ever drops below the
+ring's level plus Vt, and the probe units' least conductance stays at 3 to 5% of their greatest. At
+ss_cold each switch is off for a quarter of the cycle, and its least conductance falls below 0.1%
+of the greatest.
+
+In these runs the sense sine gave 26 to 38 mV at the IF, against 57 to 74 mV from the conversion
+and 218 to 258 mV from the test current, so the noise gain is read well inside the TIA's linear
+range. The running ring's noise gain read 20.25, 18.88, 19.73 and 22.11 dB, the held copy's 20.33,
+18.55, 19.69 and 22.20 dB.
