@@ -324,6 +324,14 @@ that gap at 0.31 dB, inside the row's 1 dB, because the RF plane is the same in 
 Referred to the held copy's own open-circuit IF EMF, the same wrong source reads 3.95 dB and fails
 the row, and the corrected deck reads 0.22 dB at tt and 0.43 dB at ff_hot (commit ed37cdf).
 
+That IF-EMF half still could not see a wrong source in the bench as it runs, because the held
+source is solved for the impedance that the running ring shows, so the held copy's gain from its
+own IF EMF agrees with the conversion's by construction. A source forced to 100 Ω never occurs
+there. held_gain_agreement now keeps the ring half only, and noise_gain_agreement compares what the
+noise estimate rests on, the gain from a small source in series with one OTA input to the IF
+output, in the running ring and in the held copy (0.04 to 0.33 dB over the corners, noise on commit
+4f626a3).
+
 Noise figure referred to an ideal commutating ring
 --------------------------------------------------
 
