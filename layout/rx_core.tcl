@@ -178,9 +178,16 @@ proc tie {x1 y1 x2 y2} {
 #
 # Each unit has its RF stripes strapped on Metal3 above its centre line and its IF stripes
 # below. Four Metal4 buses run over every column and carry RFP, RFN and the two IF nets to
-# Metal5 collectors above the array. The order of the IF buses flips between the left and
-# the right half, so the array is a mirror image of itself with LOP, LON and RFP, RFN
-# exchanged. The gate rails reach the LO tracks in the channel above each row.
+# Metal5 collectors above the array. The gate rails reach the LO tracks in the channel above
+# each row, and each track runs to the far edge of its last column.
+#
+# The bus order of the left half (RFN IFP IFN RFP) is the mirror image of the right half's,
+# so the mirror that takes the LOP tracks onto the LON tracks keeps RFP on RFP. Each LO track
+# then crosses RFP and RFN as its mirror image does, and the LO's differential coupling into
+# RF cancels. With one bus order in every column the array mirrored with LOP, LON and RFP,
+# RFN exchanged together, which kept a differential path. The top dummy row carries an IF
+# strap on the substrate, so that the far LO track of the top channel has the same
+# neighbours as the others.
 
 proc draw_ring {x0 y0} {
     global ring ring_switch wire rule_p2d rule_p2p geo
@@ -262,6 +269,16 @@ proc draw_ring {x0 y0} {
         }
     }
 
+    # IF strap of the top dummy row, on the substrate
+    set yc [expr {$y0 + 4 * $rp}]
+    for {set c 0} {$c <= 3} {incr c} {
+        set xc [expr {$x0 + $c * $cp}]
+        rect m3 [expr {$xc - $half - 0.1}] [expr {$yc - $strap_hi}] [expr {$xc + $half + 0.1}] [expr {$yc - $strap_lo}]
+        for {set j 1} {$j <= $nf} {incr j 2} {
+            stripe_tap [expr {$xc + ($j - $nf / 2.0) * $p}] [expr {$yc - $strap_hi}] [expr {$yc - $strap_lo}]
+        }
+    }
+
     # collectors above the array, then the buses down to the units
     set order {IFP IFN RFP RFN}
     set cy0 [expr {$yt + $rw + 1.2}]
@@ -271,14 +288,14 @@ proc draw_ring {x0 y0} {
     }
     set bus_lo [expr {$y0 - $strap_hi}]
     set top_edge [expr {$cy0 + 4 * $cpitch + 0.6}]
-    set exits {RFP {1 0} RFN {2 3} IFP {1 1} IFN {2 1}}
+    set exits {RFP {1 3} RFN {2 3} IFP {1 1} IFN {2 1}}
     set cxl [expr {$x0 - 1.5 * $bp}]
     set cxr [expr {$x0 + 3 * $cp + 1.5 * $bp}]
     foreach net $order {
         rect m5 [expr {$cxl - $wire(bus) / 2}] $coll($net) [expr {$cxr + $wire(bus) / 2}] [expr {$coll($net) + $wire(coll)}]
     }
     for {set c 0} {$c <= 3} {incr c} {
-        if {$c < 2} {set buses {RFP IFP IFN RFN}} else {set buses {RFP IFN IFP RFN}}
+        if {$c < 2} {set buses {RFN IFP IFN RFP}} else {set buses {RFP IFN IFP RFN}}
         foreach net $buses k {0 1 2 3} {
             set xb [expr {$x0 + $c * $cp + ($k - 1.5) * $bp}]
             set bx1 [expr {$xb - $wire(bus) / 2}]
@@ -351,10 +368,10 @@ proc draw_ring {x0 y0} {
             }
             set ym [expr {($ty1 + $ty2) / 2.0}]
             if {$lo eq "lop"} {
-                rect $metal $xtl $ty1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty2
+                rect $metal $xtl $ty1 [expr {[tcl::mathfunc::max {*}$xs] + $cp / 2.0 - 0.3}] $ty2
                 stack $xtl $ym $mi 6 [expr {$wire(trunk) - 0.6}]
             } else {
-                rect $metal [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $ty1 $xtr $ty2
+                rect $metal [expr {[tcl::mathfunc::min {*}$xs] - $cp / 2.0 + 0.3}] $ty1 $xtr $ty2
                 stack $xtr $ym $mi 6 [expr {$wire(trunk) - 0.6}]
             }
             lappend trunk_y $ym
