@@ -158,12 +158,19 @@ proc place {device x y params} {
     getcell $made($key) child 0 [snap $yoff] parent [snap $x] [snap $y]
 }
 
-# Source and drain stripes reach their Metal3 strap with Metal2 only under the strap, so that
-# neighbouring stripes of other nets see no Metal2 beside them.
-proc stripe_tap {x y1 y2} {
-    set hw [expr {max(0.1, 0.075 / ($y2 - $y1))}]
-    rect m2 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2
-    rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+# Source and drain stripes reach their Metal3 strap on Metal2, from the Via1 span (v1, v2) on
+# the stripe to the strap (y1, y2). Where the strap lies over the stripe, the Metal2 stays under
+# the strap, so that neighbouring stripes of other nets see no Metal2 beside them.
+proc stripe_tap {x y1 y2 {v1 ""} {v2 ""}} {
+    if {$v1 eq ""} {
+        set v1 [expr {$y1 + 0.05}]
+        set v2 [expr {$y2 - 0.05}]
+    }
+    set m1 [expr {min($y1, $v1 - 0.05)}]
+    set m2 [expr {max($y2, $v2 + 0.05)}]
+    set hw [expr {max(0.1, 0.075 / ($m2 - $m1))}]
+    rect m2 [expr {$x - $hw}] $m1 [expr {$x + $hw}] $m2
+    rect via1 [expr {$x - 0.1}] $v1 [expr {$x + 0.1}] $v2
     rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
 }
 
@@ -177,7 +184,8 @@ proc tie {x1 y1 x2 y2} {
 # switching ring
 #
 # Each unit has its RF stripes strapped on Metal3 above its centre line and its IF stripes
-# below. Four Metal4 buses run over every column and carry RFP, RFN and the two IF nets to
+# below. Fingers too narrow for two straps have both straps below the diffusion instead, RF
+# nearer. Four Metal4 buses run over every column and carry RFP, RFN and the two IF nets to
 # Metal5 collectors above the array. The gate rails reach the LO tracks in the channel above
 # each row, and each track runs to the far edge of its last column.
 #
@@ -189,27 +197,53 @@ proc tie {x1 y1 x2 y2} {
 # strap on the substrate, so that the far LO track of the top channel has the same
 # neighbours as the others.
 
-proc draw_ring {x0 y0} {
+proc draw_ring {x0 y0 trunk_half} {
     global ring ring_switch wire rule_p2d rule_p2p geo
     set nf $ring(unit_nf)
     set fw [expr {double($ring(unit_w)) / $nf}]
+    if {abs($fw * 200 - round($fw * 200)) > 1e-6} {
+        error "switch unit w=$ring(unit_w) nf=$nf: the finger width $fw um is off the 5 nm grid"
+    }
     set p [expr {$ring(unit_l) + 2 * $rule_p2d}]
     set half [expr {$nf * $p / 2.0}]
     set dhalf [expr {$half + 0.15}]
     set rail [expr {$fw / 2.0 + $rule_p2p}]
     set railtop [expr {$rail + 0.145}]
-    set strap_lo 0.15
-    set strap_hi [expr {$fw / 2.0 - 0.195}]
     set gap $wire(gap)
     set tw $wire(lo)
 
-    set cp [snap [expr {2 * $dhalf + 0.7}]]
-    set bp [expr {$cp / 4.0}]
+    # straps: RF and IF spans from the unit's centre, and the Via1 span on the stripes
+    if {$fw / 2.0 - 0.345 >= 0.4} {
+        set strap(rf) [list 0.15 [expr {$fw / 2.0 - 0.195}]]
+        set strap(if) [list [expr {0.195 - $fw / 2.0}] -0.15]
+        set tap(rf) [list 0.2 [expr {$fw / 2.0 - 0.245}]]
+        set tap(if) [list [expr {0.245 - $fw / 2.0}] -0.2]
+    } else {
+        set rf_hi [expr {-$fw / 2.0 - 0.15}]
+        set strap(rf) [list [expr {$rf_hi - 0.5}] $rf_hi]
+        set strap(if) [list [expr {$rf_hi - 1.3}] [expr {$rf_hi - 0.8}]]
+        set tap(rf) [list [expr {0.19 - $fw / 2.0}] [expr {$fw / 2.0 - 0.19}]]
+        set tap(if) $tap(rf)
+    }
+    set strap_depth [expr {-[lindex $strap(if) 0]}]
+
+    # Buses stand at a quarter of the column pitch, or closer than that for short units,
+    # which then get a wider pitch so that the LO tracks end clear of the outer buses. The
+    # pitch is kept to 10 nm, so that the middle of the array, where the rows below are
+    # centred, stays on the grid.
+    set cp [expr {ceil((2 * $dhalf + 0.7) * 100.0 - 1e-6) / 100.0}]
+    set bp [expr {max($cp / 4.0, $wire(bus) + 0.4)}]
+    set cp [expr {max($cp, ceil((3 * $bp + $wire(bus) + 1.2) * 100.0 - 1e-6) / 100.0)}]
+    set sw [expr {max($half + 0.1, 1.5 * $bp + $wire(bus) / 2.0)}]
+
+    # The generator's Metal2 gate tabs stand beside the middle finger of an odd count, so the
+    # Metal2 drop to a near LO track covers them there.
+    set drop [expr {$nf % 2 ? $p + 0.1 : 0.3}]
     set near_lo [expr {$railtop + $gap}]
     set near_hi [expr {$near_lo + $tw}]
     set far_lo [expr {$near_hi + $wire(lo_gap)}]
     set far_hi [expr {$far_lo + $tw}]
-    set rp [snap [expr {$far_hi + $gap + $strap_hi}]]
+    set rp [snap [expr {$far_hi + $gap + $strap_depth}]]
 
     set params [list w [snap $fw] l $ring(unit_l) nf $nf guard 0 conn_gates 1 botc 0 doports 0 viasrc 0 viadrn 0]
 
@@ -256,26 +290,30 @@ proc draw_ring {x0 y0} {
         for {set c 0} {$c <= 3} {incr c} {
             set xc [expr {$x0 + $c * $cp}]
             set yc [expr {$y0 + $r * $rp}]
-            rect m3 [expr {$xc - $half - 0.1}] [expr {$yc + $strap_lo}] [expr {$xc + $half + 0.1}] [expr {$yc + $strap_hi}]
-            rect m3 [expr {$xc - $half - 0.1}] [expr {$yc - $strap_hi}] [expr {$xc + $half + 0.1}] [expr {$yc - $strap_lo}]
+            foreach side {rf if} {
+                lassign $strap($side) y1 y2
+                rect m3 [expr {$xc - $sw}] [expr {$yc + $y1}] [expr {$xc + $sw}] [expr {$yc + $y2}]
+            }
             for {set j 0} {$j <= $nf} {incr j} {
-                set xs [expr {$xc + ($j - $nf / 2.0) * $p}]
-                if {$j % 2 == 0} {
-                    stripe_tap $xs [expr {$yc + $strap_lo}] [expr {$yc + $strap_hi}]
-                } else {
-                    stripe_tap $xs [expr {$yc - $strap_hi}] [expr {$yc - $strap_lo}]
-                }
+                set side [expr {$j % 2 == 0 ? "rf" : "if"}]
+                lassign $strap($side) y1 y2
+                lassign $tap($side) v1 v2
+                stripe_tap [expr {$xc + ($j - $nf / 2.0) * $p}] [expr {$yc + $y1}] [expr {$yc + $y2}] \
+                    [expr {$yc + $v1}] [expr {$yc + $v2}]
             }
         }
     }
 
     # IF strap of the top dummy row, on the substrate
     set yc [expr {$y0 + 4 * $rp}]
+    lassign $strap(if) y1 y2
+    lassign $tap(if) v1 v2
     for {set c 0} {$c <= 3} {incr c} {
         set xc [expr {$x0 + $c * $cp}]
-        rect m3 [expr {$xc - $half - 0.1}] [expr {$yc - $strap_hi}] [expr {$xc + $half + 0.1}] [expr {$yc - $strap_lo}]
+        rect m3 [expr {$xc - $sw}] [expr {$yc + $y1}] [expr {$xc + $sw}] [expr {$yc + $y2}]
         for {set j 1} {$j <= $nf} {incr j 2} {
-            stripe_tap [expr {$xc + ($j - $nf / 2.0) * $p}] [expr {$yc - $strap_hi}] [expr {$yc - $strap_lo}]
+            stripe_tap [expr {$xc + ($j - $nf / 2.0) * $p}] [expr {$yc + $y1}] [expr {$yc + $y2}] \
+                [expr {$yc + $v1}] [expr {$yc + $v2}]
         }
     }
 
@@ -286,7 +324,7 @@ proc draw_ring {x0 y0} {
     foreach net $order k {0 1 2 3} {
         set coll($net) [expr {$cy0 + $k * $cpitch}]
     }
-    set bus_lo [expr {$y0 - $strap_hi}]
+    set bus_lo [expr {$y0 - $strap_depth}]
     set top_edge [expr {$cy0 + 4 * $cpitch + 0.6}]
     set exits {RFP {1 3} RFN {2 3} IFP {1 1} IFN {2 1}}
     set cxl [expr {$x0 - 1.5 * $bp}]
@@ -314,19 +352,20 @@ proc draw_ring {x0 y0} {
         for {set c 0} {$c <= 3} {incr c} {
             set yc [expr {$y0 + $r * $rp}]
             lassign $ring_switch([lindex $ring(pattern) $r $c]) rf if lo
-            set sx1 [expr {$x0 + $c * $cp - $half - 0.1}]
-            set sx2 [expr {$x0 + $c * $cp + $half + 0.1}]
-            lassign $bus($c,$rf) bx1 bx2
-            via via3 [expr {max($bx1, $sx1)}] [expr {$yc + $strap_lo}] [expr {min($bx2, $sx2)}] [expr {$yc + $strap_hi}]
-            lassign $bus($c,$if) bx1 bx2
-            via via3 [expr {max($bx1, $sx1)}] [expr {$yc - $strap_hi}] [expr {min($bx2, $sx2)}] [expr {$yc - $strap_lo}]
+            set sx1 [expr {$x0 + $c * $cp - $sw}]
+            set sx2 [expr {$x0 + $c * $cp + $sw}]
+            foreach side {rf if} net [list $rf $if] {
+                lassign $bus($c,$net) bx1 bx2
+                lassign $strap($side) y1 y2
+                via via3 [expr {max($bx1, $sx1)}] [expr {$yc + $y1}] [expr {min($bx2, $sx2)}] [expr {$yc + $y2}]
+            }
         }
     }
 
     # LO trunks, one each side, on TopMetal1
     set ht [expr {$wire(trunk) / 2.0}]
-    set xtl [expr {$xl - $rw - 1.5 - $ht}]
-    set xtr [expr {$xr + $rw + 1.5 + $ht}]
+    set xtl [snap [expr {min($xl - $rw - 1.5 - $ht, ($xl + $xr) / 2.0 - $trunk_half)}]]
+    set xtr [expr {$xl + $xr - $xtl}]
     set crossing 0
     for {set r 0} {$r <= 3} {incr r} {
         set yc [expr {$y0 + $r * $rp}]
@@ -360,9 +399,11 @@ proc draw_ring {x0 y0} {
                 set xc [expr {$x0 + $c * $cp}]
                 lappend xs $xc
                 if {$metal eq "m2"} {
-                    rect m2 [expr {$xc - 0.3}] [expr {$yc + $rail - 0.1}] [expr {$xc + 0.3}] $ty2
+                    rect m2 [expr {$xc - $drop}] [expr {$yc + $rail - 0.1}] [expr {$xc + $drop}] $ty2
                 } else {
-                    rect via2 [expr {$xc - 0.25}] [expr {$yc + $rail - 0.1}] [expr {$xc + 0.25}] [expr {$yc + $rail + 0.1}]
+                    # snapped once, so that an off-grid rail still gets a whole cut
+                    set yr [snap [expr {$yc + $rail}]]
+                    rect via2 [expr {$xc - 0.25}] [expr {$yr - 0.1}] [expr {$xc + 0.25}] [expr {$yr + 0.1}]
                     rect m3 [expr {$xc - 0.3}] [expr {$yc + $rail - 0.15}] [expr {$xc + 0.3}] $ty2
                 }
             }
@@ -431,6 +472,16 @@ proc mos_shape {device w l nf terms} {
     lassign [dict get $terms d] dnet ddir
     lassign [dict get $terms s] snet sdir
     if {$gdir eq "up"} {set gy $rail} else {set gy [expr {-$rail}]}
+
+    # Fingers too narrow for a drain and a source strap over the diffusion get the gate on top
+    # only and both straps below, drain nearer.
+    set low [expr {$nf > 1 && $hs - 0.21 < 0.4}]
+    if {$low} {
+        if {$l >= 0.42} {error "$device w=$w l=$l nf=$nf: fingers too narrow for a long gate"}
+        lappend params botc 0 viasrc 0 viadrn 0
+        set gy [snap $rail]
+        set d_hi [expr {-$fw / 2.0 - 0.15}]
+    }
     set shapes {}
     set lands {}
 
@@ -459,8 +510,13 @@ proc mos_shape {device w l nf terms} {
         set xl [expr {$xg - 0.2}]
         set xr [expr {$xs + 0.2}]
     } else {
-        set slo 0.15
-        set shi [expr {$hs - 0.06}]
+        if {$low} {
+            set band(d) [list [expr {$d_hi - 0.5}] $d_hi]
+            set band(s) [list [expr {$d_hi - 1.3}] [expr {$d_hi - 0.8}]]
+        } else {
+            set band(d) [list 0.15 [expr {$hs - 0.06}]]
+            set band(s) [list [expr {0.06 - $hs}] -0.15]
+        }
         set periods [expr {max(1, int(2 * $dhalf / 2.4))}]
         set nslot [expr {3 * $periods}]
         set pitch [expr {max(0.8, (2 * $dhalf - 0.4) / ($nslot - 1))}]
@@ -480,25 +536,32 @@ proc mos_shape {device w l nf terms} {
         set dx2 [expr {max($half + 0.1, [lindex $slots(d) end] + 0.2)}]
         set sx1 [expr {min(-$half - 0.1, [lindex $slots(s) 0] - 0.2)}]
         set sx2 [expr {max($half + 0.1, [lindex $slots(s) end] + 0.2)}]
-        lappend shapes [list m3 $dx1 $slo $dx2 $shi]
-        lappend shapes [list m3 $sx1 [expr {-$shi}] $sx2 [expr {-$slo}]]
+        foreach t {d s} x1 [list $dx1 $sx1] x2 [list $dx2 $sx2] {
+            lassign $band($t) y1 y2
+            lappend shapes [list m3 $x1 $y1 $x2 $y2]
+        }
         for {set j 0} {$j <= $nf} {incr j} {
             set x [expr {($j - $nf / 2.0) * $p}]
-            if {$j % 2 == 0} {
-                lappend shapes [list via2 [expr {$x - 0.1}] [expr {$slo + 0.05}] [expr {$x + 0.1}] [expr {$shi - 0.05}]]
-            } else {
-                lappend shapes [list via2 [expr {$x - 0.1}] [expr {-$shi + 0.05}] [expr {$x + 0.1}] [expr {-$slo - 0.05}]]
+            lassign $band([expr {$j % 2 == 0 ? "d" : "s"}]) y1 y2
+            lappend shapes [list via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]]
+            if {$low} {
+                set top [expr {$fw / 2.0 - 0.14}]
+                set hw [expr {max(0.1, 0.075 / ($top - $y1))}]
+                lappend shapes [list m2 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $top]
+                lappend shapes [list via1 [expr {$x - 0.1}] [expr {0.19 - $fw / 2.0}] [expr {$x + 0.1}] [expr {$top - 0.05}]]
             }
         }
         foreach x $slots(g) {lappend lands [list $gnet $gdir $x $wire(stub) [expr {$gy - 0.15}] [expr {$gy + 0.15}]]}
-        foreach x $slots(d) {lappend lands [list $dnet $ddir $x $wire(stub) $slo $shi]}
-        foreach x $slots(s) {lappend lands [list $snet $sdir $x $wire(stub) [expr {-$shi}] [expr {-$slo}]]}
+        foreach x $slots(d) {lappend lands [list $dnet $ddir $x $wire(stub) {*}$band(d)]}
+        foreach x $slots(s) {lappend lands [list $snet $sdir $x $wire(stub) {*}$band(s)]}
         set xl [expr {-$dhalf}]
         set xr [expr {max($dhalf, $xmax + 0.2)}]
     }
     if {$nf == 1} {set h [expr {$rail + 0.6}]} else {set h [expr {$fw / 2.0 + 0.37}]}
+    set yb [expr {-$h}]
+    if {$low} {set yb [expr {[lindex $band(s) 0] - 0.1}]}
     return [dict create device $device params $params shapes $shapes lands $lands \
-        xl $xl xr $xr yb [expr {-$h}] yt $h]
+        xl $xl xr $xr yb $yb yt $h]
 }
 
 # rppd resistor standing upright, top terminal routed up and bottom terminal down
@@ -759,7 +822,23 @@ proc row_nets {shapes well ring_dir index} {
 
 set top_cell rx_core
 load $top_cell
-draw_ring 0 0
+
+# CML row. The loads flank the pair in the order ABBA. The gate bias resistors stand under the
+# LO trunks at the two ends of the same row, so the array keeps its trunks clear of the row.
+set half_load [expr {double($cml(load_w)) / $cml(load_split)}]
+set left {}
+for {set k 0} {$k < $cml(load_split)} {incr k} {
+    lappend left [expr {$k % 2 ? "cmln" : "cmlp"}]
+}
+set pair_fw [expr {double($cml(pair_w)) / $cml(pair_nf)}]
+set dummy [dummy_shape [expr {2 * $pair_fw}] $cml(pair_l) 2]
+set core {}
+foreach out $left {lappend core [res_shape $half_load $cml(load_l) $out VDDA]}
+lappend core $dummy [pair_shape $cml(pair_w) $cml(pair_l) $cml(pair_nf)] $dummy
+foreach out [lreverse $left] {lappend core [res_shape $half_load $cml(load_l) $out VDDA]}
+lassign [row_layout $core 1.0] xs width
+set bias_res [res_shape $couple(res_w) $couple(res_l) lop gbias]
+draw_ring 0 0 [expr {$width / 2.0 + 1.0 + [dict get $bias_res xr]}]
 set xmid [expr {($geo(ring_xl) + $geo(ring_xr)) / 2.0}]
 
 # coupling caps beside the array, their top plates joined to the LO trunks on TopMetal1
@@ -777,20 +856,6 @@ rect m6 [expr {$ccp_x + $cap_hw - 2.0}] $strap_y1 [expr {$geo(trunk_l) + $ht}] $
 rect m6 [expr {$geo(trunk_r) - $ht}] $strap_y1 [expr {$ccn_x - $cap_hw + 2.0}] $geo(trunk_y2)
 
 # rows, top to bottom, each of one or more rows side by side: {shapes well ring_dir centres}
-# The loads flank the pair in the order ABBA. The gate bias resistors stand under the LO
-# trunks at the two ends of the same row.
-set half_load [expr {double($cml(load_w)) / $cml(load_split)}]
-set left {}
-for {set k 0} {$k < $cml(load_split)} {incr k} {
-    lappend left [expr {$k % 2 ? "cmln" : "cmlp"}]
-}
-set pair_fw [expr {double($cml(pair_w)) / $cml(pair_nf)}]
-set dummy [dummy_shape [expr {2 * $pair_fw}] $cml(pair_l) 2]
-set core {}
-foreach out $left {lappend core [res_shape $half_load $cml(load_l) $out VDDA]}
-lappend core $dummy [pair_shape $cml(pair_w) $cml(pair_l) $cml(pair_nf)] $dummy
-foreach out [lreverse $left] {lappend core [res_shape $half_load $cml(load_l) $out VDDA]}
-lassign [row_layout $core 1.0] xs width
 set centres [list $geo(trunk_l)]
 foreach x $xs {lappend centres [expr {$xmid - $width / 2.0 + $x}]}
 lappend centres $geo(trunk_r)
@@ -970,8 +1035,29 @@ foreach stub $stubs {
     set x2 [expr {$x + $w / 2.0}]
     via via3 $x1 $y1 $x2 $y2
     rect m4 $x1 [expr {min($y1, $ty - $tw / 2.0)}] $x2 [expr {max($y2, $ty + $tw / 2.0)}]
-    via via4 $x1 [expr {$ty - $tw / 2.0}] $x2 [expr {$ty + $tw / 2.0}]
+    lappend landing($key) [list $x1 $x2]
     lappend span($key) $x1 $x2
+}
+
+# Stubs from both sides of a shared track can land side by side, and two Via4 cut arrays so
+# close together break the cut spacing, so such landings are joined into one.
+foreach key [array names landing] {
+    set ty $track($key)
+    set tw [track_width [lindex [split $key ,] 2] [lindex [split $key ,] 0]]
+    set joined {}
+    foreach item [lsort -real -index 0 $landing($key)] {
+        lassign $item x1 x2
+        if {[llength $joined] && $x1 - [lindex $joined end 1] < 0.5} {
+            lset joined end 1 [expr {max($x2, [lindex $joined end 1])}]
+        } else {
+            lappend joined [list $x1 $x2]
+        }
+    }
+    foreach item $joined {
+        lassign $item x1 x2
+        rect m4 $x1 [expr {$ty - $tw / 2.0}] $x2 [expr {$ty + $tw / 2.0}]
+        via via4 $x1 [expr {$ty - $tw / 2.0}] $x2 [expr {$ty + $tw / 2.0}]
+    }
 }
 
 # spines for nets with more than one track, for the ports and for the cap plates
@@ -988,7 +1074,7 @@ foreach net [concat $ports gate gbias [lsort [array names seen]]] {
     }
 }
 # the CML output risers stand between the rows and the spines, so their tracks cross none
-set riser_l [expr {$rows_x1 - 1.0 - 0.5}]
+set riser_l [snap [expr {$rows_x1 - 1.0 - 0.5}]]
 set riser_r [expr {2 * $xmid - $riser_l}]
 set x [expr {$riser_l - 0.5 - 1.5}]
 foreach net $spine_nets {
