@@ -7,8 +7,11 @@
 # times slower to simulate than the schematic. Fingers that are equal in every respect (nets,
 # width, length, junction areas and perimeters, each on its own net) are written as one device
 # with m set to their count, which the kit's model takes as that many devices in parallel, so
-# the nominal circuit is unchanged. Its mismatch is drawn once for the group with the area of
-# the whole group, which gives the group's spread. We do not merge into one device of ng
+# the nominal circuit is unchanged. The kit's threshold and mobility mismatch is then drawn
+# once for the group with the area of the whole group, which keeps the group's spread. Its
+# width and length draws stay per instance, so one draw now moves all m fingers together
+# where separate fingers would have averaged out, and the merged core's mismatch run is
+# conservative (by up to about 5 dB on the switches' part). We do not merge into one device of ng
 # fingers, because with pre_layout=0 the kit's model then drops most of the gate's fringe
 # capacitance (38.6 fF against 53.6 fF for a 16-finger switch unit at ss_hot), which read
 # 0.9 dB of extra conversion gain. Devices with all four terminals on one net (shorted dummies)
