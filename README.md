@@ -93,13 +93,18 @@ noise figure is set by the OTA: its input pair gives 66 to 72% of the output noi
 loads 16 to 21%, the switches about 5% and the source 2 to 4%. The IF bandwidth is set by the TIA
 loop, whose closed-loop pole GBW / (1 + ZF/ZS) sits low with the ring's 79 Ω at its inputs at
 ss_cold. The switches never turn off at ss_hot and ff_hot, where both gate lines stay above the
-ring's level plus Vt through the whole LO cycle. These, and the LO's coupling into RF in the drawn array, are the next
-design step's; `signoff/pending` lists each with its figures.
+ring's level plus Vt through the whole LO cycle. These are left to the next design step, and
+`signoff/pending` lists each with its figures.
 
-The isolation fell from 117.3 dB on the schematic core at tt (`signoff sim signoff/downconv.toml iso
---corner tt --schematic`, commit 6dd7fc3) to about 76 dB on the extracted core, through a
-differential LO-to-RF coupling of 0.76 fF in the drawn array (`make couplings`, below). The loop,
-swing and start benches hold parts of the macro on their own and use the schematics.
+The isolation rows above come from the array as it was drawn at commit 2e34968. There the LO coupled
+into RF through a differential path of 0.76 fF, and the isolation at tt fell from 117.3 dB on the
+schematic core (`signoff sim signoff/downconv.toml iso --corner tt --schematic`, commit 6dd7fc3) to
+76.6 dB on the extracted core. The array has since been redrawn so that this path cancels (`make
+couplings`, below). On the extracted core of commit f6c8a2c, `signoff sim signoff/downconv.toml iso
+--corner tt` reads 117.5 dB, and 45.2 dB for the worst of its 30 mismatch samples (mean 58.9 dB), the
+same worst case as before, because the switches' mismatch sets it. Only tt was run on the redrawn
+core, and the other benches of the macro were not rerun on it. The loop, swing and start benches
+hold parts of the macro on their own and use the schematics.
 
 ### Runs outside CI
 
@@ -134,9 +139,26 @@ row was met. The worst figures were a conversion gain of 14.6 dB (fast, hot, 1.0
 differential margin of 59.9° (slow, cold), a common-mode margin of 72.5° (slow with fast passives),
 a start-up of 53.8 ns and 4.29 µA in power-down (fast, hot, 1.08 V).
 
-`make couplings` (commit e7666f9) read the wiring capacitance of lop 74.4, lon 77.1, cmlp 61.1 and
-cmln 52.9 fF, and couplings of lop to RFP 7.513 and to RFN 7.128 fF, lon to RFP 6.992 and to RFN
-7.371 fF: a differential LO-to-RF path of 0.76 fF, which sets the extracted core's isolation.
+`make couplings` reads the wiring capacitance of the LO and CML nets and the four LO-to-RF couplings
+from the merged extraction. The LO's differential coupling into RF is (lop to RFP − lop to RFN) −
+(lon to RFP − lon to RFN). On commit e7666f9 it was 0.76 fF, because the array mirrored with LO+,
+LO− and RFP, RFN exchanged together, and this path set the extracted core's isolation. The unequal
+LO totals of that run only load the LO in common mode. The left half of the array now carries its
+RF buses in the mirrored order, so the mirror that takes the LO+ tracks onto the LO− tracks keeps
+RFP on RFP, and every LO track runs to the far edge of its last column. On commit f6c8a2c the path
+comes to 0.000 fF.
+
+| figure, fF | commit e7666f9 | commit f6c8a2c |
+| --- | --- | --- |
+| lop, lon | 74.4, 77.1 | 79.3, 79.3 |
+| cmlp, cmln | 61.1, 52.9 | 61.1, 52.9 |
+| lop to RFP, lop to RFN | 7.513, 7.128 | 7.445, 7.492 |
+| lon to RFP, lon to RFN | 6.992, 7.371 | 7.391, 7.438 |
+| differential path | 0.764 | 0.000 |
+
+The four couplings of commit f6c8a2c still differ by up to 0.10 fF. Each LO line couples 0.047 fF
+more to RFN than to RFP, which only the LO's common mode reaches, and lop couples 0.054 fF more
+than lon to either RF net, which the LO's differential drive turns into RF common mode.
 
 `make flow` (commit e7666f9) placed the sequencer's 50 cells (960 µm², 28% of the core), read 0 route
 violations, 5.13 ns of setup slack and 0.14 ns of hold slack, and took 61 s.
