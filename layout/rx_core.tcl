@@ -1,15 +1,15 @@
 # rx_core layout: switching ring, CML LO buffer, gate coupling and gate bias
 
 # ring: four switches of four units, in a 4 x 4 common-centroid array with a ring of dummies
-set ring(unit_w)  40
+set ring(unit_w)  30
 set ring(unit_l)  0.13
-set ring(unit_nf) 16
+set ring(unit_nf) 12
 set ring(pattern) {{A B C D} {C D A B} {B A D C} {D C B A}}
 array set ring_switch {A {RFP IFP lop} B {RFN IFN lop} C {RFP IFN lon} D {RFN IFP lon}}
 
 # CML LO buffer
 set cml(load_w)          8
-set cml(load_l)          2.3
+set cml(load_l)          3.0
 set cml(load_split)      2
 set cml(pair_w)          72
 set cml(pair_l)          0.13
@@ -49,9 +49,9 @@ set bias(mirror_n_nf)     1
 set bias(mirror_p_w)      40
 set bias(mirror_p_l)      0.5
 set bias(mirror_p_nf)     8
-set bias(replica_w)       2.5
+set bias(replica_w)       7.5
 set bias(replica_l)       0.13
-set bias(replica_nf)      1
+set bias(replica_nf)      3
 set bias(divider_w)       0.5
 set bias(divider_top_l)   15.8
 set bias(divider_low_l)   18

@@ -1,13 +1,14 @@
 * CML LO buffer with a constant-swing tail
 .subckt lobuf INP INN OUTP OUTN IBIAS EN ENB VDDA VSS
 
-* loads, two 160 ohm units a side
-* The output pole sets the gate swing at 5.8 GHz, so the loads are halved and the tail doubled
-* at the same I*R. The bias reference is 35 of these units in series, mirrored 1:76.
-XRLP1 VDDA OUTP VSS rppd w=4u l=2.3u b=0
-XRLP2 VDDA OUTP VSS rppd w=4u l=2.3u b=0
-XRLN1 VDDA OUTN VSS rppd w=4u l=2.3u b=0
-XRLN2 VDDA OUTN VSS rppd w=4u l=2.3u b=0
+* loads, two 205 ohm units a side
+* The output pole sets the gate swing at 5.8 GHz, so the loads are halved and the tail doubled.
+* The bias reference is 35 units of 4u x 2.3u in series, mirrored 1:76. The loads are 3 um long,
+* which raises the swing 1.3 times above the reference's I*R, enough to turn the switches off.
+XRLP1 VDDA OUTP VSS rppd w=4u l=3u b=0
+XRLP2 VDDA OUTP VSS rppd w=4u l=3u b=0
+XRLN1 VDDA OUTN VSS rppd w=4u l=3u b=0
+XRLN2 VDDA OUTN VSS rppd w=4u l=3u b=0
 
 * input pair, INP high pulls OUTN low
 XM1 OUTN INP tail VSS sg13_lv_nmos w=72u l=0.13u ng=24   $ wide, the LO reaches it at only 0.25 V a side

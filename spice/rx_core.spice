@@ -17,10 +17,11 @@ XMRN pmir IBLO VSS VSS sg13_lv_nmos w=2.2u l=0.3u ng=1   $ IBLO sits one footer 
 XMRP1 pmir pmir VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=8   $ weak inversion, because gbias comes within 70 mV of VDDA at ss_cold
 XMRP2 gbias pmir VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=8
 
-* threshold replica, one finger of a switch unit with its source at VDDA/3
-* Its 30 uA puts gbias about 0.1 V above Vocm + Vt, where the gain peaks. The divider
+* threshold replica, three fingers of a switch unit with its source at VDDA/3
+* Its 30 uA puts gbias 45 to 160 mV above Vocm + Vt from ss_cold to ff_hot, low enough that
+* the gate swing turns each switch off for a third of the cycle at every corner. The divider
 * top is shortened to absorb that current, which scales with VDDA over rppd like the divider.
-XMREP gbias gbias vrs VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+XMREP gbias gbias vrs VSS sg13_lv_nmos w=7.5u l=0.13u ng=3
 XRS1 VDDA vrs VSS rppd w=0.5u l=15.8u b=0
 XRS2 vrs rsw VSS rppd w=0.5u l=18u b=0
 XRS3 vrs rsw VSS rppd w=0.5u l=18u b=0
