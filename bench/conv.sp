@@ -50,21 +50,16 @@ VVTS vts 0 {vdd/3}
 IVT 0 vtg {0.1u*10/0.13}
 XMVT vtg vtg vts 0 sg13_lv_nmos w=10u l=0.13u ng=4
 
-* conductance probes, one switch unit on each gate line at the ring's DC level, as in the
-* held-phase benches (bench/lo_run.inc)
+* Conductance probe: one switch unit, its gate swept in DC after the transient, with drain and
+* source 5 mV either side of the ring's level over the window. A probe on the running gate lines
+* would read the channel as the small difference of two large gate displacement currents, which
+* the solver's error swamps once the switches turn off.
 .include switch_unit.inc
-ECMP ring_level ring_half xdut.tip 0 0.5
-ECMN ring_half 0 xdut.tin 0 0.5
-EGP probe_gate_p 0 xdut.xcore.lop 0 1
-EGN probe_gate_n 0 xdut.xcore.lon 0 1
-VPROBEPU probe_pu ring_level 5m
-VPROBEPL probe_pl ring_level -5m
-VPROBENU probe_nu ring_level 5m
-VPROBENL probe_nl ring_level -5m
-XMPROBEPU probe_pu probe_gate_p ring_level 0 switch_unit
-XMPROBEPL probe_pl probe_gate_p ring_level 0 switch_unit
-XMPROBENU probe_nu probe_gate_n ring_level 0 switch_unit
-XMPROBENL probe_nl probe_gate_n ring_level 0 switch_unit
+VPROBELEVEL probe_level 0 {vdd/3}
+VPROBEGATE probe_gate probe_level 0
+VPROBEDRAIN probe_drain probe_level 5m
+VPROBESOURCE probe_level probe_source 5m
+XMPROBE probe_drain probe_gate probe_source 0 switch_unit
 
 * balun polarity: a 1 ns step into a copy of each model
 VPOL pol 0 PULSE(0 1 100n 1n 1n 10n 1)
@@ -82,8 +77,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(xdut.tip) v(xdut.tin) i(vdd) v(clamp_in) v(en) v(vddd) v(vtg) v(vts) v(rpol_s1) v(rpol_s2) v(lpol_s1) v(lpol_s2) v(xdut.xcore.cmlp) v(xdut.xcore.cmln)
-+ i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
++ v(xdut.tip) v(xdut.tin) i(vdd) i(vprobedrain) v(probe_level) v(clamp_in) v(en) v(vddd) v(vtg) v(vts) v(rpol_s1) v(rpol_s2) v(lpol_s1) v(lpol_s2) v(xdut.xcore.cmlp) v(xdut.xcore.cmln)
 tran 1n 755n
 let halfd = mean(v(vddd)) / 2
 let timepoints = length(time)
@@ -120,8 +114,17 @@ let emf = v(rfemfp) - v(rfemfn)
 let idd = -i(vdd)
 let clamp = v(clamp_in)
 let vt = v(vtg) - v(vts)
-let g_lop = (i(vprobepl) - i(vprobepu))/10m
-let g_lon = (i(vprobenl) - i(vprobenu))/10m
-wrdata conv.dat ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt g_lop g_lon
+wrdata conv.dat ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt
+
+* probe unit's conductance against its gate, in 1 mV steps from 0.8 V below the ring's level over
+* the window to 1.4 V above it
+let level_from = release + 20n
+let level_to = release + 45n
+meas tran probe_level_v AVG ringcm FROM=$&level_from TO=$&level_to
+alter vprobelevel dc = $&probe_level_v
+dc vprobegate -0.8 1.4 1m
+let conductance = -i(vprobedrain) / 10m
+let level = v(probe_level)
+wrdata conv_probe.dat conductance level
 .endc
 .end

@@ -7,6 +7,7 @@ source [file join $root meas common.tcl]
 source [file join $root meas conversion.tcl]
 
 set table [signal::read_table [file join [run_directory] conv.dat]]
+set probe [signal::read_table [file join [run_directory] conv_probe.dat] v-sweep]
 set time [signal::column $table time]
 
 # sequencer clamp opens on its falling edge
@@ -15,7 +16,7 @@ set release [crossing $time [signal::column $table clamp] [expr {[supply vddd] /
 # one IF period once the TIA has settled after release
 set start [expr {$release + 20e-9}]
 set stop [expr {$start + 25e-9}]
-conversion_figures $table $start $stop
+conversion_figures $table $probe $start $stop
 
 # Bias and common mode as the clamp opens, over the 5 ns before release, against their settled
 # values. The IF common mode carries LO ripple of about 10 mV, which a single sample would read as

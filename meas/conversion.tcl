@@ -1,6 +1,6 @@
 # Conversion figures over one window of a transient record, shared by the conv and core benches
 
-proc conversion_figures {table start stop {if 40e6}} {
+proc conversion_figures {table probe start stop {if 40e6}} {
     set time [signal::column $table time]
     set lo 5.8e9
     set rf [expr {$lo + $if}]
@@ -41,12 +41,16 @@ proc conversion_figures {table start stop {if 40e6}} {
     figure all_off_fraction [signal::fraction_all $time $gates below [expr {$ringLevel + $threshold}] $start $stop]
     figure overlap_fraction [signal::fraction_all $time $gates above [expr {$ringLevel + $threshold}] $start $stop]
 
-    # turn-off of each LO phase, from its gate and its probe unit's channel conductance
+    # turn-off of each LO phase, from its gate's trough and peak and the probe unit's DC sweep
+    probe_level_check $probe $ringLevel
     set offFractions {}
     set ratios {}
-    foreach phase {p n} gate [list $positive $negative] column {g_lop g_lon} {
+    foreach phase {p n} gate [list $positive $negative] {
         set offFraction [signal::fraction_all $time [list $gate] below [expr {$ringLevel + $threshold}] $start $stop]
-        set ratio [conductance_ratio [lindex [signal::window $time [signal::column $table $column] $start $stop] 1] $column]
+        set levels [lindex [signal::window $time $gate $start $stop] 1]
+        set trough [expr {[tcl::mathfunc::min {*}$levels] - $ringLevel}]
+        set peak [expr {[tcl::mathfunc::max {*}$levels] - $ringLevel}]
+        set ratio [expr {[conductance_at $probe $trough] / [conductance_at $probe $peak]}]
         figure off_fraction_$phase $offFraction
         figure conductance_ratio_$phase $ratio
         lappend offFractions $offFraction
@@ -56,18 +60,44 @@ proc conversion_figures {table start stop {if 40e6}} {
     figure conductance_ratio_max [tcl::mathfunc::max {*}$ratios]
 }
 
-# Least over greatest of a conductance record. The probes read the channel as the difference of two
-# drain currents, so a least value at or below zero is below what they resolve and is refused.
-proc conductance_ratio {values name} {
-    set least [tcl::mathfunc::min {*}$values]
-    set greatest [tcl::mathfunc::max {*}$values]
-    if {!($greatest > 0)} {
-        error "$name never conducts"
+# The probe unit's sweep must sit at the ring's level over the window, since its conductance is
+# read against the gate's height above that level.
+proc probe_level_check {probe ringLevel} {
+    foreach level [signal::column $probe level] {
+        if {!(abs($level - $ringLevel) <= 2e-3)} {
+            error "probe swept at [format %.4f $level] V, not at the ring's level [format %.4f $ringLevel] V"
+        }
     }
-    if {!($least > 0)} {
-        error "$name reads [format %.3g $least] S at its least, below what the probes resolve"
+}
+
+# Channel conductance of the probe unit with its gate the given height above the ring's level,
+# interpolated in its DC sweep. The sweep must reach that height in steps of 2 mV or less, and a
+# conductance at or below zero on either side of it is a failed solution, never an off switch.
+proc conductance_at {probe height} {
+    set sweep [signal::column $probe v-sweep]
+    set conductance [signal::column $probe conductance]
+    if {!($height >= [lindex $sweep 0] && $height <= [lindex $sweep end])} {
+        error "gate at [format %.4f $height] V outside the probe sweep, [lindex $sweep 0] to [lindex $sweep end] V"
     }
-    return [expr {$least / $greatest}]
+    for {set i 1} {$i < [llength $sweep]} {incr i} {
+        set low [lindex $sweep [expr {$i - 1}]]
+        set high [lindex $sweep $i]
+        if {!($high > $low)} {
+            error "probe sweep does not rise at $high V"
+        }
+        if {$height <= $high} {
+            break
+        }
+    }
+    if {$high - $low > 2.001e-3} {
+        error "probe sweep steps [format %.3g [expr {$high - $low}]] V at [format %.4f $height] V, coarser than 2 mV"
+    }
+    set lowConductance [lindex $conductance [expr {$i - 1}]]
+    set highConductance [lindex $conductance $i]
+    if {!($lowConductance > 0 && $highConductance > 0)} {
+        error "probe conductance [format %.3g $lowConductance] S to [format %.3g $highConductance] S at [format %.4f $height] V, not above zero"
+    }
+    return [expr {$lowConductance + ($highConductance - $lowConductance) * ($height - $low) / ($high - $low)}]
 }
 
 # Impedance that a port shows to a source of the given resistance, from the phasors of the

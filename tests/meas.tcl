@@ -182,9 +182,8 @@ check "missing iso record fails" {$status != 0}
 # conversion: 10 mV at the primary, 30 mV EMF, 8 mV at the ring, 60 mV IF lagging the ring beat
 # by 30 degrees. The gate peaks differ (1.25 V and 1.23 V), and the supply current steps from
 # 8.2 mA in the last 5 ns before release to 8 mA settled. The IF common mode steps from 0.41 V to
-# 0.4 V under 20 mV of LO ripple, which a sample at the release instant would misread. The probe
-# units swing by 20 mS above their least conductance, in antiphase like their gates.
-proc conversion_rows {lopAmplitude lonAmplitude lopLeast lonLeast {primaryAmplitude 10e-3} {primaryPhase 0.0}} {
+# 0.4 V under 20 mV of LO ripple, which a sample at the release instant would misread.
+proc conversion_rows {lopAmplitude lonAmplitude {primaryAmplitude 10e-3} {primaryPhase 0.0}} {
     global pi
     set rows {}
     set release 20e-9
@@ -201,43 +200,63 @@ proc conversion_rows {lopAmplitude lonAmplitude lopLeast lonLeast {primaryAmplit
         set idd [expr {$t < $release - 5e-9 ? 9e-3 : ($t < $release ? 8.2e-3 : 8e-3)}]
         set cm [expr {($t < $release + 1e-9 ? 0.41 : 0.4) + 0.02 * cos($wl + 1.0)}]
         set primary [expr {$primaryAmplitude * cos($wr + $primaryPhase)}]
-        set conductanceP [expr {$lopLeast + 10e-3 * (1.0 + cos($wl - 0.2))}]
-        set conductanceN [expr {$lonLeast + 10e-3 * (1.0 - cos($wl - 0.2))}]
-        lappend rows [list $t $if $cm $rf $lop $lon [expr {$lop - $lon}] 0.4 $primary [expr {30e-3 * cos($wr)}] $idd $clamp 0.45 \
-            $conductanceP $conductanceN]
+        lappend rows [list $t $if $cm $rf $lop $lon [expr {$lop - $lon}] 0.4 $primary [expr {30e-3 * cos($wr)}] $idd $clamp 0.45]
     }
     return $rows
 }
 
+# The probe unit's DC sweep: a soft threshold at 0.45 V above the ring's level, in steps from
+# -0.8 V to 1.4 V, taken at the given level
+proc probe_conductance {height} {
+    expr {20e-3 * log(1.0 + exp(($height - 0.45) / 0.04))}
+}
+proc probe_rows {{low -0.8} {high 1.4} {step 1e-3} {level 0.4}} {
+    set rows {}
+    set count [expr {round(($high - $low) / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set height [expr {$low + $i * $step}]
+        lappend rows [list $height [probe_conductance $height] $level]
+    }
+    return $rows
+}
+set probeNames {v-sweep conductance level}
+write_table [file join $directory conv_probe.dat] $probeNames [probe_rows]
+
 # Both gates sit above 0.85 V while cos lies between -1/3 and 0.1/0.28 (or the mirror of that).
 # The gate of amplitude 0.3 V is below 0.85 V for 1 - acos(-1/3)/pi of the cycle, the one of
-# 0.28 V for acos(0.1/0.28)/pi. A probe that rests at 1 mS reads 1/21, one at 2 mS 2/22.
+# 0.28 V for acos(0.1/0.28)/pi. A gate of amplitude A reaches 0.55 - A and 0.55 + A above the
+# ring's level, so its ratio is g(0.55 - A) / g(0.55 + A): 6.715e-4 for 0.3 V and 1.163e-3 for
+# 0.28 V.
 set overlap [expr {(acos(-1.0 / 3) - acos(0.1 / 0.28)) / $pi}]
 set offWide [expr {1.0 - acos(-1.0 / 3) / $pi}]
 set offNarrow [expr {acos(0.1 / 0.28) / $pi}]
-set names {time ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt g_lop g_lon}
-foreach {order lopAmplitude lonAmplitude lopLeast lonLeast} {"lon lower" 0.3 0.28 2e-3 1e-3 "lop lower" 0.28 0.3 1e-3 2e-3} {
-    set rows [conversion_rows $lopAmplitude $lonAmplitude $lopLeast $lonLeast]
+set ratioWide [expr {[probe_conductance 0.25] / [probe_conductance 0.85]}]
+set ratioNarrow [expr {[probe_conductance 0.27] / [probe_conductance 0.83]}]
+check "probe ratios as in the comment" {[near $ratioWide 6.715e-4 1e-6] && [near $ratioNarrow 1.163e-3 1e-6]}
+set names {time ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt}
+foreach {order lopAmplitude lonAmplitude} {"lon lower" 0.3 0.28 "lop lower" 0.28 0.3} {
+    set rows [conversion_rows $lopAmplitude $lonAmplitude]
     write_table [file join $directory conv.dat] $names $rows
     lassign [run_script conv.tcl $directory] status figures
     check "conv runs, $order" {$status == 0}
     if {$order eq "lon lower"} {
         set offP $offWide
         set offN $offNarrow
-        set ratioP [expr {2.0 / 22.0}]
-        set ratioN [expr {1.0 / 21.0}]
+        set ratioP $ratioWide
+        set ratioN $ratioNarrow
     } else {
         set offP $offNarrow
         set offN $offWide
-        set ratioP [expr {1.0 / 21.0}]
-        set ratioN [expr {2.0 / 22.0}]
+        set ratioP $ratioNarrow
+        set ratioN $ratioWide
     }
     foreach {name expected tolerance} [list \
         gain_db 15.563 0.01 gain_emf_db 6.021 0.01 gain_ring_db 17.501 0.01 if_phase_deg 30.0 0.3 \
         if_offset_mv -1.0 0.01 gate_peak_vgs 0.83 0.002 gate_overdrive 0.38 0.002 \
         all_off_fraction 0.0 1e-9 overlap_fraction $overlap 0.003 \
         off_fraction_p $offP 0.003 off_fraction_n $offN 0.003 off_fraction_min $offNarrow 0.003 \
-        conductance_ratio_p $ratioP 1e-4 conductance_ratio_n $ratioN 1e-4 conductance_ratio_max [expr {2.0 / 22.0}] 1e-4 \
+        conductance_ratio_p $ratioP [expr {0.02 * $ratioP}] conductance_ratio_n $ratioN [expr {0.02 * $ratioN}] \
+        conductance_ratio_max $ratioNarrow [expr {0.02 * $ratioNarrow}] \
         input_z_re_ohm 50.0 0.05 input_z_im_ohm 0.0 0.05 return_loss_db 9.542 0.005 \
         release_bias_error_pct 2.5 0.01 release_cm_error_mv 10.0 0.05 release_ns 20.0 0.01] {
         check "conv $name $expected, $order" {[dict exists $figures $name] && [near [dict get $figures $name] $expected $tolerance]}
@@ -246,7 +265,7 @@ foreach {order lopAmplitude lonAmplitude lopLeast lonLeast} {"lon lower" 0.3 0.2
 
 # A primary at 0.4 - j0.2 of the EMF is 50 - j50 ohm behind 100 ohm, with a reflection coefficient
 # of -0.2 - j0.4 (6.99 dB). A reversed phase convention reads +j50.
-set reactiveRows [conversion_rows 0.3 0.28 2e-3 1e-3 [expr {30e-3 * hypot(0.4, 0.2)}] [expr {atan2(-0.2, 0.4)}]]
+set reactiveRows [conversion_rows 0.3 0.28 [expr {30e-3 * hypot(0.4, 0.2)}] [expr {atan2(-0.2, 0.4)}]]
 write_table [file join $directory conv.dat] $names $reactiveRows
 lassign [run_script conv.tcl $directory] status figures
 check "conv runs, reactive input" {$status == 0}
@@ -256,7 +275,7 @@ foreach {name expected tolerance} {input_z_re_ohm 50.0 0.05 input_z_im_ohm -50.0
 
 # a primary at the EMF draws no current, and a record without its EMF or with a garbled primary
 # must fail
-set openRows [conversion_rows 0.3 0.28 2e-3 1e-3 30e-3 0.0]
+set openRows [conversion_rows 0.3 0.28 30e-3 0.0]
 write_table [file join $directory conv.dat] $names $openRows
 lassign [run_script conv.tcl $directory] status figures
 check "conv with no current into the primary fails" {$status != 0 && ![dict exists $figures input_z_re_ohm]}
@@ -273,19 +292,51 @@ write_table [file join $directory conv.dat] $names $garbled
 lassign [run_script conv.tcl $directory] status figures
 check "conv record with a garbled primary fails" {$status != 0 && ![dict exists $figures input_z_re_ohm]}
 
-# a probe record without a conductance column, or one that never rises above zero, must fail
-set withoutProbe {}
-foreach row $rows {
-    lappend withoutProbe [lrange $row 0 13]
+# a probe sweep that is missing, garbled, too short or too coarse for the gates, taken at another
+# level, or with a conductance at or below zero where a gate reaches, must fail
+set probePath [file join $directory conv_probe.dat]
+set garbledProbe [probe_rows]
+lset garbledProbe 300 1 2.0e-3.5
+set zeroProbe {}
+foreach row [probe_rows] {
+    if {[lindex $row 0] < 0.26} {
+        lset row 1 0.0
+    }
+    lappend zeroProbe $row
 }
-write_table [file join $directory conv.dat] [lrange $names 0 13] $withoutProbe
+set negativeProbe [probe_rows]
+lset negativeProbe 1050 1 -1e-9
+foreach {case probeRows} [list \
+    "garbled" $garbledProbe \
+    "starting above the trough" [probe_rows 0.3 1.4] \
+    "ending below the peak" [probe_rows -0.8 0.8] \
+    "in 10 mV steps" [probe_rows -0.8 1.4 10e-3] \
+    "at 0.45 V" [probe_rows -0.8 1.4 1e-3 0.45] \
+    "at zero below 0.26 V" $zeroProbe \
+    "below zero at 0.25 V" $negativeProbe] {
+    write_table $probePath $probeNames $probeRows
+    lassign [run_script conv.tcl $directory] status figures
+    check "conv with a probe sweep $case fails" {$status != 0 && ![dict exists $figures conductance_ratio_max]}
+}
+write_table $probePath {time conductance level} [probe_rows]
 lassign [run_script conv.tcl $directory] status figures
-check "conv record without g_lon fails" {$status != 0 && ![dict exists $figures conductance_ratio_n]}
+check "conv with a probe record against time fails" {$status != 0 && ![dict exists $figures conductance_ratio_p]}
+file delete $probePath
+lassign [run_script conv.tcl $directory] status figures
+check "conv without a probe sweep fails" {$status != 0 && ![dict exists $figures conductance_ratio_p]}
+write_table $probePath $probeNames [probe_rows]
+
 source [file join $root meas conversion.tcl]
-check "conductance ratio 0.25" {[near [conductance_ratio {2e-3 8e-3 4e-3} g] 0.25 1e-12]}
-must_fail "conductance that reaches zero" { conductance_ratio {0.0 8e-3 4e-3} g }
-must_fail "conductance below zero" { conductance_ratio {8e-3 -1e-6 4e-3} g }
-must_fail "conductance that never rises" { conductance_ratio {0.0 0.0} g }
+set probe [dict create v-sweep {0.0 0.001 0.002 0.003} conductance {1e-6 2e-6 4e-6 8e-6} level {0.4 0.4 0.4 0.4}]
+check "conductance 3e-6 at 1.5 mV" {[near [conductance_at $probe 0.0015] 3e-6 1e-15]}
+check "conductance at the ends of the sweep" {[near [conductance_at $probe 0.0] 1e-6 1e-15] && [near [conductance_at $probe 0.003] 8e-6 1e-15]}
+must_fail "conductance below the sweep" { conductance_at $probe -0.0001 }
+must_fail "conductance above the sweep" { conductance_at $probe 0.0031 }
+must_fail "conductance next to a zero" { conductance_at [dict replace $probe conductance {1e-6 0.0 4e-6 8e-6}] 0.0015 }
+must_fail "sweep that falls" { conductance_at [dict replace $probe v-sweep {0.0 0.001 0.0005 0.003}] 0.0025 }
+must_fail "sweep without its conductance" { conductance_at [dict remove $probe conductance] 0.0015 }
+check "probe at the ring's level" {[catch {probe_level_check $probe 0.4015}] == 0}
+must_fail "probe 3 mV off the ring's level" { probe_level_check $probe 0.403 }
 lassign [input_impedance 1.0 0.0 0.5 0.0 100.0] real imaginary
 check "half the EMF at the port is 100 ohm" {[near $real 100.0 1e-9] && [near $imaginary 0.0 1e-9]}
 must_fail "no EMF" { input_impedance 0.0 0.0 0.5 0.0 100.0 }
@@ -293,18 +344,23 @@ must_fail "matched port has no finite return loss" { return_loss 100.0 0.0 100.0
 
 # the core bench's record: the same waves without the clamp and common mode, window 50 to 75 ns
 set coreRows {}
-foreach row [conversion_rows 0.28 0.3 1e-3 2e-3] {
-    lappend coreRows [concat [lrange $row 0 1] [lrange $row 3 10] [lrange $row 12 14] 40e6]
+foreach row [conversion_rows 0.28 0.3] {
+    lappend coreRows [concat [lrange $row 0 1] [lrange $row 3 10] [lindex $row 12] 40e6]
 }
-set coreNames {time ifd rfd lop lon lod ringcm prim emf idd vt g_lop g_lon ifhz}
+set coreNames {time ifd rfd lop lon lod ringcm prim emf idd vt ifhz}
 write_table [file join $directory core.dat] $coreNames $coreRows
+write_table [file join $directory core_probe.dat] $probeNames [probe_rows]
 lassign [run_script core.tcl $directory] status figures
 check "core runs" {$status == 0}
 foreach {name expected tolerance} [list gain_db 15.563 0.01 gain_ring_db 17.501 0.01 if_phase_deg 30.0 0.3 gate_overdrive 0.38 0.002 \
     idd_ma 8.0 0.001 if_mhz 40.0 1e-9 input_z_re_ohm 50.0 0.05 return_loss_db 9.542 0.005 \
-    off_fraction_p $offNarrow 0.003 off_fraction_n $offWide 0.003 conductance_ratio_max [expr {2.0 / 22.0}] 1e-4] {
+    off_fraction_p $offNarrow 0.003 off_fraction_n $offWide 0.003 conductance_ratio_p $ratioNarrow [expr {0.02 * $ratioNarrow}] \
+    conductance_ratio_n $ratioWide [expr {0.02 * $ratioWide}] conductance_ratio_max $ratioNarrow [expr {0.02 * $ratioNarrow}]] {
     check "core $name $expected" {[dict exists $figures $name] && [near [dict get $figures $name] $expected $tolerance]}
 }
+file delete [file join $directory core_probe.dat]
+lassign [run_script core.tcl $directory] status figures
+check "core without a probe sweep fails" {$status != 0 && ![dict exists $figures conductance_ratio_max]}
 set idle {}
 foreach row $coreRows {
     lset row end 0
