@@ -50,10 +50,10 @@ VVTS vts 0 {vdd/3}
 IVT 0 vtg {0.1u*10/0.13}
 XMVT vtg vtg vts 0 sg13_lv_nmos w=10u l=0.13u ng=4
 
-* Conductance probe: one switch unit, its gate swept in DC after the transient, with drain and
-* source 5 mV either side of the ring's level over the window. A probe on the running gate lines
-* would read the channel as the small difference of two large gate displacement currents, which
-* the solver's error swamps once the switches turn off.
+* Conductance probe: one switch unit, its gate held still at each gate line's trough and peak over
+* the window, once the window is over, with drain and source 5 mV either side of the ring's level.
+* A probe on the running gate lines would read the channel as the small difference of two large
+* gate displacement currents, which the solver's error swamps once the switches turn off.
 .include switch_unit.inc
 VPROBELEVEL probe_level 0 {vdd/3}
 VPROBEGATE probe_gate probe_level 0
@@ -78,7 +78,61 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
 + v(xdut.tip) v(xdut.tin) i(vdd) i(vprobedrain) v(probe_level) v(clamp_in) v(en) v(vddd) v(vtg) v(vts) v(rpol_s1) v(rpol_s2) v(lpol_s1) v(lpol_s2) v(xdut.xcore.cmlp) v(xdut.xcore.cmln)
+* The probe is held after the window inside this transient, because a second analysis would
+* start the sequencer's co-simulation again, which it refuses. Each level is held 1 mV either
+* side of the extreme for 250 ps, and read at 125 ps and at the end to show that it has settled.
+stop when time > 740n
 tran 1n 755n
+delete all
+let halfd = mean(v(vddd)) / 2
+meas tran window_release WHEN v(clamp_in)=$&halfd FALL=1 FROM=50n
+let level_from = window_release + 20n
+let level_to = window_release + 45n
+if level_to > 740n
+  stop when time > $&level_to
+  resume
+  delete all
+end
+let ringcm = (v(xdut.tip) + v(xdut.tin)) / 2
+meas tran probe_level_v AVG ringcm FROM=$&level_from TO=$&level_to
+meas tran lop_trough MIN v(xdut.xcore.lop) FROM=$&level_from TO=$&level_to
+meas tran lop_peak MAX v(xdut.xcore.lop) FROM=$&level_from TO=$&level_to
+meas tran lon_trough MIN v(xdut.xcore.lon) FROM=$&level_from TO=$&level_to
+meas tran lon_peak MAX v(xdut.xcore.lon) FROM=$&level_from TO=$&level_to
+alter vprobelevel dc = $&probe_level_v
+let extremes = vector(4)
+let extremes[0] = lop_trough - probe_level_v
+let extremes[1] = lop_peak - probe_level_v
+let extremes[2] = lon_trough - probe_level_v
+let extremes[3] = lon_peak - probe_level_v
+let heights = vector(8)
+let early = vector(8)
+let late = vector(8)
+let extreme = 0
+let hold = 0
+while extreme < 4
+  foreach offset -1m 1m
+    let heights[hold] = extremes[extreme] + $offset
+    let height = heights[hold]
+    alter vprobegate dc = $&height
+    let start = time[length(time) - 1]
+    let middle = start + 125p
+    stop when time > $&middle
+    resume
+    delete all
+    let drain = i(vprobedrain)
+    let early[hold] = -drain[length(drain) - 1] / 10m
+    let finish = start + 250p
+    stop when time > $&finish
+    resume
+    delete all
+    let drain = i(vprobedrain)
+    let late[hold] = -drain[length(drain) - 1] / 10m
+    let hold = hold + 1
+  end
+  let extreme = extreme + 1
+end
+resume
 let halfd = mean(v(vddd)) / 2
 let timepoints = length(time)
 print timepoints
@@ -116,15 +170,14 @@ let clamp = v(clamp_in)
 let vt = v(vtg) - v(vts)
 wrdata conv.dat ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt
 
-* probe unit's conductance against its gate, in 1 mV steps from 0.8 V below the ring's level over
-* the window to 1.4 V above it
-let level_from = release + 20n
-let level_to = release + 45n
-meas tran probe_level_v AVG ringcm FROM=$&level_from TO=$&level_to
-alter vprobelevel dc = $&probe_level_v
-dc vprobegate -0.8 1.4 1m
-let conductance = -i(vprobedrain) / 10m
-let level = v(probe_level)
-wrdata conv_probe.dat conductance level
+* probe table, one row a hold
+set probeplot = $curplot
+setplot new
+let height = {$probeplot}.heights
+let conductance = {$probeplot}.late
+let conductance_early = {$probeplot}.early
+let level = height * 0 + {$probeplot}.probe_level_v
+setscale height
+wrdata conv_probe.dat conductance conductance_early level
 .endc
 .end

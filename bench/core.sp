@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(xdut.tip) v(xdut.tin) i(vdd) i(vprobedrain) v(probe_level) v(vtg) v(vts) v(ifhz)
++ v(xdut.tip) v(xdut.tin) i(vdd) i(vprobedrain) v(probe_level) v(probe_gate) v(vtg) v(vts) v(ifhz)
 * 50 ns of settling, then whole IF periods of at least 25 ns
 op
 let periods = ceil(25n * v(ifhz) - 1e-6)
@@ -72,8 +72,10 @@ let level_to = time[length(time) - 1]
 meas tran probe_level_v AVG ringcm FROM=50n TO=$&level_to
 alter vprobelevel dc = $&probe_level_v
 dc vprobegate -0.8 1.4 1m
+let height = v(probe_gate) - v(probe_level)
 let conductance = -i(vprobedrain) / 10m
 let level = v(probe_level)
+setscale height
 wrdata core_probe.dat conductance level
 .endc
 .end

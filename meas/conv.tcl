@@ -7,7 +7,7 @@ source [file join $root meas common.tcl]
 source [file join $root meas conversion.tcl]
 
 set table [signal::read_table [file join [run_directory] conv.dat]]
-set probe [signal::read_table [file join [run_directory] conv_probe.dat] v-sweep]
+set probe [signal::read_table [file join [run_directory] conv_probe.dat] height]
 set time [signal::column $table time]
 
 # sequencer clamp opens on its falling edge

@@ -41,8 +41,8 @@ proc conversion_figures {table probe start stop {if 40e6}} {
     figure all_off_fraction [signal::fraction_all $time $gates below [expr {$ringLevel + $threshold}] $start $stop]
     figure overlap_fraction [signal::fraction_all $time $gates above [expr {$ringLevel + $threshold}] $start $stop]
 
-    # turn-off of each LO phase, from its gate's trough and peak and the probe unit's DC sweep
-    probe_level_check $probe $ringLevel
+    # turn-off of each LO phase, from its gate's trough and peak and the probe unit's conductance
+    probe_check $probe $ringLevel
     set offFractions {}
     set ratios {}
     foreach phase {p n} gate [list $positive $negative] {
@@ -60,44 +60,48 @@ proc conversion_figures {table probe start stop {if 40e6}} {
     figure conductance_ratio_max [tcl::mathfunc::max {*}$ratios]
 }
 
-# The probe unit's sweep must sit at the ring's level over the window, since its conductance is
-# read against the gate's height above that level.
-proc probe_level_check {probe ringLevel} {
+# The probe unit must be taken at the ring's level over the window, since its conductance is read
+# against the gate's height above that level. Where the table also holds a reading from earlier in
+# each hold, the two must agree, or the probe had not settled.
+proc probe_check {probe ringLevel} {
     foreach level [signal::column $probe level] {
         if {!(abs($level - $ringLevel) <= 2e-3)} {
-            error "probe swept at [format %.4f $level] V, not at the ring's level [format %.4f $ringLevel] V"
+            error "probe taken at [format %.4f $level] V, not at the ring's level [format %.4f $ringLevel] V"
+        }
+    }
+    if {[dict exists $probe conductance_early]} {
+        foreach height [signal::column $probe height] late [signal::column $probe conductance] \
+            early [signal::column $probe conductance_early] {
+            if {!(abs($late - $early) <= 0.01 * abs($late))} {
+                error "probe at [format %.4f $height] V read [format %.4g $early] S, then [format %.4g $late] S"
+            }
         }
     }
 }
 
 # Channel conductance of the probe unit with its gate the given height above the ring's level,
-# interpolated in its DC sweep. The sweep must reach that height in steps of 2 mV or less, and a
-# conductance at or below zero on either side of it is a failed solution, never an off switch.
+# interpolated between two neighbouring rows of its table (a DC sweep, or holds in pairs) that lie
+# at most 2 mV apart either side of that height. A conductance at or below zero in either row is
+# a failed solution, never an off switch.
 proc conductance_at {probe height} {
-    set sweep [signal::column $probe v-sweep]
-    set conductance [signal::column $probe conductance]
-    if {!($height >= [lindex $sweep 0] && $height <= [lindex $sweep end])} {
-        error "gate at [format %.4f $height] V outside the probe sweep, [lindex $sweep 0] to [lindex $sweep end] V"
+    set heights [signal::column $probe height]
+    set conductances [signal::column $probe conductance]
+    if {[llength $conductances] != [llength $heights]} {
+        error "probe table columns differ in length"
     }
-    for {set i 1} {$i < [llength $sweep]} {incr i} {
-        set low [lindex $sweep [expr {$i - 1}]]
-        set high [lindex $sweep $i]
-        if {!($high > $low)} {
-            error "probe sweep does not rise at $high V"
+    for {set i 1} {$i < [llength $heights]} {incr i} {
+        set low [lindex $heights [expr {$i - 1}]]
+        set high [lindex $heights $i]
+        if {$high > $low && $high - $low <= 2.001e-3 && $height >= $low && $height <= $high} {
+            set lowConductance [lindex $conductances [expr {$i - 1}]]
+            set highConductance [lindex $conductances $i]
+            if {!($lowConductance > 0 && $highConductance > 0)} {
+                error "probe conductance [format %.3g $lowConductance] S to [format %.3g $highConductance] S at [format %.4f $height] V, not above zero"
+            }
+            return [expr {$lowConductance + ($highConductance - $lowConductance) * ($height - $low) / ($high - $low)}]
         }
-        if {$height <= $high} {
-            break
-        }
     }
-    if {$high - $low > 2.001e-3} {
-        error "probe sweep steps [format %.3g [expr {$high - $low}]] V at [format %.4f $height] V, coarser than 2 mV"
-    }
-    set lowConductance [lindex $conductance [expr {$i - 1}]]
-    set highConductance [lindex $conductance $i]
-    if {!($lowConductance > 0 && $highConductance > 0)} {
-        error "probe conductance [format %.3g $lowConductance] S to [format %.3g $highConductance] S at [format %.4f $height] V, not above zero"
-    }
-    return [expr {$lowConductance + ($highConductance - $lowConductance) * ($height - $low) / ($high - $low)}]
+    error "no two rows of the probe table within 2 mV of each other hold the gate at [format %.4f $height] V"
 }
 
 # Impedance that a port shows to a source of the given resistance, from the phasors of the

@@ -7,7 +7,7 @@ source [file join $root meas common.tcl]
 source [file join $root meas conversion.tcl]
 
 set table [signal::read_table [file join [run_directory] core.dat]]
-set probe [signal::read_table [file join [run_directory] core_probe.dat] v-sweep]
+set probe [signal::read_table [file join [run_directory] core_probe.dat] height]
 
 # whole IF periods of at least 25 ns, once the gate bias and the TIA have settled from the LO start
 set if [lindex [signal::column $table ifhz] 0]

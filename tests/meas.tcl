@@ -206,7 +206,8 @@ proc conversion_rows {lopAmplitude lonAmplitude {primaryAmplitude 10e-3} {primar
 }
 
 # The probe unit's DC sweep: a soft threshold at 0.45 V above the ring's level, in steps from
-# -0.8 V to 1.4 V, taken at the given level
+# -0.8 V to 1.4 V, taken at the given level. The conversion bench holds the probe instead 1 mV
+# either side of each gate's trough and peak, reading it twice in each hold.
 proc probe_conductance {height} {
     expr {20e-3 * log(1.0 + exp(($height - 0.45) / 0.04))}
 }
@@ -219,7 +220,18 @@ proc probe_rows {{low -0.8} {high 1.4} {step 1e-3} {level 0.4}} {
     }
     return $rows
 }
-set probeNames {v-sweep conductance level}
+proc probe_holds {heights {settling 0.0}} {
+    set rows {}
+    foreach height $heights {
+        foreach offset {-1e-3 1e-3} {
+            set conductance [probe_conductance [expr {$height + $offset}]]
+            lappend rows [list [expr {$height + $offset}] $conductance [expr {$conductance * (1.0 + $settling)}] 0.4]
+        }
+    }
+    return $rows
+}
+set probeNames {height conductance level}
+set holdNames {height conductance conductance_early level}
 write_table [file join $directory conv_probe.dat] $probeNames [probe_rows]
 
 # Both gates sit above 0.85 V while cos lies between -1/3 and 0.1/0.28 (or the mirror of that).
@@ -250,6 +262,16 @@ foreach {order lopAmplitude lonAmplitude} {"lon lower" 0.3 0.28 "lop lower" 0.28
         set ratioP $ratioNarrow
         set ratioN $ratioWide
     }
+
+    # the same gates read through the holds of the conversion bench
+    write_table [file join $directory conv_probe.dat] $holdNames \
+        [probe_holds [list [expr {0.55 - $lopAmplitude}] [expr {0.55 + $lopAmplitude}] [expr {0.55 - $lonAmplitude}] [expr {0.55 + $lonAmplitude}]]]
+    lassign [run_script conv.tcl $directory] status heldFigures
+    check "conv runs on holds, $order" {$status == 0}
+    foreach {name expected} [list conductance_ratio_p $ratioP conductance_ratio_n $ratioN conductance_ratio_max $ratioNarrow] {
+        check "conv $name on holds, $order" {[dict exists $heldFigures $name] && [near [dict get $heldFigures $name] $expected [expr {0.02 * $expected}]]}
+    }
+    write_table [file join $directory conv_probe.dat] $probeNames [probe_rows]
     foreach {name expected tolerance} [list \
         gain_db 15.563 0.01 gain_emf_db 6.021 0.01 gain_ring_db 17.501 0.01 if_phase_deg 30.0 0.3 \
         if_offset_mv -1.0 0.01 gate_peak_vgs 0.83 0.002 gate_overdrive 0.38 0.002 \
@@ -318,6 +340,13 @@ foreach {case probeRows} [list \
     lassign [run_script conv.tcl $directory] status figures
     check "conv with a probe sweep $case fails" {$status != 0 && ![dict exists $figures conductance_ratio_max]}
 }
+set holdHeights [list [expr {0.55 - 0.3}] [expr {0.55 + 0.3}] [expr {0.55 - 0.28}] [expr {0.55 + 0.28}]]
+write_table $probePath $holdNames [probe_holds $holdHeights 0.05]
+lassign [run_script conv.tcl $directory] status figures
+check "conv with a probe that had not settled fails" {$status != 0 && ![dict exists $figures conductance_ratio_p]}
+write_table $probePath $holdNames [probe_holds [lrange $holdHeights 1 end]]
+lassign [run_script conv.tcl $directory] status figures
+check "conv with no hold at a trough fails" {$status != 0 && ![dict exists $figures conductance_ratio_p]}
 write_table $probePath {time conductance level} [probe_rows]
 lassign [run_script conv.tcl $directory] status figures
 check "conv with a probe record against time fails" {$status != 0 && ![dict exists $figures conductance_ratio_p]}
@@ -327,16 +356,23 @@ check "conv without a probe sweep fails" {$status != 0 && ![dict exists $figures
 write_table $probePath $probeNames [probe_rows]
 
 source [file join $root meas conversion.tcl]
-set probe [dict create v-sweep {0.0 0.001 0.002 0.003} conductance {1e-6 2e-6 4e-6 8e-6} level {0.4 0.4 0.4 0.4}]
+set probe [dict create height {0.0 0.001 0.002 0.003} conductance {1e-6 2e-6 4e-6 8e-6} level {0.4 0.4 0.4 0.4}]
 check "conductance 3e-6 at 1.5 mV" {[near [conductance_at $probe 0.0015] 3e-6 1e-15]}
 check "conductance at the ends of the sweep" {[near [conductance_at $probe 0.0] 1e-6 1e-15] && [near [conductance_at $probe 0.003] 8e-6 1e-15]}
 must_fail "conductance below the sweep" { conductance_at $probe -0.0001 }
 must_fail "conductance above the sweep" { conductance_at $probe 0.0031 }
 must_fail "conductance next to a zero" { conductance_at [dict replace $probe conductance {1e-6 0.0 4e-6 8e-6}] 0.0015 }
-must_fail "sweep that falls" { conductance_at [dict replace $probe v-sweep {0.0 0.001 0.0005 0.003}] 0.0025 }
+must_fail "sweep that falls" { conductance_at [dict replace $probe height {0.0 0.001 0.0005 0.003}] 0.0025 }
+set holds [dict create height {0.249 0.251 0.849 0.851} conductance {1e-6 3e-6 5e-3 7e-3}]
+check "conductance 2e-6 between two holds" {[near [conductance_at $holds 0.25] 2e-6 1e-15]}
+check "conductance 6e-3 between two holds" {[near [conductance_at $holds 0.85] 6e-3 1e-12]}
+must_fail "conductance between holds far apart" { conductance_at $holds 0.5 }
 must_fail "sweep without its conductance" { conductance_at [dict remove $probe conductance] 0.0015 }
-check "probe at the ring's level" {[catch {probe_level_check $probe 0.4015}] == 0}
-must_fail "probe 3 mV off the ring's level" { probe_level_check $probe 0.403 }
+check "probe at the ring's level" {[catch {probe_check $probe 0.4015}] == 0}
+must_fail "probe 3 mV off the ring's level" { probe_check $probe 0.403 }
+set settled [dict merge $probe [dict create conductance_early {1.005e-6 2e-6 4e-6 8e-6}]]
+check "probe settled to 0.5%" {[catch {probe_check $settled 0.4}] == 0}
+must_fail "probe that moved by 2%" { probe_check [dict replace $settled conductance_early {1e-6 2e-6 4.08e-6 8e-6}] 0.4 }
 lassign [input_impedance 1.0 0.0 0.5 0.0 100.0] real imaginary
 check "half the EMF at the port is 100 ohm" {[near $real 100.0 1e-9] && [near $imaginary 0.0 1e-9]}
 must_fail "no EMF" { input_impedance 0.0 0.0 0.5 0.0 100.0 }
