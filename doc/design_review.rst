@@ -37,7 +37,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ss_hot with the LO running: a constant-gm CML tail makes the swing move 2.2× between ss_cold and ss_hot, and the rounded gate waveform leaves every switch off for about a third of the cycle, so the gain falls to about 11 dB.
      - The CML tail follows 0.45·VDDA over an rppd string matched to its loads (constant swing). Simulation then showed that DC-coupled gates cannot reach Vt + 0.25 V at the slow corners at all, so the gates are now AC-coupled and biased from a switch replica (case 14).
-     - conv prints gate_peak_vgs, gate_overdrive (stretch row, at least 0.25 V) and all_off_fraction at every corner. The crossings run is not done yet and is listed as open.
+     - conv_gain at every corner, 15.01 dB at worst at ss_hot (CI run of 2026-12-25 on commit 2e34968). conv also prints gate_peak_vgs, gate_overdrive (stretch row, at least 0.25 V), all_off_fraction and overlap_fraction. No row holds all_off_fraction, which read 0 at tt (signoff sim conv at tt on commit 9eda697). The crossings of the ranges were run once outside CI, and the core bench's worst conversion gain there was 14.6 dB at fast, hot and 1.08 V (make crossings on commit a1e5353).
    * - 2
      - A
      - ss_hot, two tones at −30 dBm: with RF = 800 Ω and 0.7 GHz GBW the loop gain at 40 MHz is about 1.5 and the input pair alone leaves about +2 dBm IIP3.
@@ -96,8 +96,8 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 13
      - A
      - IIP3 judged on a model with linear switches misses the switches' own distortion; a TIA at +2 dBm and a ring at +3 dBm give about −0.5 dBm together while the row prints +2 dBm.
-     - The model's third-order term comes from a two-tone conversion through the whole macro on transistors, driven by the CML at the same corner (tones at LO + 40 and LO + 55 MHz, so that the products sit three bins from the tones in a 200 ns window).
-     - The model bench fits c3 until the model's products agree with the transistors' within 0.2 dB at every corner, and prints both intercepts.
+     - The model's third-order term was first fitted to a two-tone conversion through the whole macro on transistors at the same corner (tones at LO + 40 and LO + 55 MHz). That fit put the switches' distortion on the OTA and was replaced (case 29). Each switch of the model now distorts through its own gate-to-channel voltage, the OTA's third order comes from the TIA's own two-tone, and the whole-macro two-tone is the comparison only.
+     - The fit of c3 to within 0.2 dB of the whole macro went with it. The project row model_iip3_agreement holds the model's IIP3 within 1.5 dB of the transistors' in the same two-tone at LO + 40 and LO + 60 MHz at every corner, and the model bench prints both intercepts. make twotone reads the transistors at the specification's tones outside CI. Case 29 gives the figures of both.
    * - 14
      - A
      - ss_cold and ss_hot with the LO running: switch gates driven DC-coupled from the CML can never rise above VDDA while the switch sources sit at VDDA/3, so Vgs stops at 0.72 V against a 0.55 V threshold at ss_cold. The first cut read an all-off fraction of 48% and about 3.4 dB of gain at ss_cold. This was found in the first cut's simulation, not in the review of the plan.
