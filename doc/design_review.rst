@@ -67,12 +67,12 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - A polarity figure referred to the balun inputs carries the carrier phase of both paths and can read 88° on a correct macro.
      - θ is referred to the ring; the LO path and balun signs are printed apart.
-     - function_polarity at every corner (30° to 40°); project rows lo_path_sign, rf_balun_sign and lo_balun_sign; the measurement test with the IF swapped reads −150°. A planted swap of the TIA inputs at the top level is caught by the model bench (row model_sign); swaps of the LO and RF connections are not planted.
+     - function_polarity at every corner, 32.4° to 43.2° (CI run of 2026-12-25 on commit 2e34968); project rows lo_path_sign, rf_balun_sign and lo_balun_sign; the measurement test (tests/meas.tcl) expects −150° with the IF swapped. A planted swap of the TIA inputs at the top level must fail the model bench's row model_sign, and it did in the faults check of the same CI run. Swaps of the LO and RF connections are not planted.
    * - 8
      - B
      - beat_error_pct and gain_error_db are blind to sign: a reversed chirp or swapped IF reads 0% error.
      - chirp prints θ and the sign of fRF − fLO; the model bench prints its own θ against the transistors' in the same two-tone.
-     - chirp at typical with the project row chirp_sideband; the measurement test with RF below the LO reads −40 MHz. Project rows model_phase_agreement (30° at every corner, 0.3° to 1.7°) and model_sign; the model test with its LO pins swapped reads 180° away, and the planted fault with the TIA inputs crossed reads 178° at ss_cold.
+     - chirp at typical with the project row chirp_sideband, +40.0 MHz (CI run of 2026-12-25 on commit 2e34968); the measurement test (tests/meas.tcl) expects −40 MHz with RF below the LO. Project rows model_phase_agreement (30° at every corner) and model_sign (90° at tt), 0.3° to 3.7° in the same CI run; the model test (tests/model.tcl) expects the model with its LO pins swapped within 30° of 180° away. The planted fault with the TIA inputs crossed must fail model_sign, and it did in the faults check of the same CI run.
    * - 9
      - A
      - With every switch off the TIA crossover moves to 150 to 250 MHz and the margin falls to about 42°.
@@ -117,7 +117,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - C
      - gbias is held at VSS in power-down and charges at about 4 mV/ns at ss_cold, so it settles about 560 ns after enable, 50 ns before conv starts the LO. It is the slowest node of the wake-up.
      - gbias now waits at VDDA in power-down (a PMOS on EN) and falls by 0.1 V through the replica at enable, because the replica's mirror current only arrives with IBLO about 250 ns after enable.
-     - wake at ss_cold with gbias probed: settled within 5 mV 402 ns after enable, against 581 ns before; release_bias_conv and release_cm_conv at every corner.
+     - wake at ss_cold with gbias probed, on the schematic core, for commit a1a83ae (the change) against its parent: settled within 5 mV 402 ns after enable, against 581 ns before. release_bias_conv and release_cm_conv at every corner, at worst 0.527% at ss_cold and 0.20 mV (CI run of 2026-12-25 on commit 2e34968).
    * - 18
      - A
      - Gain margin at ss_hot did not survive wiring: conv read 13.14 dB on the schematic and 11.45 dB with a stand-in for the core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets). The 160 Ω CML loads put the output pole near 2.5 GHz, so the gates saw 0.13 V of LO fundamental.
@@ -145,9 +145,9 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - Project row wake_settled_cm, 30 mV at ss_cold: 4.55 mV in the CI run of 2026-12-25 on commit 2e34968, 241 mV with both outputs tied to VDDA through 20 Ω in a scratch copy of the bench.
    * - 23
      - A
-     - The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA).
-     - The tail has its own diode with eight times the W/L, fed by a PMOS copy of Iref, and the pair is twice as wide (0.149 V against a Vdsat of 0.100 V at ss_cold). Footer switches under the tail and its diode keep the power-down current at 4.14 µA (ff_hot). The error amplifier is a subcircuit of its own so that a bench can open the loop at fb.
-     - swing at every corner, double injection at fb with IBLO into the LO buffer's mirror diode: 60.7° (ff_hot) to 68.4° (ss_hot), project row swing_loop_stability at 45°. swing and start print IBLO, which moved by 0.4% at most.
+     - The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA, operating point at ss_cold on commit 83fae3d).
+     - The tail has its own diode with eight times the W/L, fed by a PMOS copy of Iref, and the pair is twice as wide (0.149 V against a Vdsat of 0.100 V at ss_cold, operating point on commit b06fc3c). Footer switches under the tail and its diode keep it off in power-down. The error amplifier is a subcircuit of its own so that a bench can open the loop at fb.
+     - swing at every corner, double injection at fb with IBLO into the LO buffer's mirror diode: 60.6° (ff_hot) to 68.4° (ss_hot) against the project row swing_loop_stability at 45°, and idd_pd 4.74 µA at ff_hot (CI run of 2026-12-25 on commit 2e34968). swing and start print IBLO, which moved by 0.4% at most with the new tail (swing and start at every corner on commit b06fc3c).
    * - 24
      - B
      - The sequencer fed the first synchroniser flop into logic (en_bias_q <= en_meta | en_sync), so a metastable en_meta could reach another flop.
