@@ -6,12 +6,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 Switch gates DC-coupled to the LO buffer
 ----------------------------------------
 
-The first ring was driven straight from the CML outputs. The gate can then never rise above VDDA while
-the switch source sits at the TIA common mode (VDDA/3), so at 1.08 V the gate-source voltage stops at
-0.72 V. The threshold at that source level is 0.55 V at ss_cold and 0.49 V at ss_hot, and the
-scratch gate bench of the first cut read an all-off fraction of 48% at ss_cold and an estimated
-conversion gain of 3.4 dB (10.4 dB at ss_hot, 14.5 dB at tt) against the 12 dB limit. Widening the
-switches beyond 120 µm did not help, because the 160 Ω CML output pole then shrinks the gate swing.
+The first ring, before the project's first commit, was driven straight from the CML outputs. The
+gate can then never rise above VDDA while the switch source sits at the TIA common mode (VDDA/3), so
+at 1.08 V the gate-source voltage stops at 0.72 V, close to the threshold at that source level at the
+slow corners. A scratch gate bench of that ring found every switch off for a large part of the LO
+cycle at ss_cold and an estimated conversion gain far below the 12 dB limit there. Those runs were
+not kept, so their figures are not given here. Widening the switches beyond 120 µm did not help,
+because the 160 Ω CML output pole then shrinks the gate swing.
 
 The gates are now AC-coupled through cmim capacitors and biased from a replica of one switch unit
 whose source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner.
@@ -19,34 +20,37 @@ whose source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner.
 LO buffer tail starved at ss_cold
 ---------------------------------
 
-With a 24 µm input pair the CML tail node fell to 0.07 V at ss_cold, against 0.15 V in the budget.
-A sweep then looked better at ss_cold (8.8 dB) only because the starved tail shrank the swing and
-raised the gate mean. Widening the pair to 48 µm and the tail to 280 µm raised the tail node to
-0.11 V. With the gates AC-coupled, the CML levels were rebalanced for headroom.
+With a 24 µm input pair the CML tail node fell well below the 0.15 V of the budget at ss_cold. A
+sweep then looked better at ss_cold only because the starved tail shrank the swing and raised the
+gate mean. Widening the pair to 48 µm and the tail to 280 µm raised the tail node. With the gates
+AC-coupled, the CML levels were rebalanced for headroom. These runs came before the project's first
+commit and were not kept.
 
 Power-down current through the replica mirror
 ---------------------------------------------
 
-The first power-down run of the whole macro read 93 µA at ff_hot against the 10 µA limit. In
-power-down the LO buffer's bias input IBLO has no path to either rail, so PMOS leakage floated it to
-0.52 V. That turned on the NMOS that mirrors IBLO into the gate-bias replica, while the power-down
-PMOS held the top of that mirror at VDDA. An NMOS on ENB now holds IBLO at VSS in power-down, and the
-macro draws 4.2 µA at ff_hot.
+The first power-down run of the whole macro, before the project's first commit, read several times
+the 10 µA limit at ff_hot. In power-down the LO buffer's bias input IBLO has no path to either rail,
+so PMOS leakage floated it up. That turned on the NMOS that mirrors IBLO into the gate-bias replica,
+while the power-down PMOS held the top of that mirror at VDDA. An NMOS on ENB now holds IBLO at VSS in
+power-down.
 
-The 304 µm CML tail leaked about 10 µA at ff_hot with its gate grounded. It now sits on a footer
-switch on EN, with a scaled copy under the mirror diode so that the 1:38 ratio still holds.
+The 304 µm CML tail also leaked at ff_hot with its gate grounded. It now sits on a footer switch on
+EN, with a scaled copy under the mirror diode so that the 1:38 ratio still holds. The macro draws
+4.74 µA in power-down at ff_hot (idd_pd, CI run of 2026-12-25 on commit 2e34968).
 
 Gate swing lost to the CML output pole
 --------------------------------------
 
-The first cut met the 12 dB limit at ss_hot by 1.1 dB on the schematic, and a stand-in for the drawn
-core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets) took
+The first cut met the 12 dB limit at ss_hot by 1.1 dB on the schematic (conv at ss_hot on commit
+83fae3d), and a stand-in for the drawn core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets) took
 it to 11.45 dB. A short conversion from the enabled state at ss_hot showed why: the 160 Ω loads and
 about 0.45 pF on each CML output put the output pole near 2.5 GHz, so the CML gave a fundamental of
 only 0.15 V a side and the gates 0.13 V, around a mean 0.17 V above Vocm + Vt. No switch ever turned
 fully off or fully on.
 
-We tried each knob at ss_hot in that short bench. Halving the loads at the same I·R (two 160 Ω
+We tried each knob at ss_hot in that short bench, on the circuits of commit 83fae3d with each change
+typed into a copy. Halving the loads at the same I·R (two 160 Ω
 units a side and a 1:76 tail mirror) raised the gain by 2.2 dB, and a third unit another 0.6 dB at
 13.3 mA, too close to the 14 mA limit. A 72 µm pair added 0.1 dB, 160 µm switches 0.25 dB and
 2.9 pF coupling caps 0.1 dB (not kept, because they slow the gate bias at wake-up). Smaller
@@ -54,16 +58,18 @@ switches (90 µm) lost 0.6 dB to their resistance although the gate swing grew. 
 85 mV lower lost 1.5 dB and 60 mV higher lost 0.3 dB, so it stays where it was. With two load
 units, the 72 µm pair and 160 µm switches, conv on the schematic read 15.5 dB at ss_hot and 16.4 dB
 at ss_cold, and 14.6 dB at ss_hot with the wiring stand-in (run of the conversion bench on commit
-41d69f1 with the stand-in capacitors typed into a copy). The enabled current rose from 8.4 to
-11.9 mA at typical.
+41d69f1 with the stand-in capacitors typed into a copy). The enabled current at typical was 8.42 mA
+before (CI run of 2026-12-24 on commit b78ce2e) and is 11.92 mA now (CI run of 2026-12-25 on commit
+2e34968).
 
 Balun model coupled at 0.843
 ----------------------------
 
 The balun model coupled each secondary half to the primary and to the other half at 0.8, which
 couples the primary to the whole secondary at 2k/√(2(1 + k)) = 0.843. Each half now couples to the
-primary at 0.8·√((1 + kab)/2), and the balun bench reads 0.800 for both baluns. The change cost
-0.2 dB of conversion gain at ss_hot.
+primary at 0.8·√((1 + kab)/2), and the balun bench reads 0.800 for both baluns (CI run of
+2026-12-25 on commit 2e34968). The change lowered the conversion gain at ss_hot slightly, and the run
+that measured it was not recorded.
 
 Extracted core merged into multi-finger devices
 -----------------------------------------------
@@ -71,7 +77,7 @@ Extracted core merged into multi-finger devices
 Magic extracts every finger as a device, 889 of them in the core, which made every bench of the
 extracted core much slower. Our first merge wrote each group of parallel fingers as one
 device with ng fingers. The core bench at ss_hot then read 16.0 dB against 15.1 dB for Magic's own
-netlist, because with pre_layout=0 the kit's model divides the fringe capacitance by ng, so a
+netlist (on commit a1a83ae, the last with that merge), because with pre_layout=0 the kit's model divides the fringe capacitance by ng, so a
 16-finger switch unit showed 38.6 fF of gate capacitance instead of 53.6 fF. The merge now writes
 only fingers that are equal in every respect as one device with m, which keeps the mismatch of each
 group. The core bench at ss_hot on commit 6dd7fc3 read 15.116 dB with it and 15.113 dB with Magic's
@@ -84,7 +90,8 @@ gbias was held at VSS in power-down and settled 581 ns after enable at ss_cold, 
 conversion bench starts its LO. The replica's 30 µA mirror current comes from IBLO, which the CML
 swing reference delivers only about 250 ns after enable, and it then charges about 5 pF of gate
 lines and coupling caps. gbias now waits at VDDA in power-down, falls by 0.1 V through the replica
-at enable and settles 402 ns after enable (wake bench at ss_cold with gbias probed, schematic).
+at enable and settles 402 ns after enable (wake bench at ss_cold with gbias probed, schematic core,
+for commit a1a83ae, which made the change, against its parent).
 
 LO start kicks the CML tail mirror
 ----------------------------------
@@ -93,15 +100,17 @@ When the LO starts, the 2fLO ripple on the CML tail couples through the 304 µm 
 capacitance into the mirror gate, which sits behind a 2 µm pass gate. The gate rose by 20 mV at
 ss_cold, the supply current stepped by 19%, and the gate lines and their bias followed, so the
 macro needed 70 to 90 ns to recover from the LO start. conv at ss_cold read 1.36% of supply current
-error at the instant the clamp opens. A 2 pF cmim on the mirror gate brought that to 0.31% (and the
-common-mode error from 6.1 to 3.3 mV) at a cost of 0.13 dB of gain.
+error at the instant the clamp opens (conv at ss_cold on commit e6ec1cc). A 2 pF cmim on the mirror
+gate brought that to 0.31% (and the common-mode error from 6.1 to 3.3 mV) at a cost of 0.13 dB of
+gain (conv at ss_cold on commit 7e33a8a).
 
 The same capacitor then slowed the wake-up with the LO idle: the supply current at the instant the
-clamp opens was 1.09% from its settled value at ss_cold, against 0.005% before. Both halves of the
+clamp opens was 1.09% from its settled value at ss_cold, against 0.005% before (wake at ss_cold on
+commits 7e33a8a and e6ec1cc). Both halves of the
 2 µm pass gate in front of the mirror gate sit near mid-supply at 1.08 V, so the gate charged
 through a large resistance. The pass gate is now 8 µm (NMOS) and 16 µm (PMOS), and the error is back
-to 0.005%. With the LO running, conv at ss_cold then read 0.14% and 3.0 mV at the release (CI
-run of 2026-12-24).
+to 0.005% (wake at ss_cold on commit b78ce2e). With the LO running, conv at ss_cold then read 0.14%
+and 3.0 mV at the release (CI run of 2026-12-24 on commit b78ce2e).
 
 TIA output common mode latched at VDDA
 --------------------------------------
@@ -112,42 +121,49 @@ the first-stage outputs up. A fixed 20 µA PMOS current into each first-stage ou
 stage on. The same hazard exists at enable. The wake bench's first figures could not show it, because
 they compared the common mode with its own settled value, so outputs latched at a rail read 0 mV. The
 wake bench now also holds the settled IF common mode against VDDA/3 (project row wake_settled_cm,
-30 mV). It reads 4.6 mV at ss_cold, and 241 mV with both outputs tied to VDDA through 20 Ω.
+30 mV). It reads 4.55 mV at ss_cold (CI run of 2026-12-25 on commit 2e34968), and read 241 mV with
+both outputs tied to VDDA through 20 Ω in a scratch copy of the bench on commit b06fc3c.
 
 TIA phase margin with every switch off
 --------------------------------------
 
-With all switches off (LO idle, and part of each cycle at ss_hot) the differential margin was 40.9°
-at ff_hot. The feedback network (RF with CF, and the 4 pF across the inputs) has a pole near 35 MHz
-and a zero near 226 MHz, which cost about 37° at crossover. The nulling resistor was raised from 100
-to 500 Ω, which places a left-half-plane zero near 0.5 GHz. The worst differential margin is now
-60.6° (ss_cold, all four gates held at the trough of the real gate waveform).
+With all switches off (LO idle, and part of each cycle at ss_hot) the differential margin at ff_hot
+fell below the 45° row, in a run before the project's first commit that was not kept. By calculation
+the feedback network (RF with CF, and the 4 pF across the inputs) has a pole near 35 MHz and a zero
+near 226 MHz, which cost about 37° at crossover. The nulling resistor was raised from 100 to 500 Ω,
+which places a left-half-plane zero near 0.5 GHz. The worst differential margin is now 59.9°
+(ss_cold, the worst of three source states, CI run of 2026-12-25 on commit 2e34968).
 
 Beta multiplier and CML reference
 ---------------------------------
 
-The first beta-multiplier PMOS (8 µm by 2 µm) needed 0.6 to 0.9 V of source-gate voltage and left
-the mirror close to triode at ss_cold. It was widened to 16 µm at 1 µm.
+The first beta-multiplier PMOS (8 µm by 2 µm) needed a large source-gate voltage and left the mirror
+close to triode at ss_cold. It was widened to 16 µm at 1 µm.
 
-The loop that forces 0.45·VDDA across the CML reference had about 1% systematic error from a
-drain-voltage mismatch between a 1 µm load and a 0.5 µm reference PMOS. Both are now 1 µm long.
-With a 10 µA tail into its 2 pF compensation the loop then took 365 ns to settle at ss_cold. A larger
-tail brought that to 166 ns.
+The loop that forces 0.45·VDDA across the CML reference had a systematic error from a drain-voltage
+mismatch between a 1 µm load and a 0.5 µm reference PMOS. Both are now 1 µm long. With a 10 µA tail
+into its 2 pF compensation the loop then settled too slowly at ss_cold, and a larger tail sped it
+up. These runs came before the project's first commit and were not kept.
 
 That tail was a copy of the beta multiplier's mirror on vn, so it had the mirror's Vdsat, and at
-ss_cold it sat in triode (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA). Its margin of 58° was an
+ss_cold it sat in triode (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA, operating point at
+ss_cold on commit 83fae3d). Its margin of 58° was an
 estimate with no run behind it. The tail now has its own diode with eight times the W/L, fed by a
 PMOS copy of Iref, and the input pair is twice as wide for a lower Vgs. The tail then has 0.149 V
-against a Vdsat of 0.100 V at ss_cold and 0.243 V against 0.182 V at ss_hot. At ss_cold it carries
+against a Vdsat of 0.100 V at ss_cold and 0.243 V against 0.182 V at ss_hot (operating points on
+commit b06fc3c). At ss_cold it carries
 10.7 µA while its diode carries 12.3 µA, because an L = 2 µm device still loses some current at
 0.15 V. The swing bench opens the loop at fb by double injection, with IBLO into the LO buffer's own
-mirror diode, and reads 60.7° (ff_hot) to 68.4° (ss_hot), against 65.6° to 73.2° for the old tail
-in the same bench. IBLO moved by 0.4% at most (ss_hot).
+mirror diode, and read 60.7° (ff_hot) to 68.4° (ss_hot), against 65.6° to 73.2° for the old tail
+in the same bench, and IBLO moved by 0.4% at most (ss_hot), all on commit b06fc3c with the old tail
+typed into a copy. In the CI run of 2026-12-25 on commit 2e34968 it reads 60.6° to 68.4°.
 
-The wider tail first raised the power-down current at ff_hot from 4.24 to 5.13 µA. In power-down
+The wider tail first raised the power-down current at ff_hot from 4.24 to 5.13 µA (idd_pd at ff_hot
+on commit 83fae3d and with the wider tail before its footers, which was not committed). In power-down
 vset floats to VDDA and turns the pair on, and the 32 µm tail leaked 0.9 µA with its gate grounded.
-The tail and its diode now sit on footer switches on EN, as in the LO buffer, and the macro draws
-4.14 µA in power-down at ff_hot.
+The tail and its diode now sit on footer switches on EN, as in the LO buffer, and the macro drew
+4.14 µA in power-down at ff_hot (idd_pd at ff_hot on commit b06fc3c). It
+draws 4.74 µA in the CI run of 2026-12-25 on commit 2e34968.
 
 Sequencer outputs unknown during reset
 --------------------------------------
@@ -169,14 +185,16 @@ ready came less than 34 clocks after the new enable.
 
 The count now starts from a pair of flops that a low enable clears at once and that release through
 two clocks, as in a reset synchroniser, and ready is gated by the second of them. The logic bench
-read 318 mismatches before the change and reads none after it. The wake bench at ss_cold on the
-schematic still opens the clamp 33.75 clocks after enable.
+read 318 mismatches before the change and none after it (commit 03fbdfc against its parent). The
+wake bench at ss_cold still opens the clamp 33.75 clocks after enable (CI run of 2026-12-25 on
+commit 2e34968).
 
 Held-phase benches and the real gate waveform
 ---------------------------------------------
 
 The held-phase benches (noise, ifbw and loop) first held the on-gates at VDDA and the off-gates at
-VSS. The held gain times 2/π read 19.70 dB at tt against 15.68 dB from conv, and 1.76 dB of that gap
+VSS. The held gain times 2/π read 19.70 dB at tt against 15.68 dB from conv (noise and conv at tt on
+commit 83fae3d), and 1.76 dB of that gap
 was only the reference plane (ring pins against balun primary). The rest came from the gate
 waveform. With AC-coupled gates no switch turns fully off: at tt each gate swings from 0.82 to
 1.17 V over a ring level of 0.39 V, so its trough sits at the threshold, both switches of a pair
@@ -190,14 +208,16 @@ of the gate waveform, and the on gates where a switch carries the trough conduct
 conductance (1.108 V at tt against a peak of 1.166 V). The mean conductance left over comes from all
 four switches conducting near the crossings, and a resistor across the TIA inputs carries it
 (5.2 kΩ at tt, 490 Ω at ff_hot, none at ss_cold). The noise bench converts an RF tone at LO + 40 MHz
-in the same transient, and the held gain times 2/π now agrees with it within 0.11 to 0.32 dB over
-the corners (project row held_gain_agreement).
+in the same transient, and the held gain times 2/π agreed with it within 0.11 to 0.32 dB over
+the corners (project row held_gain_agreement). The gate levels, overlap resistors and agreement in
+this paragraph are from the noise bench at every corner on commit b06fc3c.
 
 The DSB noise figure estimate rose from 9.8 to 11.5 dB over the corners to 11.6 to 16.7 dB, because
 the held switches are weaker than with their gates at VDDA and the overlap resistor loads the TIA
-inputs. It now misses its 12 dB stretch row at tt, ss_hot and ff_hot. The IF bandwidth at ss_cold
-moved from 89.0 to 86.9 MHz. These figures were taken with the first cut's LO drive; the
-README's results give them for the redesigned drive and the extracted core.
+inputs, and missed its 12 dB stretch row at tt, ss_hot and ff_hot. The held IF bandwidth at
+ss_cold moved from 89.0 to 86.9 MHz. These figures are from noise and ifbw on commits 83fae3d and
+b06fc3c, with the first cut's LO drive and the schematic core, and are out of date. The README's
+results give them for the redesigned drive and the extracted core.
 
 Operating point only through the transient fallback
 ---------------------------------------------------
@@ -209,8 +229,9 @@ strings became single bent resistors. The cause was not isolated. A deck of only
 buffer, the ring and the TIA fails the same way at ss_cold and at no other corner, and passes with
 the LO buffer replaced by its mirror diode. Partial nodesets of the bias and TIA nodes did not help,
 and a nodeset of every named net did. A 10 GΩ resistor from every node to ground (.option rshunt)
-also does, so iso, loop, noise and ifbw now set it. It moved no node
-of iso by more than 26 µV at ss_cold (VLOCM) and lo_rf_db by 0.002 dB. A post script counts the
+also does, so iso, loop, noise and ifbw now set it. It moved no node of iso by more than 26 µV at
+ss_cold (VLOCM) and lo_rf_db by 0.002 dB (iso at ss_cold with and without the shunt on commit
+b06fc3c). A post script counts the
 fallbacks in the logs of loop and iso, and the project rows operating_point_loop and
 operating_point_iso hold that count to 0.
 
@@ -218,7 +239,8 @@ Sequencer core too small for the stock power grid
 -------------------------------------------------
 
 The first floorplan of the sequencer took its core from a utilisation of 30%, which gave a core
-49.4 µm wide for the 37 cells (748 µm²). The platform's power grid then stopped with PDN-0185,
+49.4 µm wide for the 37 cells (748 µm²) of the sequencer of the time, in a run of the flow while it
+was set up, before commit ad5ef40. The platform's power grid then stopped with PDN-0185,
 because its TopMetal1 and TopMetal2 straps start 13.6 µm into the core and need 40 µm beyond that.
 The core is now fixed at 60 µm square, which leaves the cells about a fifth of it.
 
@@ -231,7 +253,9 @@ then found none of those pins (36 warnings STA-1648 and STA-1650). All four cloc
 partly annotated, so the final slacks left out part of the clock wiring. A script after the clock
 tree step (`flow/clock_names.tcl`) now renames them without brackets, and the final report reads the
 whole SPEF. The worst clocked setup slack moved from 14.76 to 14.71 ns, and the worst figures of the
-flow (5.08 ns setup on the asynchronous bound, 0.10 ns hold) did not move.
+flow (5.08 ns setup on the asynchronous bound, 0.10 ns hold) did not move (make flow on commit
+ad5ef40, with and without the script). ``make flow`` on commit e7666f9, after the count was
+changed, reads 5.13 ns and 0.14 ns.
 
 Testbench slips
 ---------------
@@ -241,10 +265,11 @@ out-of-band time was the start of the run. It now reports such a core as never s
 which a run without the injector shows at ss_cold.
 
 The conversion bench first ran its transient with a 1 ps print step, which ngspice also takes as the
-largest time step, so the run took more than 10 minutes at typical. The print step is now 1 ns, and
-the time step during the LO is set by the truncation error (at most 3.2 ps was seen).
+largest time step, so the run at typical took far longer than CI allows. The print step is now 1 ns,
+and the time step during the LO is set by the truncation error. conv printed 69028 timepoints at tt
+(signoff sim conv at tt on commit 9eda697).
 
-The LO-path sign first read −1 at every corner. The step source in the bench was connected with its
+The LO-path sign first read −1 at every corner (conv on commit 181c0b0). The step source in the bench was connected with its
 positive node toward the balun, so it stepped the CML input down. The source now steps the input up.
 The same sign check first looked at the switch gates 90 ns after the step, by which time the gate
 coupling network (9 ns) has let the step decay, so it now reads the CML outputs.
@@ -256,20 +281,23 @@ Every bench drove the LO as a trapezoid of 172.41 ps period, which is 5.80013 GH
 at 5.84 GHz then sat at 39.87 MHz, and its phase slid by 1.2° every 25 ns against a 40 MHz
 reference. Over the 25 ns windows of the conversion benches this costs nothing measurable, but over
 the 200 ns window of the first two-tone run the slide spread each tone into the bins beside it, where
-the products sit, and read the transistors' IIP3 at −10 dBm at typical. The period is now
+the products sit, and read the transistors' IIP3 at −10 dBm at typical (a trial of the two-tone deck
+before commit a1038b3, which set the LO). The period is now
 172.4138 ps and the pulse width 61.2069 ps, so the LO is 5.8 GHz to better than 1 kHz.
 
 Two-tone products buried in the settling of the gate bias
 ---------------------------------------------------------
 
 With the LO exact, tones at LO + 40 and LO + 45 MHz still read products only 46 dB below the tones at
-ss_cold, through the whole macro and through the ring alone between ideal sources. Halving both tones
+ss_cold, through the whole macro and through the ring alone between ideal sources (trials of the
+two-tone decks before commit a1038b3). Halving both tones
 moved them by 0.9 dB instead of 6 dB, so they were not intermodulation. The gate bias is still
 settling from the LO start 50 ns into the run, the conversion drifts by a few percent over the
 200 ns window, and a rectangular window spreads that drift into the bins next to each tone, which is
 where 2f1 − f2 and 2f2 − f1 fall with a 5 MHz spacing. The second tone is now at LO + 55 MHz, so the
 products at 25 and 70 MHz sit three bins from the tones, the record is read through a Hann window,
-and the window starts 100 ns into the run. A 3% drift then leaks about 74 dB below the tone.
+and the window starts 100 ns into the run. By calculation a 3% drift then leaks about 74 dB below
+the tone.
 
 Held-phase probes left at the old switch unit
 ---------------------------------------------
@@ -285,7 +313,8 @@ OTA gain of the model taken with the TIA inputs open
 The first model took the OTA's gain with its loop opened and nothing but the TIA's own network at
 its inputs. In the macro the ring sits across those inputs, and through the feedback resistors it
 loads the OTA outputs, so the gain at 40 MHz was 18.0 in the AC run and 16.8 in the two-tone run at
-ss_cold. The model read the conversion gain 0.8 to 1.8 dB above the transistors. The AC run now has
+ss_cold. The model read the conversion gain 0.8 to 1.8 dB above the transistors. Both are from trials
+of the model bench before commit a1038b3, which added it with the ring's conductance. The AC run now has
 the ring's mean conductance, from the ring run at the same corner, across the TIA inputs.
 
 Release common mode read on the LO ripple
@@ -293,9 +322,9 @@ Release common mode read on the LO ripple
 
 The conversion bench sampled the IF common mode at the instant the clamp opens. The common mode
 carries about 10 mV of LO ripple, so the row release_cm_conv read the ripple at the LO phase of that
-instant: 8.7 mV at ff_hot with the LO at 5.80013 GHz and 9.996 mV against its 10 mV limit once the LO
-was set to exactly 5.8 GHz, while the mean over the 5 ns before release was 0.07 mV from its settled
-value. The bench now averages the common mode over those 5 ns, as it already did the supply current.
+instant: 9.996 mV at ff_hot against its 10 mV limit once the LO was set to exactly 5.8 GHz, while
+the mean over the 5 ns before release was 0.07 mV from its settled value (conv at ff_hot on commit
+50ac317). The bench now averages the common mode over those 5 ns, as it already did the supply current.
 The sign-off tool then took the 0.2 mV that the row reads for a figure printed without its unit
 prefix, so the bench lists its release errors as printed.
 
@@ -338,9 +367,10 @@ Noise figure referred to an ideal commutating ring
 The first noise estimate scaled the held-phase output noise by π²/8, the factor of an ideal
 commutating ring. The switches here overlap at every corner and never turn off at the hot ones, so
 the ring converts less than that factor assumes. Referred instead to the RF source's noise in both
-signal sidebands, carried by the conversion simulated in the same deck, nf_dsb reads 17.5 dB at tt
+signal sidebands, carried by the conversion simulated in the same deck, nf_dsb read 17.5 dB at tt
 and 20.0 dB at ff_hot, where the ideal factor gives 14.5 and 16.7 dB (CI run of 2026-12-25 on commit
-2e34968). The first open item blamed the overlap resistor across the TIA inputs; the breakdown of
+2e34968, source noise at the corner temperature). Referred to the source's noise at 290 K it reads
+17.66 dB at tt and 21.30 dB at ff_hot (noise, signoff sim on commit 4f626a3). The first open item blamed the overlap resistor across the TIA inputs; the breakdown of
 the output noise at 40 MHz gives the OTA input pair 66 to 72% and its loads 16 to 21% in the same
 run, so the OTA is the cause (open item nf_dsb_ota).
 
@@ -369,9 +399,10 @@ attempts:
    transistors', so the fit could not match both (a trial of the model bench at ff_hot, not
    committed).
 3. The output stage's cubic in two parts, one at the node of the first pole and one at the output,
-   fitted to the TIA alone at 40/41 and 40/60 MHz: the model reads 3.46 dBm against 5.01 dBm, 1.55
+   fitted to the TIA alone at 40/41 and 40/60 MHz: the model read 3.46 dBm against 5.01 dBm, 1.55
    dB apart (signoff sim model --corner ff_hot on commit eac8625, and the CI run of 2026-12-25 on
-   commit 2e34968).
+   commit 2e34968). With the model's LO taken from the settled ring run it reads 3.17 dBm against
+   5.01 dBm, 1.84 dB apart (signoff sim model --corner ff_hot on commit b95b4d3).
 
 At LO + 40 and LO + 41 MHz the model (3.40 dBm, CI run of 2026-12-25 on commit 2e34968) and the
 transistors (3.65 dBm, ``make twotone`` on commit ca794aa) agree at ff_hot. Only the transistors'
@@ -391,7 +422,8 @@ Model runs resolved too coarsely
 
 The model's intercept runs at reltol 1e-4 with 10 ps steps read the intercept 0.6 dB low at typical
 against gear at reltol 1e-6. Steps of 6 ps or less read within 0.05 dB (−20 dBm) and 0.15 dB (−25
-dBm) of it in an eighth of the time.
+dBm) of it in an eighth of the time. These were trials of the model's runs at tt for commit 3abde0f,
+which set the 6 ps steps.
 
 An open source in the loop bench
 --------------------------------
