@@ -206,8 +206,10 @@ The source column says what was simulated:
    * - OpenROAD flow
      - the sequencer through the kit's standard-cell flow
 
-The sign-off tool's values list every figure of this configuration as schematic, whatever the bench
-simulates, so the source column here is set for each bench instead.
+The sign-off tool labels every figure of this configuration "schematic" in its values, log and
+tables, although the benches simulate the extracted core, whose netlist in each run is headed
+"rx_core, extracted by the project". This is listed as a tool item among the open items
+(signoff_source_label), and the source column here is set for each bench instead.
 
 .. include:: datasheet_figures.rst
 
@@ -266,9 +268,11 @@ whole macro with the extracted core, a 1 µs window) read:
 
 The CML swing reference was rewritten as seven strings of five load units after that run, the same
 35 units in series. The model agrees with the transistors within 1 dB at every corner at these
-tones. At LO + 40 and LO + 60 MHz it agrees within 0.6 dB at tt, ss_cold and ss_hot, and reads
-3.46 dBm against the transistors' 5.01 dBm at ff_hot, where only the transistors'
-products at 20 and 80 MHz move with their frequency (open item). The transistors' slope at ff_hot,
+tones. At LO + 40 and LO + 60 MHz it agreed within 0.6 dB at tt, ss_cold and ss_hot in the CI run of
+2026-12-25 on commit 2e34968, and read 3.46 dBm against the transistors' 5.01 dBm at ff_hot. With its
+LO taken from the settled ring run it reads 3.17 dBm there, 1.84 dB apart (``signoff sim`` of the
+model bench at ff_hot on commit b95b4d3). Only the transistors' products at 20 and 80 MHz move with
+their frequency there (open item). The transistors' slope at ff_hot,
 2.54 dB/dB, is below the 2.7 to 3.3 dB/dB that ``make twotone`` asks as a stretch.
 
 Estimates and stretch rows
@@ -328,18 +332,26 @@ Open items
 These are known weaknesses of the present design and its checks:
 
 - The switches never turn off at ss_hot and ff_hot: the gate swing and bias leave every switch
-  conducting through the whole LO cycle, so the ring modulates a resistor there.
-- The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair.
-- The converted IF bandwidth misses 60 MHz at ss_cold. Against the primary it is set by the OTA's
-  gain-bandwidth product and by the TIA's input impedance, which rises with the IF.
-- The model's intercept at LO + 40 and LO + 60 MHz reads 1.5 dB below the transistors' at ff_hot,
-  just outside the project row's 1.5 dB.
-- The drawn array keeps a differential LO-to-RF coupling of 0.76 fF, which sets the isolation of
-  the extracted core.
+  conducting through the whole LO cycle, so the ring modulates a resistor there. conv reads an
+  overlap fraction of 1.00 at both (CI run of 2026-12-25 on commit 2e34968).
+- The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair. Referred
+  to the source at 290 K it reads 17.66, 16.40, 20.98 and 21.30 dB at tt, ss_cold, ss_hot and ff_hot
+  (noise, ``signoff sim`` at each corner on commit 4f626a3).
+- The converted IF bandwidth misses 60 MHz at ss_cold, at 42.16 MHz (ifbw, ``signoff sim`` at ss_cold
+  on commit b6c4caf). Against the primary it is set by the OTA's gain-bandwidth product and by the
+  TIA's input impedance, which rises with the IF.
+- The model's intercept at LO + 40 and LO + 60 MHz reads 1.84 dB below the transistors' at ff_hot
+  (3.17 against 5.01 dBm, ``signoff sim`` of the model bench at ff_hot on commit b95b4d3), outside the
+  project row's 1.5 dB.
 - The gate-bias replica is a single 2.5 µm finger on its own VDDA/3 divider. Over ten mismatch seeds
-  at ss_cold the gate overdrive came within a few millivolts of its 0.25 V stretch row.
-- The held-phase benches (noise, loop) and ifbw each take about 1 to 2.5 minutes a corner, above
-  the 30 s planned, because each runs the whole macro with the LO.
+  at ss_cold the gate overdrive read 0.254 V at the worst seed against its 0.25 V stretch row
+  (``make mismatch`` on commit a1e5353).
+- The held-phase benches (noise, loop) and ifbw each run the whole macro with the LO, so they take
+  longer than the 30 s planned. loop took 62 to 93 s a corner and ifbw 140 s at ss_cold (CI run of
+  2026-12-25 on commit 2e34968, 8 cores), and noise took 198 to 217 s a corner (``signoff sim`` on
+  commit 4f626a3, two runs at a time on a shared machine).
+- The sign-off tool labels every figure of the macro "schematic" although the benches simulate the
+  extracted core, so the source column of the figure tables stands in (signoff_source_label).
 - The kit's wide-line spacing rules are checked by our own measurement of the core, because the kit's
   KLayout deck in KLayout 0.30 flags a narrow line too close to a wide one but misses two wide lines
   too close to each other.
