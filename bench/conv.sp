@@ -50,21 +50,16 @@ VVTS vts 0 {vdd/3}
 IVT 0 vtg {0.1u*10/0.13}
 XMVT vtg vtg vts 0 sg13_lv_nmos w=10u l=0.13u ng=4
 
-* conductance probes, one switch unit on each gate line at the ring's DC level, as in the
-* held-phase benches (bench/lo_run.inc)
+* Conductance probe: one switch unit, its gate held still at each gate line's trough and peak over
+* the window, once the window is over, with drain and source 5 mV either side of the ring's level.
+* A probe on the running gate lines would read the channel as the small difference of two large
+* gate displacement currents, which the solver's error swamps once the switches turn off.
 .include switch_unit.inc
-ECMP ring_level ring_half xdut.tip 0 0.5
-ECMN ring_half 0 xdut.tin 0 0.5
-EGP probe_gate_p 0 xdut.xcore.lop 0 1
-EGN probe_gate_n 0 xdut.xcore.lon 0 1
-VPROBEPU probe_pu ring_level 5m
-VPROBEPL probe_pl ring_level -5m
-VPROBENU probe_nu ring_level 5m
-VPROBENL probe_nl ring_level -5m
-XMPROBEPU probe_pu probe_gate_p ring_level 0 switch_unit
-XMPROBEPL probe_pl probe_gate_p ring_level 0 switch_unit
-XMPROBENU probe_nu probe_gate_n ring_level 0 switch_unit
-XMPROBENL probe_nl probe_gate_n ring_level 0 switch_unit
+VPROBELEVEL probe_level 0 {vdd/3}
+VPROBEGATE probe_gate probe_level 0
+VPROBEDRAIN probe_drain probe_level 5m
+VPROBESOURCE probe_level probe_source 5m
+XMPROBE probe_drain probe_gate probe_source 0 switch_unit
 
 * balun polarity: a 1 ns step into a copy of each model
 VPOL pol 0 PULSE(0 1 100n 1n 1n 10n 1)
@@ -82,9 +77,62 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(rfp1) v(rfp2) v(rfemfp) v(rfemfn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(xdut.tip) v(xdut.tin) i(vdd) v(clamp_in) v(en) v(vddd) v(vtg) v(vts) v(rpol_s1) v(rpol_s2) v(lpol_s1) v(lpol_s2) v(xdut.xcore.cmlp) v(xdut.xcore.cmln)
-+ i(vprobepu) i(vprobepl) i(vprobenu) i(vprobenl)
++ v(xdut.tip) v(xdut.tin) i(vdd) i(vprobedrain) v(probe_level) v(clamp_in) v(en) v(vddd) v(vtg) v(vts) v(rpol_s1) v(rpol_s2) v(lpol_s1) v(lpol_s2) v(xdut.xcore.cmlp) v(xdut.xcore.cmln)
+* The probe is held after the window inside this transient, because a second analysis would
+* start the sequencer's co-simulation again, which it refuses. Each level is held 1 mV either
+* side of the extreme for 250 ps, and read at 125 ps and at the end to show that it has settled.
+stop when time > 740n
 tran 1n 755n
+delete all
+let halfd = mean(v(vddd)) / 2
+meas tran window_release WHEN v(clamp_in)=$&halfd FALL=1 FROM=50n
+let level_from = window_release + 20n
+let level_to = window_release + 45n
+if level_to > 740n
+  stop when time > $&level_to
+  resume
+  delete all
+end
+let ringcm = (v(xdut.tip) + v(xdut.tin)) / 2
+meas tran probe_level_v AVG ringcm FROM=$&level_from TO=$&level_to
+meas tran lop_trough MIN v(xdut.xcore.lop) FROM=$&level_from TO=$&level_to
+meas tran lop_peak MAX v(xdut.xcore.lop) FROM=$&level_from TO=$&level_to
+meas tran lon_trough MIN v(xdut.xcore.lon) FROM=$&level_from TO=$&level_to
+meas tran lon_peak MAX v(xdut.xcore.lon) FROM=$&level_from TO=$&level_to
+alter vprobelevel dc = $&probe_level_v
+let extremes = vector(4)
+let extremes[0] = lop_trough - probe_level_v
+let extremes[1] = lop_peak - probe_level_v
+let extremes[2] = lon_trough - probe_level_v
+let extremes[3] = lon_peak - probe_level_v
+let heights = vector(8)
+let early = vector(8)
+let late = vector(8)
+let extreme = 0
+let hold = 0
+while extreme < 4
+  foreach offset -1m 1m
+    let heights[hold] = extremes[extreme] + $offset
+    let height = heights[hold]
+    alter vprobegate dc = $&height
+    let start = time[length(time) - 1]
+    let middle = start + 125p
+    stop when time > $&middle
+    resume
+    delete all
+    let drain = i(vprobedrain)
+    let early[hold] = -drain[length(drain) - 1] / 10m
+    let finish = start + 250p
+    stop when time > $&finish
+    resume
+    delete all
+    let drain = i(vprobedrain)
+    let late[hold] = -drain[length(drain) - 1] / 10m
+    let hold = hold + 1
+  end
+  let extreme = extreme + 1
+end
+resume
 let halfd = mean(v(vddd)) / 2
 let timepoints = length(time)
 print timepoints
@@ -120,8 +168,16 @@ let emf = v(rfemfp) - v(rfemfn)
 let idd = -i(vdd)
 let clamp = v(clamp_in)
 let vt = v(vtg) - v(vts)
-let g_lop = (i(vprobepl) - i(vprobepu))/10m
-let g_lon = (i(vprobenl) - i(vprobenu))/10m
-wrdata conv.dat ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt g_lop g_lon
+wrdata conv.dat ifd ifcm rfd lop lon lod ringcm prim emf idd clamp vt
+
+* probe table, one row a hold
+set probeplot = $curplot
+setplot new
+let height = {$probeplot}.heights
+let conductance = {$probeplot}.late
+let conductance_early = {$probeplot}.early
+let level = height * 0 + {$probeplot}.probe_level_v
+setscale height
+wrdata conv_probe.dat conductance conductance_early level
 .endc
 .end

@@ -37,7 +37,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ss_hot with the LO running: a constant-gm CML tail makes the swing move 2.2× between ss_cold and ss_hot, and the rounded gate waveform leaves every switch off for about a third of the cycle, so the gain falls to about 11 dB.
      - The CML tail follows 0.45·VDDA over an rppd string matched to its loads (constant swing). Simulation then showed that DC-coupled gates cannot reach Vt + 0.25 V at the slow corners at all, so the gates are now AC-coupled and biased from a switch replica (case 14).
-     - conv prints gate_peak_vgs, gate_overdrive (stretch row, at least 0.25 V) and all_off_fraction at every corner. The crossings run is not done yet and is listed as open.
+     - conv_gain at every corner, 15.01 dB at worst at ss_hot (CI run of 2026-12-25 on commit 2e34968). conv also prints gate_peak_vgs, gate_overdrive (stretch row, at least 0.25 V), all_off_fraction and overlap_fraction. No row holds all_off_fraction, which read 0 at tt (signoff sim conv at tt on commit 9eda697). The crossings of the ranges were run once outside CI, and the core bench's worst conversion gain there was 14.6 dB at fast, hot and 1.08 V (make crossings on commit a1e5353).
    * - 2
      - A
      - ss_hot, two tones at −30 dBm: with RF = 800 Ω and 0.7 GHz GBW the loop gain at 40 MHz is about 1.5 and the input pair alone leaves about +2 dBm IIP3.
@@ -67,12 +67,12 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - A polarity figure referred to the balun inputs carries the carrier phase of both paths and can read 88° on a correct macro.
      - θ is referred to the ring; the LO path and balun signs are printed apart.
-     - function_polarity at every corner (30° to 40°); project rows lo_path_sign, rf_balun_sign and lo_balun_sign; the measurement test with the IF swapped reads −150°. A planted swap of the TIA inputs at the top level is caught by the model bench (row model_sign); swaps of the LO and RF connections are not planted.
+     - function_polarity at every corner, 32.4° to 43.2° (CI run of 2026-12-25 on commit 2e34968); project rows lo_path_sign, rf_balun_sign and lo_balun_sign; the measurement test (tests/meas.tcl) expects −150° with the IF swapped. A planted swap of the TIA inputs at the top level must fail the model bench's row model_sign, and it did in the faults check of the same CI run. Swaps of the LO and RF connections are not planted.
    * - 8
      - B
      - beat_error_pct and gain_error_db are blind to sign: a reversed chirp or swapped IF reads 0% error.
      - chirp prints θ and the sign of fRF − fLO; the model bench prints its own θ against the transistors' in the same two-tone.
-     - chirp at typical with the project row chirp_sideband; the measurement test with RF below the LO reads −40 MHz. Project rows model_phase_agreement (30° at every corner, 0.3° to 1.7°) and model_sign; the model test with its LO pins swapped reads 180° away, and the planted fault with the TIA inputs crossed reads 178° at ss_cold.
+     - chirp at typical with the project row chirp_sideband, +40.0 MHz (CI run of 2026-12-25 on commit 2e34968); the measurement test (tests/meas.tcl) expects −40 MHz with RF below the LO. Project rows model_phase_agreement (30° at every corner) and model_sign (90° at tt), 0.3° to 3.7° in the same CI run; the model test (tests/model.tcl) expects the model with its LO pins swapped within 30° of 180° away. The planted fault with the TIA inputs crossed must fail model_sign, and it did in the faults check of the same CI run.
    * - 9
      - A
      - With every switch off the TIA crossover moves to 150 to 250 MHz and the margin falls to about 42°.
@@ -96,8 +96,8 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 13
      - A
      - IIP3 judged on a model with linear switches misses the switches' own distortion; a TIA at +2 dBm and a ring at +3 dBm give about −0.5 dBm together while the row prints +2 dBm.
-     - The model's third-order term comes from a two-tone conversion through the whole macro on transistors, driven by the CML at the same corner (tones at LO + 40 and LO + 55 MHz, so that the products sit three bins from the tones in a 200 ns window).
-     - The model bench fits c3 until the model's products agree with the transistors' within 0.2 dB at every corner, and prints both intercepts.
+     - The model's third-order term was first fitted to a two-tone conversion through the whole macro on transistors at the same corner (tones at LO + 40 and LO + 55 MHz). That fit put the switches' distortion on the OTA and was replaced (case 29). Each switch of the model now distorts through its own gate-to-channel voltage, the OTA's third order comes from the TIA's own two-tone, and the whole-macro two-tone is the comparison only.
+     - The fit of c3 to within 0.2 dB of the whole macro went with it. The project row model_iip3_agreement holds the model's IIP3 within 1.5 dB of the transistors' in the same two-tone at LO + 40 and LO + 60 MHz at every corner, and the model bench prints both intercepts. make twotone reads the transistors at the specification's tones outside CI. Case 29 gives the figures of both.
    * - 14
      - A
      - ss_cold and ss_hot with the LO running: switch gates driven DC-coupled from the CML can never rise above VDDA while the switch sources sit at VDDA/3, so Vgs stops at 0.72 V against a 0.55 V threshold at ss_cold. The first cut read an all-off fraction of 48% and about 3.4 dB of gain at ss_cold. This was found in the first cut's simulation, not in the review of the plan.
@@ -117,7 +117,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - C
      - gbias is held at VSS in power-down and charges at about 4 mV/ns at ss_cold, so it settles about 560 ns after enable, 50 ns before conv starts the LO. It is the slowest node of the wake-up.
      - gbias now waits at VDDA in power-down (a PMOS on EN) and falls by 0.1 V through the replica at enable, because the replica's mirror current only arrives with IBLO about 250 ns after enable.
-     - wake at ss_cold with gbias probed: settled within 5 mV 402 ns after enable, against 581 ns before; release_bias_conv and release_cm_conv at every corner.
+     - wake at ss_cold with gbias probed, on the schematic core, for commit a1a83ae (the change) against its parent: settled within 5 mV 402 ns after enable, against 581 ns before. release_bias_conv and release_cm_conv at every corner, at worst 0.527% at ss_cold and 0.20 mV (CI run of 2026-12-25 on commit 2e34968).
    * - 18
      - A
      - Gain margin at ss_hot did not survive wiring: conv read 13.14 dB on the schematic and 11.45 dB with a stand-in for the core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets). The 160 Ω CML loads put the output pole near 2.5 GHz, so the gates saw 0.13 V of LO fundamental.
@@ -145,9 +145,9 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - Project row wake_settled_cm, 30 mV at ss_cold: 4.55 mV in the CI run of 2026-12-25 on commit 2e34968, 241 mV with both outputs tied to VDDA through 20 Ω in a scratch copy of the bench.
    * - 23
      - A
-     - The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA).
-     - The tail has its own diode with eight times the W/L, fed by a PMOS copy of Iref, and the pair is twice as wide (0.149 V against a Vdsat of 0.100 V at ss_cold). Footer switches under the tail and its diode keep the power-down current at 4.14 µA (ff_hot). The error amplifier is a subcircuit of its own so that a bench can open the loop at fb.
-     - swing at every corner, double injection at fb with IBLO into the LO buffer's mirror diode: 60.7° (ff_hot) to 68.4° (ss_hot), project row swing_loop_stability at 45°. swing and start print IBLO, which moved by 0.4% at most.
+     - The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA, operating point at ss_cold on commit 83fae3d).
+     - The tail has its own diode with eight times the W/L, fed by a PMOS copy of Iref, and the pair is twice as wide (0.149 V against a Vdsat of 0.100 V at ss_cold, operating point on commit b06fc3c). Footer switches under the tail and its diode keep it off in power-down. The error amplifier is a subcircuit of its own so that a bench can open the loop at fb.
+     - swing at every corner, double injection at fb with IBLO into the LO buffer's mirror diode: 60.6° (ff_hot) to 68.4° (ss_hot) against the project row swing_loop_stability at 45°, and idd_pd 4.74 µA at ff_hot (CI run of 2026-12-25 on commit 2e34968). swing and start print IBLO, which moved by 0.4% at most with the new tail (swing and start at every corner on commit b06fc3c).
    * - 24
      - B
      - The sequencer fed the first synchroniser flop into logic (en_bias_q <= en_meta | en_sync), so a metastable en_meta could reach another flop.
@@ -177,7 +177,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - S2, the iip3 row was signed on a model whose ring was linear: a switch's conductance followed V(LOP, LON) alone, every third-order term sat on the OTA, and c3 was fitted to a whole-macro two-tone at LO + 40 and LO + 55 MHz. At LO + 40 and LO + 41 MHz the model read 3.69 dBm at ss_hot where the transistors read 0.66 dBm (make twotone, commit a1038b3).
      - Each switch of the model is a tanh of its own gate-to-channel voltage with a body term, fitted to a switch unit's sweep at the gate levels that the CML reaches; the OTA's gain, GBW and second pole come from the OTA with its loop opened, and its third order from the TIA's own two-tone. The whole-macro two-tone is the comparison only, and the project row model_iip3_agreement holds the model's IIP3 within 1.5 dB of the transistors' in the same run.
-     - make twotone at every corner and two levels (commit ca794aa): 3.68, 1.42, 0.87 and 3.65 dBm at tt, ss_cold, ss_hot and ff_hot at −20 dBm per tone; the model at the same tones: @MODELIIP3@ (CI run of 2026-12-25 on commit 2e34968), within 1 dB at every corner. model_iip3_agreement at LO + 40 and LO + 60 MHz: 0.27, 0.24, 0.51 and 1.55 dB at tt, ss_cold, ss_hot and ff_hot (CI run of 2026-12-25 on commit 2e34968); missed at ff_hot after three attempts, open item downconv:spec:model_iip3_agreement.
+     - make twotone at every corner and two levels (commit ca794aa): 3.68, 1.42, 0.87 and 3.65 dBm at tt, ss_cold, ss_hot and ff_hot at −20 dBm per tone; the model's iip3_dbm at the same tones and level: 3.93, 1.27, 1.56 and 3.40 dBm (CI run of 2026-12-25 on commit 2e34968), within 0.7 dB at every corner. model_iip3_agreement at LO + 40 and LO + 60 MHz: 0.27, 0.24, 0.51 and 1.55 dB at tt, ss_cold, ss_hot and ff_hot (CI run of 2026-12-25 on commit 2e34968), and 0.28, 0.21, 0.24 and 1.84 dB once the model took its LO from the settled ring run (signoff sim model at each corner on commit b95b4d3); missed at ff_hot after three attempts, open item downconv:spec:model_iip3_agreement.
    * - 30
      - B
      - S3, the noise figure is the OTA's, not the overlap's: the held-phase output noise at 40 MHz came about 68% (ss_hot) and 70% (ff_hot) from the OTA input pair, and removing the overlap resistor moved nf_dsb at ff_hot only from 15.82 to 14.92 dB; the open item then blamed the overlap.
