@@ -438,3 +438,47 @@ An AC sweep of two points
 
 The noise bench read the RF balun's open-circuit EMF from an AC sweep ``lin 2`` at 5.84 GHz, and
 ngspice gives one point for that. It now sweeps three points and takes the last.
+
+Intercept lost to a step-up RF balun
+------------------------------------
+
+The first front end with switches that turn off stepped the RF balun up to n = √2 (a 2 nH secondary
+tuned with 0.125 pF), drew the switches as units of 20 µm in 8 fingers with a gate-bias replica of
+10 µm, and raised the feedback resistor to 658 Ω. In a scratch copy of the conversion bench on the
+schematic core, with 75 fF and 57 fF stand-ins for the gate and CML wiring, it gained 1.3 to 3 dB
+from the source EMF at every corner and lost no gain at the primary, but a scratch two-tone at LO + 40
+and LO + 41 MHz read −2.04 dBm at ss_cold and −1.89 dBm at ss_hot, where today's design read 1.23
+and 1.74 dBm in the same bench. These were trials before commit 69e3e48. The step-up puts more IF
+on the OTA's output for the same available power, and the OTA sets the intercept (next entry), so
+the balun stayed 1:1.
+
+Intercept set by the OTA's output level
+---------------------------------------
+
+With the same scratch benches at ss_hot and tones at LO + 40 and LO + 45 MHz, today's ring behind a
+linear stand-in TIA (a VCVS OTA with the same feedback network) read +7.3 dBm against +1.1 dBm with
+the real OTA, so the OTA's third order sets the intercept there. The ring with 40 µm units and a
+10 µm replica then read −1.21 dBm with a 560 Ω feedback resistor and −1.96 dBm with 620 Ω, and 0.13
+dBm with the 470 Ω resistor, each about 1 dB lower for every dB more of IF. These were trials before
+commit 69e3e48. The feedback resistor stays at 470 Ω, and the redesigned front end takes its extra
+gain from the source EMF at that resistor, which leaves the model's intercept above 0 dBm at every
+corner with less margin than before. The intercept target of +3 dBm needs the OTA's own redesign.
+
+Switches near threshold at ss_cold
+----------------------------------
+
+Switches of 20 µm units with a 7.5 µm replica sit only 44 mV above threshold at ss_cold, where the
+replica's current density gives the least offset. Behind the linear stand-in TIA that ring alone read
+−0.04 dBm at ss_cold (LO + 40 and LO + 45 MHz, scratch trial before commit 69e3e48), because the
+switches spend much of the cycle near threshold, where the signal modulates their conductance. The
+30 µm units with 3 µm CML loads raise the gate swing, and keep the peak overdrive near 0.25 V there.
+
+Conductance probes swamped by the gate current
+----------------------------------------------
+
+With switches that really turn off, the transient conductance probes of conv and core (two switch
+units per gate line, 5 mV either side of the ring's level) read their least conductance at or below
+zero at tt, and the core bench failed. The difference of their drain currents was set by the solver's
+error on the gate's displacement current, about 0.4 mA at 5.8 GHz, not by the channel. The ratio is
+now read quasi-statically: the gate's trough and peak come from the transient, and the conductance
+at those levels from one probe unit held at each level (conv) or swept in DC (core).
