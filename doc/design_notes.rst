@@ -10,11 +10,13 @@ Gate drive
 The switch gates are AC-coupled. The first cut drove them straight from the CML outputs, and then
 the gate can never rise above VDDA while the switch source sits at VDDA/3, which left every switch
 off for half the LO cycle at ss_cold (Design failures, section Switch gates DC-coupled to the LO
-buffer). The gate lines are now biased through 4 kΩ from a replica of one switch unit whose
-source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner. In power-down the gate
-bias waits at VDDA, so that it settles quickly at enable. The CML loads are two 160 Ω units a side
-with a 6.5 mA tail at typical, because the output pole of a single unit left too little LO
-fundamental at the gates (Design failures, section Gate swing lost to the CML output pole). The
+buffer). The gate lines are now biased through 4 kΩ from a replica of three fingers of a switch unit
+whose source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner, 47 to 160 mV above
+it from ss_cold to ff_hot. That is low enough for the gate swing to turn every switch off for part of
+each cycle (section Front end that commutates). In power-down the gate bias waits at VDDA, so that
+it settles quickly at enable. The CML loads are two 205 Ω units a side with a 6.5 mA tail at
+typical, because the output pole of a single unit left too little LO fundamental at the gates
+(Design failures, section Gate swing lost to the CML output pole). The
 LO balun's centre tap (VLOCM) sits at 0.85·VDDA for CML tail headroom.
 
 Every block has an active-high EN and its complement ENB, both made by the control buffers, because
@@ -46,7 +48,8 @@ fault and its conversion gain with the rest of the macro around it (bench ``core
 
 The sixteen switch units stand in a 4 × 4 common-centroid array inside a ring of dummy units, whose
 gates, sources and drains are tied to the substrate ring. The array is its own mirror image with LO+
-and LO−, and RFP and RFN, exchanged. Each row's gates reach a TopMetal1 LO trunk on their side
+and LO− exchanged, and the RF and IF buses run in mirrored order in its two halves, so that RFP stays
+RFP across the mirror and the LO's couplings into RFP and RFN cancel between the halves. Each row's gates reach a TopMetal1 LO trunk on their side
 through a track in the channel above the row, and the trunks join the coupling caps beside the
 array. RF and IF leave at the top on Metal4.
 

@@ -18,9 +18,13 @@ order found.
 
 The design as signed off was read once more in the same way, measured in copies of the project on
 the extracted core, with attention to what the sign-off's stand-ins hide. Its nine findings are
-cases 28 to 36. Cases 28 (the switches never turn off at the hot corners) and 32 (the LO's coupling
-into RF in the drawn array) and the redesign parts of cases 30 and 31 are open items of the next
-design step.
+cases 28 to 36. Cases 28 (the switches never turned off at the hot corners) and 32 (the LO's coupling
+into RF in the drawn array) were closed by the front end's redesign, which also brought the
+converted IF bandwidth of case 31 to its stretch row. The OTA's part of case 30 is an open item of the
+OTA's redesign.
+
+The figures of that design were then read again on the converting circuit, in copies of the project.
+Its seven findings in the figures, the model and the aim of the redesign are cases 37 to 43.
 
 Severity A breaks a binding row, B breaks a stretch row or hides a fault, C costs time.
 
@@ -170,9 +174,9 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - tests/meas.tcl in CI.
    * - 28
      - A
-     - S1, the switches never turn off at the hot corners: conv prints overlap_fraction 1.00 at ss_hot and ff_hot (0.63 at tt, 0.49 at ss_cold). The gate swings 0.34 to 0.41 V peak to peak around a gate bias 0.1 V above Vocm + Vt, so at ss_hot a switch's conductance only moves between 1.4 and 42 mS, and the ring modulates a resistor rather than commutating.
-     - None yet: the LO drive is redesigned in the next design step (a CML that switches fully, smaller switches for more swing, or the gate bias set for turn-off), judged by gain, IIP3 and noise together within idd_on.
-     - Open item switch_turn_off. conv prints overlap_fraction at every corner: 0.63 at tt, 0.49 at ss_cold, 1.00 at ss_hot and ff_hot (CI run of 2026-12-25 on commit 2e34968).
+     - S1, the switches never turned off at the hot corners: conv printed overlap_fraction 1.00 at ss_hot and ff_hot (0.63 at tt, 0.49 at ss_cold; CI run of 2026-12-25 on commit 2e34968). The gate swung 0.34 to 0.41 V peak to peak around a gate bias 0.1 V above Vocm + Vt, so at ss_hot a switch's conductance only moved between 1.4 and 42 mS, and the ring modulated a resistor rather than commutating.
+     - The switch units shrink from 40 µm in 16 fingers to 30 µm in 12, which lowers the CML's load, and the CML loads grow from 2.3 to 3 µm, so the gates swing further. The gate-bias replica grows from one to three of the switches' 2.5 µm fingers at the same current, which sets the gate bias 47 to 160 mV above Vocm + Vt from ss_cold to ff_hot. The RF balun stays 1:1 and the feedback resistor at 470 Ω, because the OTA's third order sets the intercept (Design failures, sections Intercept lost to a step-up RF balun and Intercept set by the OTA's output level). A project row holds overlap_fraction at 0.5 or less.
+     - conv at every corner (signoff run signoff/downconv.toml on commit 8ca0a56): overlap_fraction 0.25, 0.20, 0.38 and 0.38 at tt, ss_cold, ss_hot and ff_hot, each switch off for 30 to 40% of the cycle with an off-to-on conductance ratio of 7e-5 to 6.4e-3, gate_overdrive 0.254 V at its lowest (ss_cold); the ring's open-circuit IF EMF −7.5 to −9.0 dB against the RF EMF, where it was −10.8 to −15.6 dB.
    * - 29
      - A
      - S2, the iip3 row was signed on a model whose ring was linear: a switch's conductance followed V(LOP, LON) alone, every third-order term sat on the OTA, and c3 was fitted to a whole-macro two-tone at LO + 40 and LO + 55 MHz. At LO + 40 and LO + 41 MHz the model read 3.69 dBm at ss_hot where the transistors read 0.66 dBm (make twotone, commit a1038b3).
@@ -181,18 +185,18 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 30
      - B
      - S3, the noise figure is the OTA's, not the overlap's: the held-phase output noise at 40 MHz came about 68% (ss_hot) and 70% (ff_hot) from the OTA input pair, and removing the overlap resistor moved nf_dsb at ff_hot only from 15.82 to 14.92 dB; the open item then blamed the overlap.
-     - The held-phase benches take their source from the impedance that the running ring shows at its IF pins, measured in the same deck with a 40 MHz test current, and held_gain_agreement also compares the gains from the source EMF. The noise bench prints the share of the output noise of each device group, and refers nf_dsb to the RF source's noise in both signal sidebands through the conversion of the same deck. The OTA's redesign is the next design step.
-     - noise at every corner (CI run of 2026-12-25 on commit 2e34968): nf_dsb 17.52, 17.31, 19.63 and 19.95 at tt, ss_cold, ss_hot and ff_hot dB, the OTA input pair's share 66 to 72%; held_gain_agreement 0.15 to 0.43 dB. A scratch copy with the held source forced back to 100 Ω read an EMF gap of 3.95 dB (commit ed37cdf). Open item nf_dsb_ota.
+     - The held-phase benches take their source from the impedance that the running ring shows at its IF pins, measured in the same deck with a 40 MHz test current, and noise_gain_agreement compares the OTA's noise gain of the running ring and of the held copy (case 38). The noise bench prints the share of the output noise of each device group, and refers nf_dsb to the RF source's noise at 290 K in both signal sidebands through the conversion of the same deck. The OTA's redesign is the next design step.
+     - noise at every corner (CI run of 2026-12-25 on commit 2e34968): nf_dsb 17.52, 17.31, 19.63 and 19.95 at tt, ss_cold, ss_hot and ff_hot dB, the OTA input pair's share 66 to 72%; held_gain_agreement 0.15 to 0.43 dB. A scratch copy with the held source forced back to 100 Ω read an EMF gap of 3.95 dB (commit ed37cdf). After the front end's redesign, referred to 290 K: 13.99, 14.56, 17.24 and 14.87 dB, the pair's share 63 to 66% (signoff run signoff/downconv.toml on commit 8ca0a56). Open item nf_dsb_ota.
    * - 31
      - B
      - S4, the IF bandwidth row measured the wrong circuit: the held copy with a 100 Ω source read 81 MHz at ss_cold, with 35 Ω 58 MHz, and the converted response fell 3 dB near 53 MHz from its 20 MHz value. The pole is the TIA loop, GBW / (1 + ZF/ZS), and held_gain_agreement compared the gains from the ring's pins, where the source does not enter.
-     - ifbw converts six RF tones at once (LO + 5, 20, 40, 60, 80 and 100 MHz at −40 dBm each), reads each IF tone by DFT over a common window of whole periods, and interpolates the −3 dB point against the lowest tone. Raising the OTA's GBW is the next design step.
-     - if_bandwidth at ss_cold from the converted response: 42.16 MHz against the 60 MHz stretch row (CI run of 2026-12-25 on commit 2e34968), open item if_bandwidth_converted; loop at every corner, TIA margins 59.9° to 95.0° differential and 79.8° to 82.7° common mode (CI run of 2026-12-25 on commit 2e34968). The interpolation's known answers, a response that never falls 3 dB and a missing tone are in tests/ifbw.tcl.
+     - ifbw converts six RF tones at once (LO + 5, 20, 40, 60, 80 and 100 MHz at −40 dBm each), reads each IF tone by DFT over a common window of whole periods, and interpolates the −3 dB point against the lowest tone. The front end's redesign raised the ring's IF impedance, and so the loop's feedback factor.
+     - if_bandwidth at ss_cold from the converted response: 42.16 MHz against the 60 MHz stretch row (CI run of 2026-12-25 on commit 2e34968), open item if_bandwidth_converted then; after the front end's redesign 60.72 MHz against the primary and 70.76 MHz against the source EMF, and the TIA margins 59.8° to 73.6° differential and 80.0° to 82.9° common mode (signoff run signoff/downconv.toml on commit 8ca0a56). The interpolation's known answers, a response that never falls 3 dB and a missing tone are in tests/ifbw.tcl.
    * - 32
      - C
-     - S5, the isolation loss was put on the unequal LO totals (lop 74.4, lon 77.1 fF), which only make LO common mode. In the merged extraction lop couples 7.513 fF to RFP and 7.128 fF to RFN, lon 6.992 and 7.371 fF, a differential path of 0.76 fF that the array's mirror keeps, since it exchanges LO+ with LO− and RFP with RFN together.
-     - The docs name the couplings as the path. The redraw, with the near LO track alternating row by row, is the next design step.
-     - make couplings prints the four couplings and the net totals from the merged extraction (commit e7666f9); iso at every corner 75.3 to 77.8 dB (CI run of 2026-12-25 on commit 2e34968). Open item lo_rf_coupling_array.
+     - S5, the isolation loss was put on the unequal LO totals (lop 74.4, lon 77.1 fF), which only make LO common mode. In the merged extraction lop coupled 7.513 fF to RFP and 7.128 fF to RFN, lon 6.992 and 7.371 fF, a differential path of 0.76 fF that the array's mirror kept, since it exchanged LO+ with LO− and RFP with RFN together (make couplings on commit e7666f9).
+     - The RF and IF bus order is mirrored between the two halves of the array, so the mirror exchanges the LO nets and keeps RFP on RFP, and both LO tracks run to the far edge of their last column. The README gives the four couplings as the path.
+     - make couplings on the redrawn core at the new sizes (commit 8ca0a56): lop to RFP 5.884 and to RFN 5.933 fF, lon to RFP 5.846 and to RFN 5.895 fF, a differential path below 0.001 fF, and 66.7 fF on each LO net. iso at every corner 112.6 to 117.6 dB, and 49.5 dB for the worst of the 30 mismatch samples at tt (signoff run signoff/downconv.toml on commit 8ca0a56).
    * - 33
      - A
      - S6, make conv, the README's first command, stopped on a fresh clone with "there is no file build/layout/rx_core.merged.spice", because it depended only on the sequencer and the model; CI passed because make test draws the core first.
@@ -213,3 +217,38 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - S9, the README held the whole design story (381 lines): the sequencer's flow settings, the rule measurement and the model's fitting beside the results, blocks, diagram and commands.
      - The README keeps what the IP is, its diagram, its results, its blocks and its commands; the drawn core, the sign convention, the sequencer flow and logic bench, the rule measurement and the model moved to the Design notes.
      - The README and the Design notes as they stand, read; no run covers it.
+   * - 37
+     - B
+     - T1, nf_dsb took its reference noise at the corner temperature: the bench fed temper + 273.15 into the source's noise, so the hot corners read 1.4 dB better and ss_cold 1.0 dB worse than the standard figure.
+     - The reference is the RF source's noise at 290 K in both signal sidebands. The devices and the source-noise check keep the corner temperature, and the held source's share of the output is scaled from the corner to 290 K.
+     - noise at every corner before the redesign (signoff sim on commit 4f626a3): 17.66, 16.40, 20.98 and 21.30 dB, against 17.52, 17.31, 19.63 and 19.95 dB at the corner temperature; after it 13.99, 14.56, 17.24 and 14.87 dB (signoff run signoff/downconv.toml on commit 8ca0a56).
+   * - 38
+     - B
+     - T2, held_gain_agreement could not see a wrong held source, though the datasheet and the design notes said it did. The held source is solved so that the held impedance equals the running ring's, so the half of the row that compared gains from the open-circuit IF EMF was an identity.
+     - held_gain_agreement keeps the gain from the ring's RF pins. The noise bench adds a 3 mV, 40 MHz sine in series with the TIA's positive input over a third IF period, and the project row noise_gain_agreement compares the gain from it to the IF output in the running ring with the same gain of the held copy (AC). The datasheet and the design notes say so.
+     - noise at every corner: noise_gain_agreement 0.07, 0.33, 0.04 and 0.08 dB before the redesign (signoff sim on commit 4f626a3), 0.11, 0.02, 0.12 and 0.08 dB after it (signoff run signoff/downconv.toml on commit 8ca0a56); held_gain_agreement 0.09 to 0.37 dB.
+   * - 39
+     - B
+     - T3, the model's LO drive came from the run that it is compared with: the gate levels that set the tanh's range were read from the whole-macro two-tone, and the ring's own block run ended after 11 ns, before the gate bias settled (18.31 mS against 20.65 mS settled).
+     - The ring's block run lasts 90 ns and is read over its last two 5 ns windows, and the bench fails if the mean conductance moves by more than 0.5% between them. The gate levels, the conductance and the TIA's source resistance come from it, and the TIA's own two-tone takes its level from the model's IF with a linear OTA. The whole-macro two-tone is the comparison only.
+     - model at every corner: model_iip3_agreement 0.28, 0.21, 0.24 and 1.84 dB on the old front end (signoff sim on commit b95b4d3); 0.28, 0.60, 0.15 and 0.20 dB and model_agreement 0.46 to 0.89 dB after the redesign (signoff run signoff/downconv.toml on commit 8ca0a56).
+   * - 40
+     - B
+     - T4, the IF bandwidth's cause was misstated: the response is read against the primary, whose voltage rises with the IF as the TIA's input impedance rises (−9.29 dB of the EMF at 5 MHz, −8.51 dB at 60 MHz at ss_cold), so it fell 3 dB at 42.16 MHz where the response from the EMF fell 3 dB near 50 MHz.
+     - ifbw prints the response against the source EMF beside the one against the primary, and the row stays on the primary, as the specification's gain is. The README and the open items gave the cause as measured.
+     - ifbw at ss_cold: 42.16 MHz on the primary and 50.30 MHz from the EMF before the redesign (signoff sim on commit b6c4caf); 60.72 and 70.76 MHz after it (signoff run signoff/downconv.toml on commit 8ca0a56). tests/ifbw.tcl holds known answers of both responses.
+   * - 41
+     - A
+     - T5, the noise figure was the front end's loss as much as the OTA's: at tt the ring's open-circuit IF EMF sat 12.0 dB below the RF EMF, against 3.9 dB for an ideal ring behind a lossless 1:1 balun, with 2.8 dB lost in the balun's EMF and about 5 dB in the switches' resistance and overlap.
+     - The front end is redesigned with switches that turn off (case 28). A step-up RF balun was tried and dropped for its intercept (Design failures, section Intercept lost to a step-up RF balun), so the balun stays 1:1 with its tuning. The noise bench prints the balun's open-circuit EMF, the ring's open-circuit IF EMF and its IF impedance beside the breakdown.
+     - noise at every corner (signoff run signoff/downconv.toml on commit 8ca0a56): the ring's IF EMF −7.49, −8.15, −9.04 and −8.26 dB against the RF EMF at tt, ss_cold, ss_hot and ff_hot (−12.01, −10.76, −13.62 and −15.62 before, signoff sim on commit 4f626a3), within 6 dB of the ideal −3.9 dB; the balun's EMF −2.47 to −3.52 dB; the ring's IF impedance 102 to 135 Ω (43 to 79 Ω before); nf_dsb 13.99 to 17.24 dB, open item nf_dsb_ota.
+   * - 42
+     - B
+     - T6, the RF input match was not reported, and the specification's gain rewards a low input impedance: at tt the primary sat 9.2 dB below the source EMF, where a matched input sits 6 dB below.
+     - conv prints the input impedance and return loss at the balun primary at the RF tone, and the gain from the EMF beside the gain at the primary. The redesign was chosen on both gains, the intercept and the noise together.
+     - conv at every corner (signoff run signoff/downconv.toml on commit 8ca0a56): input impedance 66.2 − j28.6, 51.3 − j48.2, 50.1 − j47.1 and 66.0 − j7.9 Ω, return loss 11.6, 7.3, 7.2 and 13.5 dB at tt, ss_cold, ss_hot and ff_hot (9.9, 8.6, 8.5 and 8.0 dB before, signoff sim on commit b6c4caf); the gain from the EMF 8.82, 7.66, 6.99 and 8.54 dB, where it was 8.25, 7.59, 5.96 and 6.50 dB.
+   * - 43
+     - C
+     - T7, drift in the documents: a placeholder in case 29, figures without a run in the design failures, the datasheet's open items and cases 7, 8, 17 and 23, cases 1 and 13 on checks that no longer exist, the "schematic" label of the sign-off with no tool item, an open item replica_reference that quoted a met figure, and a comment in layout/merge_fingers.tcl that claimed too much of the merged mismatch.
+     - Case 29 holds the model's figures; every figure in those documents names its run or was restated without a number; cases 1 and 13 name what covers them now; the open item signoff_source_label records the label; replica_reference states the figure that is not met; the comment says that the width and length draws stay per instance, so the merged mismatch run is conservative.
+     - The documents as they stand, read; no run covers it.
