@@ -16,15 +16,16 @@ of feedback a side and continuous-time common-mode feedback. The TIA output comm
 sets the DC level of the whole ring, so no DC current flows through the switches and their flicker
 noise stays out of the low radar IF.
 
-Because the gates are AC-coupled, their mean level is set separately. A replica of one switch unit,
-with its source at VDDA/3, biases both gate lines through 4 kΩ, so the gate mean follows Vocm + Vt
-over process and temperature. The CML tail follows 0.45·VDDA over an rppd matched to its loads,
+Because the gates are AC-coupled, their mean level is set separately. A replica of three fingers of
+a switch unit, with its source at VDDA/3, biases both gate lines through 4 kΩ, so the gate mean
+follows Vocm + Vt over process and temperature, 47 to 160 mV above it. The gate swing then turns
+every switch off for 30 to 40% of each LO cycle at every corner. The CML tail follows 0.45·VDDA over an rppd matched to its loads,
 which keeps the LO swing nearly constant over the corners. A beta multiplier on rppd, with a
 start-up branch gated by the enable, feeds the OTA and the CML reference.
 
 For example, conv at tt converts an RF tone at 5.84 GHz, −30 dBm available from the 100 Ω source
-(28 mV of EMF amplitude), into a 40 MHz IF of 73.0 mV amplitude across IFP and IFN (``make conv``
-in the CI run of 2026-12-25 on commit 2e34968).
+(28 mV of EMF amplitude), into a 40 MHz IF of 78.0 mV amplitude across IFP and IFN (conv in
+``signoff run signoff/downconv.toml`` on commit 8ca0a56).
 
 The ring, the CML buffer, the gate coupling and the gate bias form the drawn core ``rx_core``. The
 OTA, TIA, bias and control buffers are schematics with estimated wire loads.
@@ -216,8 +217,9 @@ tables, although the benches simulate the extracted core, whose netlist in each 
 The core area is that of the drawn ``rx_core`` alone. The untrimmed IF offset is the DC difference
 between IFP and IFN with the LO running and the RF idle, taken from the isolation bench over its 30
 fixed mismatch seeds at tt. The ring commutates the offset into a square wave at fLO on the RF side,
-so the isolation falls as the offset grows. In the CI run of 2026-12-25 on commit 2e34968 the seed
-with the largest offset (sample 26, −40.7 mV) gave the worst isolation of the mismatch row, 45.2 dB.
+so the isolation falls as the offset grows. In ``signoff run signoff/downconv.toml`` on commit
+8ca0a56 the two seeds with the largest offsets (samples 4 and 30, −17.2 and 17.6 mV) gave the worst
+isolation of the mismatch row, 49.5 dB.
 
 Model and intercept
 ~~~~~~~~~~~~~~~~~~~
@@ -233,8 +235,9 @@ products grow 3 dB per dB of input. The whole macro's two-tone on transistors, a
 LO + 60 MHz in the same run, is the comparison only (rows model_agreement, model_phase_agreement
 and model_iip3_agreement). The design notes describe the fits.
 
-The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone``, commit ca794aa, the
-whole macro with the extracted core, a 1 µs window) read:
+The transistors' own two-tone at LO + 40 and LO + 41 MHz (the bench of ``make twotone``, run with
+``signoff sim`` at each corner on the circuit of commit 8ca0a56, the whole macro with the extracted
+core, a 1 µs window) read:
 
 .. list-table::
    :header-rows: 1
@@ -246,34 +249,33 @@ whole macro with the extracted core, a 1 µs window) read:
      - ss_hot
      - ff_hot
    * - transistors' IIP3 at −20 dBm per tone, dBm
-     - 3.68
-     - 1.42
-     - 0.87
-     - 3.65
+     - 2.63
+     - 1.91
+     - 0.40
+     - 1.76
    * - transistors' IIP3 at −25 dBm per tone, dBm
-     - 3.88
-     - 1.68
-     - 0.66
-     - 2.48
+     - 3.66
+     - 3.54
+     - 1.11
+     - 2.90
    * - slope of the products between the two levels, dB/dB
-     - 3.24
+     - 3.58
+     - 3.72
+     - 3.31
+     - 3.55
+   * - the model's iip3_dbm at −20 dBm per tone, dBm (same sign-off run)
      - 3.12
-     - 2.92
-     - 2.54
-   * - the model's iip3_dbm at −20 dBm per tone, dBm (CI run of 2026-12-25 on commit 2e34968)
-     - 3.93
-     - 1.27
-     - 1.56
-     - 3.40
+     - 0.90
+     - 0.57
+     - 2.56
 
-The CML swing reference was rewritten as seven strings of five load units after that run, the same
-35 units in series. The model agrees with the transistors within 1 dB at every corner at these
-tones. At LO + 40 and LO + 60 MHz it agreed within 0.6 dB at tt, ss_cold and ss_hot in the CI run of
-2026-12-25 on commit 2e34968, and read 3.46 dBm against the transistors' 5.01 dBm at ff_hot. With its
-LO taken from the settled ring run it reads 3.17 dBm there, 1.84 dB apart (``signoff sim`` of the
-model bench at ff_hot on commit b95b4d3). Only the transistors' products at 20 and 80 MHz move with
-their frequency there (open item). The transistors' slope at ff_hot,
-2.54 dB/dB, is below the 2.7 to 3.3 dB/dB that ``make twotone`` asks as a stretch.
+The model agrees with the transistors within 1.01 dB at every corner at these tones (1.01 dB low at
+ss_cold, 0.17 to 0.80 dB high at the others), and within 0.6 dB at LO + 40 and LO + 60 MHz
+(model_iip3_agreement in the same sign-off run). The transistors' products rise faster than 3 dB/dB
+at every corner, because the switches pass through threshold twice in every LO cycle, where the
+signal modulates their conductance by more than a cubic, so the intercept read at −20 dBm is the
+lower one. The intercept target of +3 dBm waits for the OTA's redesign (open item
+front_end_iip3_transistors).
 
 Estimates and stretch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -289,35 +291,40 @@ series with one OTA input to the IF output, which carries the OTA's noise, in th
 in the held copy. The held source cannot be checked by a gain from the ring's open-circuit IF EMF,
 because it is solved for the ring's impedance and agrees with it by construction. The noise figure
 misses its 12 dB stretch row at every corner. Of the output noise at 40 MHz, the OTA input pair
-gives 66 to 72%, its loads 16 to 21%, the switches about 5% and the source 2 to 4% (CI run of
-2026-12-25 on commit 2e34968), so the OTA sets it.
+gives 63 to 66%, its loads 15 to 20%, the switches 6 to 7% and the source 6 to 9%
+(``signoff run signoff/downconv.toml`` on commit 8ca0a56), so the OTA sets it. The noise bench also
+prints the front end's losses: the balun's open-circuit EMF sits 2.5 to 3.5 dB below the source's,
+and the ring's open-circuit IF EMF 7.5 to 9.0 dB below the RF EMF, against 3.9 dB for an ideal ring
+behind a lossless 1:1 balun.
 
 The IF bandwidth is read from the converted response: six RF tones at once through the whole macro,
-the −3 dB point against the lowest tone (plot below). It misses its 60 MHz stretch row at ss_cold.
-The row follows the specification's gain, IF over the RF balun primary. The primary's voltage rises
-with the IF as the TIA's input impedance rises, so this response falls 3 dB sooner than the one
-from the source EMF, which the bench prints beside it (``bw_emf_mhz``). The gate overdrive is a stretch row of the project, read from the simulated gate
-waveform.
+the −3 dB point against the lowest tone (plot below). It meets its 60 MHz stretch row at ss_cold
+with 60.72 MHz. The row follows the specification's gain, IF over the RF balun primary. The
+primary's voltage rises with the IF as the TIA's input impedance rises, so this response falls 3 dB
+sooner than the one from the source EMF, which the bench prints beside it (``bw_emf_mhz``, 70.76
+MHz). The gate overdrive is a stretch row of the project, read from the simulated gate waveform.
+It reads 0.254 V at ss_cold, and 0.238 V at the worst of ten mismatch seeds there (``make
+mismatch`` on commit 8ca0a56).
 
 Plots
 -----
 
 .. figure:: conv_gain.png
 
-   Conversion gain at the RF balun primary at the four corners, CI run of 2026-12-25 on commit
-   2e34968, against the 12 dB limit (extracted core).
+   Conversion gain at the RF balun primary at the four corners, ``signoff run
+   signoff/downconv.toml`` on commit 8ca0a56, against the 12 dB limit (extracted core).
 
 .. figure:: if_response.png
 
    Converted IF response at ss_cold, six RF tones at −40 dBm each through the whole macro (bench
-   ifbw, CI run of 2026-12-25 on commit 2e34968, extracted core), against the if_bandwidth stretch
-   row. The gain is referred to the RF balun primary.
+   ifbw, ``signoff run signoff/downconv.toml`` on commit 8ca0a56, extracted core), against the
+   if_bandwidth stretch row. The gain is referred to the RF balun primary.
 
 .. figure:: two_tone_spectrum.png
 
    Two-tone spectrum of the Verilog-A model at the IF at ss_cold, tones at LO + 40 and
    LO + 41 MHz at −20 dBm available each, with the model fitted to block runs at that corner
-   (CI run of 2026-12-25 on commit 2e34968).
+   (``signoff run signoff/downconv.toml`` on commit 8ca0a56).
 
 .. figure:: rx_core_layout.png
 
@@ -331,25 +338,24 @@ Open items
 
 These are known weaknesses of the present design and its checks:
 
-- The switches never turn off at ss_hot and ff_hot: the gate swing and bias leave every switch
-  conducting through the whole LO cycle, so the ring modulates a resistor there. conv reads an
-  overlap fraction of 1.00 at both (CI run of 2026-12-25 on commit 2e34968).
+- The conversion gain at the RF balun primary reads 14.73 and 14.17 dB at ss_cold and ss_hot,
+  against the front end's target of 15 dB, and the transistors' intercept reads 1.91 and 0.40 dBm
+  there against +3 dBm (``signoff run signoff/downconv.toml`` and ``signoff sim`` of the two-tone on
+  commit 8ca0a56). The OTA's third order sets the intercept, so more gain costs intercept until
+  the OTA's redesign.
 - The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair. Referred
-  to the source at 290 K it reads 17.66, 16.40, 20.98 and 21.30 dB at tt, ss_cold, ss_hot and ff_hot
-  (noise, ``signoff sim`` at each corner on commit 4f626a3).
-- The converted IF bandwidth misses 60 MHz at ss_cold, at 42.16 MHz (ifbw, ``signoff sim`` at ss_cold
-  on commit b6c4caf). Against the primary it is set by the OTA's gain-bandwidth product and by the
-  TIA's input impedance, which rises with the IF.
-- The model's intercept at LO + 40 and LO + 60 MHz reads 1.84 dB below the transistors' at ff_hot
-  (3.17 against 5.01 dBm, ``signoff sim`` of the model bench at ff_hot on commit b95b4d3), outside the
-  project row's 1.5 dB.
-- The gate-bias replica is a single 2.5 µm finger on its own VDDA/3 divider. Over ten mismatch seeds
-  at ss_cold the gate overdrive read 0.254 V at the worst seed against its 0.25 V stretch row
-  (``make mismatch`` on commit a1e5353).
+  to the source at 290 K it reads 13.99, 14.56, 17.24 and 14.87 dB at tt, ss_cold, ss_hot and ff_hot
+  (``signoff run signoff/downconv.toml`` on commit 8ca0a56).
+- The gate-bias replica is three 2.5 µm fingers on its own VDDA/3 divider. Over ten mismatch seeds
+  at ss_cold the gate overdrive read 0.238 V at the worst seed against its 0.25 V stretch row
+  (``make mismatch`` on commit 8ca0a56).
+- The transistors' products rise 3.31 to 3.72 dB/dB at every corner between −25 and −20 dBm per tone, outside the 2.7 to
+  3.3 dB/dB that ``make twotone`` asks as a stretch (``signoff sim`` of the two-tone on commit
+  8ca0a56).
 - The held-phase benches (noise, loop) and ifbw each run the whole macro with the LO, so they take
-  longer than the 30 s planned. loop took 62 to 93 s a corner and ifbw 140 s at ss_cold (CI run of
-  2026-12-25 on commit 2e34968, 8 cores), and noise took 198 to 217 s a corner (``signoff sim`` on
-  commit 4f626a3, two runs at a time on a shared machine).
+  longer than the 30 s planned: noise 158 to 185 s a corner, loop 61 to 102 s and ifbw 155 s at
+  ss_cold (``signoff run signoff/downconv.toml`` on commit 8ca0a56, on 8 cores shared with two
+  two-tone runs).
 - The sign-off tool labels every figure of the macro "schematic" although the benches simulate the
   extracted core, so the source column of the figure tables stands in (signoff_source_label).
 - The kit's wide-line spacing rules are checked by our own measurement of the core, because the kit's

@@ -499,3 +499,126 @@ In these runs the sense sine gave 26 to 38 mV at the IF, against 57 to 74 mV fro
 and 218 to 258 mV from the test current, so the noise gain is read well inside the TIA's linear
 range. The running ring's noise gain read 20.25, 18.88, 19.73 and 22.11 dB, the held copy's 20.33,
 18.55, 19.69 and 22.20 dB.
+
+Front end that commutates
+-------------------------
+
+The redesign keeps the resistor-loaded CML and turns every switch off for part of every LO cycle at
+every corner. Three changes do it together. The switch units shrink from 40 µm in 16 fingers to
+30 µm in 12, so the CML drives 25% less gate capacitance. The CML loads grow from 2.3 to 3 µm of the
+same rppd (two 205 Ω units a side) while the swing reference keeps its 2.3 µm units, which raises the
+swing at the CML outputs about 1.3 times. The gate-bias replica grows from one to three of the
+switches' 2.5 µm fingers at the same 30 µA, so the gate bias falls to 47 mV above Vocm + Vt at ss_cold
+and 160 mV at ff_hot. With gate swings of 0.19 to 0.24 V, the two gate lines then both stand above
+threshold for at most 38% of the cycle, and a project row holds that overlap at 0.5 or less.
+
+The RF balun stays 1:1 with its tuning, and the feedback resistor stays at 470 Ω. A step-up to
+n = √2 and larger feedback resistors each gave more gain but lost 2 to 3 dB of intercept (Design
+failures, sections Intercept lost to a step-up RF balun and Intercept set by the OTA's output
+level). The OTA's third order sets the intercept at the slow corners, about 1 dB lower for each dB
+more IF per available power, so the IF that the front end now wins from the source EMF already
+costs the intercept at ss_hot 0.5 dB. A gain of 15 dB at the primary at the slow corners and an
+intercept of +3 dBm wait for the OTA's redesign.
+
+The table compares the redesign with the baseline of the previous section. conv, noise and ifbw are
+from ``signoff run signoff/downconv.toml`` on commit 8ca0a56, the transistors' intercept from
+``signoff sim bench/twotone.toml twotone --corner <corner>`` on the circuit of the same commit.
+Each cell gives the redesign first and the baseline after the slash.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - figure (bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - conversion gain at the primary (conv), dB
+     - 16.20 / 17.53
+     - 14.73 / 16.07
+     - 14.17 / 15.01
+     - 16.50 / 16.87
+   * - conversion gain from the source EMF (conv), dB
+     - 8.82 / 8.25
+     - 7.66 / 7.59
+     - 6.99 / 5.96
+     - 8.54 / 6.50
+   * - input impedance at the primary (conv), Ω
+     - 66.2 − j28.6 / 51.7 − j6.9
+     - 51.3 − j48.2 / 50.7 − j27.7
+     - 50.1 − j47.1 / 48.1 − j21.7
+     - 66.0 − j7.9 / 43.0 + j5.5
+   * - return loss at the primary (conv), dB
+     - 11.6 / 9.9
+     - 7.3 / 8.6
+     - 7.2 / 8.5
+     - 13.5 / 8.0
+   * - ring's open-circuit IF EMF against the RF EMF (noise), dB, ideal −3.9
+     - −7.49 / −12.01
+     - −8.15 / −10.76
+     - −9.04 / −13.62
+     - −8.26 / −15.62
+   * - ring's IF impedance, real part (noise), Ω
+     - 120 / 62
+     - 135 / 79
+     - 127 / 62
+     - 102 / 43
+   * - overlap_fraction (conv)
+     - 0.25 / 0.63
+     - 0.20 / 0.49
+     - 0.38 / 1.00
+     - 0.38 / 1.00
+   * - off fraction of each LO phase (conv)
+     - 0.37 / 0.19
+     - 0.40 / 0.25
+     - 0.31 / 0
+     - 0.30 / 0
+   * - off-to-on conductance ratio, larger phase (conv)
+     - 7.2e-4
+     - 7.9e-5
+     - 3.5e-3
+     - 6.4e-3
+   * - gate_overdrive (conv), V
+     - 0.337 / 0.362
+     - 0.254 / 0.266
+     - 0.307 / 0.337
+     - 0.427 / 0.468
+   * - nf_dsb at 290 K (noise), dB
+     - 13.99 / 17.66
+     - 14.56 / 16.40
+     - 17.24 / 20.98
+     - 14.87 / 21.30
+   * - OTA input pair's share of the output noise (noise)
+     - 0.63 / 0.68
+     - 0.63 / 0.66
+     - 0.66 / 0.71
+     - 0.65 / 0.72
+   * - IF bandwidth against the primary, against the EMF (ifbw), MHz
+     - –
+     - 60.72, 70.76 / 42.16, 50.30
+     - –
+     - –
+   * - transistors' IIP3 at LO + 40 and LO + 41 MHz, −20 dBm per tone (twotone), dBm
+     - 2.63 / 3.68
+     - 1.91 / 1.42
+     - 0.40 / 0.87
+     - 1.76 / 3.65
+   * - model's iip3_dbm (model), dBm
+     - 3.12 / 3.93
+     - 0.90 / 1.27
+     - 0.57 / 1.56
+     - 2.56 / 3.40
+
+The conductance ratios of the redesign are read from the probe unit held at each gate's trough and
+peak. The baseline's ratios came from transient probes that the gate's displacement current limits
+near 1e-3, so they are left out. The baseline's twotone figures are from ``make twotone`` on commit
+ca794aa and its model figures from the CI run of 2026-12-25 on commit 2e34968. The supply current
+at tt is 11.81 mA (idd_on), which leaves 2.2 mA of the specification's 14 mA for the OTA's redesign.
+
+The gain at the primary falls 0.4 to 1.3 dB because the input impedance rises with the ring's IF
+impedance, so the primary stands closer to the EMF, while the gain from the EMF rises 0.1 to 2 dB.
+The noise figure improves 1.8 to 6.4 dB. The OTA pair still gives about two thirds of the output
+noise, but the ring's IF EMF now sits 3.6 to 5.1 dB below the ideal ring's where it sat 6.9 to 11.7
+dB below. The IF bandwidth rises with the loop's feedback factor, since the ring shows the TIA about
+twice its former impedance.

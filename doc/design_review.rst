@@ -111,7 +111,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - B
      - The replica's source comes from its own divider, not from the ring's real DC level, and the TIA holds the ring 26 mV below its Vocm divider at ff_hot. The gate overlap then spreads from 0.10 V (ss_cold) to 0.25 V (ff_hot), and a replica error of −7 mV at ss_cold fails the gate_overdrive stretch row. The replica is one 2.5 µm finger, whose mismatch alone can reach that.
      - None. A replica of several fingers at the same gate bias needs about four times the current, and the PMOS mirror above gbias has no headroom for it at ss_cold. The larger gate swing of case 18 gives the stretch row some room, and the conversion gain at ss_hot moved by 0.3 dB for 60 mV more gate bias and by 1.5 dB for 85 mV less.
-     - make mismatch on commit a1e5353 (ten seeds at ss_cold, extracted core): gate bias above Vocm + Vt 0.100 V mean, 7.3 mV sigma; gate_overdrive 0.254 V at the worst seed against 0.25 V; conversion gain 16.00 dB mean, 0.16 dB sigma, 15.73 dB at the worst seed. Listed as open (replica_reference).
+     - make mismatch on commit a1e5353 (ten seeds at ss_cold, extracted core): gate bias above Vocm + Vt 0.100 V mean, 7.3 mV sigma; gate_overdrive 0.254 V at the worst seed against 0.25 V; conversion gain 16.00 dB mean, 0.16 dB sigma, 15.73 dB at the worst seed. After the front end's redesign the replica is three fingers at the same current (case 28), and make mismatch on commit 8ca0a56 reads 47 mV mean and 8.4 mV sigma, gate_overdrive 0.238 V at the worst seed, and conversion gain 14.59 dB mean, 0.38 dB sigma, 14.15 dB at the worst seed. Listed as open (replica_reference).
    * - 16
      - C
      - When the LO starts, the 2fLO ripple on the CML tail kicks the tail-mirror gate by 20 mV, the supply current steps by 19% and the gate lines and gbias follow, so recovery takes 70 to 90 ns instead of the 9 ns RC of the gate network. That leaves little of the 100 ns LO lead at ss_cold (release_bias_conv read 1.36%).

@@ -14,8 +14,8 @@ cycle at ss_cold and an estimated conversion gain far below the 12 dB limit ther
 not kept, so their figures are not given here. Widening the switches beyond 120 µm did not help,
 because the 160 Ω CML output pole then shrinks the gate swing.
 
-The gates are now AC-coupled through cmim capacitors and biased from a replica of one switch unit
-whose source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner.
+The gates are now AC-coupled through cmim capacitors and biased from a replica of three fingers of
+a switch unit whose source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner.
 
 LO buffer tail starved at ss_cold
 ---------------------------------
@@ -339,8 +339,9 @@ the running ring shows only 43 to 79 Ω at its IF pins over the corners (noise b
 2026-12-25 on commit 2e34968). held_gain_agreement compared gains from the ring's pins, where the
 source does not enter, so it could not see the error. The bench ``ifbw`` now converts six RF tones
 at once through the whole macro and reads the −3 dB point against the lowest tone: 42.2 MHz at
-ss_cold (CI run of 2026-12-25 on commit 2e34968), which misses the 60 MHz stretch row (open item
-if_bandwidth_converted). The held-phase benches (noise, loop) take their source from the impedance
+ss_cold (CI run of 2026-12-25 on commit 2e34968), which missed the 60 MHz stretch row. After the
+front end's redesign, with the ring showing 102 to 135 Ω, it reads 60.72 MHz (``signoff run
+signoff/downconv.toml`` on commit 8ca0a56). The held-phase benches (noise, loop) take their source from the impedance
 measured at the ring's IF pins in the same deck.
 
 A held-gain check that could not see its source
