@@ -175,26 +175,25 @@ foreach frequency {20e6 40e6 60e6 80e6 100e6} {
 check "record bw against the EMF 60.28 MHz" {[dict exists $figures bw_emf_mhz] && [near [dict get $figures bw_emf_mhz] 60.28 0.1]}
 check "record bw against the EMF crossed" {[dict exists $figures bw_emf_lower_bound] && [dict get $figures bw_emf_lower_bound] == 0}
 
-# a flat record reads its highest tone, says so, and flags it as a bound
-set recordGains [lrepeat 6 16.0]
-write_table $path $names [record_columns $names [record_rows 300e-9] 6]
-lassign [run_script $directory] status figures output
-check "flat record runs" {$status == 0}
-check "flat record bw 100 as a bound" {[dict exists $figures bw_mhz] && [near [dict get $figures bw_mhz] 100.0 1e-6] \
-    && [dict get $figures bw_lower_bound] == 1 && [string match "*bw_mhz is a lower bound*" $output]}
-check "flat record still crosses against the EMF" {[dict exists $figures bw_emf_mhz] && [near [dict get $figures bw_emf_mhz] 60.28 0.1] \
-    && [dict get $figures bw_emf_lower_bound] == 0 && ![string match "*bw_emf_mhz is a lower bound*" $output]}
+# a flat response reads its highest tone, says so, and flags it as a bound, while the other
+# response still crosses at its own frequency
+proc check_flat_record {label flat crossing crossed} {
+    global path names directory
+    write_table $path $names [record_columns $names [record_rows 300e-9] 6]
+    lassign [run_script $directory] status figures output
+    check "$label runs" {$status == 0}
+    check "$label $flat 100 as a bound" {[dict exists $figures $flat] && [near [dict get $figures $flat] 100.0 1e-6] \
+        && [dict get $figures [string map {mhz lower_bound} $flat]] == 1 && [string match "*$flat is a lower bound*" $output]}
+    check "$label $crossing [format %.2f $crossed]" {[dict exists $figures $crossing] && [near [dict get $figures $crossing] $crossed 0.1] \
+        && [dict get $figures [string map {mhz lower_bound} $crossing]] == 0 && ![string match "*$crossing is a lower bound*" $output]}
+}
 
-# flat against the EMF alone: the bound is flagged on that response and no other
+set recordGains [lrepeat 6 16.0]
+check_flat_record "flat record" bw_mhz bw_emf_mhz 60.28
+
 set recordGains [one_pole $recordTones]
 set recordEmfGains [lrepeat 6 8.0]
-write_table $path $names [record_columns $names [record_rows 300e-9] 6]
-lassign [run_script $directory] status figures output
-check "record flat against the EMF runs" {$status == 0}
-check "record flat against the EMF bw 100 as a bound" {[dict exists $figures bw_emf_mhz] && [near [dict get $figures bw_emf_mhz] 100.0 1e-6] \
-    && [dict get $figures bw_emf_lower_bound] == 1 && [string match "*bw_emf_mhz is a lower bound*" $output]}
-check "record flat against the EMF keeps bw 50.37" {[dict exists $figures bw_mhz] && [near [dict get $figures bw_mhz] 50.37 0.1] \
-    && [dict get $figures bw_lower_bound] == 0}
+check_flat_record "record flat against the EMF" bw_emf_mhz bw_mhz 50.37
 set recordEmfGains [one_pole $recordTones 60e6 8.0]
 
 # a missing tone or EMF, a garbled row, a changing tone, a short record and no record must fail
