@@ -24,7 +24,7 @@ converted IF bandwidth of case 31 to its stretch row. The OTA's part of case 30 
 OTA's redesign.
 
 The figures of that design were then read again on the converting circuit, in copies of the project.
-Its seven findings in the figures, the model and the aim of the redesign are cases 37 to 43.
+Its eight findings in the figures, the model and the aim of the redesign are cases 37 to 44; case 44 is open.
 
 Severity A breaks a binding row, B breaks a stretch row or hides a fault, C costs time.
 
@@ -252,3 +252,8 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - T7, drift in the documents: a placeholder in case 29, figures without a run in the design failures, the datasheet's open items and cases 7, 8, 17 and 23, cases 1 and 13 on checks that no longer exist, the "schematic" label of the sign-off with no tool item, an open item replica_reference that quoted a met figure, and a comment in layout/merge_fingers.tcl that claimed too much of the merged mismatch.
      - Case 29 holds the model's figures; every figure in those documents names its run or was restated without a number; cases 1 and 13 name what covers them now; the open item signoff_source_label records the label; replica_reference states the figure that is not met; the comment says that the width and length draws stay per instance, so the merged mismatch run is conservative.
      - The documents as they stand, read; no run covers it.
+   * - 44
+     - B
+     - T8, the model does not compress as the transistors do: its outputs are ideal sources at v_ocm ± V(stage2)/2 with no rail, so at tt its input 1 dB compression point (one tone at LO + 40 MHz, gain from the EMF) read −5.9 dBm where the transistors read −9.4 dBm, and above −2 dBm its output folds back at the peak of the stage-2 cubic.
+     - None yet: the model's TIA output is to saturate smoothly at the levels that a large-signal run of the TIA alone reaches at the corner, with no events, together with the OTA's redesign.
+     - No run yet; open item model_compression. A make target outside CI is to compare the model's and the transistors' input P1dB at tt.
