@@ -6,11 +6,11 @@ source [file join $root doc plots.tcl]
 source [file join $root tests check.tcl]
 
 set cases [file join $root tests cases]
-set corners {tt ss_cold ss_hot ff_hot}
+set corners {tt ss_cold ss_hot ff_hot ff_hot_lv}
 
 # configuration
 set configuration [datasheet::read_configuration [file join $root signoff downconv.toml]]
-check "four corners in order" {[dict get $configuration corners] eq $corners}
+check "five corners in order" {[dict get $configuration corners] eq $corners}
 set rows {}
 foreach row [dict get $configuration rows] {
     dict set rows [dict get $row name] $row
@@ -25,9 +25,9 @@ must_fail "missing configuration" { datasheet::read_configuration [file join $ca
 # a run with rows and corners missing
 set values [datasheet::read_values [file join $cases run_partial downconv spec values.csv]]
 check "eleven values" {[llength $values] == 11}
-check "absent corner reads not run" {[datasheet::corner_cells [dict get $rows conv_gain] $corners $values] eq {17.55 16.12 {not run} 16.87}}
-check "absent row reads not run" {[datasheet::corner_cells [dict get $rows iip3] $corners $values] eq [lrepeat 4 {not run}]}
-check "corner not asked for reads a dash" {[datasheet::corner_cells [dict get $rows idd_on] $corners $values] eq {11.92 – – –}}
+check "absent corner reads not run" {[datasheet::corner_cells [dict get $rows conv_gain] $corners $values] eq {17.55 16.12 {not run} 16.87 {not run}}}
+check "absent row reads not run" {[datasheet::corner_cells [dict get $rows iip3] $corners $values] eq [lrepeat 5 {not run}]}
+check "corner not asked for reads a dash" {[datasheet::corner_cells [dict get $rows idd_on] $corners $values] eq {11.92 – – – –}}
 check "least sample of a lower limit, from the middle" \
     {[lindex [datasheet::corner_cells [dict get $rows lo_rf_isolation_mismatch] $corners $values] 0] eq "45.24 (least of 3)"}
 check "greatest sample of an upper limit, from the middle" \
