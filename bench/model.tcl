@@ -148,14 +148,22 @@ proc elapsed {part} {
 
 set pi [expr {acos(-1)}]
 set vdd [supply vdd]
-set channel [expr {$vdd / 3.0}]
 set loHz 5.8e9
 set clockStart [clock milliseconds]
+
+# The ring's DC level is the TIA's output common mode, which sits up to 30 mV below VDDA/3 at the
+# hot corners. The ring run, the switch unit's sweep and the model's TIA all take it from here.
+deck level.sp level
+simulate level
+set channel [lindex [signal::column [record level.dat] level] end]
+if {!($channel > 0.25 * $vdd && $channel < 0.4 * $vdd)} {
+    error "the TIA's output common mode reads [format %.4f $channel] V, far from VDDA/3"
+}
 
 # The switches' conductance, the RF pins' capacitance and the gate levels from the ring driven by
 # the CML once the gate bias has settled, and one switch unit's conductance against its gate with
 # the channel at the TIA input level
-deck ring.sp ring
+deck ring.sp ring [dict create level $channel]
 simulate ring
 set ring [record ring.dat]
 set ringTimes [signal::column $ring time]
@@ -275,7 +283,7 @@ set mixer [dict merge $tia [dict create g_max $gMax v_half $vHalf v_soft $vSoft 
 elapsed tia_ac
 
 # the model at the transistors' tones, first with its OTA linear and then with its fitted third order
-set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 30n window 100n step 6p grid 10p]
+set same [dict create gate_mean $loMean gate_amplitude $loAmplitude settle 30n window 100n step 2p grid 2p]
 foreach key {f_low f_high tone_emf} {
     dict set same $key [lindex [signal::column $twotone $key] 0]
 }

@@ -483,3 +483,29 @@ zero at tt, and the core bench failed. The difference of their drain currents wa
 error on the gate's displacement current, about 0.4 mA at 5.8 GHz, not by the channel. The ratio is
 now read quasi-statically: the gate's trough and peak come from the transient, and the conductance
 at those levels from one probe unit held at each level (conv) or swept in DC (core).
+
+Model compared at the wrong ring level and on coarse records
+------------------------------------------------------------
+
+A wider OTA output stage raised the transistors' gain at the hot corners, and the model's gain then
+fell 0.97 dB short of it at ff_hot_lv (scratch runs of the model bench in a copy of the project
+with that OTA). Three faults of the model bench were behind it, none of them in the model itself.
+
+The ring's block run held its RF and IF pins at VDDA/3, while the ring in the macro sits at the
+TIA's output common mode, 22 to 29 mV below VDDA/3 at the hot corners and 5 to 12 mV below at tt
+and ss_cold. The switches then carry more overdrive in the macro than in the fit. A run of the
+transistor core ahead of the model's TIA read the model's balun primary (41.1 against 37.3 mV for
+the transistors at ff_hot_lv), so the fit of the ring, not the TIA, was wrong. The bench now reads
+the TIA's output common mode from a short run of the TIA alone (``bench/model/level.sp``) and holds
+the ring run, the switch unit's sweep and the model's TIA at that level.
+
+The transistors' comparison ran at reltol 3e-3 with steps up to 17 ps. A piecewise-linear record on
+such steps loses a few percent of the 5.84 GHz primary, so the transistors' gain read 0.3 dB high
+at ss_hot, where even the ideal source EMF read 0.8% low. At reltol 1e-4 the gain and the
+intercept moved less than 0.05 dB against 1e-5, and rshunt lets the operating point at ss_cold
+converge at that tolerance. The model's own record, on a 10 ps grid, read its primary 1.4% low for
+the same reason, so the model's gain read 0.13 dB high. It now steps and samples at 2 ps.
+
+With the circuit of commit 2b28dec the model's gain agrees with the transistors' within 0.12 dB at
+every corner, where it read 0.46 to 0.89 dB (``signoff sim signoff/downconv.toml model`` at each
+corner, before and after).

@@ -1,12 +1,13 @@
 Two tones converted by the Verilog-A model of the ring and TIA
 * Sign as in the transistor benches. The model bench writes the model card (mixer_card.spice)
 * from the block runs at the same corner, links the compiled model into the run folder and sets
-* the tones on the .param line below. The record is resampled on a grid of its own: 10 ps
-* resolves the RF and LO, and a coarser grid keeps only the IF and the tone levels.
+* the tones on the .param line below. The record is resampled on a grid of its own. The gain is
+* read against the 5.84 GHz primary, and a piecewise-linear record on a 10 ps grid loses 1.4% of
+* it, so the steps and the grid are 2 ps.
 .include ../ports.inc
 .include mixer_card.spice
 
-.param f_lo=5.8e9 f_low=5.84e9 f_high=5.845e9 tone_emf=25.1m gate_mean=0.9 gate_amplitude=0.4 settle=50n window=200n step=6p grid=10p
+.param f_lo=5.8e9 f_low=5.84e9 f_high=5.845e9 tone_emf=25.1m gate_mean=0.9 gate_amplitude=0.4 settle=50n window=200n step=2p grid=2p
 
 * The model's LO is its phase reference: a sine on each switch gate, whose mean and amplitude give
 * the switches the conductance that the CML's gate waveform gives the transistors.

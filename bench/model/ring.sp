@@ -1,15 +1,16 @@
 Switch conductance of the drawn ring with the CML LO buffer driving its gates, and of one switch unit
 * The model bench puts the corner's header and netlist in front of this deck. A small RF tone at
 * LO + 200 MHz drives the RF pins from ideal sources around the ring's DC level, and the IF pins
-* sit at that level, as the TIA holds them. The IF current at 200 MHz over the RF amplitude is the
-* fundamental of one switch's conductance, and the RF current at the tone is the mean conductance
-* with the RF pins' capacitance. The record also carries the gate waveform of each side, from which
-* the model's LO is fitted, and holds the last two windows.
+* sit at that level, as the TIA holds them. The bench sets level to the TIA's output common mode
+* (level.sp). The IF current at 200 MHz over the RF amplitude is the fundamental of one switch's
+* conductance, and the RF current at the tone is the mean conductance with the RF pins'
+* capacitance. The record also carries the gate waveform of each side, from which the model's LO
+* is fitted, and holds the last two windows.
 .include ../../spice/downconv.spice
 .include ../ports.inc
 .include ../switch_unit.inc
 
-.param f_lo=5.8e9 f_rf=6.0e9 rf_amplitude=10m settle=85n window=5n
+.param f_lo=5.8e9 f_rf=6.0e9 rf_amplitude=10m settle=85n window=5n level=0.4
 
 * The gate lines settle on gbias through 4 kohm and the coupling caps in about 8 ns, but gbias
 * itself creeps up for tens of ns once the LO runs. In runs of this deck to 65 ns at tt and 100 ns
@@ -33,10 +34,10 @@ Xctrl en_in clamp_in en enb clamp clampb vdda 0 ctrl
 Xbias en enb iblo ib1 ib2 vlocm vdda 0 bias
 Xcore rfp rfn ifp ifn loip loin iblo en enb vdda 0 rx_core
 
-VRFP rfp 0 SIN({vdd/3} {rf_amplitude/2} {f_rf})
-VRFN rfn 0 SIN({vdd/3} {-rf_amplitude/2} {f_rf})
-VIFP ifp 0 {vdd/3}
-VIFN ifn 0 {vdd/3}
+VRFP rfp 0 SIN({level} {rf_amplitude/2} {f_rf})
+VRFN rfn 0 SIN({level} {-rf_amplitude/2} {f_rf})
+VIFP ifp 0 {level}
+VIFN ifn 0 {level}
 BFRF frf 0 V={f_rf}
 BFLO flo 0 V={f_lo}
 BST tstop 0 V={settle + window}
@@ -45,13 +46,13 @@ BWIN twindow 0 V={window}
 * One switch unit with its channel centred on the ring's DC level and 10 mV across it, and a second
 * unit whose channel sits 50 mV higher. The gate is swept.
 VUG ugate 0 0
-VUD udrain 0 {vdd/3 + 5m}
-VUS usource 0 {vdd/3 - 5m}
+VUD udrain 0 {level + 5m}
+VUS usource 0 {level - 5m}
 XMU udrain ugate usource 0 switch_unit
-VHD hdrain 0 {vdd/3 + 55m}
-VHS hsource 0 {vdd/3 + 45m}
+VHD hdrain 0 {level + 55m}
+VHS hsource 0 {level + 45m}
 XMH hdrain ugate hsource 0 switch_unit
-BVCH vchannel 0 V={vdd/3}
+BVCH vchannel 0 V={level}
 
 .control
 set num_threads=1

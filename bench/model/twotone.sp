@@ -36,10 +36,11 @@ Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
 Xload ifp ifn 0 if_load
 
-* Resolved to reltol = 3e-3, which keeps the run short. Against reltol = 1e-3 and a 150 ns window
-* after 40 ns, it moved the gain by 0.1 dB and the intercept by 0.5 dB at typical. Steps are held
-* to 17 ps, a tenth of the RF period, which the tone measurement needs.
-.options reltol=3e-3
+* Resolved to reltol = 1e-4, which reads the gain and the intercept within 0.05 dB of 1e-5 at
+* ss_hot. Coarser runs take longer steps, and the piecewise-linear record then loses a few percent
+* of the 5.84 GHz primary, so the gain reads high. Steps are held to 17 ps, a tenth of the RF
+* period, which the tone measurement needs. rshunt lets ngspice find the operating point at ss_cold.
+.options reltol=1e-4 rshunt=1e10
 
 .control
 set num_threads=1
