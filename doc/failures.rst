@@ -509,3 +509,30 @@ the same reason, so the model's gain read 0.13 dB high. It now steps and samples
 With the circuit of commit 2b28dec the model's gain agrees with the transistors' within 0.12 dB at
 every corner, where it read 0.46 to 0.89 dB (``signoff sim signoff/downconv.toml model`` at each
 corner, before and after).
+
+Intercept lost at the hot end of the low supply
+-----------------------------------------------
+
+With the fifth corner of the sign-off (fast devices, 1.08 V, 125 °C) the model's intercept read
+−1.34 dBm, and the transistors' two-tone at LO + 40 and LO + 41 MHz −1.84 dBm at −20 dBm per tone
+(``signoff sim bench/twotone.toml twotone --corner ff_hot_lv`` on commit 2b28dec).
+The beta multiplier's current rises with temperature, so at 125 °C every OTA device carries about
+1.6 times its typical current while the supply is at its low end. At that corner the 96 µm output
+NMOS needed 0.23 V of saturation voltage at 2.45 mA against 0.33 V at its drain, which the output
+swing at −20 dBm per tone takes well below, the input pair sat 2 mV into triode under a first-stage
+output of 0.51 V, and the CMFB pair sat 15 mV into triode. The TIA's own two-tone (40 and 41 MHz,
+348 µA per tone from the ring's 69 Ω) read −35.7 dBc at that corner against −47.4 dBc at tt.
+
+In that TIA two-tone, 30% more output current changed nothing, and a smaller Miller capacitor lost
+0.9 dB. Output NMOS of 192 and 288 µm read −41.0 and −43.3 dBc, and the 288 µm stage with first-stage
+loads of 28 µm in place of 20 µm read −45.1 dBc, with every device of the OTA saturated by at least
+50 mV (scratch runs in copies of the project on the circuit of commit 2b28dec). The wider output
+stage also lowers the first-stage output, which frees the input pair.
+
+That OTA raised the TIA's loop gain at low frequencies more than at 60 MHz, so the converted IF
+response at ss_cold fell 3 dB at 57.6 MHz against the primary, below the 60 MHz stretch row that it
+had met (a sign-off run of that circuit before its commit). A tail of 44 units for the input pair
+read 60.4 MHz and one of 48 units 63.0 MHz (ifbw at ss_cold in copies of the project), each with the
+CMFB's tail at half of it. The OTA now has the 288 µm output stage, 28 µm loads with the CMFB's
+mirror diodes at 14 µm to keep its 1:2 ratio, and a 0.96 mA tail. The TIA's two-tone reads
+−44.0 dBc at the hot end of the low supply, and the supply current at tt rises by 0.24 mA.
