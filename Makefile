@@ -65,7 +65,7 @@ crossings: all layout
 
 # the transistors' two-tone at LO + 40 and LO + 41 MHz at every corner and two levels, outside CI
 twotone: all layout
-	$(SIGNOFF) run bench/twotone.toml -j 2 > build/twotone.log 2>&1; status=$$?; \
+	$(SIGNOFF) run bench/twotone.toml -j 6 > build/twotone.log 2>&1; status=$$?; \
 	cat build/twotone.log; cat build/signoff/twotone/spec/table.md; exit $$status
 
 # the core bench at 20, 40, 60 and 80 MHz IF at ss_cold, outside CI
