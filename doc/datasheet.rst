@@ -18,14 +18,14 @@ noise stays out of the low radar IF.
 
 Because the gates are AC-coupled, their mean level is set separately. A replica of three fingers of
 a switch unit, with its source at VDDA/3, biases both gate lines through 4 kΩ, so the gate mean
-follows Vocm + Vt over process and temperature, 47 to 160 mV above it. The gate swing then turns
-every switch off for 30 to 40% of each LO cycle at every corner. The CML tail follows 0.45·VDDA over an rppd matched to its loads,
+follows Vocm + Vt over process and temperature, 49 to 168 mV above it. The gate swing then turns
+every switch off for 28 to 40% of each LO cycle at every corner. The CML tail follows 0.45·VDDA over an rppd matched to its loads,
 which keeps the LO swing nearly constant over the corners. A beta multiplier on rppd, with a
 start-up branch gated by the enable, feeds the OTA and the CML reference.
 
 For example, conv at tt converts an RF tone at 5.84 GHz, −30 dBm available from the 100 Ω source
-(28 mV of EMF amplitude), into a 40 MHz IF of 78.0 mV amplitude across IFP and IFN (conv in
-``signoff run signoff/downconv.toml`` on commit 8ca0a56).
+(28 mV of EMF amplitude), into a 40 MHz IF of 80.5 mV amplitude across IFP and IFN (conv in
+``signoff run signoff/downconv.toml`` on commit 2e0dc18).
 
 The ring, the CML buffer, the gate coupling and the gate bias form the drawn core ``rx_core``. The
 OTA, TIA, bias and control buffers are schematics with estimated wire loads.
@@ -117,7 +117,7 @@ The sequencer (module ``wake_seq``, one input and one output vector for the simu
 Operating conditions
 --------------------
 
-The rows are judged at up to four corners, and the passives (rppd and cmim) follow the devices.
+The rows are judged at up to five corners, and the passives (rppd and cmim) follow the devices.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,11 @@ The rows are judged at up to four corners, and the passives (rppd and cmim) foll
    * - ff_hot
      - fast
      - 1.32 V
+     - 125 °C
+     - best case (bcs)
+   * - ff_hot_lv
+     - fast
+     - 1.08 V
      - 125 °C
      - best case (bcs)
 
@@ -218,8 +223,8 @@ The core area is that of the drawn ``rx_core`` alone. The untrimmed IF offset is
 between IFP and IFN with the LO running and the RF idle, taken from the isolation bench over its 30
 fixed mismatch seeds at tt. The ring commutates the offset into a square wave at fLO on the RF side,
 so the isolation falls as the offset grows. In ``signoff run signoff/downconv.toml`` on commit
-8ca0a56 the two seeds with the largest offsets (samples 4 and 30, −17.2 and 17.6 mV) gave the worst
-isolation of the mismatch row, 49.5 dB.
+2e0dc18 the two seeds with the largest offsets (samples 4 and 30, −19.7 and 16.1 mV) gave the two
+worst isolations of the mismatch row, 48.4 and 50.4 dB.
 
 Model and intercept
 ~~~~~~~~~~~~~~~~~~~
@@ -235,46 +240,58 @@ products grow 3 dB per dB of input. The whole macro's two-tone on transistors, a
 LO + 60 MHz in the same run, is the comparison only (rows model_agreement, model_phase_agreement
 and model_iip3_agreement). The design notes describe the fits.
 
-The transistors' own two-tone at LO + 40 and LO + 41 MHz (the bench of ``make twotone``, run with
-``signoff sim`` at each corner on the circuit of commit 8ca0a56, the whole macro with the extracted
-core, a 1 µs window) read:
+The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone`` on commit 2e0dc18, the
+whole macro with the extracted core, a 1 µs window, at the sign-off's reltol of 1e-4, which moved the
+intercept 0.02 dB against 1e-5 at ff_hot_lv) read as below. tt_hot_lv is typical devices at 1.08 V
+and 125 °C, which no row asks for.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 34 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
+     - ff_hot_lv
+     - tt_hot_lv
    * - transistors' IIP3 at −20 dBm per tone, dBm
-     - 2.63
-     - 1.91
-     - 0.40
-     - 1.76
+     - 4.46
+     - 1.92
+     - 2.33
+     - 5.16
+     - 2.03
+     - 2.14
    * - transistors' IIP3 at −25 dBm per tone, dBm
-     - 3.66
-     - 3.54
-     - 1.11
-     - 2.90
+     - 4.74
+     - 2.13
+     - 3.28
+     - 5.54
+     - 3.24
+     - 3.17
    * - slope of the products between the two levels, dB/dB
-     - 3.58
-     - 3.72
      - 3.31
-     - 3.55
-   * - the model's iip3_dbm at −20 dBm per tone, dBm (same sign-off run)
-     - 3.12
-     - 0.90
-     - 0.57
-     - 2.56
+     - 3.16
+     - 3.46
+     - 3.41
+     - 3.62
+     - 3.54
+   * - the model's iip3_dbm at −20 dBm per tone, dBm (sign-off run of the same commit)
+     - 4.99
+     - 1.94
+     - 3.11
+     - 5.61
+     - 2.40
+     - –
 
-The model agrees with the transistors within 1.01 dB at every corner at these tones (1.01 dB low at
-ss_cold, 0.17 to 0.80 dB high at the others), and within 0.6 dB at LO + 40 and LO + 60 MHz
+Both the model and the transistors meet 0 dBm at every corner that was run, the transistors with
+1.92 dBm at the least, at ss_cold. The model reads 0.02 to 0.78 dB above the
+transistors at these tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz
 (model_iip3_agreement in the same sign-off run). The transistors' products rise faster than 3 dB/dB
 at every corner, because the switches pass through threshold twice in every LO cycle, where the
 signal modulates their conductance by more than a cubic, so the intercept read at −20 dBm is the
-lower one. The intercept target of +3 dBm waits for the OTA's redesign (open item
+lower one. The intercept target of +3 dBm is met at tt and ff_hot only (open item
 front_end_iip3_transistors).
 
 Estimates and stretch rows
@@ -291,40 +308,40 @@ series with one OTA input to the IF output, which carries the OTA's noise, in th
 in the held copy. The held source cannot be checked by a gain from the ring's open-circuit IF EMF,
 because it is solved for the ring's impedance and agrees with it by construction. The noise figure
 misses its 12 dB stretch row at every corner. Of the output noise at 40 MHz, the OTA input pair
-gives 63 to 66%, its loads 15 to 20%, the switches 6 to 7% and the source 6 to 9%
-(``signoff run signoff/downconv.toml`` on commit 8ca0a56), so the OTA sets it. The noise bench also
+gives 61 to 64%, its loads 16 to 21%, the switches 6 to 8% and the source 6 to 9%
+(``signoff run signoff/downconv.toml`` on commit 2e0dc18), so the OTA sets it. The noise bench also
 prints the front end's losses: the balun's open-circuit EMF sits 2.5 to 3.5 dB below the source's,
-and the ring's open-circuit IF EMF 7.5 to 9.0 dB below the RF EMF, against 3.9 dB for an ideal ring
+and the ring's open-circuit IF EMF 7.6 to 9.2 dB below the RF EMF, against 3.9 dB for an ideal ring
 behind a lossless 1:1 balun.
 
 The IF bandwidth is read from the converted response: six RF tones at once through the whole macro,
 the −3 dB point against the lowest tone (plot below). It meets its 60 MHz stretch row at ss_cold
-with 60.72 MHz. The row follows the specification's gain, IF over the RF balun primary. The
+with 62.97 MHz. The row follows the specification's gain, IF over the RF balun primary. The
 primary's voltage rises with the IF as the TIA's input impedance rises, so this response falls 3 dB
-sooner than the one from the source EMF, which the bench prints beside it (``bw_emf_mhz``, 70.76
+sooner than the one from the source EMF, which the bench prints beside it (``bw_emf_mhz``, 73.55
 MHz). The gate overdrive is a stretch row of the project, read from the simulated gate waveform.
-It reads 0.254 V at ss_cold, and 0.238 V at the worst of ten mismatch seeds there (``make
-mismatch`` on commit 8ca0a56).
+It reads 0.256 V at ss_cold, and 0.239 V at the worst of ten mismatch seeds there (``make
+mismatch`` on commit 2e0dc18).
 
 Plots
 -----
 
 .. figure:: conv_gain.png
 
-   Conversion gain at the RF balun primary at the four corners, ``signoff run
-   signoff/downconv.toml`` on commit 8ca0a56, against the 12 dB limit (extracted core).
+   Conversion gain at the RF balun primary at the five corners, ``signoff run
+   signoff/downconv.toml`` on commit 2e0dc18, against the 12 dB limit (extracted core).
 
 .. figure:: if_response.png
 
    Converted IF response at ss_cold, six RF tones at −40 dBm each through the whole macro (bench
-   ifbw, ``signoff run signoff/downconv.toml`` on commit 8ca0a56, extracted core), against the
+   ifbw, ``signoff run signoff/downconv.toml`` on commit 2e0dc18, extracted core), against the
    if_bandwidth stretch row. The gain is referred to the RF balun primary.
 
 .. figure:: two_tone_spectrum.png
 
    Two-tone spectrum of the Verilog-A model at the IF at ss_cold, tones at LO + 40 and
    LO + 41 MHz at −20 dBm available each, with the model fitted to block runs at that corner
-   (``signoff run signoff/downconv.toml`` on commit 8ca0a56).
+   (``signoff run signoff/downconv.toml`` on commit 2e0dc18).
 
 .. figure:: rx_core_layout.png
 
@@ -338,24 +355,28 @@ Open items
 
 These are known weaknesses of the present design and its checks:
 
-- The conversion gain at the RF balun primary reads 14.73 and 14.17 dB at ss_cold and ss_hot,
-  against the front end's target of 15 dB, and the transistors' intercept reads 1.91 and 0.40 dBm
-  there against +3 dBm (``signoff run signoff/downconv.toml`` and ``signoff sim`` of the two-tone on
-  commit 8ca0a56). The OTA's third order sets the intercept, so more gain costs intercept until
-  the OTA's redesign.
+- The conversion gain at the RF balun primary reads 14.92 dB at ss_hot against the front end's
+  target of 15 dB, and the transistors' intercept reads 1.92, 2.33 and 2.03 dBm at ss_cold, ss_hot
+  and ff_hot_lv against +3 dBm (``signoff run signoff/downconv.toml`` and ``make twotone`` on commit
+  2e0dc18).
 - The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair. Referred
-  to the source at 290 K it reads 13.99, 14.56, 17.24 and 14.87 dB at tt, ss_cold, ss_hot and ff_hot
-  (``signoff run signoff/downconv.toml`` on commit 8ca0a56).
+  to the source at 290 K it reads 13.57, 14.12, 16.71, 14.61 and 15.35 dB at tt, ss_cold, ss_hot,
+  ff_hot and ff_hot_lv (``signoff run signoff/downconv.toml`` on commit 2e0dc18).
 - The gate-bias replica is three 2.5 µm fingers on its own VDDA/3 divider. Over ten mismatch seeds
-  at ss_cold the gate overdrive read 0.238 V at the worst seed against its 0.25 V stretch row
-  (``make mismatch`` on commit 8ca0a56).
-- The transistors' products rise 3.31 to 3.72 dB/dB at every corner between −25 and −20 dBm per tone, outside the 2.7 to
-  3.3 dB/dB that ``make twotone`` asks as a stretch (``signoff sim`` of the two-tone on commit
-  8ca0a56).
+  at ss_cold the gate overdrive read 0.239 V at the worst seed against its 0.25 V stretch row
+  (``make mismatch`` on commit 2e0dc18).
+- The transistors' products rise 3.16 to 3.62 dB/dB between −25 and −20 dBm per tone, outside the
+  2.7 to 3.3 dB/dB that ``make twotone`` asks as a stretch at every corner but ss_cold (``make
+  twotone`` on commit 2e0dc18).
 - The held-phase benches (noise, loop) and ifbw each run the whole macro with the LO, so they take
-  longer than the 30 s planned: noise 158 to 185 s a corner, loop 61 to 102 s and ifbw 155 s at
-  ss_cold (``signoff run signoff/downconv.toml`` on commit 8ca0a56, on 8 cores shared with two
-  two-tone runs).
+  longer than the 30 s planned: noise 246 to 310 s a corner, loop 104 to 179 s and ifbw 245 s at
+  ss_cold (``make signoff`` on commit 2e0dc18, on 8 cores shared with three two-tone runs).
+- The loop bench unwraps the loop's phase from 100 kHz, and with slow devices and fast passives at
+  1.08 V and 125 °C (``make crossings`` on commit 2e0dc18) its common-mode margin came out 360° too
+  high, 429.3° where it is 69.3°. The margins of the sign-off run read 61.9° to 79.8°.
+- The overlap and off fractions are judged at the middle of each simulator step, so they move in
+  steps of a few hundredths. overlap_fraction reads 0.44 at ff_hot_lv, and 0.45 with each crossing
+  interpolated within its step.
 - The sign-off tool labels every figure of the macro "schematic" although the benches simulate the
   extracted core, so the source column of the figure tables stands in (signoff_source_label).
 - The kit's wide-line spacing rules are checked by our own measurement of the core, because the kit's

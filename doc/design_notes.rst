@@ -251,7 +251,10 @@ netlist, with the extracted core, and fits the model to them:
    * - Run
      - Deck
      - Gives
-   * - the ring driven by the CML, a small RF tone at LO + 200 MHz on ideal sources, IF pins held, read over its last 5 ns of 90 ns; one switch unit swept at its gate with its channel at the TIA input level, and 50 mV higher
+   * - the TIA alone with its bias and IF load, at its operating point
+     - ``bench/model/level.sp``
+     - the ring's DC level, which is the TIA's output common mode
+   * - the ring driven by the CML, a small RF tone at LO + 200 MHz on ideal sources, IF pins held at the ring's DC level, read over its last 5 ns of 90 ns; one switch unit swept at its gate with its channel at that level, and 50 mV higher
      - ``bench/model/ring.sp``
      - the switches' mean and fundamental conductance, the RF pins' capacitance and the gate's trough, peak, mean and fundamental; g_max, v_half and v_soft through the unit's conductance between that trough and peak, scaled by the units of a switch in ``spice/ring.spice``; the body term
    * - the whole macro on transistors, tones at LO + 40 and LO + 60 MHz, −20 dBm available each, a 100 ns Hann window after 30 ns
@@ -270,6 +273,14 @@ netlist, with the extracted core, and fits the model to them:
      - ``bench/model/intercept.sp``
      - iip3_dbm at −20 dBm, and the slope of the products (3 dB/dB)
 
+The ring's DC level is the TIA's output common mode, which the CMFB holds 6 to 13 mV below VDDA/3 at
+tt and ss_cold and 28 to 34 mV below it at the hot corners. The switches' conductance depends on
+their gate against that level, so the ring run and the switch unit's sweep are held there rather
+than at VDDA/3, and the model's TIA keeps its outputs there too. Held at VDDA/3, the fit made the
+model's input impedance too high, and together with a coarse comparison run its gain at the primary
+read up to 0.9 dB low at the hot corners (Design failures, section Model compared at the wrong ring
+level and on coarse records).
+
 The model's LO is a sine fitted so that the tanh gives the mean and fundamental conductance that the
 ring measured, since the gate's harmonics move the conductance's fundamental by a few percent. The
 gate levels and the conductance both come from the ring run, which lasts 90 ns so that the gate
@@ -286,9 +297,11 @@ The bench prints ``iip3_dbm`` (model), ``gain_error_db`` (the model against the 
 same two-tone, both at the RF balun primary), ``phase_error_deg`` (the IF phases, both referred to
 the ring) and ``iip3_error_db`` (the intercepts at LO + 40 and LO + 60 MHz). The comparison's tones
 are 20 MHz apart so that its window is 100 ns and the products sit two bins from the tones; the
-specification's tones, 1 MHz apart, would need a microsecond of the whole macro. The model's own
-runs are resolved on 6 ps steps at reltol 1e-4 (Design failures, section Model runs resolved too
-coarsely).
+specification's tones, 1 MHz apart, would need a microsecond of the whole macro. The comparison
+runs at reltol 1e-4, within 0.05 dB of 1e-5 in gain and intercept. The model's own runs are resolved
+at reltol 1e-4 on steps of 6 ps (intercept.sp) and 2 ps (mixer.sp, whose gain is read against the
+5.84 GHz primary) (Design failures, sections Model runs resolved too coarsely and Model compared at
+the wrong ring level and on coarse records).
 
 The table compares the model's figures from ``signoff sim signoff/downconv.toml model`` at each
 corner on commit b95b4d3 with those of the CI run of 2026-12-25 on commit 2e34968, where the gate
@@ -351,8 +364,10 @@ check that a copy with its LO pins swapped (``tests/faults/model_lo_sign.patch``
 reads its IF phase 180° away.
 
 ``make twotone`` (``bench/twotone.toml``, outside CI) runs the transistors' own two-tone at LO + 40
-and LO + 41 MHz at every corner, at −20 and −25 dBm per tone, and prints the intercept at each level
-and the slope of the products between them.
+and LO + 41 MHz at every corner of the sign-off and at typical devices hot at 1.08 V, at −20 and
+−25 dBm per tone, and prints the intercept at each level and the slope of the products between them.
+It runs at the sign-off's reltol of 1e-4, which moved the intercept 0.02 dB against 1e-5 at ff_hot_lv
+(Design failures, section Transistors' two-tone resolved at reltol 1e-3).
 
 Benches of the converting circuit
 ---------------------------------
@@ -517,8 +532,8 @@ n = √2 and larger feedback resistors each gave more gain but lost 2 to 3 dB of
 failures, sections Intercept lost to a step-up RF balun and Intercept set by the OTA's output
 level). The OTA's third order sets the intercept at the slow corners, about 1 dB lower for each dB
 more IF per available power, so the IF that the front end now wins from the source EMF already
-costs the intercept at ss_hot 0.5 dB. A gain of 15 dB at the primary at the slow corners and an
-intercept of +3 dBm wait for the OTA's redesign.
+costs the intercept at ss_hot 0.5 dB. The OTA has since been redesigned for its headroom at the hot
+end of the low supply (section OTA at the hot end of the low supply).
 
 The table compares the redesign with the baseline of the previous section. conv, noise and ifbw are
 from ``signoff run signoff/downconv.toml`` on commit 8ca0a56, the transistors' intercept from
@@ -599,7 +614,7 @@ Each cell gives the redesign first and the baseline after the slash.
      - 60.72, 70.76 / 42.16, 50.30
      - –
      - –
-   * - transistors' IIP3 at LO + 40 and LO + 41 MHz, −20 dBm per tone (twotone), dBm
+   * - transistors' IIP3 at LO + 40 and LO + 41 MHz, −20 dBm per tone (twotone at reltol 1e-3, which reads high), dBm
      - 2.63 / 3.68
      - 1.91 / 1.42
      - 0.40 / 0.87
@@ -622,3 +637,114 @@ The noise figure improves 1.8 to 6.4 dB. The OTA pair still gives about two thir
 noise, but the ring's IF EMF now sits 3.6 to 5.1 dB below the ideal ring's where it sat 6.9 to 11.7
 dB below. The IF bandwidth rises with the loop's feedback factor, since the ring shows the TIA about
 twice its former impedance.
+
+OTA at the hot end of the low supply
+------------------------------------
+
+The beta multiplier keeps the OTA's gm nearly constant, so its current rises with temperature: IB1
+is 21.3 µA at tt and 34.5 µA at ff_hot_lv (start). At 125 °C and 1.08 V every OTA device therefore
+carries about 1.6 times its typical current in the least supply, and the first OTA ran out of
+headroom there. Its 96 µm output NMOS needed 0.23 V of saturation voltage against 0.33 V at its
+drain, which the output swing of the intercept's two tones takes well below, and its input pair sat
+at the edge of triode under a first-stage output of 0.51 V. The model's intercept read −1.34 dBm at
+ff_hot_lv and the transistors' −1.84 dBm (Design failures, section Intercept lost at the hot end of
+the low supply).
+
+The OTA keeps its structure and its output current. The output NMOS is 288 µm, so its saturation
+voltage falls to about 0.19 V at ff_hot_lv, and its gate, the first-stage output, falls with it to
+0.40 V, which gives the input pair 0.10 V of room. The first-stage loads grow from 20 to 28 µm so that
+they stay saturated under that lower output, and the CMFB's mirror diodes from 10 to 14 µm to keep
+the 1:2 ratio. The wider output stage raised the loop gain at low frequencies more than at 60 MHz,
+which flattened the converted IF response at ss_cold below its 60 MHz stretch row, so the input pair's
+tail grows from 40 to 48 units of IB1 (0.96 mA at tt) and the CMFB's tail from 20 to 24.
+
+The table gives each device's margin of Vds over its saturation voltage at the operating point, and
+the TIA's own two-tone at 40 and 41 MHz with the tone currents that the model bench uses at each
+corner (scratch runs of the TIA alone in copies of the project, on commits 2b28dec and 2e0dc18). Each
+cell gives the new OTA first and the first OTA after the slash.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_lv
+   * - output NMOS, Vds − Vdsat, mV
+     - 242 / 213
+     - 244 / 219
+     - 163 / 134
+     - 218 / 181
+     - 137 / 102
+   * - input pair, Vds − Vdsat, mV
+     - 225 / 143
+     - 233 / 170
+     - 133 / 40
+     - 183 / 75
+     - 101 / −2
+   * - first-stage load, Vds − Vdsat, mV
+     - 256 / 326
+     - 396 / 451
+     - 188 / 267
+     - 37 / 129
+     - 53 / 142
+   * - TIA third-order products at 40 and 41 MHz, dBc
+     - −53.8 / −47.6
+     - −49.1 / −46.1
+     - −52.7 / −44.3
+     - −50.3 / −42.9
+     - −44.0 / −35.8
+
+The whole macro then reads as below (``signoff run signoff/downconv.toml`` on commit 2e0dc18). The
+intercepts of the first OTA follow the slash, from ``signoff sim`` of the model bench at each corner
+on the circuit of commit 2b28dec with the model bench of commit 6a668b4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_lv
+   * - model's iip3_dbm, dBm
+     - 4.99 / 3.14
+     - 1.94 / 0.94
+     - 3.11 / 0.56
+     - 5.61 / 2.38
+     - 2.40 / −1.34
+   * - transistors' intercept at LO + 40 and LO + 60 MHz (model bench), dBm
+     - 4.47 / 2.81
+     - 1.39 / 0.79
+     - 2.44 / 0.27
+     - 5.43 / 2.46
+     - 2.27 / −1.53
+   * - conversion gain at the primary (conv), dB
+     - 16.59
+     - 15.16
+     - 14.92
+     - 16.95
+     - 15.35
+   * - nf_dsb at 290 K (noise), dB
+     - 13.57
+     - 14.12
+     - 16.71
+     - 14.61
+     - 15.35
+   * - IF bandwidth against the primary (ifbw), MHz
+     - –
+     - 62.97
+     - –
+     - –
+     - –
+
+The supply current at tt is 12.05 mA (idd_on), 0.24 mA more than before. The phase margins of the
+TIA stay at 61.9° or more differentially and 74.4° or more in common mode. The TIA's output common
+mode sits 28 to 34 mV below VDDA/3 at the hot corners, from a small offset of the CMFB amplifier.
+The model bench follows it (section Verilog-A model).
+

@@ -20,11 +20,12 @@ The design as signed off was read once more in the same way, measured in copies 
 the extracted core, with attention to what the sign-off's stand-ins hide. Its nine findings are
 cases 28 to 36. Cases 28 (the switches never turned off at the hot corners) and 32 (the LO's coupling
 into RF in the drawn array) were closed by the front end's redesign, which also brought the
-converted IF bandwidth of case 31 to its stretch row. The OTA's part of case 30 is an open item of the
-OTA's redesign.
+converted IF bandwidth of case 31 to its stretch row. The OTA's part of case 30 is an open item
+(nf_dsb_ota).
 
 The figures of that design were then read again on the converting circuit, in copies of the project.
 Its eight findings in the figures, the model and the aim of the redesign are cases 37 to 44; case 44 is open.
+Case 45 came with the fifth corner of the sign-off, fast devices hot at 1.08 V.
 
 Severity A breaks a binding row, B breaks a stretch row or hides a fault, C costs time.
 
@@ -185,7 +186,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 30
      - B
      - S3, the noise figure is the OTA's, not the overlap's: the held-phase output noise at 40 MHz came about 68% (ss_hot) and 70% (ff_hot) from the OTA input pair, and removing the overlap resistor moved nf_dsb at ff_hot only from 15.82 to 14.92 dB; the open item then blamed the overlap.
-     - The held-phase benches take their source from the impedance that the running ring shows at its IF pins, measured in the same deck with a 40 MHz test current, and noise_gain_agreement compares the OTA's noise gain of the running ring and of the held copy (case 38). The noise bench prints the share of the output noise of each device group, and refers nf_dsb to the RF source's noise at 290 K in both signal sidebands through the conversion of the same deck. The OTA's redesign is the next design step.
+     - The held-phase benches take their source from the impedance that the running ring shows at its IF pins, measured in the same deck with a 40 MHz test current, and noise_gain_agreement compares the OTA's noise gain of the running ring and of the held copy (case 38). The noise bench prints the share of the output noise of each device group, and refers nf_dsb to the RF source's noise at 290 K in both signal sidebands through the conversion of the same deck. The OTA's redesign for its headroom (case 45) took 0.3 to 0.5 dB off nf_dsb, and the input pair's noise is an open item (nf_dsb_ota).
      - noise at every corner (CI run of 2026-12-25 on commit 2e34968): nf_dsb 17.52, 17.31, 19.63 and 19.95 at tt, ss_cold, ss_hot and ff_hot dB, the OTA input pair's share 66 to 72%; held_gain_agreement 0.15 to 0.43 dB. A scratch copy with the held source forced back to 100 Ω read an EMF gap of 3.95 dB (commit ed37cdf). After the front end's redesign, referred to 290 K: 13.99, 14.56, 17.24 and 14.87 dB, the pair's share 63 to 66% (signoff run signoff/downconv.toml on commit 8ca0a56). Open item nf_dsb_ota.
    * - 31
      - B
@@ -255,5 +256,10 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
    * - 44
      - B
      - T8, the model does not compress as the transistors do: its outputs are ideal sources at v_ocm ± V(stage2)/2 with no rail, so at tt its input 1 dB compression point (one tone at LO + 40 MHz, gain from the EMF) read −5.9 dBm where the transistors read −9.4 dBm, and above −2 dBm its output folds back at the peak of the stage-2 cubic.
-     - None yet: the model's TIA output is to saturate smoothly at the levels that a large-signal run of the TIA alone reaches at the corner, with no events, together with the OTA's redesign.
+     - None yet: the model's TIA output is to saturate smoothly at the levels that a large-signal run of the TIA alone reaches at the corner, with no events, not built yet.
      - No run yet; open item model_compression. A make target outside CI is to compare the model's and the transistors' input P1dB at tt.
+   * - 45
+     - A
+     - Fast, 1.08 V, 125 °C: the OTA ran out of headroom, IIP3 −1.34 dBm (model), −1.84 dBm (transistors).
+     - 288 µm output stage, 28 µm loads, 0.96 mA tail.
+     - model at five corners; ``make twotone`` at six.
