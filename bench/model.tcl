@@ -151,7 +151,7 @@ set vdd [supply vdd]
 set loHz 5.8e9
 set clockStart [clock milliseconds]
 
-# The ring's DC level is the TIA's output common mode, which sits up to 30 mV below VDDA/3 at the
+# The ring's DC level is the TIA's output common mode, which sits up to 35 mV below VDDA/3 at the
 # hot corners. The ring run, the switch unit's sweep and the model's TIA all take it from here.
 deck level.sp level
 simulate level

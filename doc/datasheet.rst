@@ -286,9 +286,9 @@ and 125 °C, which no row asks for.
      - –
 
 Both the model and the transistors meet 0 dBm at every corner that was run, the transistors with
-1.92 dBm at the least, at ss_cold. The model reads 0.02 to 0.78 dB above the
-transistors at these tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz
-(model_iip3_agreement in the same sign-off run). The transistors' products rise faster than 3 dB/dB
+1.92 dBm at the least, at ss_cold. The model reads 0.02 to 0.78 dB above the transistors at these
+tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz (model_iip3_agreement in the same
+sign-off run). The transistors' products rise faster than 3 dB/dB
 at every corner, because the switches pass through threshold twice in every LO cycle, where the
 signal modulates their conductance by more than a cubic, so the intercept read at −20 dBm is the
 lower one. The intercept target of +3 dBm is met at tt and ff_hot only (open item
@@ -369,8 +369,8 @@ These are known weaknesses of the present design and its checks:
   2.7 to 3.3 dB/dB that ``make twotone`` asks as a stretch at every corner but ss_cold (``make
   twotone`` on commit 2e0dc18).
 - The held-phase benches (noise, loop) and ifbw each run the whole macro with the LO, so they take
-  longer than the 30 s planned: noise 246 to 310 s a corner, loop 104 to 179 s and ifbw 245 s at
-  ss_cold (``make signoff`` on commit 2e0dc18, on 8 cores shared with three two-tone runs).
+  longer than the 30 s planned: noise 180 to 235 s a corner, loop 79 to 130 s and ifbw 173 s at
+  ss_cold (the CI run of 2026-12-26 on commit fb51c37, on 8 cores).
 - The loop bench unwraps the loop's phase from 100 kHz, and with slow devices and fast passives at
   1.08 V and 125 °C (``make crossings`` on commit 2e0dc18) its common-mode margin came out 360° too
   high, 429.3° where it is 69.3°. The margins of the sign-off run read 61.9° to 79.8°.

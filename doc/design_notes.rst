@@ -11,7 +11,7 @@ The switch gates are AC-coupled. The first cut drove them straight from the CML 
 the gate can never rise above VDDA while the switch source sits at VDDA/3, which left every switch
 off for half the LO cycle at ss_cold (Design failures, section Switch gates DC-coupled to the LO
 buffer). The gate lines are now biased through 4 kΩ from a replica of three fingers of a switch unit
-whose source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner, 47 to 160 mV above
+whose source sits at VDDA/3, so the gate mean follows Vocm + Vt at every corner, 49 to 168 mV above
 it from ss_cold to ff_hot. That is low enough for the gate swing to turn every switch off for part of
 each cycle (section Front end that commutates). In power-down the gate bias waits at VDDA, so that
 it settles quickly at enable. The CML loads are two 205 Ω units a side with a 6.5 mA tail at
@@ -642,26 +642,20 @@ OTA at the hot end of the low supply
 ------------------------------------
 
 The beta multiplier keeps the OTA's gm nearly constant, so its current rises with temperature: IB1
-is 21.3 µA at tt and 34.5 µA at ff_hot_lv (start). At 125 °C and 1.08 V every OTA device therefore
-carries about 1.6 times its typical current in the least supply, and the first OTA ran out of
-headroom there. Its 96 µm output NMOS needed 0.23 V of saturation voltage against 0.33 V at its
-drain, which the output swing of the intercept's two tones takes well below, and its input pair sat
-at the edge of triode under a first-stage output of 0.51 V. The model's intercept read −1.34 dBm at
-ff_hot_lv and the transistors' −1.84 dBm (Design failures, section Intercept lost at the hot end of
-the low supply).
-
-The OTA keeps its structure and its output current. The output NMOS is 288 µm, so its saturation
-voltage falls to about 0.19 V at ff_hot_lv, and its gate, the first-stage output, falls with it to
-0.40 V, which gives the input pair 0.10 V of room. The first-stage loads grow from 20 to 28 µm so that
-they stay saturated under that lower output, and the CMFB's mirror diodes from 10 to 14 µm to keep
-the 1:2 ratio. The wider output stage raised the loop gain at low frequencies more than at 60 MHz,
-which flattened the converted IF response at ss_cold below its 60 MHz stretch row, so the input pair's
-tail grows from 40 to 48 units of IB1 (0.96 mA at tt) and the CMFB's tail from 20 to 24.
+is 21.3 µA at tt and 34.5 µA at ff_hot_lv (start). At 125 °C and 1.08 V every OTA device carries
+about 1.6 times its typical current in the least supply, and that corner sizes the OTA's headroom.
+The output NMOS is 288 µm wide, so that its saturation voltage stays near 0.19 V at 2.45 mA and
+the bottom of the output swing at −20 dBm per tone stays clear of triode. Its gate, the first-stage
+output, then sits at 0.40 V, which leaves the input pair 0.10 V above its saturation voltage. The
+first-stage loads are 28 µm, wide enough to stay saturated under that output, and the CMFB's mirror
+diodes 14 µm for the 1:2 ratio. The input pair's tail is 48 units of IB1 (0.96 mA at tt) and the
+CMFB's tail 24, because the loop gain that the wide output stage brings at low frequencies would
+otherwise flatten the converted IF response at ss_cold below its 60 MHz stretch row (Design
+failures, section Intercept lost at the hot end of the low supply).
 
 The table gives each device's margin of Vds over its saturation voltage at the operating point, and
 the TIA's own two-tone at 40 and 41 MHz with the tone currents that the model bench uses at each
-corner (scratch runs of the TIA alone in copies of the project, on commits 2b28dec and 2e0dc18). Each
-cell gives the new OTA first and the first OTA after the slash.
+corner (scratch runs of the TIA alone in a copy of the project on the circuit of commit 2e0dc18).
 
 .. list-table::
    :header-rows: 1
@@ -674,77 +668,31 @@ cell gives the new OTA first and the first OTA after the slash.
      - ff_hot
      - ff_hot_lv
    * - output NMOS, Vds − Vdsat, mV
-     - 242 / 213
-     - 244 / 219
-     - 163 / 134
-     - 218 / 181
-     - 137 / 102
+     - 242
+     - 244
+     - 163
+     - 218
+     - 137
    * - input pair, Vds − Vdsat, mV
-     - 225 / 143
-     - 233 / 170
-     - 133 / 40
-     - 183 / 75
-     - 101 / −2
+     - 225
+     - 233
+     - 133
+     - 183
+     - 101
    * - first-stage load, Vds − Vdsat, mV
-     - 256 / 326
-     - 396 / 451
-     - 188 / 267
-     - 37 / 129
-     - 53 / 142
+     - 256
+     - 396
+     - 188
+     - 37
+     - 53
    * - TIA third-order products at 40 and 41 MHz, dBc
-     - −53.8 / −47.6
-     - −49.1 / −46.1
-     - −52.7 / −44.3
-     - −50.3 / −42.9
-     - −44.0 / −35.8
+     - −53.8
+     - −49.1
+     - −52.7
+     - −50.3
+     - −44.0
 
-The whole macro then reads as below (``signoff run signoff/downconv.toml`` on commit 2e0dc18). The
-intercepts of the first OTA follow the slash, from ``signoff sim`` of the model bench at each corner
-on the circuit of commit 2b28dec with the model bench of commit 6a668b4.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 12 12 12 12
-
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - ff_hot_lv
-   * - model's iip3_dbm, dBm
-     - 4.99 / 3.14
-     - 1.94 / 0.94
-     - 3.11 / 0.56
-     - 5.61 / 2.38
-     - 2.40 / −1.34
-   * - transistors' intercept at LO + 40 and LO + 60 MHz (model bench), dBm
-     - 4.47 / 2.81
-     - 1.39 / 0.79
-     - 2.44 / 0.27
-     - 5.43 / 2.46
-     - 2.27 / −1.53
-   * - conversion gain at the primary (conv), dB
-     - 16.59
-     - 15.16
-     - 14.92
-     - 16.95
-     - 15.35
-   * - nf_dsb at 290 K (noise), dB
-     - 13.57
-     - 14.12
-     - 16.71
-     - 14.61
-     - 15.35
-   * - IF bandwidth against the primary (ifbw), MHz
-     - –
-     - 62.97
-     - –
-     - –
-     - –
-
-The supply current at tt is 12.05 mA (idd_on), 0.24 mA more than before. The phase margins of the
-TIA stay at 61.9° or more differentially and 74.4° or more in common mode. The TIA's output common
-mode sits 28 to 34 mV below VDDA/3 at the hot corners, from a small offset of the CMFB amplifier.
-The model bench follows it (section Verilog-A model).
-
+The model's intercept reads 1.94 dBm or more and the transistors' 1.92 dBm or more at the five
+corners (README, sections Every row and Runs outside CI). The TIA's output common mode sits 28 to
+34 mV below VDDA/3 at the hot corners, from a small offset of the CMFB amplifier, and the model bench
+follows it (section Verilog-A model).

@@ -262,4 +262,4 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - Fast, 1.08 V, 125 °C: the OTA ran out of headroom, IIP3 −1.34 dBm (model), −1.84 dBm (transistors).
      - 288 µm output stage, 28 µm loads, 0.96 mA tail.
-     - model at five corners; ``make twotone`` at six.
+     - model 1.94 dBm or more at five corners, ``make twotone`` 1.92 dBm or more at six (commit 2e0dc18).

@@ -536,3 +536,22 @@ read 60.4 MHz and one of 48 units 63.0 MHz (ifbw at ss_cold in copies of the pro
 CMFB's tail at half of it. The OTA now has the 288 µm output stage, 28 µm loads with the CMFB's
 mirror diodes at 14 µm to keep its 1:2 ratio, and a 0.96 mA tail. The TIA's two-tone reads
 −44.0 dBc at the hot end of the low supply, and the supply current at tt rises by 0.24 mA.
+
+Against the first OTA, the TIA's own products fell from −47.6, −46.1, −44.3, −42.9 and −35.8 dBc to
+−53.8, −49.1, −52.7, −50.3 and −44.0 dBc at tt, ss_cold, ss_hot, ff_hot and ff_hot_lv (scratch runs
+on both circuits), and the model's intercept rose from 3.14, 0.94, 0.56, 2.38 and −1.34 dBm to 4.99,
+1.94, 3.11, 5.61 and 2.40 dBm (``signoff sim`` of the model bench on the first and ``make signoff``
+on commit 2e0dc18). The input pair's margin over its saturation voltage at ff_hot_lv went from −2 to
+101 mV and the output NMOS's from 102 to 137 mV.
+
+Transistors' two-tone resolved at reltol 1e-3
+---------------------------------------------
+
+The transistors' two-tone of ``make twotone`` ran at reltol 1e-3, as the conversion bench does, and
+read the intercept high. At ss_cold on the circuit of commit dfa0d3e it read 1.91 dBm at 1e-3 and
+1.05 dBm at 1e-4 with rshunt (−20 dBm per tone, ``signoff sim`` of the bench and of a copy), so the
+records showed margin where there was less. At 1e-4 the run at ss_cold stopped with "Timestep too
+small" near 311 ns at a node of the bias block's resistor string, and rshunt of 10 GΩ, as in the
+loop, noise and isolation benches, let it through. The bench now runs at the sign-off's reltol of
+1e-4 with rshunt. At ff_hot_lv a run at reltol 1e-5 read the intercept at −20 dBm 0.02 dB below it
+(``make twotone`` and a copy of the deck at 1e-5 on commit 2e0dc18).

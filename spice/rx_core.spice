@@ -18,7 +18,7 @@ XMRP1 pmir pmir VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=8   $ weak inversion, bec
 XMRP2 gbias pmir VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=8
 
 * threshold replica, three fingers of a switch unit with its source at VDDA/3
-* Its 30 uA puts gbias 45 to 160 mV above Vocm + Vt from ss_cold to ff_hot, low enough that
+* Its 30 uA puts gbias 49 to 168 mV above Vocm + Vt from ss_cold to ff_hot, low enough that
 * the gate swing turns each switch off for a third of the cycle at every corner. The divider
 * top is shortened to absorb that current, which scales with VDDA over rppd like the divider.
 XMREP gbias gbias vrs VSS sg13_lv_nmos w=7.5u l=0.13u ng=3
