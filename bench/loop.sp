@@ -1,4 +1,4 @@
-Phase margin of the TIA differential and common-mode loops in three source states
+Phase margin of the TIA differential and common-mode loops in three source states and clamped
 * We open the loops by Tian's double injection (a series voltage and a shunt current, one AC run
 * each), which keeps the loading of both sides at the break. The differential loop is opened at
 * the OTA inputs with antisymmetric injection. The common-mode loop is opened at the CMFB sense
@@ -8,10 +8,11 @@ Phase margin of the TIA differential and common-mode loops in three source state
 *
 * A short transient of the whole macro with the LO running gives the gate levels, as in the
 * noise bench. One copy of the downconverter, taken apart at the break points, then goes
-* through three source states in turn:
+* through three source states in turn, and then the clamped one:
 *   phase   A and B on, C and D off, RF balun in place (a short at IF)
 *   off     all four gates at the trough of the gate waveform, RF balun in place
 *   source  A and B on, C and D off, balun replaced by the commutated source
+*   clamped as off, with the clamp closed, so the feedback is the clamp switches' few ohms
 * The on and off levels, the resistor across the TIA inputs and the source resistor are found as
 * in the noise bench, so that the TIA sees the ring as it does with the LO running. The RF source
 * is idle here, so the IF test current runs through the whole transient.
@@ -30,13 +31,17 @@ VDDD vddd 0 {vddd}
 REN vddd en_in 1k
 RCLAMP clamp_in 0 1k
 
+* clamp of the opened copy, open until its clamped state
+ROCLAMPL open_clamp_in 0 1k
+ROCLAMPH vddd open_clamp_in 1e12
+
 * opened copy, its lines following the top level and the tia and ota subcircuits, with the LO
 * buffer's mirror diode in place of the buffer
 VGON gate_on 0 {vdd}
 VGOFF gate_off 0 0
 RGP gate_on open_lop 50
 RGN gate_off open_lon 50
-Xoctrl en_in clamp_in open_en open_enb open_clamp open_clampb vdda 0 ctrl
+Xoctrl en_in open_clamp_in open_en open_enb open_clamp open_clampb vdda 0 ctrl
 Xobias open_en open_enb open_iblo open_ib1 open_ib2 open_vlocm vdda 0 bias
 XMODIODE open_iblo open_iblo 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
 Xoring open_rfp open_rfn ring_p ring_n open_lop open_lon 0 ring
@@ -244,6 +249,32 @@ ac dec 40 100k 20g
 alter vtc acmag = 0
 alter itc acmag = 1
 ac dec 40 100k 20g
+alter itc acmag = 0
+
+* clamped state (ac16 to ac19), the gates as in the off state
+setplot tran1
+alter vgon dc = $&gate_trough
+alter roverlap = 1e12
+alter rbalunp = 1m
+alter rbalunn = 1m
+alter rsource = 1e12
+alter roclampl = 1e12
+alter roclamph = 1k
+alter vtp acmag = 1
+alter vtn acmag = 1
+ac dec 40 100k 20g
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter itp acmag = 1
+alter itn acmag = 1
+ac dec 40 100k 20g
+alter itp acmag = 0
+alter itn acmag = 0
+alter vtc acmag = 1
+ac dec 40 100k 20g
+alter vtc acmag = 0
+alter itc acmag = 1
+ac dec 40 100k 20g
 
 * phase state
 let tv = -(ac4.v(fp) - ac4.v(fn))/(ac4.v(ap) - ac4.v(an))
@@ -293,6 +324,22 @@ meas ac phc3dm find ph3dm at=fc3dm
 meas ac fc3cm when mag3cm=1 fall=1
 meas ac phc3cm find ph3cm at=fc3cm
 
+* clamped state
+let tv = -(ac16.v(fp) - ac16.v(fn))/(ac16.v(ap) - ac16.v(an))
+let ti = 2/(ac17.i(vtn) - ac17.i(vtp)) - 1
+let t4dm = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac18.v(cs)/ac18.v(ca)
+let ti = -1/ac19.i(vtc) - 1
+let t4cm = (tv*ti - 1)/(tv + ti + 2)
+let mag4dm = mag(t4dm)
+let ph4dm = 180/pi*cph(t4dm)
+let mag4cm = mag(t4cm)
+let ph4cm = 180/pi*cph(t4cm)
+meas ac fc4dm when mag4dm=1 fall=1
+meas ac phc4dm find ph4dm at=fc4dm
+meas ac fc4cm when mag4cm=1 fall=1
+meas ac phc4cm find ph4cm at=fc4cm
+
 * margins, worst state
 let dm_pm_phase_deg = 180 + phc1dm
 let dm_pm_off_deg = 180 + phc2dm
@@ -300,13 +347,15 @@ let dm_pm_res_deg = 180 + phc3dm
 let cm_pm_phase_deg = 180 + phc1cm
 let cm_pm_off_deg = 180 + phc2cm
 let cm_pm_res_deg = 180 + phc3cm
+let dm_pm_clamped_deg = 180 + phc4dm
+let cm_pm_clamped_deg = 180 + phc4cm
 let dm_fc_off_mhz = fc2dm/1e6
 let cm_fc_off_mhz = fc2cm/1e6
-compose dm_all values $&dm_pm_phase_deg $&dm_pm_off_deg $&dm_pm_res_deg
-compose cm_all values $&cm_pm_phase_deg $&cm_pm_off_deg $&cm_pm_res_deg
+compose dm_all values $&dm_pm_phase_deg $&dm_pm_off_deg $&dm_pm_res_deg $&dm_pm_clamped_deg
+compose cm_all values $&cm_pm_phase_deg $&cm_pm_off_deg $&cm_pm_res_deg $&cm_pm_clamped_deg
 let dm_pm_deg = vecmin(dm_all)
 let cm_pm_deg = vecmin(cm_all)
-print dm_pm_phase_deg dm_pm_off_deg dm_pm_res_deg cm_pm_phase_deg cm_pm_off_deg cm_pm_res_deg
+print dm_pm_phase_deg dm_pm_off_deg dm_pm_res_deg dm_pm_clamped_deg cm_pm_phase_deg cm_pm_off_deg cm_pm_res_deg cm_pm_clamped_deg
 print dm_fc_off_mhz cm_fc_off_mhz
 print dm_pm_deg cm_pm_deg
 .endc

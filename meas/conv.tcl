@@ -29,3 +29,17 @@ figure release_ns [expr {1e9 * $release}]
 figure release_bias_error_pct [expr {100.0 * abs($supplyRelease - $supplySettled) / $supplySettled}]
 figure release_cm_error_mv [expr {1e3 * abs($commonRelease - $commonSettled)}]
 figure idd_ma [expr {1e3 * $supplySettled}]
+
+# IF held by the clamp over the last IF period before release, against the settled IF. The LO has
+# to run at its settled amplitude in that period, or the IF would be low for want of conversion.
+set clampedStart [expr {$release - 25e-9}]
+set gates [signal::column $table lod]
+set loClamped [lindex [signal::tone $time $gates 5.8e9 $clampedStart $release] 0]
+set loSettled [lindex [signal::tone $time $gates 5.8e9 $start $stop] 0]
+if {!(abs($loClamped - $loSettled) <= 0.1 * $loSettled)} {
+    error "LO at [format %.3g $loClamped] V before release against [format %.3g $loSettled] V settled"
+}
+set output [signal::column $table ifd]
+set ifClamped [lindex [signal::tone $time $output 40e6 $clampedStart $release] 0]
+set ifSettled [lindex [signal::tone $time $output 40e6 $start $stop] 0]
+figure clamp_hold_db [signal::db20 [expr {$ifSettled / $ifClamped}]]

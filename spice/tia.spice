@@ -24,7 +24,11 @@ XSV1 vbot EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2  $ near 50 ohm, 0.4% of a un
 XCV1 vocm VSS cap_cmim w=20u l=20u                 $ 0.6 pF
 
 * IF clamp and power-down pull-downs
+* The loop holds the outputs at the input current times the feedback, so the clamp shorts each
+* feedback resistor as well as the outputs. Across the outputs alone it only loads a closed loop.
 XSC1 OUTP CLAMP OUTN VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSC2 INP CLAMP OUTN VSS sg13_lv_nmos w=120u l=0.13u ng=24   $ about 23 ohm at ss_cold against the 470 ohm RF
+XSC3 INN CLAMP OUTP VSS sg13_lv_nmos w=120u l=0.13u ng=24
 XSP1 OUTP ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XSP2 OUTN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 

@@ -180,22 +180,25 @@ lassign [run_script iso.tcl $directory] status figures
 check "missing iso record fails" {$status != 0}
 
 # conversion: 10 mV at the primary, 30 mV EMF, 8 mV at the ring, 60 mV IF lagging the ring beat
-# by 30 degrees. The gate peaks differ (1.25 V and 1.23 V), and the supply current steps from
-# 8.2 mA in the last 5 ns before release to 8 mA settled. The IF common mode steps from 0.41 V to
-# 0.4 V under 20 mV of LO ripple, which a sample at the release instant would misread.
-proc conversion_rows {lopAmplitude lonAmplitude {primaryAmplitude 10e-3} {primaryPhase 0.0}} {
+# by 30 degrees, and 0.6 mV of IF (40 dB lower) while clamped. The gate peaks differ (1.25 V and
+# 1.23 V), and the supply current steps from 8.2 mA in the last 5 ns before release to 8 mA
+# settled. The IF common mode steps from 0.41 V to 0.4 V under 20 mV of LO ripple, which a sample
+# at the release instant would misread. An idle LO stays at 0.95 V until release.
+proc conversion_rows {lopAmplitude lonAmplitude {primaryAmplitude 10e-3} {primaryPhase 0.0} {loIdle 0}} {
     global pi
     set rows {}
-    set release 20e-9
+    set release 30e-9
     for {set i 0} {$i <= 40000} {incr i} {
         set t [expr {$i * 2e-12}]
         set wl [expr {2 * $pi * 5.8e9 * $t}]
         set wr [expr {2 * $pi * 5.84e9 * $t}]
         set wi [expr {2 * $pi * 40e6 * $t}]
         set rf [expr {8e-3 * cos($wr + 0.7)}]
-        set lop [expr {0.95 + $lopAmplitude * cos($wl - 0.2)}]
-        set lon [expr {0.95 - $lonAmplitude * cos($wl - 0.2)}]
-        set if [expr {60e-3 * cos($wi + 0.7 + 0.2 - 30.0 * $pi / 180) - 1e-3}]
+        set running [expr {$loIdle && $t < $release ? 0.0 : 1.0}]
+        set lop [expr {0.95 + $running * $lopAmplitude * cos($wl - 0.2)}]
+        set lon [expr {0.95 - $running * $lonAmplitude * cos($wl - 0.2)}]
+        set ifAmplitude [expr {$t < $release ? 0.6e-3 : 60e-3}]
+        set if [expr {$ifAmplitude * cos($wi + 0.7 + 0.2 - 30.0 * $pi / 180) - 1e-3}]
         set clamp [expr {$t < $release ? 1.2 : 0.0}]
         set idd [expr {$t < $release - 5e-9 ? 9e-3 : ($t < $release ? 8.2e-3 : 8e-3)}]
         set cm [expr {($t < $release + 1e-9 ? 0.41 : 0.4) + 0.02 * cos($wl + 1.0)}]
@@ -280,7 +283,8 @@ foreach {order lopAmplitude lonAmplitude} {"lon lower" 0.3 0.28 "lop lower" 0.28
         conductance_ratio_p $ratioP [expr {0.02 * $ratioP}] conductance_ratio_n $ratioN [expr {0.02 * $ratioN}] \
         conductance_ratio_max $ratioNarrow [expr {0.02 * $ratioNarrow}] \
         input_z_re_ohm 50.0 0.05 input_z_im_ohm 0.0 0.05 return_loss_db 9.542 0.005 \
-        release_bias_error_pct 2.5 0.01 release_cm_error_mv 10.0 0.05 release_ns 20.0 0.01] {
+        release_bias_error_pct 2.5 0.01 release_cm_error_mv 10.0 0.05 release_ns 30.0 0.01 \
+        clamp_hold_db 40.0 0.01] {
         check "conv $name $expected, $order" {[dict exists $figures $name] && [near [dict get $figures $name] $expected $tolerance]}
     }
 }
@@ -301,6 +305,10 @@ set openRows [conversion_rows 0.3 0.28 30e-3 0.0]
 write_table [file join $directory conv.dat] $names $openRows
 lassign [run_script conv.tcl $directory] status figures
 check "conv with no current into the primary fails" {$status != 0 && ![dict exists $figures input_z_re_ohm]}
+set idleRows [conversion_rows 0.3 0.28 10e-3 0.0 1]
+write_table [file join $directory conv.dat] $names $idleRows
+lassign [run_script conv.tcl $directory] status figures
+check "conv with the LO idle until release fails" {$status != 0 && ![dict exists $figures clamp_hold_db]}
 set withoutEmf {}
 foreach row $rows {
     lappend withoutEmf [lreplace $row 9 9]
