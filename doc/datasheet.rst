@@ -25,7 +25,7 @@ start-up branch gated by the enable, feeds the OTA and the CML reference.
 
 For example, conv at tt converts an RF tone at 5.84 GHz, −30 dBm available from the 100 Ω source
 (28 mV of EMF amplitude), into a 40 MHz IF of 80.5 mV amplitude across IFP and IFN (conv in
-``signoff run signoff/downconv.toml`` on commit 2e0dc18).
+``signoff run signoff/downconv.toml`` on commit 6736882).
 
 The ring, the CML buffer, the gate coupling and the gate bias form the drawn core ``rx_core``. The
 OTA, TIA, bias and control buffers are schematics with estimated wire loads.
@@ -39,6 +39,11 @@ clocks and raises ``en_bias`` (EN_IN) three clocks after the enable. After 34 cl
 the clamp and raises ``ready``. When ``en`` falls, the clamp closes at once and ``en_bias`` drops three
 to four clocks later, so the outputs are held before the bias goes away. Any low enable restarts the
 count, even one that falls between clock edges.
+
+The clamp closes a switch across each feedback resistor of the TIA and one across its outputs. The
+TIA's loop stays closed with the switches as its feedback, so the bias, the output common mode and
+the ring's DC level are those of normal operation, while the IF is held 25.4 dB or more below its
+open level at every corner (rows clamp_hold and clamp_hold_conv).
 
 Pins
 ----
@@ -63,7 +68,7 @@ The macro (subcircuit ``downconv``):
      - CML LO buffer inputs
    * - IFP, IFN
      - output
-     - IF around VDDA/3, tied together while clamped, at VSS in power-down
+     - IF around VDDA/3, held 25 dB or more below the open IF while clamped, at VSS in power-down
      - TIA outputs, which drive the next stage (10 kΩ differential, 0.5 pF a side)
    * - EN_IN
      - input
@@ -223,7 +228,7 @@ The core area is that of the drawn ``rx_core`` alone. The untrimmed IF offset is
 between IFP and IFN with the LO running and the RF idle, taken from the isolation bench over its 30
 fixed mismatch seeds at tt. The ring commutates the offset into a square wave at fLO on the RF side,
 so the isolation falls as the offset grows. In ``signoff run signoff/downconv.toml`` on commit
-2e0dc18 the two seeds with the largest offsets (samples 4 and 30, −19.7 and 16.1 mV) gave the two
+6736882 the two seeds with the largest offsets (samples 4 and 30, −19.7 and 16.1 mV) gave the two
 worst isolations of the mismatch row, 48.4 and 50.4 dB.
 
 Model and intercept
@@ -240,10 +245,10 @@ products grow 3 dB per dB of input. The whole macro's two-tone on transistors, a
 LO + 60 MHz in the same run, is the comparison only (rows model_agreement, model_phase_agreement
 and model_iip3_agreement). The design notes describe the fits.
 
-The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone`` on commit 2e0dc18, the
+The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone`` on commit 6736882, the
 whole macro with the extracted core, a 1 µs window, at the sign-off's reltol of 1e-4, which moved the
-intercept 0.02 dB against 1e-5 at ff_hot_lv) read as below. tt_hot_lv is typical devices at 1.08 V
-and 125 °C, which no row asks for.
+intercept 0.02 dB against 1e-5 at ff_hot_lv on commit 2e0dc18) read as below. tt_hot_lv is typical
+devices at 1.08 V and 125 °C, which no row asks for.
 
 .. list-table::
    :header-rows: 1
@@ -258,18 +263,18 @@ and 125 °C, which no row asks for.
      - tt_hot_lv
    * - transistors' IIP3 at −20 dBm per tone, dBm
      - 4.46
-     - 1.92
+     - 1.94
      - 2.33
-     - 5.16
-     - 2.03
-     - 2.14
+     - 5.15
+     - 2.02
+     - 2.15
    * - transistors' IIP3 at −25 dBm per tone, dBm
-     - 4.74
-     - 2.13
-     - 3.28
-     - 5.54
+     - 4.73
+     - 2.15
+     - 3.30
+     - 5.53
      - 3.24
-     - 3.17
+     - 3.18
    * - slope of the products between the two levels, dB/dB
      - 3.31
      - 3.16
@@ -279,15 +284,15 @@ and 125 °C, which no row asks for.
      - 3.54
    * - the model's iip3_dbm at −20 dBm per tone, dBm (sign-off run of the same commit)
      - 4.99
-     - 1.94
+     - 1.92
      - 3.11
      - 5.61
-     - 2.40
+     - 2.39
      - –
 
 Both the model and the transistors meet 0 dBm at every corner that was run, the transistors with
-1.92 dBm at the least, at ss_cold. The model reads 0.02 to 0.78 dB above the transistors at these
-tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz (model_iip3_agreement in the same
+1.94 dBm at the least, at ss_cold. The model reads from 0.02 dB below the transistors (ss_cold) to
+0.78 dB above them (ss_hot) at these tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz (model_iip3_agreement in the same
 sign-off run). The transistors' products rise faster than 3 dB/dB
 at every corner, because the switches pass through threshold twice in every LO cycle, where the
 signal modulates their conductance by more than a cubic, so the intercept read at −20 dBm is the
@@ -308,20 +313,20 @@ series with one OTA input to the IF output, which carries the OTA's noise, in th
 in the held copy. The held source cannot be checked by a gain from the ring's open-circuit IF EMF,
 because it is solved for the ring's impedance and agrees with it by construction. The noise figure
 misses its 12 dB stretch row at every corner. Of the output noise at 40 MHz, the OTA input pair
-gives 61 to 64%, its loads 16 to 21%, the switches 6 to 8% and the source 6 to 9%
-(``signoff run signoff/downconv.toml`` on commit 2e0dc18), so the OTA sets it. The noise bench also
+gives 61 to 64%, its loads 16 to 21%, the switches 6 to 9% and the source 6 to 9%
+(``signoff run signoff/downconv.toml`` on commit 6736882), so the OTA sets it. The noise bench also
 prints the front end's losses: the balun's open-circuit EMF sits 2.5 to 3.5 dB below the source's,
 and the ring's open-circuit IF EMF 7.6 to 9.2 dB below the RF EMF, against 3.9 dB for an ideal ring
 behind a lossless 1:1 balun.
 
 The IF bandwidth is read from the converted response: six RF tones at once through the whole macro,
 the −3 dB point against the lowest tone (plot below). It meets its 60 MHz stretch row at ss_cold
-with 62.97 MHz. The row follows the specification's gain, IF over the RF balun primary. The
+with 63.04 MHz. The row follows the specification's gain, IF over the RF balun primary. The
 primary's voltage rises with the IF as the TIA's input impedance rises, so this response falls 3 dB
-sooner than the one from the source EMF, which the bench prints beside it (``bw_emf_mhz``, 73.55
+sooner than the one from the source EMF, which the bench prints beside it (``bw_emf_mhz``, 73.66
 MHz). The gate overdrive is a stretch row of the project, read from the simulated gate waveform.
-It reads 0.256 V at ss_cold, and 0.239 V at the worst of ten mismatch seeds there (``make
-mismatch`` on commit 2e0dc18).
+It reads 0.255 V at ss_cold, and 0.236 V at the worst of ten mismatch seeds there (``make
+mismatch`` on commit 6736882).
 
 Plots
 -----
@@ -329,19 +334,19 @@ Plots
 .. figure:: conv_gain.png
 
    Conversion gain at the RF balun primary at the five corners, ``signoff run
-   signoff/downconv.toml`` on commit 2e0dc18, against the 12 dB limit (extracted core).
+   signoff/downconv.toml`` on commit 6736882, against the 12 dB limit (extracted core).
 
 .. figure:: if_response.png
 
    Converted IF response at ss_cold, six RF tones at −40 dBm each through the whole macro (bench
-   ifbw, ``signoff run signoff/downconv.toml`` on commit 2e0dc18, extracted core), against the
+   ifbw, ``signoff run signoff/downconv.toml`` on commit 6736882, extracted core), against the
    if_bandwidth stretch row. The gain is referred to the RF balun primary.
 
 .. figure:: two_tone_spectrum.png
 
    Two-tone spectrum of the Verilog-A model at the IF at ss_cold, tones at LO + 40 and
    LO + 41 MHz at −20 dBm available each, with the model fitted to block runs at that corner
-   (``signoff run signoff/downconv.toml`` on commit 2e0dc18).
+   (``signoff run signoff/downconv.toml`` on commit 6736882).
 
 .. figure:: rx_core_layout.png
 
@@ -356,27 +361,28 @@ Open items
 These are known weaknesses of the present design and its checks:
 
 - The conversion gain at the RF balun primary reads 14.92 dB at ss_hot against the front end's
-  target of 15 dB, and the transistors' intercept reads 1.92, 2.33 and 2.03 dBm at ss_cold, ss_hot
+  target of 15 dB, and the transistors' intercept reads 1.94, 2.33 and 2.02 dBm at ss_cold, ss_hot
   and ff_hot_lv against +3 dBm (``signoff run signoff/downconv.toml`` and ``make twotone`` on commit
-  2e0dc18).
+  6736882).
 - The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair. Referred
   to the source at 290 K it reads 13.57, 14.12, 16.71, 14.61 and 15.35 dB at tt, ss_cold, ss_hot,
-  ff_hot and ff_hot_lv (``signoff run signoff/downconv.toml`` on commit 2e0dc18).
+  ff_hot and ff_hot_lv (``signoff run signoff/downconv.toml`` on commit 6736882).
 - The gate-bias replica is three 2.5 µm fingers on its own VDDA/3 divider. Over ten mismatch seeds
-  at ss_cold the gate overdrive read 0.239 V at the worst seed against its 0.25 V stretch row
-  (``make mismatch`` on commit 2e0dc18).
+  at ss_cold the gate overdrive read 0.236 V at the worst seed against its 0.25 V stretch row
+  (``make mismatch`` on commit 6736882).
 - The transistors' products rise 3.16 to 3.62 dB/dB between −25 and −20 dBm per tone, outside the
   2.7 to 3.3 dB/dB that ``make twotone`` asks as a stretch at every corner but ss_cold (``make
-  twotone`` on commit 2e0dc18).
-- The held-phase benches (noise, loop) and ifbw each run the whole macro with the LO, so they take
-  longer than the 30 s planned: noise 180 to 235 s a corner, loop 79 to 130 s and ifbw 173 s at
-  ss_cold (the CI run of 2026-12-26 on commit fb51c37, on 8 cores).
+  twotone`` on commit 6736882).
+- The held-phase benches (noise, loop) each run the whole macro with the LO, so they take longer
+  than the 30 s planned: noise 156 to 201 s a corner and loop 64 to 113 s. The model bench takes 237
+  to 243 s a corner against 4 min planned (``make signoff`` on commit 6736882, on 8 cores).
 - The loop bench unwraps the loop's phase from 100 kHz, and with slow devices and fast passives at
-  1.08 V and 125 °C (``make crossings`` on commit 2e0dc18) its common-mode margin came out 360° too
-  high, 429.3° where it is 69.3°. The margins of the sign-off run read 61.9° to 79.8°.
+  1.08 V and 125 °C (``make crossings`` on commit 6736882) its common-mode margins came out 360° too
+  high, 429.1° and 424.8° (clamped) where they are 69.1° and 64.8°. The margins of the sign-off run
+  read 53.2° to 77.1°.
 - The overlap and off fractions are judged at the middle of each simulator step, so they move in
-  steps of a few hundredths. overlap_fraction reads 0.44 at ff_hot_lv, and 0.45 with each crossing
-  interpolated within its step.
+  steps of a few hundredths. On commit 2e0dc18 overlap_fraction read 0.44 at ff_hot_lv, and 0.45
+  with each crossing interpolated within its step (a scratch script on the sign-off's record).
 - The sign-off tool labels every figure of the macro "schematic" although the benches simulate the
   extracted core, so the source column of the figure tables stands in (signoff_source_label).
 - The kit's wide-line spacing rules are checked by our own measurement of the core, because the kit's

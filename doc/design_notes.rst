@@ -692,7 +692,74 @@ corner (scratch runs of the TIA alone in a copy of the project on the circuit of
      - −50.3
      - −44.0
 
-The model's intercept reads 1.94 dBm or more and the transistors' 1.92 dBm or more at the five
+The model's intercept reads 1.92 dBm or more and the transistors' 1.94 dBm or more at the five
 corners (README, sections Every row and Runs outside CI). The TIA's output common mode sits 28 to
 34 mV below VDDA/3 at the hot corners, from a small offset of the CMFB amplifier, and the model bench
 follows it (section Verilog-A model).
+
+IF clamp
+--------
+
+The TIA is a closed loop, and it holds its outputs at the input current times the feedback. A
+switch across the outputs alone only loads that loop, whose closed-loop output impedance is the
+lower of the two. The clamp therefore closes two 120 µm switches across the feedback resistors (INP
+to OUTN and INN to OUTP) as well as the 10 µm switch across the outputs. The loop stays closed
+while clamped, with the switches' 23 Ω or so a side (at ss_cold) as its feedback, so the OTA, the
+CMFB and the bias carry their settled currents and the ring keeps its DC level, and only the IF is
+held. All three switches sit at VDDA/3 with their gates at VDDA. A switch across the OTA's first-stage
+outputs, which sit near 0.55 V, barely turns on at ss_cold (Design failures, section IF clamp
+across the outputs of a closed loop).
+
+Two rows read the clamp. clamp_hold (``bench/clamp.sp``) drives a small-signal current into the
+TIA inputs with the LO idle and takes the least ratio of the open IF to the clamped IF from 1 kHz
+to 60 MHz. clamp_hold_conv reads the 40 MHz IF of the conversion bench, woken by the sequencer with
+the LO and RF running, over the last IF period before the clamp opens, against the settled IF.
+``meas/conv.tcl`` refuses a record whose LO is not at its settled amplitude in that period. The
+loop bench adds a clamped state, with the gates as in the off state, and tia_dm_stability and
+tia_cm_stability take the worst state. The figures below are from ``signoff run
+signoff/downconv.toml`` on commit 6736882.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_lv
+   * - clamp_hold, dB
+     - 32.0
+     - 25.5
+     - 27.9
+     - 34.4
+     - 30.9
+   * - clamp_hold_conv, dB
+     - 32.5
+     - 25.4
+     - 28.5
+     - 35.5
+     - 31.8
+   * - differential margin clamped, °
+     - 58.6
+     - 53.2
+     - 57.9
+     - 59.6
+     - 58.3
+   * - differential margin, worst open state, °
+     - 66.8
+     - 61.4
+     - 70.5
+     - 74.6
+     - 71.9
+
+The clamped loop's feedback factor is near one, so its differential margin is the least of the four
+states at every corner. When open, the two switches add their junction and overlap capacitance to
+the feedback capacitors and the TIA inputs, and the IF bandwidth at ss_cold reads 63.04 MHz in the
+same run.
+
+The clamp bench reads the clamp at its operating point, so it cannot see a clamped loop that
+latches. In a copy with the feedback switches wired uncrossed (INP to OUTP, a positive feedback
+while clamped) clamp_hold read 26.2 dB and clamp_hold_conv 29.3 dB at tt, and release_cm_conv
+caught it with 63.7 mV (``signoff sim`` of clamp and conv in that copy of commit 6736882).

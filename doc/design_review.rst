@@ -25,7 +25,8 @@ converted IF bandwidth of case 31 to its stretch row. The OTA's part of case 30 
 
 The figures of that design were then read again on the converting circuit, in copies of the project.
 Its eight findings in the figures, the model and the aim of the redesign are cases 37 to 44; case 44 is open.
-Case 45 came with the fifth corner of the sign-off, fast devices hot at 1.08 V.
+Case 45 came with the fifth corner of the sign-off, fast devices hot at 1.08 V, and case 46 with
+a reading of the IF while the clamp is closed.
 
 Severity A breaks a binding row, B breaks a stretch row or hides a fault, C costs time.
 
@@ -263,3 +264,8 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - Fast, 1.08 V, 125 °C: the OTA ran out of headroom, IIP3 −1.34 dBm (model), −1.84 dBm (transistors).
      - 288 µm output stage, 28 µm loads, 0.96 mA tail.
      - model 1.94 dBm or more at five corners, ``make twotone`` 1.92 dBm or more at six (commit 2e0dc18).
+   * - 46
+     - A
+     - The clamp only loaded the outputs of a closed loop: the clamped IF sat 0.8 to 3.7 dB below the open one.
+     - Switches across each feedback resistor.
+     - clamp_hold and clamp_hold_conv at every corner (commit 6736882).

@@ -555,3 +555,25 @@ small" near 311 ns at a node of the bias block's resistor string, and rshunt of 
 loop, noise and isolation benches, let it through. The bench now runs at the sign-off's reltol of
 1e-4 with rshunt. At ff_hot_lv a run at reltol 1e-5 read the intercept at −20 dBm 0.02 dB below it
 (``make twotone`` and a copy of the deck at 1e-5 on commit 2e0dc18).
+
+IF clamp across the outputs of a closed loop
+--------------------------------------------
+
+The clamp was one 10 µm NMOS across OUTP and OUTN, and the TIA's loop stayed closed while it was
+on. The loop holds the outputs at the input current times the feedback, and its closed-loop output
+impedance sits below the switch's, so the switch only loaded the outputs. For one current into the
+TIA inputs with the LO idle, the clamped IF read 1.97, 0.81, 1.53, 3.65 and 2.70 dB below the open
+one at tt, ss_cold, ss_hot, ff_hot and ff_hot_lv (the clamp bench, ``signoff sim`` on commit
+327b5ad). No bench had read the differential IF while the clamp was closed.
+
+A switch across the OTA's first-stage outputs, beside the one across the outputs, kills the loop's
+gain at tt but not at ss_cold, where those nodes sit at 0.55 V and the switch's gate has 0.53 V of
+drive. A 2 µm switch there read 6.2 dB at tt and 0.9 dB at ss_cold, 20 µm with the output switch
+at 40 µm 31.1 and 5.2 dB, and 80 µm with 40 µm 49.4 and 9.9 dB (the clamp bench on copies of the
+circuit of commit 327b5ad). Switches across each feedback resistor (INP to OUTN, INN to OUTP) sit
+at VDDA/3 with 0.72 V of gate drive at ss_cold, and with them the loop itself holds the outputs at the input
+current times a few ohms. Of 40, 80 and 120 µm they read 16.3, 21.9 and 25.5 dB at ss_cold (same
+copies). The clamp now closes two 120 µm switches across the feedback resistors and the 10 µm
+switch across the outputs, which adds 0.2 dB but ties the outputs together. The clamped loop keeps
+53.2° of differential margin at ss_cold, and the clamp holds the IF 25.5 dB below the open one there
+(``signoff run signoff/downconv.toml`` on commit 6736882).
