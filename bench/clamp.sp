@@ -20,6 +20,10 @@ Xload ifp ifn 0 if_load
 * 1 A of small-signal current across the TIA inputs, so IF reads in ohms
 IIN xdut.tin xdut.tip DC 0 AC 1
 
+* Without this 10 Gohm to ground at every node, ngspice reaches the operating point at ss_cold
+* only through its transient fallback.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 op
