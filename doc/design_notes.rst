@@ -717,7 +717,8 @@ the LO and RF running, over the last IF period before the clamp opens, against t
 ``meas/conv.tcl`` refuses a record whose LO is not at its settled amplitude in that period. The
 loop bench adds a clamped state, with the gates as in the off state, and tia_dm_stability and
 tia_cm_stability take the worst state. The figures below are from ``signoff run
-signoff/downconv.toml`` on commit 6736882.
+signoff/downconv.toml`` on commit 6736882, the clamp rows on the whole macro with the extracted
+core and the margins on the held copy.
 
 .. list-table::
    :header-rows: 1
@@ -755,9 +756,12 @@ signoff/downconv.toml`` on commit 6736882.
      - 71.9
 
 The clamped loop's feedback factor is near one, so its differential margin is the least of the four
-states at every corner. When open, the two switches add their junction and overlap capacitance to
-the feedback capacitors and the TIA inputs, and the IF bandwidth at ss_cold reads 63.04 MHz in the
-same run.
+states at every corner. The running macro shows no sign of ringing while clamped either: the
+conversion bench keeps the clamp closed for 680 ns at every corner and the wake bench at ss_cold,
+and the IF common mode at release sits within 0.04 mV of its settled value in each (same run).
+
+When open, the two switches add their junction and overlap capacitance to the feedback capacitors
+and the TIA inputs, and the IF bandwidth at ss_cold reads 63.04 MHz in the same run.
 
 The clamp bench reads the clamp at its operating point, so it cannot see a clamped loop that
 latches. In a copy with the feedback switches wired uncrossed (INP to OUTP, a positive feedback

@@ -126,52 +126,52 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - wake at ss_cold with gbias probed, on the schematic core, for commit a1a83ae (the change) against its parent: settled within 5 mV 402 ns after enable, against 581 ns before. release_bias_conv and release_cm_conv at every corner, at worst 0.527% at ss_cold and 0.20 mV (CI run of 2026-12-25 on commit 2e34968).
    * - 18
      - A
-     - Gain margin at ss_hot did not survive wiring: conv read 13.14 dB on the schematic and 11.45 dB with a stand-in for the core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets). The 160 Ω CML loads put the output pole near 2.5 GHz, so the gates saw 0.13 V of LO fundamental.
+     - R1, Gain margin at ss_hot did not survive wiring: conv read 13.14 dB on the schematic and 11.45 dB with a stand-in for the core's wiring (60 fF on each gate line, 50 fF on each CML output, 30 fF on the ring's LO nets). The 160 Ω CML loads put the output pole near 2.5 GHz, so the gates saw 0.13 V of LO fundamental.
      - The CML loads are two 160 Ω units a side with a 1:76 tail mirror (same I·R, twice the current), the pair is 72 µm and the switches 160 µm. The enabled current rose from 8.4 to 11.9 mA at typical. The knobs that were tried and their gains are in the design-failure notes.
      - conv at every corner on the schematic before drawing (15.5 dB at ss_hot, 16.4 dB at ss_cold) and with the wiring stand-in at ss_hot (14.6 dB), commit 41d69f1; conv on the extracted core in the CI run of 2026-12-25: 17.55, 16.12, 15.04 and 16.87 dB (tt, ss_cold, ss_hot, ff_hot); the core's own row core_gain in signoff/rx_core.toml, 15.13 dB at ss_hot.
    * - 19
      - A
-     - The balun model coupled each secondary half to the primary and to the other half at 0.8, which is 0.843 between the primary and the whole secondary.
+     - R2, The balun model coupled each secondary half to the primary and to the other half at 0.8, which is 0.843 between the primary and the whole secondary.
      - Each half couples to the primary at 0.8·√((1 + kab)/2).
      - balun bench with project rows rf_balun_coupling and lo_balun_coupling (0.800 ± 0.005) and the Q of both windings of both baluns (10 ± 0.2): 0.800 and 10.0.
    * - 20
      - B
-     - The held-phase benches held the on-gates at VDDA and the off-gates at VSS, which the AC-coupled LO never gives, and compared a gain at the ring pins with conv's gain at the balun primary. The held gain times 2/π read 4.0 dB above conv at tt, 1.76 dB of it the balun; the rest followed the gate overlap, in which all four switches conduct near each crossing and short the TIA inputs.
+     - R3, The held-phase benches held the on-gates at VDDA and the off-gates at VSS, which the AC-coupled LO never gives, and compared a gain at the ring pins with conv's gain at the balun primary. The held gain times 2/π read 4.0 dB above conv at tt, 1.76 dB of it the balun; the rest followed the gate overlap, in which all four switches conduct near each crossing and short the TIA inputs.
      - Each held-phase bench first runs the macro with the LO for 40 ns and measures, through replica switches on the real gate lines, the signal conductance (π/4 of the fundamental of gA − gC) and the mean load (gA + gC) that the TIA sees. The off gates are held at the trough, the on gates where a switch carries the signal conductance over the trough's, and the rest of the mean load goes across the TIA inputs as a resistor.
      - Project row held_gain_agreement: the held gain times 2/π against a conversion at LO + 40 MHz in the same deck, both from the ring pins, 0.13 to 0.60 dB over the corners (CI run on commit e46035b); since case 30 also from the held copy's open-circuit IF EMF, 0.15 to 0.43 dB (CI run of 2026-12-25 on commit 2e34968). nf_dsb comes from the corrected bench, still an estimate, and misses its stretch row at every corner (case 30, open item nf_dsb_ota).
    * - 21
      - B
-     - gate_overdrive at ss_cold was 0.2508 V against its 0.25 V stretch row, partly on the overcoupled LO balun.
+     - R4, gate_overdrive at ss_cold was 0.2508 V against its 0.25 V stretch row, partly on the overcoupled LO balun.
      - Comes with case 18: the larger gate swing.
      - conv at every corner prints gate_overdrive, overlap_fraction and all_off_fraction (gate_overdrive 0.267 V at ss_cold in the CI run of 2026-12-25 on commit 2e34968); make mismatch prints their spread over ten seeds at ss_cold (0.254 V at the worst seed).
    * - 22
      - B
-     - wake compared the IF common mode at 1 µs with its own value at 3 µs, so outputs latched at a rail read 0 mV, while the design-failure notes said the wake bench covered the latch.
+     - R5, wake compared the IF common mode at 1 µs with its own value at 3 µs, so outputs latched at a rail read 0 mV, while the design-failure notes said the wake bench covered the latch.
      - wake also prints the settled IF common mode against VDDA/3.
      - Project row wake_settled_cm, 30 mV at ss_cold: 4.55 mV in the CI run of 2026-12-25 on commit 2e34968, 241 mV with both outputs tied to VDDA through 20 Ω in a scratch copy of the bench.
    * - 23
      - A
-     - The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA, operating point at ss_cold on commit 83fae3d).
+     - R6, The CML swing-reference loop in the bias block had no stability bench; its 58° was an estimate. Its tail XMAT, a copy of the mirror on vn, was in triode at ss_cold (Vds 0.134 V against a Vdsat of 0.159 V, 10.5 µA, operating point at ss_cold on commit 83fae3d).
      - The tail has its own diode with eight times the W/L, fed by a PMOS copy of Iref, and the pair is twice as wide (0.149 V against a Vdsat of 0.100 V at ss_cold, operating point on commit b06fc3c). Footer switches under the tail and its diode keep it off in power-down. The error amplifier is a subcircuit of its own so that a bench can open the loop at fb.
      - swing at every corner, double injection at fb with IBLO into the LO buffer's mirror diode: 60.6° (ff_hot) to 68.4° (ss_hot) against the project row swing_loop_stability at 45°, and idd_pd 4.74 µA at ff_hot (CI run of 2026-12-25 on commit 2e34968). swing and start print IBLO, which moved by 0.4% at most with the new tail (swing and start at every corner on commit b06fc3c).
    * - 24
      - B
-     - The sequencer fed the first synchroniser flop into logic (en_bias_q <= en_meta | en_sync), so a metastable en_meta could reach another flop.
+     - R7, The sequencer fed the first synchroniser flop into logic (en_bias_q <= en_meta | en_sync), so a metastable en_meta could reach another flop.
      - A third flop delays the synchronised enable, and en_bias is registered from the synchronised enable and that copy only. The bias now starts three clocks after enable; the clamp still opens after 34.
      - wake and conv read release_clocks 33.75 at every corner. The logic bench sweeps the enable edge over every phase of the clock against its reference model (row logic_bench, 0 mismatches).
    * - 25
      - C
-     - loop and iso reached their operating point at ss_cold only through ngspice's transient fallback; loop's AC runs were linearised around that point.
+     - R8, loop and iso reached their operating point at ss_cold only through ngspice's transient fallback; loop's AC runs were linearised around that point.
      - iso, loop, noise and ifbw set .option rshunt (10 GΩ from every node to ground), which moves no node by more than 30 µV. The cause inside ngspice's Newton iteration was not isolated.
      - A post script counts the fallbacks in the logs of loop and iso; project rows operating_point_loop and operating_point_iso hold the count to 0 at every corner.
    * - 26
      - C
-     - The resistor strings of the bias block were typed out by a script that was not kept.
+     - R9, The resistor strings of the bias block were typed out by a script that was not kept.
      - The long divider legs are single bent rppd with two segment lengths trimmed for the bends; the 35-unit CML reference stays made of the LO buffer's load unit.
      - start at every corner before and after: vset/VDDA 0.4505 to 0.4506 and VLOCM/VDDA 0.8502 to 0.8503, against 0.4505 to 0.4506 and 0.8501 to 0.8502 before.
    * - 27
      - C
-     - Docs and tests lagged the design: stale figures, a release_bias_error_pct test that expected 0 (so a factor of 2 passed), equal gate peaks in the test record, no test of a missing iso record or an LO with no power, a pipe that lost signoff's exit code in make conv.
+     - R10, Docs and tests lagged the design: stale figures, a release_bias_error_pct test that expected 0 (so a factor of 2 passed), equal gate peaks in the test record, no test of a missing iso record or an LO with no power, a pipe that lost signoff's exit code in make conv.
      - The conversion test record now has unequal gate peaks in both orders and a 2.5% supply step at release; iso with no LO power and a missing iso record must fail (the first found that iso.tcl printed −Inf, and a figure of ±Inf now fails); make conv keeps the exit code and make test fails with no configuration. Figures in the README name their run.
      - tests/meas.tcl in CI.
    * - 28

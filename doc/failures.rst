@@ -577,3 +577,11 @@ copies). The clamp now closes two 120 µm switches across the feedback resistors
 switch across the outputs, which adds 0.2 dB but ties the outputs together. The clamped loop keeps
 53.2° of differential margin at ss_cold, and the clamp holds the IF 25.5 dB below the open one there
 (``signoff run signoff/downconv.toml`` on commit 6736882).
+
+Clamp bench on the transient fallback
+-------------------------------------
+
+The first clamp bench reached its operating point at ss_cold only through ngspice's transient
+fallback, which the sign-off noted in the CI run on commit a835f5a, as the loop and isolation
+benches once did. The bench now has rshunt of 10 GΩ and converges by source stepping there, and
+clamp_hold moved by less than 0.001 dB (the CI run on commit 6339504).
