@@ -246,9 +246,13 @@ LO + 60 MHz in the same run, is the comparison only (rows model_agreement, model
 and model_iip3_agreement). The design notes describe the fits.
 
 The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone`` on commit 6736882, the
-whole macro with the extracted core, a 1 µs window, at the sign-off's reltol of 1e-4, which moved the
-intercept 0.02 dB against 1e-5 at ff_hot_lv on commit 2e0dc18) read as below. tt_hot_lv is typical
-devices at 1.08 V and 125 °C, which no row asks for.
+whole macro with the extracted core, a 1 µs window, at the sign-off's reltol of 1e-4) read as below.
+tt_hot_lv is typical devices at 1.08 V and 125 °C, which no row asks for. That tolerance is not
+shown to hold the intercept within 0.1 dB: at ss_cold a copy of the bench at reltol 1e-5 read 1.71
+dBm at −20 dBm per tone and 1.85 dBm at −25 dBm, 0.22 and 0.30 dB below the table (``signoff sim``
+of the copy on commit 6736882), while at ff_hot_lv 1e-5 had read 0.02 dB lower (commit 2e0dc18).
+The other corners were not run at 1e-5, and no run at 1e-6 shows how far 1e-5 stands from the
+converged figure.
 
 .. list-table::
    :header-rows: 1
@@ -291,8 +295,9 @@ devices at 1.08 V and 125 °C, which no row asks for.
      - –
 
 Both the model and the transistors meet 0 dBm at every corner that was run, the transistors with
-1.94 dBm at the least, at ss_cold. The model reads from 0.02 dB below the transistors (ss_cold) to
-0.78 dB above them (ss_hot) at these tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz (model_iip3_agreement in the same
+1.94 dBm at the least, at ss_cold (1.71 dBm at reltol 1e-5). The model reads from 0.02 dB below the
+transistors (ss_cold; 0.20 dB above the figure at 1e-5) to 0.78 dB above them (ss_hot) at these
+tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz (model_iip3_agreement in the same
 sign-off run). The transistors' products rise faster than 3 dB/dB
 at every corner, because the switches pass through threshold twice in every LO cycle, where the
 signal modulates their conductance by more than a cubic, so the intercept read at −20 dBm is the
@@ -363,7 +368,10 @@ These are known weaknesses of the present design and its checks:
 - The conversion gain at the RF balun primary reads 14.92 dB at ss_hot against the front end's
   target of 15 dB, and the transistors' intercept reads 1.94, 2.33 and 2.02 dBm at ss_cold, ss_hot
   and ff_hot_lv against +3 dBm (``signoff run signoff/downconv.toml`` and ``make twotone`` on commit
-  6736882).
+  6736882), and 1.71 dBm at ss_cold at reltol 1e-5.
+- ``make twotone`` runs at reltol 1e-4, which reads the intercept 0.22 dB high at ss_cold against
+  1e-5 (``signoff sim`` of a copy on commit 6736882); no tolerance is yet shown to hold it within
+  0.1 dB at every corner.
 - The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair. Referred
   to the source at 290 K it reads 13.57, 14.12, 16.71, 14.61 and 15.35 dB at tt, ss_cold, ss_hot,
   ff_hot and ff_hot_lv (``signoff run signoff/downconv.toml`` on commit 6736882).

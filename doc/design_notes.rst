@@ -366,8 +366,9 @@ reads its IF phase 180° away.
 ``make twotone`` (``bench/twotone.toml``, outside CI) runs the transistors' own two-tone at LO + 40
 and LO + 41 MHz at every corner of the sign-off and at typical devices hot at 1.08 V, at −20 and
 −25 dBm per tone, and prints the intercept at each level and the slope of the products between them.
-It runs at the sign-off's reltol of 1e-4, which moved the intercept 0.02 dB against 1e-5 at ff_hot_lv
-(Design failures, section Transistors' two-tone resolved at reltol 1e-3).
+It runs at the sign-off's reltol of 1e-4. Against 1e-5 that moved the intercept 0.02 dB at
+ff_hot_lv but 0.22 dB at ss_cold, where 1e-4 reads it high (Design failures, section Transistors'
+two-tone resolved at reltol 1e-3), so no tolerance is yet shown to hold it within 0.1 dB.
 
 Benches of the converting circuit
 ---------------------------------
@@ -693,7 +694,8 @@ corner (scratch runs of the TIA alone in a copy of the project on the circuit of
      - −44.0
 
 The model's intercept reads 1.92 dBm or more and the transistors' 1.94 dBm or more at the five
-corners (README, sections Every row and Runs outside CI). The TIA's output common mode sits 28 to
+corners at reltol 1e-4, and 1.71 dBm at ss_cold at 1e-5 (README, sections Every row and Runs
+outside CI). The TIA's output common mode sits 28 to
 34 mV below VDDA/3 at the hot corners, from a small offset of the CMFB amplifier, and the model bench
 follows it (section Verilog-A model).
 

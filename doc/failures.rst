@@ -383,9 +383,11 @@ and every third-order term sat on the OTA, with c3 fitted to a whole-macro two-t
 LO + 55 MHz. At LO + 40 and LO + 41 MHz it read 3.69 dBm at ss_hot (CI run on commit e46035b) where
 the transistors read 0.66 dBm (``make twotone``, commit a1038b3). Each switch now follows a tanh of
 its own gate-to-channel voltage with a body term, fitted to a switch unit's sweep at the gate levels
-that the CML reaches, and the OTA's third order comes from the TIA's own two-tone. The model now
-reads within 0.7 dB of ``make twotone`` at LO + 40 and LO + 41 MHz at every corner (CI run of
-2026-12-25 on commit 2e34968, against ``make twotone`` on commit ca794aa).
+that the CML reaches, and the OTA's third order comes from the TIA's own two-tone. The model reads
+from 0.02 dB below to 0.78 dB above ``make twotone`` at LO + 40 and LO + 41 MHz at every corner
+(``make signoff`` and ``make twotone`` at reltol 1e-4 on commit 6736882). The transistors' 0.66 dBm
+above was read at reltol 1e-3, which reads high (section Transistors' two-tone resolved at reltol
+1e-3).
 
 The model's third order at fast and hot
 ---------------------------------------
@@ -408,7 +410,9 @@ attempts:
 At LO + 40 and LO + 41 MHz the model (3.40 dBm, CI run of 2026-12-25 on commit 2e34968) and the
 transistors (3.65 dBm, ``make twotone`` on commit ca794aa) agree at ff_hot. Only the transistors'
 products at 20 and 80 MHz, which the 40/60 tones make, move with their frequency there, and no term
-of the model's OTA follows them. The row stays open (downconv:spec:model_iip3_agreement).
+of the model's OTA follows them. The row stayed open until the front end's redesign, after which it
+read 0.20 dB at ff_hot (signoff run signoff/downconv.toml on commit 8ca0a56); it reads 0.34 dB there
+on commit 6736882. The 3.65 dBm of ``make twotone`` above was read at reltol 1e-3.
 
 The model bench's TIA deck on a transient operating point
 ---------------------------------------------------------
@@ -554,7 +558,11 @@ records showed margin where there was less. At 1e-4 the run at ss_cold stopped w
 small" near 311 ns at a node of the bias block's resistor string, and rshunt of 10 GΩ, as in the
 loop, noise and isolation benches, let it through. The bench now runs at the sign-off's reltol of
 1e-4 with rshunt. At ff_hot_lv a run at reltol 1e-5 read the intercept at −20 dBm 0.02 dB below it
-(``make twotone`` and a copy of the deck at 1e-5 on commit 2e0dc18).
+(``make twotone`` and a copy of the deck at 1e-5 on commit 2e0dc18), and that one corner was taken
+to show that 1e-4 was resolved. At ss_cold it is not: on commit 6736882 a copy at 1e-5 read 1.71
+dBm at −20 dBm per tone and 1.85 dBm at −25 dBm, where 1e-4 read 1.94 and 2.15 dBm (``signoff sim``
+of the copy and ``make twotone``). The documents give the 1e-4 figures with the 1e-5 figure at
+ss_cold beside them, and the tolerance stays an open item (twotone_tolerance).
 
 IF clamp across the outputs of a closed loop
 --------------------------------------------

@@ -45,8 +45,8 @@ datasheet`.
 The front end turns every switch off for part of every LO cycle (Design notes, section Front end
 that commutates), and the OTA keeps its headroom at the hot end of the low supply (Design notes,
 section OTA at the hot end of the low supply). The table holds the targets of that work. The
-transistors' intercept is from `make twotone` on commit 6736882, the other figures from the sign-off
-run above.
+transistors' intercept is from `make twotone` on commit 6736882 at reltol 1e-4, which reads it 0.22 dB
+high at ss_cold (section Runs outside CI), the other figures from the sign-off run above.
 
 | figure | target | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -144,10 +144,14 @@ These were run with the make targets or benches named, on the extracted core of 
 
 `make twotone` runs the transistors' own two-tone (the whole macro on transistors, tones at LO + 40
 and LO + 41 MHz, a 1 µs window after 400 ns) at every corner of the sign-off and at typical devices
-hot at 1.08 V (tt_hot_lv), at the sign-off's reltol of 1e-4 with gear. On commit 2e0dc18 a run at
-ff_hot_lv at reltol 1e-5 read the intercept at −20 dBm 0.02 dB lower (2.01 against 2.03 dBm), so the
-bench's tolerance moves it far less than 0.1 dB. The run took 3583 s with six runs at once. The
-model's figure is from the sign-off run above.
+hot at 1.08 V (tt_hot_lv), at the sign-off's reltol of 1e-4 with gear. The run took 3583 s with six
+runs at once. The model's figure is from the sign-off run above.
+
+That tolerance is not shown to hold the intercept within 0.1 dB. At ss_cold a copy of the bench at
+reltol 1e-5 read 1.71 dBm at −20 dBm per tone and 1.85 dBm at −25 dBm, 0.22 and 0.30 dB below the
+table, with a slope of 3.13 dB/dB (`signoff sim` of the copy on commit 6736882). At ff_hot_lv a
+run at 1e-5 had read 0.02 dB lower (commit 2e0dc18). The other corners were not run at 1e-5, and no
+run at 1e-6 shows how far 1e-5 itself stands from the converged figure.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv | tt_hot_lv |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -157,8 +161,9 @@ model's figure is from the sign-off run above.
 | the model's iip3_dbm at −20 dBm per tone, dBm | 4.99 | 1.92 | 3.11 | 5.61 | 2.39 | – |
 
 Both the transistors and the model meet 0 dBm at every corner, and the transistors' least intercept is
-1.94 dBm at ss_cold. The model reads from 0.02 dB below the transistors (ss_cold) to 0.78 dB above
-them (ss_hot) at these tones. The products rise 3.16 to 3.62 dB/dB between −25 and −20 dBm, more
+at ss_cold, 1.94 dBm at reltol 1e-4 and 1.71 dBm at 1e-5. The model reads from 0.02 dB below the
+transistors (ss_cold; 0.20 dB above the figure at 1e-5) to 0.78 dB above them (ss_hot) at these
+tones. The products rise 3.16 to 3.62 dB/dB between −25 and −20 dBm, more
 than the 3 dB/dB of a pure third order, at every corner (open item twotone_slope), so the intercept read at −20 dBm is the lower
 of the two levels. The switches pass through threshold twice in every LO cycle, where the signal
 modulates their conductance by more than a cubic.
