@@ -33,8 +33,9 @@ Xrf rfemfp rfemfn rfp1 rfp2 rfp rfn rf_port
 Xdut rfp rfn loip loin ifp ifn en_in clamp_in vlocm vdda 0 downconv
 Xload ifp ifn 0 if_load
 
-* Resolved at the sign-off's reltol of 1e-4 with gear (set in bench/twotone.toml). At ss_cold that
-* reads the intercept 0.22 dB above reltol 1e-5, so it is not resolved to 0.1 dB there. Without
+* Resolved at the sign-off's reltol of 1e-4 with gear (set in bench/twotone.toml). That reads the
+* intercept 0.22 dB above reltol 1e-5 at ss_cold and 0.10 dB at ss_hot, so it is not resolved to
+* 0.1 dB there; a run at 1e-5 takes about 110 min and 6.5 GB or more a corner. Without
 * rshunt the run stopped at ss_cold with "Timestep too small" near 311 ns, at a node of the bias
 * block's resistor string.
 .options rshunt=1e10

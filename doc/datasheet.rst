@@ -245,14 +245,15 @@ products grow 3 dB per dB of input. The whole macro's two-tone on transistors, a
 LO + 60 MHz in the same run, is the comparison only (rows model_agreement, model_phase_agreement
 and model_iip3_agreement). The design notes describe the fits.
 
-The transistors' own two-tone at LO + 40 and LO + 41 MHz (``make twotone`` on commit 6736882, the
-whole macro with the extracted core, a 1 µs window, at the sign-off's reltol of 1e-4) read as below.
-tt_hot_lv is typical devices at 1.08 V and 125 °C, which no row asks for. That tolerance is not
-shown to hold the intercept within 0.1 dB: at ss_cold a copy of the bench at reltol 1e-5 read 1.71
-dBm at −20 dBm per tone and 1.85 dBm at −25 dBm, 0.22 and 0.30 dB below the table (``signoff sim``
-of the copy on commit 6736882), while at ff_hot_lv 1e-5 had read 0.02 dB lower (commit 2e0dc18).
-The other corners were not run at 1e-5, and no run at 1e-6 shows how far 1e-5 stands from the
-converged figure.
+The transistors' own two-tone at LO + 40 and LO + 41 MHz (the whole macro with the extracted core,
+a 1 µs window) read as below, from copies of the ``make twotone`` bench at reltol 1e-5, one
+``signoff sim`` a corner on commit 6736882, and from ``make twotone`` itself, at the sign-off's
+reltol of 1e-4, on the same commit. tt_hot_lv is typical devices at 1.08 V and 125 °C, which no row
+asks for. Against 1e-5, reltol 1e-4 reads the intercept high by 0.22 dB (ss_cold) and 0.10 dB
+(ss_hot) at −20 dBm per tone, and by 0.30 and 0.46 dB at −25 dBm, so the bench's tolerance does
+not hold it within 0.1 dB. The transient at −25 dBm was read at 1e-5 at three corners only: the
+runs grew to 6.5 GB or more there, and the kernel ended two of them for want of memory. No run at
+1e-6 shows how far 1e-5 stands from the converged figure.
 
 .. list-table::
    :header-rows: 1
@@ -265,21 +266,42 @@ converged figure.
      - ff_hot
      - ff_hot_lv
      - tt_hot_lv
-   * - transistors' IIP3 at −20 dBm per tone, dBm
+   * - transistors' IIP3 at −20 dBm per tone, reltol 1e-5, dBm
+     - 4.45
+     - 1.71
+     - 2.23
+     - 5.19
+     - 2.00
+     - 2.11
+   * - the same at reltol 1e-4 (``make twotone``), dBm
      - 4.46
      - 1.94
      - 2.33
      - 5.15
      - 2.02
      - 2.15
-   * - transistors' IIP3 at −25 dBm per tone, dBm
+   * - transistors' IIP3 at −25 dBm per tone, reltol 1e-5, dBm
+     - –
+     - 1.85
+     - 2.84
+     - –
+     - 3.25
+     - –
+   * - the same at reltol 1e-4 (``make twotone``), dBm
      - 4.73
      - 2.15
      - 3.30
      - 5.53
      - 3.24
      - 3.18
-   * - slope of the products between the two levels, dB/dB
+   * - slope of the products between the two levels, reltol 1e-5, dB/dB
+     - –
+     - 3.13
+     - 3.36
+     - –
+     - 3.63
+     - –
+   * - the same at reltol 1e-4 (``make twotone``), dB/dB
      - 3.31
      - 3.16
      - 3.46
@@ -295,9 +317,8 @@ converged figure.
      - –
 
 Both the model and the transistors meet 0 dBm at every corner that was run, the transistors with
-1.94 dBm at the least, at ss_cold (1.71 dBm at reltol 1e-5). The model reads from 0.02 dB below the
-transistors (ss_cold; 0.20 dB above the figure at 1e-5) to 0.78 dB above them (ss_hot) at these
-tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz (model_iip3_agreement in the same
+1.71 dBm at the least, at ss_cold (reltol 1e-5). The model reads 0.20 dB (ss_cold) to 0.88 dB
+(ss_hot) above the transistors at 1e-5 at these tones, and within 0.75 dB of them at LO + 40 and LO + 60 MHz (model_iip3_agreement in the same
 sign-off run). The transistors' products rise faster than 3 dB/dB
 at every corner, because the switches pass through threshold twice in every LO cycle, where the
 signal modulates their conductance by more than a cubic, so the intercept read at −20 dBm is the
@@ -366,12 +387,13 @@ Open items
 These are known weaknesses of the present design and its checks:
 
 - The conversion gain at the RF balun primary reads 14.92 dB at ss_hot against the front end's
-  target of 15 dB, and the transistors' intercept reads 1.94, 2.33 and 2.02 dBm at ss_cold, ss_hot
-  and ff_hot_lv against +3 dBm (``signoff run signoff/downconv.toml`` and ``make twotone`` on commit
-  6736882), and 1.71 dBm at ss_cold at reltol 1e-5.
-- ``make twotone`` runs at reltol 1e-4, which reads the intercept 0.22 dB high at ss_cold against
-  1e-5 (``signoff sim`` of a copy on commit 6736882); no tolerance is yet shown to hold it within
-  0.1 dB at every corner.
+  target of 15 dB (``signoff run signoff/downconv.toml`` on commit 6736882), and the transistors'
+  intercept reads 1.71, 2.23 and 2.00 dBm at ss_cold, ss_hot and ff_hot_lv against +3 dBm (copies
+  of the ``make twotone`` bench at reltol 1e-5 on the same commit).
+- ``make twotone`` runs at reltol 1e-4, which reads the intercept 0.22 dB high at ss_cold and 0.10
+  dB at ss_hot against 1e-5 (copies of the bench on commit 6736882), and a run at 1e-5 takes about
+  110 min and 6.5 GB or more a corner. No tolerance is yet shown to hold the intercept within 0.1
+  dB at every corner.
 - The DSB noise figure estimate misses 12 dB at every corner, set by the OTA's input pair. Referred
   to the source at 290 K it reads 13.57, 14.12, 16.71, 14.61 and 15.35 dB at tt, ss_cold, ss_hot,
   ff_hot and ff_hot_lv (``signoff run signoff/downconv.toml`` on commit 6736882).
@@ -380,7 +402,8 @@ These are known weaknesses of the present design and its checks:
   (``make mismatch`` on commit 6736882).
 - The transistors' products rise 3.16 to 3.62 dB/dB between −25 and −20 dBm per tone, outside the
   2.7 to 3.3 dB/dB that ``make twotone`` asks as a stretch at every corner but ss_cold (``make
-  twotone`` on commit 6736882).
+  twotone`` on commit 6736882), and 3.13, 3.36 and 3.63 dB/dB at ss_cold, ss_hot and ff_hot_lv at
+  reltol 1e-5 (copies of the bench on the same commit).
 - The held-phase benches (noise, loop) each run the whole macro with the LO, so they take longer
   than the 30 s planned: noise 156 to 201 s a corner and loop 64 to 113 s. The model bench takes 237
   to 243 s a corner against 4 min planned (``make signoff`` on commit 6736882, on 8 cores).

@@ -298,7 +298,8 @@ same two-tone, both at the RF balun primary), ``phase_error_deg`` (the IF phases
 the ring) and ``iip3_error_db`` (the intercepts at LO + 40 and LO + 60 MHz). The comparison's tones
 are 20 MHz apart so that its window is 100 ns and the products sit two bins from the tones; the
 specification's tones, 1 MHz apart, would need a microsecond of the whole macro. The comparison
-runs at reltol 1e-4, within 0.05 dB of 1e-5 in gain and intercept. The model's own runs are resolved
+runs at reltol 1e-4, within 0.05 dB of 1e-5 in gain and intercept at ss_hot; no other corner
+is recorded. The model's own runs are resolved
 at reltol 1e-4 on steps of 6 ps (intercept.sp) and 2 ps (mixer.sp, whose gain is read against the
 5.84 GHz primary) (Design failures, sections Model runs resolved too coarsely and Model compared at
 the wrong ring level and on coarse records).
@@ -366,9 +367,10 @@ reads its IF phase 180° away.
 ``make twotone`` (``bench/twotone.toml``, outside CI) runs the transistors' own two-tone at LO + 40
 and LO + 41 MHz at every corner of the sign-off and at typical devices hot at 1.08 V, at −20 and
 −25 dBm per tone, and prints the intercept at each level and the slope of the products between them.
-It runs at the sign-off's reltol of 1e-4. Against 1e-5 that moved the intercept 0.02 dB at
-ff_hot_lv but 0.22 dB at ss_cold, where 1e-4 reads it high (Design failures, section Transistors'
-two-tone resolved at reltol 1e-3), so no tolerance is yet shown to hold it within 0.1 dB.
+It runs at the sign-off's reltol of 1e-4, which reads the intercept at −20 dBm per tone 0.22 dB
+above 1e-5 at ss_cold, 0.10 dB at ss_hot and within 0.04 dB elsewhere (Design failures, section
+Transistors' two-tone resolved at reltol 1e-3), so the documents give the figures at 1e-5 beside
+it, and no tolerance is yet shown to hold the intercept within 0.1 dB.
 
 Benches of the converting circuit
 ---------------------------------
@@ -694,8 +696,8 @@ corner (scratch runs of the TIA alone in a copy of the project on the circuit of
      - −44.0
 
 The model's intercept reads 1.92 dBm or more and the transistors' 1.94 dBm or more at the five
-corners at reltol 1e-4, and 1.71 dBm at ss_cold at 1e-5 (README, sections Every row and Runs
-outside CI). The TIA's output common mode sits 28 to
+corners at reltol 1e-4, and 1.71 dBm or more at 1e-5 (README, sections Every row and Runs outside
+CI). The TIA's output common mode sits 28 to
 34 mV below VDDA/3 at the hot corners, from a small offset of the CMFB amplifier, and the model bench
 follows it (section Verilog-A model).
 

@@ -48,7 +48,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ss_hot, two tones at −30 dBm: with RF = 800 Ω and 0.7 GHz GBW the loop gain at 40 MHz is about 1.5 and the input pair alone leaves about +2 dBm IIP3.
      - RF = 470 Ω, CF = 1.5 pF, OTA unity-gain frequency 1.4 to 1.9 GHz over the corners (OTA alone).
-     - model.iip3_dbm at every corner (1.92 to 5.61 dBm, the least at ss_cold, signoff run signoff/downconv.toml on commit 6736882); ``make twotone``, the transistors at LO + 40 and LO + 41 MHz at −20 dBm per tone and reltol 1e-4, read 1.94 to 5.15 dBm, the least at ss_cold (commit 6736882), and 1.71 dBm there at reltol 1e-5 (``signoff sim`` of a copy).
+     - model.iip3_dbm at every corner (1.92 to 5.61 dBm, the least at ss_cold, signoff run signoff/downconv.toml on commit 6736882); ``make twotone``, the transistors at LO + 40 and LO + 41 MHz at −20 dBm per tone and reltol 1e-4, read 1.71 to 5.19 dBm at reltol 1e-5, the least at ss_cold (copies of the bench on commit 6736882).
    * - 3
      - A
      - The model reads 6 to 10 dB above the transistors if it has a DC Ron and an ideal virtual ground.
@@ -183,7 +183,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - S2, the iip3 row was signed on a model whose ring was linear: a switch's conductance followed V(LOP, LON) alone, every third-order term sat on the OTA, and c3 was fitted to a whole-macro two-tone at LO + 40 and LO + 55 MHz. At LO + 40 and LO + 41 MHz the model read 3.69 dBm at ss_hot where the transistors read 0.66 dBm (make twotone, commit a1038b3).
      - Each switch of the model is a tanh of its own gate-to-channel voltage with a body term, fitted to a switch unit's sweep at the gate levels that the CML reaches; the OTA's gain, GBW and second pole come from the OTA with its loop opened, and its third order from the TIA's own two-tone. The whole-macro two-tone is the comparison only, and the project row model_iip3_agreement holds the model's IIP3 within 1.5 dB of the transistors' in the same run.
-     - make twotone at every corner and two levels, reltol 1e-4 (commit 6736882): 4.46, 1.94, 2.33, 5.15 and 2.02 dBm at tt, ss_cold, ss_hot, ff_hot and ff_hot_lv at −20 dBm per tone; the model's iip3_dbm at the same tones and level 4.99, 1.92, 3.11, 5.61 and 2.39 dBm (signoff run signoff/downconv.toml on the same commit), 0.02 dB below to 0.78 dB above; at ss_cold a copy of make twotone at reltol 1e-5 read 1.71 dBm, 0.20 dB below the model. model_iip3_agreement at LO + 40 and LO + 60 MHz: 0.14 to 0.75 dB (same run); on the old front end it read 1.84 dB at ff_hot (signoff sim model on commit b95b4d3), and the redesign of case 28 closed it (case 39).
+     - Copies of the make twotone bench at reltol 1e-5 (commit 6736882): 4.45, 1.71, 2.23, 5.19 and 2.00 dBm at tt, ss_cold, ss_hot, ff_hot and ff_hot_lv at −20 dBm per tone; the model's iip3_dbm at the same tones and level 4.99, 1.92, 3.11, 5.61 and 2.39 dBm (signoff run signoff/downconv.toml on the same commit), 0.20 to 0.88 dB above. model_iip3_agreement at LO + 40 and LO + 60 MHz: 0.14 to 0.75 dB (same run); on the old front end it read 1.84 dB at ff_hot (signoff sim model on commit b95b4d3), and the redesign of case 28 closed it (case 39).
    * - 30
      - B
      - S3, the noise figure is the OTA's, not the overlap's: the held-phase output noise at 40 MHz came about 68% (ss_hot) and 70% (ff_hot) from the OTA input pair, and removing the overlap resistor moved nf_dsb at ff_hot only from 15.82 to 14.92 dB; the open item then blamed the overlap.
@@ -263,7 +263,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - Fast, 1.08 V, 125 °C: the OTA ran out of headroom, IIP3 −1.34 dBm (model), −1.84 dBm (transistors).
      - 288 µm output stage, 28 µm loads, 0.96 mA tail.
-     - model 1.94 dBm or more at five corners, ``make twotone`` 1.92 dBm or more at six (commit 2e0dc18).
+     - model 1.94 dBm or more at five corners, ``make twotone`` at reltol 1e-4 1.92 dBm or more at six (commit 2e0dc18).
    * - 46
      - A
      - The clamp only loaded the outputs of a closed loop: the clamped IF sat 0.8 to 3.7 dB below the open one.

@@ -559,10 +559,13 @@ small" near 311 ns at a node of the bias block's resistor string, and rshunt of 
 loop, noise and isolation benches, let it through. The bench now runs at the sign-off's reltol of
 1e-4 with rshunt. At ff_hot_lv a run at reltol 1e-5 read the intercept at −20 dBm 0.02 dB below it
 (``make twotone`` and a copy of the deck at 1e-5 on commit 2e0dc18), and that one corner was taken
-to show that 1e-4 was resolved. At ss_cold it is not: on commit 6736882 a copy at 1e-5 read 1.71
-dBm at −20 dBm per tone and 1.85 dBm at −25 dBm, where 1e-4 read 1.94 and 2.15 dBm (``signoff sim``
-of the copy and ``make twotone``). The documents give the 1e-4 figures with the 1e-5 figure at
-ss_cold beside them, and the tolerance stays an open item (twotone_tolerance).
+to show that 1e-4 was resolved. It is not: on commit 6736882 copies at 1e-5 read the intercept at
+−20 dBm per tone 0.22 dB lower at ss_cold (1.71 against 1.94 dBm) and 0.10 dB lower at ss_hot, and
+at −25 dBm 0.30 and 0.46 dB lower, within 0.04 dB at the other corners (``signoff sim`` of the
+copies and ``make twotone``). The documents give the figures at 1e-5 beside those of the bench.
+The bench stays at 1e-4, because a run at 1e-5 takes about 110 min and grows to 6.5 GB or more in
+its second transient, where the kernel ended two of six runs at once for want of memory; the
+tolerance stays an open item (twotone_tolerance).
 
 IF clamp across the outputs of a closed loop
 --------------------------------------------

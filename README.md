@@ -45,8 +45,8 @@ datasheet`.
 The front end turns every switch off for part of every LO cycle (Design notes, section Front end
 that commutates), and the OTA keeps its headroom at the hot end of the low supply (Design notes,
 section OTA at the hot end of the low supply). The table holds the targets of that work. The
-transistors' intercept is from `make twotone` on commit 6736882 at reltol 1e-4, which reads it 0.22 dB
-high at ss_cold (section Runs outside CI), the other figures from the sign-off run above.
+transistors' intercept is from runs of the `make twotone` bench at reltol 1e-5 on commit 6736882
+(section Runs outside CI), the other figures from the sign-off run above.
 
 | figure | target | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -54,7 +54,7 @@ high at ss_cold (section Runs outside CI), the other figures from the sign-off r
 | gain from the source EMF, dB | printed | 9.10 | 8.01 | 7.60 | 8.78 | 7.78 |
 | ring's open-circuit IF EMF against the RF EMF, dB | ≥ −9.9, within 6 dB of the ideal 1:1 ring's −3.9 | −7.57 | −8.19 | −9.22 | −8.61 | −8.78 |
 | overlap_fraction (project row) | ≤ 0.5 | 0.26 | 0.21 | 0.39 | 0.42 | 0.44 |
-| transistors' IIP3 at LO + 40 and LO + 41 MHz, −20 dBm per tone, dBm | ≥ +3 | 4.46 | **1.94** | **2.33** | 5.15 | **2.02** |
+| transistors' IIP3 at LO + 40 and LO + 41 MHz, −20 dBm per tone, dBm | ≥ +3 | 4.45 | **1.71** | **2.23** | 5.19 | **2.00** |
 | model iip3_dbm (the specification), dBm | ≥ 0 | 4.99 | 1.92 | 3.11 | 5.61 | 2.39 |
 | return loss at the primary, dB | printed | 11.7 | 7.5 | 7.6 | 13.0 | 14.5 |
 | nf_dsb at 290 K, dB | printed, with its breakdown | 13.57 | 14.12 | 16.71 | 14.61 | 15.35 |
@@ -62,7 +62,7 @@ high at ss_cold (section Runs outside CI), the other figures from the sign-off r
 
 Figures in bold miss their target, and `signoff/pending` lists them with their best figures and
 attempts (front_end_gain_primary, front_end_iip3_transistors). The transistors also meet 0 dBm at
-typical devices hot at 1.08 V, with 2.15 dBm (same make run). The supply current at tt is
+typical devices hot at 1.08 V, with 2.11 dBm (same runs). The supply current at tt is
 12.05 mA (idd_on) of the specification's 14 mA.
 
 ### Every row
@@ -147,25 +147,29 @@ and LO + 41 MHz, a 1 µs window after 400 ns) at every corner of the sign-off an
 hot at 1.08 V (tt_hot_lv), at the sign-off's reltol of 1e-4 with gear. The run took 3583 s with six
 runs at once. The model's figure is from the sign-off run above.
 
-That tolerance is not shown to hold the intercept within 0.1 dB. At ss_cold a copy of the bench at
-reltol 1e-5 read 1.71 dBm at −20 dBm per tone and 1.85 dBm at −25 dBm, 0.22 and 0.30 dB below the
-table, with a slope of 3.13 dB/dB (`signoff sim` of the copy on commit 6736882). At ff_hot_lv a
-run at 1e-5 had read 0.02 dB lower (commit 2e0dc18). The other corners were not run at 1e-5, and no
-run at 1e-6 shows how far 1e-5 itself stands from the converged figure.
+That tolerance does not hold the intercept within 0.1 dB. Copies of the bench at reltol 1e-5, one
+`signoff sim` a corner on commit 6736882 (about 110 min a corner with six at once), read it lower at
+ss_cold by 0.22 dB at −20 dBm per tone and 0.30 dB at −25 dBm, and at ss_hot by 0.10 and 0.46 dB.
+Each grew to 6.5 to 6.8 GB in its second transient. The kernel ended two of them (tt and tt_hot_lv)
+for want of memory there, and ff_hot was stopped to leave memory for the others, so at those three
+corners only the first transient, at −20 dBm, was read at 1e-5. No run at 1e-6 shows how far 1e-5 stands from the
+converged figure (open item twotone_tolerance).
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv | tt_hot_lv |
 | --- | --- | --- | --- | --- | --- | --- |
-| transistors' IIP3 at −20 dBm per tone, dBm | 4.46 | 1.94 | 2.33 | 5.15 | 2.02 | 2.15 |
-| transistors' IIP3 at −25 dBm per tone, dBm | 4.73 | 2.15 | 3.30 | 5.53 | 3.24 | 3.18 |
-| slope of the products, dB/dB (stretch 2.7 to 3.3) | **3.31** | 3.16 | **3.46** | **3.41** | **3.62** | **3.54** |
+| transistors' IIP3 at −20 dBm per tone, reltol 1e-5, dBm | 4.45 | 1.71 | 2.23 | 5.19 | 2.00 | 2.11 |
+| transistors' IIP3 at −20 dBm per tone, reltol 1e-4 (`make twotone`), dBm | 4.46 | 1.94 | 2.33 | 5.15 | 2.02 | 2.15 |
+| transistors' IIP3 at −25 dBm per tone, reltol 1e-5, dBm | – | 1.85 | 2.84 | – | 3.25 | – |
+| transistors' IIP3 at −25 dBm per tone, reltol 1e-4 (`make twotone`), dBm | 4.73 | 2.15 | 3.30 | 5.53 | 3.24 | 3.18 |
+| slope of the products, reltol 1e-5, dB/dB (stretch 2.7 to 3.3) | – | 3.13 | **3.36** | – | **3.63** | – |
+| slope of the products, reltol 1e-4 (`make twotone`), dB/dB | **3.31** | 3.16 | **3.46** | **3.41** | **3.62** | **3.54** |
 | the model's iip3_dbm at −20 dBm per tone, dBm | 4.99 | 1.92 | 3.11 | 5.61 | 2.39 | – |
 
 Both the transistors and the model meet 0 dBm at every corner, and the transistors' least intercept is
-at ss_cold, 1.94 dBm at reltol 1e-4 and 1.71 dBm at 1e-5. The model reads from 0.02 dB below the
-transistors (ss_cold; 0.20 dB above the figure at 1e-5) to 0.78 dB above them (ss_hot) at these
-tones. The products rise 3.16 to 3.62 dB/dB between −25 and −20 dBm, more
-than the 3 dB/dB of a pure third order, at every corner (open item twotone_slope), so the intercept read at −20 dBm is the lower
-of the two levels. The switches pass through threshold twice in every LO cycle, where the signal
+1.71 dBm at ss_cold (reltol 1e-5). The model reads 0.20 (ss_cold) to 0.88 dB (ss_hot) above the
+transistors at 1e-5 at these tones. The products rise 3.13 to 3.63 dB/dB between −25 and −20 dBm,
+more than the 3 dB/dB of a pure third order, at every corner that was run (open item twotone_slope),
+so the intercept read at −20 dBm is the lower of the two levels. The switches pass through threshold twice in every LO cycle, where the signal
 modulates their conductance by more than a cubic.
 
 `make mismatch` (ten fixed seeds at ss_cold, the conversion bench): every seed met conv_gain.
