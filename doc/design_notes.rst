@@ -695,9 +695,8 @@ corner (scratch runs of the TIA alone in a copy of the project on the circuit of
      - −50.3
      - −44.0
 
-The model's intercept reads 1.92 dBm or more and the transistors' 1.94 dBm or more at the five
-corners at reltol 1e-4, and 1.71 dBm or more at 1e-5 (README, sections Every row and Runs outside
-CI). The TIA's output common mode sits 28 to
+The model's intercept reads 1.92 dBm or more and the transistors' 1.71 dBm or more (reltol 1e-5)
+at the five corners (README, sections Every row and Runs outside CI). The TIA's output common mode sits 28 to
 34 mV below VDDA/3 at the hot corners, from a small offset of the CMFB amplifier, and the model bench
 follows it (section Verilog-A model).
 

@@ -48,7 +48,7 @@ Severity A breaks a binding row, B breaks a stretch row or hides a fault, C cost
      - A
      - ss_hot, two tones at −30 dBm: with RF = 800 Ω and 0.7 GHz GBW the loop gain at 40 MHz is about 1.5 and the input pair alone leaves about +2 dBm IIP3.
      - RF = 470 Ω, CF = 1.5 pF, OTA unity-gain frequency 1.4 to 1.9 GHz over the corners (OTA alone).
-     - model.iip3_dbm at every corner (1.92 to 5.61 dBm, the least at ss_cold, signoff run signoff/downconv.toml on commit 6736882); ``make twotone``, the transistors at LO + 40 and LO + 41 MHz at −20 dBm per tone and reltol 1e-4, read 1.71 to 5.19 dBm at reltol 1e-5, the least at ss_cold (copies of the bench on commit 6736882).
+     - model.iip3_dbm at every corner (1.92 to 5.61 dBm, the least at ss_cold, signoff run signoff/downconv.toml on commit 6736882); copies of the ``make twotone`` bench at reltol 1e-5, the transistors at LO + 40 and LO + 41 MHz at −20 dBm per tone, read 1.71 to 5.19 dBm, the least at ss_cold (commit 6736882).
    * - 3
      - A
      - The model reads 6 to 10 dB above the transistors if it has a DC Ron and an ideal virtual ground.

@@ -384,10 +384,10 @@ LO + 55 MHz. At LO + 40 and LO + 41 MHz it read 3.69 dBm at ss_hot (CI run on co
 the transistors read 0.66 dBm (``make twotone``, commit a1038b3). Each switch now follows a tanh of
 its own gate-to-channel voltage with a body term, fitted to a switch unit's sweep at the gate levels
 that the CML reaches, and the OTA's third order comes from the TIA's own two-tone. The model reads
-from 0.02 dB below to 0.78 dB above ``make twotone`` at LO + 40 and LO + 41 MHz at every corner
-(``make signoff`` and ``make twotone`` at reltol 1e-4 on commit 6736882). The transistors' 0.66 dBm
-above was read at reltol 1e-3, which reads high (section Transistors' two-tone resolved at reltol
-1e-3).
+0.20 to 0.88 dB above the transistors at LO + 40 and LO + 41 MHz at every corner (``make signoff``
+and copies of the ``make twotone`` bench at reltol 1e-5 on commit 6736882). The transistors' 0.66
+dBm above was read at reltol 1e-3, which reads high (section Transistors' two-tone resolved at
+reltol 1e-3).
 
 The model's third order at fast and hot
 ---------------------------------------
